@@ -1,0 +1,49 @@
+# Daelith: every build and run.
+#   make        build every layout and netlist from source, then sign off
+#   make test   the tests, then the same sign-off, then the pending list
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+PYTHON_SYS ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+BUILD := build
+CASES := tests/cases/primitives.toml
+DAELITH := $(shell find daelith -name '*.py')
+
+.PHONY: all layouts signoff test unit pending lock clean
+
+all: signoff pending
+
+# a venv with the pinned packages; HOME may be empty, so pip keeps no cache
+$(VENV)/stamp: pyproject.toml
+	$(PYTHON_SYS) -m venv $(VENV)
+	$(PY) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# every test layout of the primitives: Tcl, GDS, .mag and schematic under build/
+$(BUILD)/primitives.stamp: $(VENV)/stamp $(CASES) $(DAELITH)
+	$(PY) -m daelith.build $(CASES) --out $(BUILD)
+	touch $@
+
+layouts: $(BUILD)/primitives.stamp
+
+signoff: layouts
+	signoff run signoff/primitives.toml -j $(JOBS)
+
+unit: $(VENV)/stamp
+	$(PY) -m pytest -q
+
+test: unit signoff pending
+
+pending:
+	@echo "--- signoff/pending: figures not met and items not built"
+	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending || echo "(empty)"
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf $(BUILD)

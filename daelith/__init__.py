@@ -1,0 +1,2 @@
+"""Daelith: SKY130 analog layout primitives in Python, and the blocks built from them."""
+__version__ = "0.1.0"

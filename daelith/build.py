@@ -1,0 +1,119 @@
+"""Build cells from a cases file: Magic Tcl, .mag, GDS and the schematic of each.
+
+    python -m daelith.build tests/cases/primitives.toml --out build [--cell NAME ...]
+
+writes build/tcl/NAME.tcl, build/mag/NAME/, build/gds/NAME.gds and build/netlist/NAME.spice.
+Parameters are checked before anything is written; a cell whose parameters are refused, or whose
+Magic run fails, leaves none of its files behind.
+"""
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import shutil
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+from daelith import tech
+from daelith.magic import MagicError, Tcl, run_magic, zero_gds_dates
+from daelith.netlist import NetlistError
+from daelith.primitives import KINDS
+from daelith.primitives.mos import ParameterError, probe
+
+
+def load_cases(path: Path) -> list:
+    """The primitives a cases file lists, each checked; a bad entry raises ParameterError."""
+    if not path.is_file():
+        raise ParameterError(f"cases file {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise ParameterError(f"cases file {path} is not TOML: {exc}") from exc
+    kit = data.get("kit", tech.KIT)
+    cells = data.get("cell")
+    if not isinstance(cells, list) or not cells:
+        raise ParameterError(f"cases file {path} lists no [[cell]]")
+    out = []
+    names = set()
+    for entry in cells:
+        entry = dict(entry)
+        kind = entry.pop("kind", None)
+        if kind not in KINDS:
+            raise ParameterError(f"kind = {kind!r} of cell {entry.get('name')!r} is unknown "
+                                 f"(known: {', '.join(sorted(KINDS))})")
+        cls = KINDS[kind]
+        fields = {f.name for f in dataclasses.fields(cls)}
+        name = entry.pop("name", None)
+        entry.setdefault("kit", kit)
+        unknown = sorted(set(entry) - fields)
+        if unknown:
+            raise ParameterError(f"cell {name!r}: {kind} has no parameter {unknown[0]!r}")
+        if not name or name in names:
+            raise ParameterError(f"cell name {name!r} is missing or repeated")
+        names.add(name)
+        out.append(cls(cell=name, **entry))
+    return out
+
+
+def build_cell(prim, out: Path) -> dict[str, Path]:
+    """Write the Tcl, run Magic, and move the cell's files into place only when all succeeded."""
+    name = prim.cell
+    final = {"tcl": out / "tcl" / f"{name}.tcl", "gds": out / "gds" / f"{name}.gds",
+             "spice": out / "netlist" / f"{name}.spice", "mag": out / "mag" / name}
+    for path in final.values():
+        if path.is_dir():
+            shutil.rmtree(path)
+        elif path.exists():
+            path.unlink()
+    shapes = probe(prim.units(), out / "probe")
+    tcl = Tcl(name)
+    prim.layout(tcl, shapes)
+    if tcl.ports != prim.ports:
+        raise MagicError(f"{name}: the layout labels {tcl.ports}, the schematic has {prim.ports}")
+    spice = prim.spice()
+    out.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix=f".{name}-", dir=out) as tmp:
+        work = Path(tmp)
+        (work / "mag").mkdir()
+        script = work / f"{name}.tcl"
+        script.write_text(tcl.script(f"../{name}.gds"))
+        run_magic(script, work / "mag")
+        gds = work / f"{name}.gds"
+        if not gds.is_file() or gds.stat().st_size == 0:
+            raise MagicError(f"{name}: Magic wrote no GDS")
+        zero_gds_dates(gds)
+        (work / f"{name}.spice").write_text(spice)
+        for key, src in (("tcl", script), ("gds", gds), ("spice", work / f"{name}.spice"),
+                         ("mag", work / "mag")):
+            final[key].parent.mkdir(parents=True, exist_ok=True)
+            shutil.move(str(src), final[key])
+    return final
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("cases", type=Path)
+    parser.add_argument("--out", type=Path, default=Path("build"))
+    parser.add_argument("--cell", action="append", default=[], help="build only these cells")
+    args = parser.parse_args(argv)
+    try:
+        prims = load_cases(args.cases)
+        wanted = set(args.cell)
+        unknown = wanted - {p.cell for p in prims}
+        if unknown:
+            raise ParameterError(f"no cell {sorted(unknown)[0]!r} in {args.cases}")
+        for prim in prims:
+            if wanted and prim.cell not in wanted:
+                continue
+            build_cell(prim, args.out)
+            print(f"built {prim.cell}")
+    except (ParameterError, MagicError, NetlistError) as exc:
+        print(f"daelith.build: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,10 @@
+"""The primitives, by the names that tests/cases/primitives.toml uses."""
+from daelith.primitives.cascode_mirror import CascodeMirror
+from daelith.primitives.diff_pair import DiffPair
+from daelith.primitives.guard_ring import GuardRing
+from daelith.primitives.guard_ring_cell import GuardRingCell
+
+KINDS = {"DiffPair": DiffPair, "CascodeMirror": CascodeMirror, "GuardRing": GuardRingCell}
+"""Cell kinds a cases file may name."""
+
+__all__ = ["CascodeMirror", "DiffPair", "GuardRing", "GuardRingCell", "KINDS"]

@@ -1,0 +1,291 @@
+"""Rows of generator-drawn MOS units with their metal straps, inside one guard ring.
+
+A row is a line of units of one size. Every source and drain column runs down in metal 1 to a
+metal 2 strap of its net in the channel under the row; every unit's gate contacts are joined in
+li1 and rise in metal 1 to a metal 2 strap of its gate net in the channel above the row. A net
+whose straps lie in more than one channel is joined by a metal 3 jumper beside the rows. The body
+net's straps land on the guard ring. DiffPair and CascodeMirror are built from this.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from daelith import tech
+from daelith.magic import Rect, Tcl
+from daelith.primitives.guard_ring import GuardRing
+from daelith.primitives.mos import MosShape, MosUnit, ParameterError
+
+STRAP_NM = 330          # metal 2 strap height: a via1 tile (0.26) and 0.035 um each side (m2.5)
+STRAP_PITCH_NM = 550    # strap to strap: 0.22 um of metal 2 space (m2.2 asks 0.14)
+STRAP_OVERHANG_NM = 100 # straps run past the outermost units (m2.5 at the last via1)
+JUMPER_PITCH_NM = 800   # metal 3 jumpers: 0.38 wide at a via2, 0.42 apart (m3.2 asks 0.3)
+CHANNEL_GAP_NM = 200    # from a unit's drawing to the nearest strap
+RING_GAP_NM = 600       # from the contents to the guard ring's inner edge
+UNIT_GAP_MIN_NM = 400   # between units' drawings, at least (difftap.3, poly.2 and li.3 inside)
+
+
+@dataclass(frozen=True)
+class Place:
+    """One unit in a row: its role (A, B, ref, out, dummy...) and the nets of its terminals."""
+
+    role: str
+    source: str
+    drain: str
+    gate: str
+
+
+@dataclass
+class Row:
+    """Units of one size, left to right."""
+
+    unit: MosUnit
+    places: list[Place]
+
+
+@dataclass
+class Drawn:
+    """What a drawing put where: unit boxes by role, strap rectangles by net, the ring."""
+
+    units: list[tuple[Place, Rect]] = field(default_factory=list)
+    straps: dict[str, list[Rect]] = field(default_factory=dict)
+    ring: GuardRing | None = None
+
+
+def _gate_connector_nm(shape: MosShape) -> int:
+    """x of the left edge of the li1 bar that joins bottom gate contacts to top ones."""
+    return shape.column_li[0].x0 - tech.LI_SPACE_NM - tech.LI_WIDTH_NM
+
+
+def unit_pitch_nm(shape: MosShape) -> int:
+    """Distance between the left edges of neighbouring units' drawings."""
+    left = shape.bbox.x0
+    if shape.bottom_pads:
+        left = min(left, _gate_connector_nm(shape))
+    gap = max(UNIT_GAP_MIN_NM, shape.bbox.x0 - left + tech.LI_SPACE_NM + 100)
+    return tech.snap_up(shape.bbox.width + gap)
+
+
+def _channel_nets(places: list[Place], body: str, where: str) -> list[str]:
+    nets: list[str] = []
+    for p in places:
+        for net in ((p.source, p.drain) if where == "below" else (p.gate,)):
+            if net not in nets:
+                nets.append(net)
+    # the body strap lies farthest from the row, next to the ring
+    return sorted(nets, key=lambda n: n == body)
+
+
+def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: str,
+              ring_kind: str, ports: list[str], ring_width_nm: int = 500,
+              ring_box_nm: tuple[int, int] | None = None) -> Drawn:
+    """Draw rows bottom to top with their channels, jumpers and a guard ring on `body`.
+
+    `ports` names the nets to label, in order; each is labelled on its first strap (the body on
+    the ring's bottom side). `ring_box_nm`, if given, is the ring's inner width and height: the
+    contents sit in its middle, and a box too small for them is refused.
+    """
+    drawn = Drawn()
+    taps_below: list[tuple[str, int, int, int]] = []   # net, column x0, x1, column bottom y
+    taps_above: list[tuple[str, int, int, int]] = []   # net, riser x0, x1, riser bottom y
+    channel_y: list[tuple[str, list[str], int]] = []   # channel, nets, top y of its first strap
+    y = 0
+    content = None
+    pitch = max(unit_pitch_nm(shapes[row.unit]) for row in rows)
+    widest = max(shapes[row.unit].bbox.width for row in rows)
+    for r, row in enumerate(rows):
+        shape = shapes[row.unit]
+        centring = (widest - shape.bbox.width) // 2
+        centring -= centring % tech.GRID_NM
+        below = _channel_nets(row.places, body, "below")
+        above = _channel_nets(row.places, body, "above")
+        # channel under the row: straps downward from y
+        channel_y.append((f"row{r}_below", below, y))
+        y_row0 = y + len(below) * STRAP_PITCH_NM + CHANNEL_GAP_NM   # the units' bbox bottom
+        for i, place in enumerate(row.places):
+            x_ll = i * pitch + centring
+            ox, oy = x_ll - shape.bbox.x0, y_row0 - shape.bbox.y0
+            box = shape.bbox.moved(ox, oy)
+            drawn.units.append((place, box))
+            content = box if content is None else content.union(box)
+            inst = f"x{r}_{i}_{place.role}"
+            tcl.gencell(inst, row.unit.kit_name, row.unit.gencell_params(), box)
+            for c, col in enumerate(shape.columns):
+                net = place.source if c % 2 == 0 else place.drain
+                col = col.moved(ox, oy)
+                taps_below.append((net, col.x0, col.x1, col.y0))
+            _draw_gate(tcl, shape, ox, oy, place.gate, taps_above)
+        y = y_row0 + shape.bbox.height + CHANNEL_GAP_NM
+        channel_y.append((f"row{r}_above", above, y))
+        y += len(above) * STRAP_PITCH_NM
+    assert content is not None
+    # straps: channel "below" stacks downward under its row, "above" stacks upward
+    strap_of: dict[tuple[str, str], Rect] = {}
+    for name, nets, y0 in channel_y:
+        for k, net in enumerate(nets):
+            if name.endswith("below"):
+                top = y0 + (len(nets) - k) * STRAP_PITCH_NM - (STRAP_PITCH_NM - STRAP_NM)
+                rect = Rect(content.x0 - STRAP_OVERHANG_NM, top - STRAP_NM,
+                            content.x1 + STRAP_OVERHANG_NM, top)
+            else:
+                bottom = y0 + k * STRAP_PITCH_NM
+                rect = Rect(content.x0 - STRAP_OVERHANG_NM, bottom,
+                            content.x1 + STRAP_OVERHANG_NM, bottom + STRAP_NM)
+            strap_of[(name, net)] = rect
+    # metal 1 from each column down to its strap, or from each gate riser up to its strap
+    row_channels = [(channel_y[2 * r][0], channel_y[2 * r + 1][0]) for r in range(len(rows))]
+    tap_row = _tap_rows(drawn, rows)
+    for net, x0, x1, yb in taps_below:
+        strap = strap_of[(row_channels[tap_row(x0, yb)][0], net)]
+        _drop(tcl, x0, x1, strap, yb)
+    for net, x0, x1, yb in taps_above:
+        strap = strap_of[(row_channels[tap_row(x0, yb)][1], net)]
+        _rise(tcl, x0, x1, yb, strap)
+    # jumpers for nets with straps in several channels (the body joins through the ring)
+    multi = {}
+    for (name, net), rect in strap_of.items():
+        if net != body:
+            multi.setdefault(net, []).append(rect)
+    jumpers = [(net, rects) for net, rects in multi.items() if len(rects) > 1]
+    x_right = content.x1 + RING_GAP_NM
+    x_left = content.x0 - RING_GAP_NM
+    extent = {}
+    for j, (net, rects) in enumerate(jumpers):
+        side, k = (1, j // 2) if j % 2 == 0 else (-1, j // 2)
+        xc = (x_right + k * JUMPER_PITCH_NM + JUMPER_PITCH_NM // 2 if side > 0
+              else x_left - k * JUMPER_PITCH_NM - JUMPER_PITCH_NM // 2)
+        _jumper(tcl, xc, rects)
+        extent[net] = xc + side * (tech.VIA2_TILE_NM // 2 + tech.VIA2_M2_ADJ_EXTRA_NM)
+    n_right = (len(jumpers) + 1) // 2
+    n_left = len(jumpers) // 2
+    inner = Rect(x_left - n_left * JUMPER_PITCH_NM, channel_y[0][2] - RING_GAP_NM,
+                 x_right + n_right * JUMPER_PITCH_NM, y + RING_GAP_NM)
+    if ring_box_nm is not None:
+        inner = _fit_box(inner, *ring_box_nm)
+    ring = GuardRing(ring_kind, inner, ring_width_nm, body)
+    drawn.ring = ring
+    ring.layout(tcl)
+    ring_left, ring_right = ring.metal_sides()[2], ring.metal_sides()[3]
+    # straps: span the row, reach out to their jumper, and the body's to both sides of the ring
+    for (name, net), rect in strap_of.items():
+        x0, x1 = rect.x0, rect.x1
+        if net in extent:
+            x0, x1 = min(x0, extent[net]), max(x1, extent[net])
+        if net == body:
+            x0, x1 = ring.outside.x0, ring.outside.x1
+        rect = Rect(x0, rect.y0, x1, rect.y1)
+        tcl.paint("metal2", rect)
+        drawn.straps.setdefault(net, []).append(rect)
+        if net == body:
+            for side in (ring_left, ring_right):
+                xc = (side.x0 + side.x1) // 2
+                _via1(tcl, xc, rect)
+    for net in ports:
+        if net == body:
+            tcl.port(net, "metal1", ring.metal_sides()[0])
+        else:
+            if net not in drawn.straps:
+                raise ValueError(f"port {net} has no strap")
+            tcl.port(net, "metal2", drawn.straps[net][0])
+    return drawn
+
+
+def _fit_box(needed: Rect, w_nm: int, h_nm: int) -> Rect:
+    """A box of w by h centred on what it must hold; refused if it can't hold it."""
+    if w_nm < needed.width or h_nm < needed.height:
+        raise ParameterError(f"box = {w_nm / 1000:g} x {h_nm / 1000:g} um is too small: its "
+                             f"contents need {needed.width / 1000:g} x {needed.height / 1000:g} um")
+    dx = (w_nm - needed.width) // 2
+    dy = (h_nm - needed.height) // 2
+    dx -= dx % tech.GRID_NM
+    dy -= dy % tech.GRID_NM
+    return Rect(needed.x0 - dx, needed.y0 - dy, needed.x0 - dx + w_nm, needed.y0 - dy + h_nm)
+
+
+def _tap_rows(drawn: Drawn, rows: list[Row]):
+    """A function that tells which row a column or riser at (x, y) belongs to."""
+    boxes = []
+    k = 0
+    for r, row in enumerate(rows):
+        for _ in row.places:
+            boxes.append((r, drawn.units[k][1]))
+            k += 1
+
+    def which(x: int, y: int) -> int:
+        for r, box in boxes:
+            if box.x0 <= x <= box.x1 and box.y0 <= y <= box.y1:
+                return r
+        raise ValueError(f"no unit holds the terminal at ({x}, {y}) nm")
+    return which
+
+
+def _draw_gate(tcl: Tcl, shape: MosShape, ox: int, oy: int, net: str,
+               taps_above: list[tuple[str, int, int, int]]) -> None:
+    """Join a unit's gate contacts in li1 and put an mcon where its riser starts."""
+    top = shape.top_pads
+    x0 = min(p.x0 for p in top)
+    x1 = max(p.x1 for p in top)
+    if shape.bottom_pads:
+        conn = _gate_connector_nm(shape)
+        x0 = min(x0, conn)
+        bot = shape.bottom_pads
+        bar = Rect(conn, bot[0].y0, max(p.x1 for p in bot), bot[0].y1)
+        tcl.paint("locali", bar.moved(ox, oy))
+        tcl.paint("locali", Rect(conn, bot[0].y0, conn + tech.LI_WIDTH_NM, top[0].y1).moved(ox, oy))
+    strap = Rect(x0, top[0].y0, x1, top[0].y1).moved(ox, oy)
+    tcl.paint("locali", strap)
+    xc = (shape.diff.x0 + shape.diff.x1) // 2 + ox
+    half = tech.MCON_NM // 2
+    if not (strap.x0 <= xc - half and xc + half <= strap.x1):
+        xc = (strap.x0 + strap.x1) // 2
+    xc -= xc % tech.GRID_NM
+    yc = (strap.y0 + strap.y1) // 2
+    yc -= yc % tech.GRID_NM
+    mcon = Rect(xc - half, yc - half, xc + half, yc + half)
+    tcl.paint("viali", mcon)
+    # metal 1 0.06 um past the mcon on both sides across (m1.5), 0.03 um below (m1.4)
+    side = tech.M1_ENC_MCON_ADJ_NM
+    taps_above.append((net, mcon.x0 - side, mcon.x1 + side, mcon.y0 - tech.M1_ENC_MCON_NM))
+
+
+def _via1(tcl: Tcl, xc: int, strap: Rect) -> None:
+    """A via1 tile centred on x in the middle of a metal 2 strap."""
+    half = tech.VIA1_TILE_NM // 2
+    yc = (strap.y0 + strap.y1) // 2
+    tcl.paint("via1", Rect(xc - half, yc - half, xc + half, yc + half))
+
+
+def _drop(tcl: Tcl, x0: int, x1: int, strap: Rect, y_top: int) -> None:
+    """Metal 1 from a column's bottom down to a strap, with a via1 at the strap."""
+    xc = (x0 + x1) // 2
+    xc -= xc % tech.GRID_NM
+    half = tech.VIA1_TILE_NM // 2
+    yc = (strap.y0 + strap.y1) // 2
+    y_low = yc - half - tech.VIA1_ENC_ADJ_EXTRA_NM
+    # as wide as the via tile at least, so that the metal runs 0.03 um past it above and below
+    tcl.paint("metal1", Rect(min(x0, xc - half), y_low, max(x1, xc + half), y_top))
+    _via1(tcl, xc, strap)
+
+
+def _rise(tcl: Tcl, x0: int, x1: int, y_bottom: int, strap: Rect) -> None:
+    """Metal 1 from a gate's mcon up to a strap, with a via1 at the strap."""
+    xc = (x0 + x1) // 2
+    xc -= xc % tech.GRID_NM
+    half = tech.VIA1_TILE_NM // 2
+    yc = (strap.y0 + strap.y1) // 2
+    y_high = yc + half + tech.VIA1_ENC_ADJ_EXTRA_NM
+    tcl.paint("metal1", Rect(min(x0, xc - half), y_bottom, max(x1, xc + half), y_high))
+    _via1(tcl, xc, strap)
+
+
+def _jumper(tcl: Tcl, xc: int, straps: list[Rect]) -> None:
+    """A metal 3 wire at x joining straps, with a via2 on each."""
+    half = tech.VIA2_TILE_NM // 2
+    tiles = []
+    for s in straps:
+        yc = (s.y0 + s.y1) // 2
+        tiles.append(Rect(xc - half, yc - half, xc + half, yc + half))
+        tcl.paint("via2", tiles[-1])
+    lo = min(t.y0 for t in tiles) - 25
+    hi = max(t.y1 for t in tiles) + 25
+    tcl.paint("metal3", Rect(xc - half - tech.VIA2_M3_EXTRA_NM, lo,
+                             xc + half + tech.VIA2_M3_EXTRA_NM, hi))

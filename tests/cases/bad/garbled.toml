@@ -1,0 +1,4 @@
+# expect: is not TOML
+# A deliberate bad input for the build: a garbled file.
+[[cell]
+name = "pair

@@ -1,0 +1,135 @@
+# Test layouts of the primitives: each [[cell]] is built by `python -m daelith.build` and signed
+# off as a cell of signoff/primitives.toml. Lengths in um.
+kit = "sky130A"
+
+[[cell]]
+name = "diff_pair_n_w2_l0p5"
+kind = "DiffPair"
+device = "nfet_01v8"
+w_um = 2.0
+l_um = 0.5
+nf = 2
+units_a_side = 2
+dummies_a_side = 1
+pattern = "ABBA"
+
+[[cell]]
+name = "diff_pair_n_w1_l0p15_abab"
+kind = "DiffPair"
+device = "nfet_01v8"
+w_um = 1.0
+l_um = 0.15
+nf = 4
+units_a_side = 3
+dummies_a_side = 1
+pattern = "ABAB"
+
+[[cell]]
+name = "diff_pair_p_w4_l1"
+kind = "DiffPair"
+device = "pfet_01v8"
+w_um = 4.0
+l_um = 1.0
+nf = 2
+units_a_side = 4
+dummies_a_side = 2
+pattern = "ABBA"
+
+[[cell]]
+name = "diff_pair_p_w1_l0p3"
+kind = "DiffPair"
+device = "pfet_01v8"
+w_um = 1.0
+l_um = 0.3
+nf = 1
+units_a_side = 2
+dummies_a_side = 1
+pattern = "ABBA"
+
+[[cell]]
+name = "cascode_mirror_n_1to1"
+kind = "CascodeMirror"
+device = "nfet_01v8"
+w_um = 2.0
+l_um = 1.0
+nf = 2
+ratio = 1
+cascode_w_um = 2.0
+cascode_l_um = 0.5
+
+[[cell]]
+name = "cascode_mirror_n_1to4"
+kind = "CascodeMirror"
+device = "nfet_01v8"
+w_um = 1.0
+l_um = 0.5
+nf = 2
+ratio = 4
+cascode_w_um = 1.0
+cascode_l_um = 0.3
+
+[[cell]]
+name = "cascode_mirror_p_1to1"
+kind = "CascodeMirror"
+device = "pfet_01v8"
+w_um = 3.0
+l_um = 1.0
+nf = 2
+ratio = 1
+cascode_w_um = 3.0
+cascode_l_um = 0.5
+
+[[cell]]
+name = "cascode_mirror_p_1to4"
+kind = "CascodeMirror"
+device = "pfet_01v8"
+w_um = 1.5
+l_um = 0.5
+nf = 1
+ratio = 4
+cascode_w_um = 1.5
+cascode_l_um = 0.5
+
+[[cell]]
+name = "guard_ring_p_8x6"
+kind = "GuardRing"
+ring = "ptap"
+w_um = 8.0
+h_um = 6.0
+width_um = 0.5
+device = "nfet_01v8"
+device_w_um = 2.0
+device_l_um = 0.5
+
+[[cell]]
+name = "guard_ring_p_20x8"
+kind = "GuardRing"
+ring = "ptap"
+w_um = 20.0
+h_um = 8.0
+width_um = 0.41
+device = "nfet_01v8"
+device_w_um = 1.0
+device_l_um = 0.15
+
+[[cell]]
+name = "guard_ring_n_8x8"
+kind = "GuardRing"
+ring = "ntap"
+w_um = 8.0
+h_um = 8.0
+width_um = 0.5
+device = "pfet_01v8"
+device_w_um = 2.0
+device_l_um = 0.5
+
+[[cell]]
+name = "guard_ring_n_10x10"
+kind = "GuardRing"
+ring = "ntap"
+w_um = 10.0
+h_um = 10.0
+width_um = 0.8
+device = "pfet_01v8"
+device_w_um = 4.0
+device_l_um = 1.0

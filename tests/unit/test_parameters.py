@@ -1,0 +1,71 @@
+"""Bad input: each refused with the parameter and its value named, and no file left behind."""
+from __future__ import annotations
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from daelith.magic import Rect
+from daelith.primitives import CascodeMirror, DiffPair, GuardRing, GuardRingCell
+from daelith.primitives.mos import ParameterError
+
+ROOT = Path(__file__).resolve().parents[2]
+
+BAD = [
+    # (what, constructor, words the message must hold)
+    ("width under the kit minimum", lambda: DiffPair("c", w_um=0.3), ["w_um", "0.3"]),
+    ("length under 0.15 um", lambda: DiffPair("c", l_um=0.1), ["l_um", "0.1"]),
+    ("zero fingers", lambda: DiffPair("c", nf=0), ["nf", "0"]),
+    ("odd units where ABBA needs even", lambda: DiffPair("c", units_a_side=3), ["units_a_side", "3"]),
+    ("zero units", lambda: DiffPair("c", units_a_side=0), ["units_a_side", "0"]),
+    ("no dummy", lambda: DiffPair("c", dummies_a_side=0), ["dummies_a_side", "0"]),
+    ("mirror without dummy", lambda: CascodeMirror("c", dummies_a_side=0), ["dummies_a_side", "0"]),
+    ("unknown device", lambda: DiffPair("c", device="nfet_99v9"), ["device", "nfet_99v9"]),
+    ("unknown pattern", lambda: DiffPair("c", pattern="AABB"), ["pattern", "AABB"]),
+    ("ratio of 0", lambda: CascodeMirror("c", ratio=0), ["ratio", "0"]),
+    ("odd reference and odd output units", lambda: CascodeMirror("c", ratio=3, ref_units=1),
+     ["ref_units", "1"]),
+    ("guard ring around an empty box", lambda: GuardRing("ptap", Rect(0, 0, 0, 3000)), ["box"]),
+    ("test ring around an empty box", lambda: GuardRingCell("c", w_um=0, h_um=3), ["box", "0"]),
+    ("ring kind that does not exist", lambda: GuardRing("xtap", Rect(0, 0, 1000, 1000)),
+     ["kind", "xtap"]),
+    ("ring too narrow for its contacts", lambda: GuardRing("ptap", Rect(0, 0, 1000, 1000), 300),
+     ["width_um", "0.3"]),
+    ("n-tap ring around an n-channel device", lambda: GuardRingCell("c", ring="ntap"),
+     ["ring", "ntap", "nfet_01v8"]),
+    ("length off the grid", lambda: DiffPair("c", l_um=0.5023), ["l_um", "0.5023"]),
+    ("kit nokit", lambda: DiffPair("c", kit="nokit"), ["kit", "nokit"]),
+    ("kit nokit for a mirror", lambda: CascodeMirror("c", kit="nokit"), ["kit", "nokit"]),
+    ("kit nokit for a ring", lambda: GuardRingCell("c", kit="nokit"), ["kit", "nokit"]),
+]
+
+
+@pytest.mark.parametrize("what,make,words", BAD, ids=[b[0] for b in BAD])
+def test_bad_parameter_is_refused_by_name(what, make, words):
+    with pytest.raises(ParameterError) as info:
+        make()
+    for word in words:
+        assert word in str(info.value), f"{what}: {info.value!r} does not name {word!r}"
+
+
+BAD_CASES = sorted((ROOT / "tests" / "cases" / "bad").glob("*.toml"))
+
+
+@pytest.mark.parametrize("case", BAD_CASES, ids=[c.stem for c in BAD_CASES])
+def test_bad_case_file_builds_nothing(case, tmp_path):
+    """The build refuses the file, says why, and leaves no Tcl, GDS, netlist or partial file."""
+    expect = case.read_text().splitlines()[0].removeprefix("# expect:").strip()
+    out = tmp_path / "build"
+    done = subprocess.run([sys.executable, "-m", "daelith.build", str(case), "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert expect in done.stderr, done.stderr
+    left = [p for p in out.rglob("*") if p.is_file() and p.parent.name != "probe"] \
+        if out.exists() else []
+    assert left == [], f"files left behind: {left}"
+
+
+def test_bad_cases_are_there():
+    assert len(BAD_CASES) >= 8

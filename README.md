@@ -1,0 +1,63 @@
+# Daelith
+
+A library of SKY130 analog layout primitives in Python, proved on two blocks built from them for
+a wideband delta-sigma ADC front end beside a noisy digital baseband: the double-sampled
+switched-capacitor integrator with a capacitor-reset feedback DAC, and its bandgap. Python writes
+Magic Tcl that calls the kit's own device generators; Magic writes the GDS; each primitive writes
+its own schematic from its parameters, apart from the drawing code.
+
+## Set-up and the two commands
+
+    make         # build every layout and netlist from source, then sign off
+    make test    # the tests, then the same sign-off, then the pending list
+
+Both make a venv in .venv with the pinned Python packages (pyproject.toml) on first use. CI runs
+`bash .ci/run`, which checks the tools and calls `make test`; it passes with an empty HOME.
+
+Tools the project needs (on PATH, not installed by the project): Magic, Netgen, KLayout, ngspice,
+xschem, Python 3.11 or newer, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off. `signoff run signoff/primitives.toml` runs DRC (the kit's KLayout deck and
+Magic's full rules), LVS (Magic and Netgen, pins and sizes), extraction and the benches on the
+extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signed off.
+
+## Status
+
+| part | schematic | layout | DRC | LVS | extracted simulation |
+|---|---|---|---|---|---|
+| DiffPair (4 test layouts) | from parameters | Python to Magic | pass | pass | offset sigma, 30 samples: met |
+| CascodeMirror (4 test layouts) | from parameters | Python to Magic | pass | pass | 1:4 ratio, 3 corners: met |
+| GuardRing (4 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
+| MimArray, PnpArray, ResArray, ShieldedRoute | not built | | | | |
+| integrator, bandgap | not built | | | | |
+
+From the run `make test` of 2026-12-20 (signoff 1.6c): SIGNOFF PASS for signoff/primitives.toml.
+What is not built or not met is in signoff/pending, which CI prints. Details: docs/primitives.md;
+the review of the plan and what answers each finding: docs/review.md.
+
+Cost: `bash .ci/run` on a clean clone took COST_CI on this 8-core machine, of which
+`signoff run signoff/primitives.toml -j 8` took COST_SIGNOFF (run of 2026-12-20, signoff 1.6c).
+
+## Where things are
+
+    daelith/               the package: tech.py (kit numbers with rule names), magic.py (Tcl
+                           writer and runner), netlist.py, build.py, primitives/, views/
+    tests/cases/           primitives.toml (the test layouts), bad/ (refused inputs)
+    tests/unit/            pytest
+    benches/primitives/    the primitives' matching benches (ngspice decks)
+    signoff/               primitives.toml, the locked limits, pending
+    docs/                  primitives.md, review.md, pictures/
+
+Built files go to build/ and are never committed.
+
+## Primitives
+
+| primitive | parameters | ports |
+|---|---|---|
+| DiffPair | device, w_um, l_um, nf (fingers a unit), units_a_side, dummies_a_side (>= 1), pattern ABBA or ABAB | DA DB GA GB S B |
+| CascodeMirror | device, w_um, l_um, nf, ratio (1:N), ref_units, cascode_w_um, cascode_l_um, dummies_a_side | IN OUT VC S B |
+| GuardRing | kind (ptap, ntap), the box inside it, width | its net |
+
+Every parameter is checked when the primitive is made: a width under the kit's least, a length
+under 0.15 um, zero fingers, an odd count where ABBA needs even, no dummy, an unknown device, a
+ratio of 0, an empty box, or a kit other than sky130A is refused with the parameter and its value
+named, and the build leaves no file of that cell behind.

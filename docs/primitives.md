@@ -1,0 +1,97 @@
+# Daelith primitives: report
+
+The primitives signed off so far, their test layouts and what the sign-off measured of them.
+Figures come from the run `make test` of 2026-12-20 (signoff 1.6c; build/signoff/primitives/
+report.json and spec/values.csv of that run), on the tree of the commit that adds this report.
+
+## Test layouts
+
+All twelve are cells of signoff/primitives.toml, built from tests/cases/primitives.toml by
+`python -m daelith.build`; each passed the kit's DRC (KLayout deck and Magic's full rules), LVS
+with pins and sizes, and extraction in that run. Area and wiring capacitance are signoff's figures.
+
+| cell | primitive | devices | area (um2) | wiring (fF) |
+|---|---|---|---|---|
+| diff_pair_n_w2_l0p5 | DiffPair | nfet_01v8, 2 units a side of 2 x 2/0.5 um, ABBA, 1 dummy an end | 145.3 | 15.9 |
+| diff_pair_n_w1_l0p15_abab | DiffPair | nfet_01v8, 3 units a side of 4 x 1/0.15 um, ABAB, 1 dummy an end | 205.7 | 31.3 |
+| diff_pair_p_w4_l1 | DiffPair | pfet_01v8, 4 units a side of 2 x 4/1 um, ABBA, 2 dummies an end | 531.3 | 121.8 |
+| diff_pair_p_w1_l0p3 | DiffPair | pfet_01v8, 2 units a side of 1 x 1/0.3 um, ABBA, 1 dummy an end | 103.4 | 25.7 |
+| cascode_mirror_n_1to1 | CascodeMirror | nfet_01v8, mirror 2 x 2/1, cascode 2 x 2/0.5 um, 2 reference units | 374.0 | 41.3 |
+| cascode_mirror_n_1to4 | CascodeMirror | nfet_01v8, mirror 2 x 1/0.5, cascode 2 x 1/0.3 um, 1 reference unit | 275.4 | 34.1 |
+| cascode_mirror_p_1to1 | CascodeMirror | pfet_01v8, mirror 2 x 3/1, cascode 2 x 3/0.5 um, 2 reference units | 477.5 | 111.0 |
+| cascode_mirror_p_1to4 | CascodeMirror | pfet_01v8, mirror 1 x 1.5/0.5, cascode 1 x 1.5/0.5 um, 1 reference unit | 263.9 | 64.9 |
+| guard_ring_p_8x6 | GuardRing | p-tap ring 0.5 um wide, inside 8 x 6 um, around nfet 2/0.5 | 67.1 | 1.6 |
+| guard_ring_p_20x8 | GuardRing | p-tap ring 0.41 um wide, inside 20 x 8 um, around nfet 1/0.15 | 191.1 | 1.2 |
+| guard_ring_n_8x8 | GuardRing | n-tap ring in an n-well, 0.5 um wide, inside 8 x 8 um, around pfet 2/0.5 | 87.6 | 14.8 |
+| guard_ring_n_10x10 | GuardRing | n-tap ring in an n-well, 0.8 um wide, inside 10 x 10 um, around pfet 4/1 | 143.0 | 22.3 |
+
+"n x w/l" is n fingers of w by l in one call of the kit's generator (a unit).
+
+![diff_pair_n_w2_l0p5](pictures/diff_pair_n_w2_l0p5.png)
+
+diff_pair_n_w2_l0p5: dummies at both ends, A B B A between them; gate straps GA and GB above,
+source S and drains DA and DB below, the body strap on the p-tap ring at both sides.
+
+![cascode_mirror_n_1to4](pictures/cascode_mirror_n_1to4.png)
+
+cascode_mirror_n_1to4: the mirror row below, the cascode row above, the reference unit in the
+middle of each row; metal 3 jumpers at the sides join XREF, XOUT and IN between channels.
+
+Pictures: `klayout -zz -r daelith/views/picture.py -rd gds=build/gds/CELL.gds -rd png=...`.
+
+## How a primitive is drawn
+
+Each transistor unit is drawn by the kit's generator (sky130::sky130_fd_pr__*fet_01v8 through
+magic::gencell, no guard ring of its own, gate contacts on li1). The layout code does not compute
+the generator's shapes: it asks Magic to draw each unit once and reads the columns and gate
+contacts from the cell Magic wrote (daelith.primitives.mos.probe). Each source and drain column
+drops in metal 1 to its net's metal 2 strap under the row; each unit's gate contacts are joined
+in li1 (bottom ones too, where the generator staggers short gates) and rise to a strap above.
+Straps span the whole row, so the two sides of a pair see the same wiring. Nets with straps in
+two channels are joined by metal 3 jumpers beside the rows; the body strap lands on the ring.
+
+Magic writes the GDS creation date as asked (`gds datestamp 0`) but takes the modification date
+from the clock, so two builds differ in those bytes; the build sets them to 1970-01-01, and the
+same parameters then give byte-identical Tcl and GDS (tests/unit/test_build.py).
+
+## Matching
+
+The kit's mismatch models give each transistor a threshold shift of sigma = vth0_slope /
+sqrt(W L): 3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8 (the kit's mismatch corner
+files). For a pair of n fingers a side, each W by L, the offset's threshold-only estimate is
+sqrt(2) vth0_slope / sqrt(n W L) (daelith.primitives.matching).
+
+| pair | fingers a side | estimate (mV) | simulated sigma, 30 samples, tt (mV) | row limit (mV) |
+|---|---|---|---|---|
+| diff_pair_n_w2_l0p5 | 4 of 2/0.5 um | 2.37 | 3.49 | 4.7 |
+| diff_pair_p_w4_l1 | 8 of 4/1 um | 1.46 | 1.47 | 2.9 |
+
+The rows (pair_n_offset_sigma, pair_p_offset_sigma) hold the simulated sigma to twice the
+estimate: a layout that broke the pair's matching (a unit left unconnected, the sides unequal)
+would land far above it. The p pair lands on its estimate. The n pair lands 1.47 times above:
+at 10 uA a side it runs in moderate inversion, where the kit's other mismatch terms (voff,
+0.007 V um, and mobility) add to the threshold term, which the estimate leaves out. With 30
+samples the sigma itself is known to about 13% (one standard error).
+
+The bench finds the offset with an ideal high-gain loop that drives the two gates apart until
+both drains sit at the same voltage over ideal 20 kohm loads (benches/primitives/pair_n.sp,
+pair_p.sp). The extracted netlists have capacitance only, so with no mismatch the offset is zero.
+
+## Mirror ratio
+
+| mirror | tt | ss 125 C | ff -40 C | limit |
+|---|---|---|---|---|
+| cascode_mirror_n_1to4: \|I(OUT)/(4 I(IN)) - 1\| (%) | 0.059 | 0.071 | 0.055 | 1 |
+| cascode_mirror_p_1to4: \|I(OUT)/(4 I(IN)) - 1\| (%) | 0.305 | 0.399 | 0.200 | 1 |
+
+10 uA into IN, OUT held at VDD/2, the cascode gate 0.35 V from IN (an ideal source that follows
+IN, so the mirror keeps about 0.35 V across it at each corner). While the bench was designed
+(`signoff sim` runs of 2026-12-20), the cascode gate first sat at a fixed voltage, and the p
+mirror's error at ff -40 C was 42.7% with VC = 0.9 V, 4.3% with 0.6 V and 1.02% with 0.4 V
+(0.15 um cascodes), and 2.8% with 0.4 V once its cascodes were 0.5 um long: a fixed bias does
+not follow the pfet's threshold across corners, and leaves the mirror in triode at one of them.
+
+## Not yet
+
+The pending list (signoff/pending) holds the primitives still to build (MiM, PNP and resistor
+arrays, shielded routes), the layout check and its faults. Nothing of the above was waived.

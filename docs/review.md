@@ -1,0 +1,29 @@
+# Daelith: the project's review table
+
+Each finding of the design review of the plan (R1 to R13) and of its second review (S1, S2), the
+test or run that answers it, or the step that will, and its state. States: **answered** (the test
+or run named shows it), **partly** (what is built answers part; the rest is named), **open** (the
+part is not built yet; the step that will answer it is named).
+
+| id | finding | answered by | state |
+|---|---|---|---|
+| R1 | supply-tone fit reads 32.8 dB on an ideal block | step 4: the tone bench's fit, with the tests the plan names (0.2 V (-1)^n plus a 158 uV tone reads 50.0 dB; 2 dB more fails) | open |
+| R2 | AVSS and DVSS short through the substrate | step 5 (clock-buffer island under 81/53) and the layout check of "Primitives 3" (DVSS taps inside the marker, no AVSS tap in it) | open |
+| R3 | `xschem -n` comments out the cell's .subckt | `daelith.netlist.read_subckt` fails on a file without `.subckt CELL`: tests/unit/test_netlist.py, `test_commented_subckt_fails`. The xschem call with lvs_netlist lands with the OTA schematic (step 2) | partly |
+| R4 | `signoff sim` empties the folder that `signoff run` wrote | step 4 (`make mc300` with its own --out) and step 6 (datasheet reads only the run's folder) | open |
+| R5 | the model's reset-DAC proof cannot fail; OSR 8 hides folding | step 3, "The modulator model" | open |
+| R6 | a bandgap that never starts passes `starts` | step 6; with S1, `started` also needs VREF in its band | open |
+| R7 | a whole-check pending row hides regressions | signoff/pending names exact items; tests/unit/test_pending.py fails on a `NAME:CHECK` row of a configuration that exists, and on a reason under three words; the project's copy dropped `primitives:*`, under which nothing fails | answered |
+| R8 | integrator faults miss the layout, or probe unlabelled nets | step 5, with the fault patches and their build steps | open |
+| R9 | CI time: 60 min on 8 cores, 3 h on 2 | measured so far: see the README's Cost line; the budget is judged again when the integrator's benches land | partly |
+| R10 | gm/ID tables at VDS = 0.9 V over-predict gain | step 2, "OTA sizing" (tables over VDS and VSB, the comparison with ngspice) | open |
+| R11 | settling budget ignores slewing and Cf feed-through | step 2, "OTA sizing" | open |
+| R12 | reset switch charge injection is 4x the residue budget | step 3 (schematic) and step 5 (layout: plate parasitics within 3%) | open |
+| R13 | the reset pulse's guard in the gap is 0.2 ns, not 0.3 | step 3 and the settle bench's guard_ns; with S2, a row holds it | open |
+| S1 | the start-up check compares VREF only with itself: a .nodeset is released, so the .op can land in the zero-current state and the ramp agrees with it; a wrong resistor ratio passes too | rule for the startup bench: started = 0 unless the .op VREF lies within 10% of the designed value, at every corner and mismatch sample; pending row `bandgap:spec:vref_in_band` | open (not built) |
+| S2 | with RST matched to the delayed phases, the early phase rises 0.3 ns before the delayed one and closes 0.1 ns after RST opens at tt (below zero at ss 125 C if delays grow 1.5 times); no row limits guard_ns | rule for the clock buffers: early phases fall early and rise together with the delayed ones; a project row holds guard_ns, the least over all switch gates and both edges, at 0.3 ns or more; pending row `integrator:spec:clock_guard` | open (not built) |
+
+S1 and S2 came from a second reading of the plan and the specification, with no simulation; both
+hold for the plan as written, since neither the startup bench nor the clock buffers are built. The
+shortest simulation that shows each needs the part itself (the bandgap core; the clock buffers),
+so each waits for its step.
