@@ -13,7 +13,7 @@ BUILD := build
 CASES := tests/cases/primitives.toml
 DAELITH := $(shell find daelith -name '*.py')
 
-.PHONY: all layouts signoff test unit pending lock clean
+.PHONY: all layouts signoff test unit extracted pending lock clean
 
 all: signoff pending
 
@@ -36,7 +36,11 @@ signoff: layouts
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q
 
-test: unit signoff pending
+# tests on `signoff extract` netlists of the built layouts
+extracted: layouts
+	$(PY) -m pytest -q tests/extracted
+
+test: unit extracted signoff pending
 
 pending:
 	@echo "--- signoff/pending: figures not met and items not built"
