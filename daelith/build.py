@@ -20,6 +20,7 @@ from daelith import tech
 from daelith.magic import MagicError, Tcl, run_magic, zero_gds_dates
 from daelith.netlist import NetlistError
 from daelith.primitives import KINDS
+from daelith.primitives.kitcell import Kit
 from daelith.primitives.mos import ParameterError, probe
 
 
@@ -67,7 +68,8 @@ def build_cell(prim, out: Path) -> dict[str, Path]:
             shutil.rmtree(path)
         elif path.exists():
             path.unlink()
-    shapes = probe(prim.units(), out / "probe")
+    probe(prim.units(), out / "probe")   # every MOS unit in one Magic run, then from the cache
+    shapes = Kit(out / "probe")
     tcl = Tcl(name)
     prim.layout(tcl, shapes)
     if tcl.ports != prim.ports:

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from daelith import tech
-from daelith.magic import DONE_MARK, ERROR_MARK, UNIT_NM, MagicError, Rect, run_magic
+from daelith.magic import DONE_MARK, ERROR_MARK, MagicError, Rect, run_magic
 
 
 class ParameterError(ValueError):
@@ -94,16 +94,25 @@ class MosShape:
                         rs(data["column_li"]), rs(data["top_pads"]), rs(data["bottom_pads"]))
 
 
+LAMBDA_NM = 10
+"""sky130A's Magic lambda; a .mag file's magscale divides it into its units."""
+
+
 def read_mag(path: Path) -> dict[str, list[Rect]]:
-    """The rectangles of each layer of a .mag file, in nm."""
+    """The rectangles of each layer of a .mag file, in nm (its magscale honoured)."""
     layers: dict[str, list[Rect]] = {}
     current = None
+    unit_nm = LAMBDA_NM
     for line in path.read_text().splitlines():
-        if line.startswith("<< "):
+        if line.startswith("magscale "):
+            num, den = (int(v) for v in line.split()[1:3])
+            if (LAMBDA_NM * num) % den:
+                raise MagicError(f"{path}: magscale {num} {den} is off the nm grid")
+            unit_nm = LAMBDA_NM * num // den
+        elif line.startswith("<< "):
             current = line[3:-3].strip()
-            continue
-        if line.startswith("rect ") and current is not None:
-            x0, y0, x1, y1 = (int(v) * UNIT_NM for v in line.split()[1:5])
+        elif line.startswith("rect ") and current is not None:
+            x0, y0, x1, y1 = (int(v) * unit_nm for v in line.split()[1:5])
             layers.setdefault(current, []).append(Rect(x0, y0, x1, y1))
     return layers
 

@@ -133,3 +133,19 @@ width_um = 0.8
 device = "pfet_01v8"
 device_w_um = 4.0
 device_l_um = 1.0
+
+[[cell]]
+name = "mim_array_integrator_side"
+kind = "MimArray"
+unit_w_um = 6.92
+unit_l_um = 6.92
+groups = { CSA = 10, CSB = 10, CF = 20, CDAC = 10 }
+columns = 10
+
+[[cell]]
+name = "mim_array_1to4"
+kind = "MimArray"
+unit_w_um = 4.0
+unit_l_um = 4.0
+groups = { CA = 2, CB = 8 }
+columns = 5
