@@ -124,6 +124,15 @@ class Tcl:
             f"daelith_gencell {instance} sky130::{kit_device} {{{flat}}} "
             f"{bbox.x0 // UNIT_NM} {bbox.y0 // UNIT_NM} {bbox.x1 // UNIT_NM} {bbox.y1 // UNIT_NM}")
 
+    def fixed_device(self, instance: str, kit_device: str, bbox: Rect) -> None:
+        """Place one of the kit's fixed devices (nx 1 ny 1) so that its box lands on `bbox`.
+
+        The generator places the kit's own cell from $PDK_ROOT; it is made read-only here, since
+        `writeall force` would otherwise write it back into the kit.
+        """
+        self.gencell(instance, kit_device, {"nx": 1, "ny": 1}, bbox)
+        self._body.append(f"cellname writeable [instance list celldef {instance}] false")
+
     def port(self, name: str, layer: str, rect: Rect) -> None:
         """A label on metal in the top cell, made a port; ports are numbered in call order."""
         if not _NAME.match(name):

@@ -19,6 +19,13 @@ DEVICES = {
 """MOS devices a primitive may use: the kit's model name, the well it sits in, its least width
 (difftap.2: 0.42 um for a transistor's diffusion)."""
 
+PNP_DEVICES = {
+    "pnp_05v5_W3p40L3p40": {"kit_name": "sky130_fd_pr__pnp_05v5_W3p40L3p40",
+                            "emitter_w_nm": 3400, "emitter_l_nm": 3400},
+}
+"""Vertical PNPs a PnpArray may use: the kit's fixed device (its generator places the kit's cell
+sky130_fd_pr__rf_pnp_05v5_W3p40L3p40) and its emitter, 3.4 by 3.4 um (the kit's model name)."""
+
 L_MIN_NM = 150        # poly.1a: least gate length of a 1.8 V transistor
 NF_MAX = 32           # the project's bound on fingers in one generator call
 

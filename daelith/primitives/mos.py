@@ -95,15 +95,26 @@ class MosShape:
 
 
 def read_mag(path: Path) -> dict[str, list[Rect]]:
-    """The rectangles of each layer of a .mag file, in nm."""
+    """The rectangles of each layer of a .mag file, in nm.
+
+    A file with `magscale 1 2` counts in Magic's internal units (5 nm); one without it counts in
+    lambda (10 nm in sky130A), as Magic writes a cell whose coordinates are all even.
+    """
     layers: dict[str, list[Rect]] = {}
     current = None
+    scale_nm = 2 * UNIT_NM
     for line in path.read_text().splitlines():
+        if line.startswith("magscale "):
+            num, den = (int(v) for v in line.split()[1:3])
+            if (2 * UNIT_NM * num) % den:
+                raise MagicError(f"{path}: magscale {num} {den} is off the {UNIT_NM} nm grid")
+            scale_nm = 2 * UNIT_NM * num // den
+            continue
         if line.startswith("<< "):
             current = line[3:-3].strip()
             continue
         if line.startswith("rect ") and current is not None:
-            x0, y0, x1, y1 = (int(v) * UNIT_NM for v in line.split()[1:5])
+            x0, y0, x1, y1 = (int(v) * scale_nm for v in line.split()[1:5])
             layers.setdefault(current, []).append(Rect(x0, y0, x1, y1))
     return layers
 
@@ -155,10 +166,15 @@ def shape_from_mag(layers: dict[str, list[Rect]], unit: MosUnit) -> MosShape:
                     tuple(sorted(bottom, key=lambda r: r.x0)))
 
 
-def probe(units: list[MosUnit], cache_dir: Path) -> dict[MosUnit, MosShape]:
-    """Draw each unit once with the kit's generator and read its shape (cached by its key)."""
+def probe(units: list, cache_dir: Path) -> dict:
+    """Draw each unit once with the kit's generator and read its shape (cached by its key).
+
+    MOS units are drawn here; the kit's fixed devices (daelith.primitives.fixed) are placed and
+    read by probe_fixed."""
     cache_dir.mkdir(parents=True, exist_ok=True)
-    shapes: dict[MosUnit, MosShape] = {}
+    from daelith.primitives.fixed import FixedUnit, probe_fixed  # here: fixed imports this module
+    shapes: dict = probe_fixed([u for u in units if isinstance(u, FixedUnit)], cache_dir)
+    units = [u for u in units if not isinstance(u, FixedUnit)]
     missing = []
     for unit in dict.fromkeys(units):
         cached = cache_dir / f"{unit.key}.json"
