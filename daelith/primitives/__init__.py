@@ -3,8 +3,10 @@ from daelith.primitives.cascode_mirror import CascodeMirror
 from daelith.primitives.diff_pair import DiffPair
 from daelith.primitives.guard_ring import GuardRing
 from daelith.primitives.guard_ring_cell import GuardRingCell
+from daelith.primitives.pnp_array import PnpArray
 
-KINDS = {"DiffPair": DiffPair, "CascodeMirror": CascodeMirror, "GuardRing": GuardRingCell}
+KINDS = {"DiffPair": DiffPair, "CascodeMirror": CascodeMirror, "GuardRing": GuardRingCell,
+         "PnpArray": PnpArray}
 """Cell kinds a cases file may name."""
 
-__all__ = ["CascodeMirror", "DiffPair", "GuardRing", "GuardRingCell", "KINDS"]
+__all__ = ["CascodeMirror", "DiffPair", "GuardRing", "GuardRingCell", "KINDS", "PnpArray"]

@@ -133,3 +133,19 @@ width_um = 0.8
 device = "pfet_01v8"
 device_w_um = 4.0
 device_l_um = 1.0
+
+[[cell]]
+name = "pnp_array_1to8"
+kind = "PnpArray"
+device = "pnp_05v5_W3p40L3p40"
+ratio = 8
+grid = 3
+dummy_ring = false
+
+[[cell]]
+name = "pnp_array_1to8_dummies"
+kind = "PnpArray"
+device = "pnp_05v5_W3p40L3p40"
+ratio = 8
+grid = 3
+dummy_ring = true

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from daelith.magic import Rect
-from daelith.primitives import CascodeMirror, DiffPair, GuardRing, GuardRingCell
+from daelith.primitives import CascodeMirror, DiffPair, GuardRing, GuardRingCell, PnpArray
 from daelith.primitives.mos import ParameterError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -39,6 +39,16 @@ BAD = [
     ("kit nokit", lambda: DiffPair("c", kit="nokit"), ["kit", "nokit"]),
     ("kit nokit for a mirror", lambda: CascodeMirror("c", kit="nokit"), ["kit", "nokit"]),
     ("kit nokit for a ring", lambda: GuardRingCell("c", kit="nokit"), ["kit", "nokit"]),
+    ("kit nokit for a PNP array", lambda: PnpArray("c", kit="nokit"), ["kit", "nokit"]),
+    ("PNP ratio other than 1:8 on 3 x 3", lambda: PnpArray("c", ratio=4), ["ratio", "4"]),
+    ("PNP ratio 1:9 on 3 x 3", lambda: PnpArray("c", ratio=9), ["ratio", "9"]),
+    ("PNP grid with no centre unit", lambda: PnpArray("c", grid=4, ratio=15), ["grid", "4"]),
+    ("PNP grid other than 3 x 3", lambda: PnpArray("c", grid=5, ratio=24), ["grid", "5"]),
+    ("PNP ratio not a whole number", lambda: PnpArray("c", ratio=8.0), ["ratio", "8.0"]),
+    ("PNP device the array doesn't draw", lambda: PnpArray("c", device="pnp_05v5_W0p68L0p68"),
+     ["device", "pnp_05v5_W0p68L0p68"]),
+    ("PNP dummy ring not true or false", lambda: PnpArray("c", dummy_ring="yes"),
+     ["dummy_ring", "yes"]),
 ]
 
 

@@ -6,7 +6,7 @@ report.json and spec/values.csv of that run), on the tree of the commit that add
 
 ## Test layouts
 
-All twelve are cells of signoff/primitives.toml, built from tests/cases/primitives.toml by
+All fourteen are cells of signoff/primitives.toml, built from tests/cases/primitives.toml by
 `python -m daelith.build`; each passed the kit's DRC (KLayout deck and Magic's full rules), LVS
 with pins and sizes, and extraction in that run. Area and wiring capacitance are signoff's figures.
 
@@ -24,6 +24,11 @@ with pins and sizes, and extraction in that run. Area and wiring capacitance are
 | guard_ring_p_20x8 | GuardRing | p-tap ring 0.41 um wide, inside 20 x 8 um, around nfet 1/0.15 | 191.1 | 1.2 |
 | guard_ring_n_8x8 | GuardRing | n-tap ring in an n-well, 0.5 um wide, inside 8 x 8 um, around pfet 2/0.5 | 87.6 | 14.8 |
 | guard_ring_n_10x10 | GuardRing | n-tap ring in an n-well, 0.8 um wide, inside 10 x 10 um, around pfet 4/1 | 143.0 | 22.3 |
+| pnp_array_1to8 | PnpArray | pnp_05v5_W3p40L3p40, 1:8 on 3 x 3, no dummies | 383.4 | 41.4 |
+| pnp_array_1to8_dummies | PnpArray | pnp_05v5_W3p40L3p40, 1:8 on 3 x 3, a ring of 16 dummies | 1053.7 | 64.0 |
+
+The two PnpArray rows come from `signoff run signoff/primitives.toml -j 2` of 2026-12-20 on
+branch pnp-array (signoff 1.6c); the others from the run named above.
 
 "n x w/l" is n fingers of w by l in one call of the kit's generator (a unit).
 
@@ -53,6 +58,38 @@ two channels are joined by metal 3 jumpers beside the rows; the body strap lands
 Magic writes the GDS creation date as asked (`gds datestamp 0`) but takes the modification date
 from the clock, so two builds differ in those bytes; the build sets them to 1970-01-01, and the
 same parameters then give byte-identical Tcl and GDS (tests/unit/test_build.py).
+
+## The PNP array
+
+PnpArray places the kit's vertical PNP (pnp_05v5_W3p40L3p40) with the kit's generator, one unit
+a call (`nx 1 ny 1`), which places the kit's cell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 from its
+mag library: a 3.4 x 3.4 um emitter with metal 1, an n-tap base ring and a p-tap collector ring,
+both in li1 only. The units sit at the kit's own array pitch, 6.44 um, where neighbouring
+collector rings abut. E1 is the centre unit, E8 the eight around it; both centroids are the
+array's centre (tests/unit/test_pnp_array.py, exact in nm). The layout code reads the rings and
+the emitter from the kit's cell (daelith.primitives.fixed.probe_fixed: placed once, flattened,
+read back) and refuses a cell that is not the square of rings it expects.
+
+- B: mcons and metal 1 over every base ring, and metal 1 bridges between neighbours across the
+  shared collector rings, which stay in li1 inside the array.
+- C: the outermost collector ring gets mcons and a closed ring of metal 1. It is the array's guard
+  ring (a closed p-tap ring with contacts and metal 1 around every unit); a GuardRing outside it
+  would be a second p-tap ring on the same net, so none is drawn.
+- E8: via1 and a metal 2 pad on each outer emitter, joined by a metal 2 ring; E1: via1, a metal 2
+  pad, via2 and a metal 3 strip to the north edge.
+- Dummies (pnp_array_1to8_dummies): emitter tied to base with a metal 1 plate, base on B. They
+  never conduct (VEB = 0) whatever B and C are, their n-wells sit at the active bases' potential,
+  and LVS matches them as 16 devices C B B, which the schematic lists.
+
+LVS (signoff's netgen) sees one device on E1 and eight in parallel on E8 (and 16 on B). The
+extracted E8 group against 8 x E1 (tests/extracted/test_pnp_array_extracted.py): 8 units and
+92.48 um2 against 1 unit and 11.56 um2 in both test layouts, 0.00% off in count and area. Magic's
+netlist gives these fixed devices no area of their own: the area is read from the model name,
+which Magic gives only to an emitter drawn within 0.01 um2 of 11.56 um2.
+
+Magic's `writeall force` writes every cell back where it was read from, and the kit's cell is
+read from $PDK_ROOT: Tcl.fixed_device makes it read-only first (Magic then prints "Could not
+write file" for it), and a test checks that a build leaves the kit's file as it was.
 
 ## Matching
 
@@ -93,5 +130,6 @@ not follow the pfet's threshold across corners, and leaves the mirror in triode 
 
 ## Not yet
 
-The pending list (signoff/pending) holds the primitives still to build (MiM, PNP and resistor
-arrays, shielded routes), the layout check and its faults. Nothing of the above was waived.
+The pending list (signoff/pending) holds the primitives still to build (MiM and resistor arrays,
+shielded routes; its PNP array row is left for the lead to drop), the layout check and its
+faults. Nothing of the above was waived.
