@@ -4,9 +4,11 @@ from daelith.primitives.diff_pair import DiffPair
 from daelith.primitives.guard_ring import GuardRing
 from daelith.primitives.guard_ring_cell import GuardRingCell
 from daelith.primitives.mim_array import MimArray
+from daelith.primitives.pnp_array import PnpArray
 
 KINDS = {"DiffPair": DiffPair, "CascodeMirror": CascodeMirror, "GuardRing": GuardRingCell,
-         "MimArray": MimArray}
+         "MimArray": MimArray, "PnpArray": PnpArray}
 """Cell kinds a cases file may name."""
 
-__all__ = ["CascodeMirror", "DiffPair", "GuardRing", "GuardRingCell", "KINDS", "MimArray"]
+__all__ = ["CascodeMirror", "DiffPair", "GuardRing", "GuardRingCell", "KINDS", "MimArray",
+           "PnpArray"]

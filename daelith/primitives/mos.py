@@ -164,10 +164,15 @@ def shape_from_mag(layers: dict[str, list[Rect]], unit: MosUnit) -> MosShape:
                     tuple(sorted(bottom, key=lambda r: r.x0)))
 
 
-def probe(units: list[MosUnit], cache_dir: Path) -> dict[MosUnit, MosShape]:
-    """Draw each unit once with the kit's generator and read its shape (cached by its key)."""
+def probe(units: list, cache_dir: Path) -> dict:
+    """Draw each unit once with the kit's generator and read its shape (cached by its key).
+
+    MOS units are drawn here; the kit's fixed devices (daelith.primitives.fixed) are placed and
+    read by probe_fixed."""
     cache_dir.mkdir(parents=True, exist_ok=True)
-    shapes: dict[MosUnit, MosShape] = {}
+    from daelith.primitives.fixed import FixedUnit, probe_fixed  # here: fixed imports this module
+    shapes: dict = probe_fixed([u for u in units if isinstance(u, FixedUnit)], cache_dir)
+    units = [u for u in units if not isinstance(u, FixedUnit)]
     missing = []
     for unit in dict.fromkeys(units):
         cached = cache_dir / f"{unit.key}.json"

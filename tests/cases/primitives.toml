@@ -149,3 +149,19 @@ unit_w_um = 4.0
 unit_l_um = 4.0
 groups = { CA = 2, CB = 8 }
 columns = 5
+
+[[cell]]
+name = "pnp_array_1to8"
+kind = "PnpArray"
+device = "pnp_05v5_W3p40L3p40"
+ratio = 8
+grid = 3
+dummy_ring = false
+
+[[cell]]
+name = "pnp_array_1to8_dummies"
+kind = "PnpArray"
+device = "pnp_05v5_W3p40L3p40"
+ratio = 8
+grid = 3
+dummy_ring = true
