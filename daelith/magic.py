@@ -134,6 +134,15 @@ class Tcl:
         self._body.append(f"{_box(rect)}; label {name} FreeSans 0.1um 0 0 0 c {layer}; "
                           f"port make {len(self._ports)}")
 
+    def label(self, name: str, layer: str, rect: Rect) -> None:
+        """A label on metal in the top cell that names an inner net (no port), so that the
+        extracted netlist keeps the name."""
+        if not _NAME.match(name):
+            raise ValueError(f"label name {name!r} is not a plain identifier")
+        if name in self._ports:
+            raise ValueError(f"label {name} is a port's name")
+        self._body.append(f"{_box(rect)}; label {name} FreeSans 0.1um 0 0 0 c {layer}")
+
     @property
     def ports(self) -> list[str]:
         return list(self._ports)

@@ -3,8 +3,10 @@ from daelith.primitives.cascode_mirror import CascodeMirror
 from daelith.primitives.diff_pair import DiffPair
 from daelith.primitives.guard_ring import GuardRing
 from daelith.primitives.guard_ring_cell import GuardRingCell
+from daelith.primitives.res_array import ResArray
 
-KINDS = {"DiffPair": DiffPair, "CascodeMirror": CascodeMirror, "GuardRing": GuardRingCell}
+KINDS = {"DiffPair": DiffPair, "CascodeMirror": CascodeMirror, "GuardRing": GuardRingCell,
+         "ResArray": ResArray}
 """Cell kinds a cases file may name."""
 
-__all__ = ["CascodeMirror", "DiffPair", "GuardRing", "GuardRingCell", "KINDS"]
+__all__ = ["CascodeMirror", "DiffPair", "GuardRing", "GuardRingCell", "KINDS", "ResArray"]

@@ -54,6 +54,14 @@ class MosUnit:
     def key(self) -> str:
         return f"{self.device}_w{self.w_nm}_l{self.l_nm}_nf{self.nf}"
 
+    def read_shape(self, layers: dict[str, list[Rect]]) -> "MosShape":
+        """The unit's shape, read from the generator's cell (for `probe`)."""
+        return shape_from_mag(layers, self)
+
+    @staticmethod
+    def shape_from_json(data: dict) -> "MosShape":
+        return MosShape.from_json(data)
+
     def gencell_params(self) -> dict[str, object]:
         """The generator's parameters: no guard ring of its own, gate contacts on li only,
         metal 1 over every source and drain column."""
@@ -155,15 +163,19 @@ def shape_from_mag(layers: dict[str, list[Rect]], unit: MosUnit) -> MosShape:
                     tuple(sorted(bottom, key=lambda r: r.x0)))
 
 
-def probe(units: list[MosUnit], cache_dir: Path) -> dict[MosUnit, MosShape]:
-    """Draw each unit once with the kit's generator and read its shape (cached by its key)."""
+def probe(units: list, cache_dir: Path) -> dict:
+    """Draw each unit once with the kit's generator and read its shape (cached by its key).
+
+    A unit is anything with `key`, `kit_name`, `gencell_params()`, `read_shape(layers)` and
+    `shape_from_json(data)`: a MosUnit here, a ResUnit in daelith.primitives.res.
+    """
     cache_dir.mkdir(parents=True, exist_ok=True)
-    shapes: dict[MosUnit, MosShape] = {}
+    shapes: dict = {}
     missing = []
     for unit in dict.fromkeys(units):
         cached = cache_dir / f"{unit.key}.json"
         if cached.is_file():
-            shapes[unit] = MosShape.from_json(json.loads(cached.read_text()))
+            shapes[unit] = unit.shape_from_json(json.loads(cached.read_text()))
         else:
             missing.append(unit)
     if not missing:
@@ -189,7 +201,7 @@ def probe(units: list[MosUnit], cache_dir: Path) -> dict[MosUnit, MosShape]:
         for unit in missing:
             if unit.key not in cells:
                 raise MagicError(f"the probe drew no cell for {unit.key}")
-            shape = shape_from_mag(read_mag(work / f"{cells[unit.key]}.mag"), unit)
+            shape = unit.read_shape(read_mag(work / f"{cells[unit.key]}.mag"))
             (cache_dir / f"{unit.key}.json").write_text(json.dumps(shape.to_json()) + "\n")
             shapes[unit] = shape
     return shapes

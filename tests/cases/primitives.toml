@@ -133,3 +133,30 @@ width_um = 0.8
 device = "pfet_01v8"
 device_w_um = 4.0
 device_l_um = 1.0
+
+[[cell]]
+name = "res_array_w0p35_1to4"
+kind = "ResArray"
+width_um = 0.35
+unit_l_um = 4.0
+segments = 1
+ratio = 4
+dummies_a_side = 1
+
+[[cell]]
+name = "res_array_w0p69_1to9"
+kind = "ResArray"
+width_um = 0.69
+unit_l_um = 6.0
+segments = 2
+ratio = 9
+dummies_a_side = 1
+
+[[cell]]
+name = "res_array_w1p41_1to4"
+kind = "ResArray"
+width_um = 1.41
+unit_l_um = 8.0
+segments = 2
+ratio = 4
+dummies_a_side = 2

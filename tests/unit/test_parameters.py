@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from daelith.magic import Rect
-from daelith.primitives import CascodeMirror, DiffPair, GuardRing, GuardRingCell
+from daelith.primitives import CascodeMirror, DiffPair, GuardRing, GuardRingCell, ResArray
 from daelith.primitives.mos import ParameterError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -39,6 +39,18 @@ BAD = [
     ("kit nokit", lambda: DiffPair("c", kit="nokit"), ["kit", "nokit"]),
     ("kit nokit for a mirror", lambda: CascodeMirror("c", kit="nokit"), ["kit", "nokit"]),
     ("kit nokit for a ring", lambda: GuardRingCell("c", kit="nokit"), ["kit", "nokit"]),
+    ("resistor width xhigh_po lacks", lambda: ResArray("c", width_um=0.5), ["width_um", "0.5"]),
+    ("resistor width the project does not use", lambda: ResArray("c", width_um=2.85),
+     ["width_um", "2.85"]),
+    ("zero resistor segments", lambda: ResArray("c", segments=0), ["segments", "0"]),
+    ("resistor counts that can't share a centroid", lambda: ResArray("c", segments=1, ratio=3),
+     ["segments = 1", "ratio = 3"]),
+    ("resistor ratio of 0", lambda: ResArray("c", ratio=0), ["ratio", "0"]),
+    ("resistor row without dummy", lambda: ResArray("c", dummies_a_side=0),
+     ["dummies_a_side", "0"]),
+    ("kit nokit for a resistor array", lambda: ResArray("c", kit="nokit"), ["kit", "nokit"]),
+    ("resistor length under the kit's least", lambda: ResArray("c", unit_l_um=0.4),
+     ["unit_l_um", "0.4"]),
 ]
 
 
