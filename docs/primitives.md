@@ -3,10 +3,12 @@
 The primitives signed off so far, their test layouts and what the sign-off measured of them.
 Figures come from the run `make test` of 2026-12-20 (signoff 1.6c; build/signoff/primitives/
 report.json and spec/values.csv of that run), on the tree of the commit that adds this report.
+The ResArray rows come from `signoff run signoff/primitives.toml -j 2` of 2026-12-20 on the
+tree of the commit that adds them (SIGNOFF PASS, all fifteen cells).
 
 ## Test layouts
 
-All twelve are cells of signoff/primitives.toml, built from tests/cases/primitives.toml by
+All fifteen are cells of signoff/primitives.toml, built from tests/cases/primitives.toml by
 `python -m daelith.build`; each passed the kit's DRC (KLayout deck and Magic's full rules), LVS
 with pins and sizes, and extraction in that run. Area and wiring capacitance are signoff's figures.
 
@@ -24,6 +26,9 @@ with pins and sizes, and extraction in that run. Area and wiring capacitance are
 | guard_ring_p_20x8 | GuardRing | p-tap ring 0.41 um wide, inside 20 x 8 um, around nfet 1/0.15 | 191.1 | 1.2 |
 | guard_ring_n_8x8 | GuardRing | n-tap ring in an n-well, 0.5 um wide, inside 8 x 8 um, around pfet 2/0.5 | 87.6 | 14.8 |
 | guard_ring_n_10x10 | GuardRing | n-tap ring in an n-well, 0.8 um wide, inside 10 x 10 um, around pfet 4/1 | 143.0 | 22.3 |
+| res_array_w0p35_1to4 | ResArray | xhigh_po_0p35, A 1 and B 4 segments of 0.35 x 4 um, 1 dummy an end | 107.7 | 8.6 |
+| res_array_w0p69_1to9 | ResArray | xhigh_po_0p69, A 2 and B 18 segments of 0.69 x 6 um, 1 dummy an end | 447.8 | 36.2 |
+| res_array_w1p41_1to4 | ResArray | xhigh_po_1p41, A 2 and B 8 segments of 1.41 x 8 um, 2 dummies an end | 516.5 | 30.1 |
 
 "n x w/l" is n fingers of w by l in one call of the kit's generator (a unit).
 
@@ -91,7 +96,53 @@ mirror's error at ff -40 C was 42.7% with VC = 0.9 V, 4.3% with 0.6 V and 1.02% 
 (0.15 um cascodes), and 2.8% with 0.4 V once its cascodes were 0.5 um long: a fixed bias does
 not follow the pfet's threshold across corners, and leaves the mirror in triode at one of them.
 
+## Resistor arrays
+
+ResArray draws two resistors, A of `segments` unit segments and B of `ratio * segments`, in one
+row. Each segment is one call of the kit's generator (sky130::sky130_fd_pr__res_xhigh_po_WpWW,
+`guard 0`); its body and heads are read from the cell the generator draws
+(daelith.primitives.res). The order is a palindrome with A's segments spread evenly through
+each half (2 A in 20 stand at places 5 and 14, counted from 0, not together in the middle), so both centroids
+are the row's centre to the nm; with both counts odd no order can, and the parameters are
+refused. A dummy segment stands at each end (`dummies_a_side`), with both heads tied in li1 to
+the p-tap ring and its body over the same substrate: every terminal on SUB, so LVS drops the
+dummies as shorted devices (the schematic lists them too, XRDUM).
+
+Each resistor runs in series left to right, its links alternating between the channel above
+the row and the one below (B starts below, A above). Every head drops a li1 stub as wide as the
+segment straight out to its own net's metal 1 track; a track joins the ends of one net only,
+so a link that jumps over the other resistor's segments crosses their stubs in li1 and nothing
+on metal 1. Links that do not overlap share a track level. The ends A1 A2 B1 B2 are metal 1
+tracks across the whole row, so the level above can land a via anywhere on them; SUB is the
+ring. The link nets are labelled in the top cell (A_link1, B_link1, ...), and the extracted
+netlist keeps them. Widths: 0.35, 0.69 and 1.41 um, the kit widths of the architecture's
+conditions, each in a test layout; 2.85 and 5.73 exist in the kit but are refused until the
+project uses them. Lengths from the kit's least, 0.5 um, in steps of 0.01 um (the generator
+centres the body on its origin).
+
+![res_array_w0p69_1to9](pictures/res_array_w0p69_1to9.png)
+
+res_array_w0p69_1to9: 22 segments, the two A segments at the seventh and sixteenth places (the
+dummies counted); A1 and A2 on the tracks above the row, B1 and B2 below, the links between them.
+
+| cell | R_A (kohm) | R_B (kohm) | R_B / R_A | segment ratio | error (%) |
+|---|---|---|---|---|---|
+| res_array_w0p35_1to4 | 22.857 | 91.429 | 4.00000 | 4 | 0.0000 |
+| res_array_w0p69_1to9 | 34.783 | 313.043 | 9.00000 | 9 | 0.0000 |
+| res_array_w1p41_1to4 | 22.695 | 90.780 | 4.00000 | 4 | 0.0000 |
+
+These are the bodies alone (rs L / W, rs = 2000 ohm/sq read from the kit's nominal resistor
+parameters), summed along each resistor from its first port to its second through the devices
+of `signoff extract` (tests/extracted/test_res_array_extracted.py, within 1%): they show that
+the extracted chains hold the segment counts and sizes, not how well the ratio holds on
+silicon. The heads and the kit's width correction scale A and B alike. What does not scale is
+the li1 of the stubs (12.8 ohm/sq in the kit's Magic technology): counting the squares of the
+drawn stubs, from each head to its track's middle, gives 0.04 to 0.41 kohm a resistor, which
+moves R_B / R_A by -0.04 to -0.07% (an estimate; the mcons are left out). The sign-off extracts
+capacitance only (parasitics "c"), so no run here measures it yet.
+
 ## Not yet
 
-The pending list (signoff/pending) holds the primitives still to build (MiM, PNP and resistor
-arrays, shielded routes), the layout check and its faults. Nothing of the above was waived.
+The pending list (signoff/pending) holds the primitives still to build (MiM and PNP arrays,
+shielded routes; its res_array row goes when this branch is taken in), the layout check and
+its faults. Nothing of the above was waived.
