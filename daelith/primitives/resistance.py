@@ -40,8 +40,8 @@ def xhigh_po_sheet_ohm() -> float:
         raise ParameterError(f"the kit's resistor parameters {path} are missing")
     key = "sw_sky130_fd_pr__res_xhigh_po_rs"
     num = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
-    match = re.search(rf"^\.param\s+{key}\s*=\s*\{{\s*{num}\s*\+\s*corner_factor\s*\*\s*{num}\s*\}}",
-                      path.read_text(), re.MULTILINE)
+    form = rf"^\.param\s+{key}\s*=\s*\{{\s*{num}\s*\+\s*corner_factor\s*\*\s*{num}\s*\}}"
+    match = re.search(form, path.read_text(), re.MULTILINE)
     if match is None:
         raise ParameterError(f"{path} gives no {key}")
     rs = float(match.group(1)) + float(match.group(2))

@@ -14,8 +14,8 @@ import pytest
 from daelith.primitives.resistance import chain_ohm, check_ratio, xhigh_po_sheet_ohm
 
 ROOT = Path(__file__).resolve().parents[2]
-CASES = [c for c in tomllib.loads((ROOT / "tests" / "cases" / "primitives.toml").read_text())["cell"]
-         if c["kind"] == "ResArray"]
+ALL = tomllib.loads((ROOT / "tests" / "cases" / "primitives.toml").read_text())["cell"]
+CASES = [c for c in ALL if c["kind"] == "ResArray"]
 
 
 @pytest.mark.parametrize("case", CASES, ids=[c["name"] for c in CASES])

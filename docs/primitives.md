@@ -102,11 +102,11 @@ ResArray draws two resistors, A of `segments` unit segments and B of `ratio * se
 row. Each segment is one call of the kit's generator (sky130::sky130_fd_pr__res_xhigh_po_WpWW,
 `guard 0`); its body and heads are read from the cell the generator draws
 (daelith.primitives.res). The order is a palindrome with A's segments spread evenly through
-each half (2 A in 20 stand at places 5 and 14, counted from 0, not together in the middle), so both centroids
-are the row's centre to the nm; with both counts odd no order can, and the parameters are
-refused. A dummy segment stands at each end (`dummies_a_side`), with both heads tied in li1 to
-the p-tap ring and its body over the same substrate: every terminal on SUB, so LVS drops the
-dummies as shorted devices (the schematic lists them too, XRDUM).
+each half (2 A in 20 stand at places 5 and 14, counted from 0, not together in the middle), so
+both centroids are the row's centre to the nm; with both counts odd no order can, and the
+parameters are refused. A dummy segment stands at each end (`dummies_a_side`), with both heads
+tied in li1 to the p-tap ring and its body over the same substrate: every terminal on SUB, so
+LVS drops the dummies as shorted devices (the schematic lists them too, XRDUM).
 
 Each resistor runs in series left to right, its links alternating between the channel above
 the row and the one below (B starts below, A above). Every head drops a li1 stub as wide as the
