@@ -5,10 +5,11 @@ from daelith.primitives.guard_ring import GuardRing
 from daelith.primitives.guard_ring_cell import GuardRingCell
 from daelith.primitives.mim_array import MimArray
 from daelith.primitives.pnp_array import PnpArray
+from daelith.primitives.res_array import ResArray
 
 KINDS = {"DiffPair": DiffPair, "CascodeMirror": CascodeMirror, "GuardRing": GuardRingCell,
-         "MimArray": MimArray, "PnpArray": PnpArray}
+         "MimArray": MimArray, "PnpArray": PnpArray, "ResArray": ResArray}
 """Cell kinds a cases file may name."""
 
 __all__ = ["CascodeMirror", "DiffPair", "GuardRing", "GuardRingCell", "KINDS", "MimArray",
-           "PnpArray"]
+           "PnpArray", "ResArray"]

@@ -165,3 +165,30 @@ device = "pnp_05v5_W3p40L3p40"
 ratio = 8
 grid = 3
 dummy_ring = true
+
+[[cell]]
+name = "res_array_w0p35_1to4"
+kind = "ResArray"
+width_um = 0.35
+unit_l_um = 4.0
+segments = 1
+ratio = 4
+dummies_a_side = 1
+
+[[cell]]
+name = "res_array_w0p69_1to9"
+kind = "ResArray"
+width_um = 0.69
+unit_l_um = 6.0
+segments = 2
+ratio = 9
+dummies_a_side = 1
+
+[[cell]]
+name = "res_array_w1p41_1to4"
+kind = "ResArray"
+width_um = 1.41
+unit_l_um = 8.0
+segments = 2
+ratio = 4
+dummies_a_side = 2

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from daelith.magic import Rect
-from daelith.primitives import CascodeMirror, DiffPair, GuardRing, GuardRingCell, PnpArray
+from daelith.primitives import (CascodeMirror, DiffPair, GuardRing, GuardRingCell, PnpArray,
+                                ResArray)
 from daelith.primitives.mos import ParameterError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -49,6 +50,18 @@ BAD = [
      ["device", "pnp_05v5_W0p68L0p68"]),
     ("PNP dummy ring not true or false", lambda: PnpArray("c", dummy_ring="yes"),
      ["dummy_ring", "yes"]),
+    ("resistor width xhigh_po lacks", lambda: ResArray("c", width_um=0.5), ["width_um", "0.5"]),
+    ("resistor width the project does not use", lambda: ResArray("c", width_um=2.85),
+     ["width_um", "2.85"]),
+    ("zero resistor segments", lambda: ResArray("c", segments=0), ["segments", "0"]),
+    ("resistor counts that can't share a centroid", lambda: ResArray("c", segments=1, ratio=3),
+     ["segments = 1", "ratio = 3"]),
+    ("resistor ratio of 0", lambda: ResArray("c", ratio=0), ["ratio", "0"]),
+    ("resistor row without dummy", lambda: ResArray("c", dummies_a_side=0),
+     ["dummies_a_side", "0"]),
+    ("kit nokit for a resistor array", lambda: ResArray("c", kit="nokit"), ["kit", "nokit"]),
+    ("resistor length under the kit's least", lambda: ResArray("c", unit_l_um=0.4),
+     ["unit_l_um", "0.4"]),
 ]
 
 
