@@ -34,6 +34,7 @@ def test_no_row_covers_a_whole_check_of_a_configuration():
 
 def test_signed_off_primitives_are_off_the_list():
     keys = {k for k, _ in rows()}
-    for built in ("diff_pair", "cascode_mirror", "guard_ring"):
+    for built in ("diff_pair", "cascode_mirror", "guard_ring", "mim_array", "pnp_array",
+                  "res_array"):
         assert f"daelith:primitive:{built}" not in keys
     assert "primitives:*" not in keys

@@ -27,10 +27,13 @@ extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signe
 | DiffPair (4 test layouts) | from parameters | Python to Magic | pass | pass | offset sigma, 30 samples: met |
 | CascodeMirror (4 test layouts) | from parameters | Python to Magic | pass | pass | 1:4 ratio, 3 corners: met |
 | GuardRing (4 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
-| MimArray, PnpArray, ResArray, ShieldedRoute | not built | | | | |
+| MimArray (2 test layouts) | from parameters | Python to Magic | pass | pass | group ratios from the extracted netlist (no bench) |
+| PnpArray (2 test layouts) | from parameters | Python to Magic, the kit's fixed cell | pass | pass | E8/E1 from the extracted netlist (no bench) |
+| ResArray (3 test layouts) | from parameters | Python to Magic | pass | pass | R_B/R_A from the extracted netlist (no bench) |
+| ShieldedRoute | not built | | | | |
 | integrator, bandgap | not built | | | | |
 
-From the run `make test` of 2026-12-20 (signoff 1.6c): SIGNOFF PASS for signoff/primitives.toml.
+From `signoff run signoff/primitives.toml` of 2026-12-20 (signoff 1.6c): SIGNOFF PASS, 19 cells.
 What is not built or not met is in signoff/pending, which CI prints. Details: docs/primitives.md;
 the review of the plan and what answers each finding: docs/review.md.
 
@@ -58,8 +61,13 @@ Built files go to build/ and are never committed.
 | DiffPair | device, w_um, l_um, nf (fingers a unit), units_a_side, dummies_a_side (>= 1), pattern ABBA or ABAB | DA DB GA GB S B |
 | CascodeMirror | device, w_um, l_um, nf, ratio (1:N), ref_units, cascode_w_um, cascode_l_um, dummies_a_side | IN OUT VC S B |
 | GuardRing | kind (ptap, ntap), the box inside it, width | its net |
+| MimArray | unit_w_um, unit_l_um (2 to 30), groups {NAME: units}, columns | NAME_T NAME_B for each group, DUM, SUB |
+| PnpArray | device (pnp_05v5_W3p40L3p40), ratio (8), grid (3), dummy_ring | E1 E8 B C |
+| ResArray | width_um (0.35, 0.69, 1.41), unit_l_um, segments (of A), ratio, dummies_a_side | A1 A2 B1 B2 SUB |
 
 Every parameter is checked when the primitive is made: a width under the kit's least, a length
 under 0.15 um, zero fingers, an odd count where ABBA needs even, no dummy, an unknown device, a
-ratio of 0, an empty box, or a kit other than sky130A is refused with the parameter and its value
-named, and the build leaves no file of that cell behind.
+ratio of 0, an empty box, a MiM unit outside 2 to 30 um, group counts that can't share a
+centroid, a PNP ratio other than 1:8 on 3 x 3, a resistor width xhigh_po lacks, zero segments,
+or a kit other than sky130A is refused with the parameter and its value named, and the build
+leaves no file of that cell behind (tests/unit/test_parameters.py, tests/cases/bad/).

@@ -1,15 +1,13 @@
 # Daelith primitives: report
 
 The primitives signed off so far, their test layouts and what the sign-off measured of them.
-Figures come from the run `make test` of 2026-12-20 (signoff 1.6c; build/signoff/primitives/
-report.json and spec/values.csv of that run), on the tree of the commit that adds this report.
-The ResArray rows come from `signoff run signoff/primitives.toml -j 2` of 2026-12-20 on the
-tree of the commit that adds them (SIGNOFF PASS, all fifteen cells).
+Unless a line names another run, figures come from `signoff run signoff/primitives.toml -j 8`
+of 2026-12-20 (signoff 1.6c, SIGNOFF PASS, all nineteen cells; build/signoff/primitives/
+report.json and spec/values.csv of that run), on the tree of the commit that adds this text.
 
 ## Test layouts
 
-All fourteen are cells of signoff/primitives.toml, built from tests/cases/primitives.toml by
-All fifteen are cells of signoff/primitives.toml, built from tests/cases/primitives.toml by
+All nineteen are cells of signoff/primitives.toml, built from tests/cases/primitives.toml by
 `python -m daelith.build`; each passed the kit's DRC (KLayout deck and Magic's full rules), LVS
 with pins and sizes, and extraction in that run. Area and wiring capacitance are signoff's figures.
 
@@ -29,12 +27,11 @@ with pins and sizes, and extraction in that run. Area and wiring capacitance are
 | guard_ring_n_10x10 | GuardRing | n-tap ring in an n-well, 0.8 um wide, inside 10 x 10 um, around pfet 4/1 | 143.0 | 22.3 |
 | pnp_array_1to8 | PnpArray | pnp_05v5_W3p40L3p40, 1:8 on 3 x 3, no dummies | 383.4 | 41.4 |
 | pnp_array_1to8_dummies | PnpArray | pnp_05v5_W3p40L3p40, 1:8 on 3 x 3, a ring of 16 dummies | 1053.7 | 64.0 |
-
-The two PnpArray rows come from `signoff run signoff/primitives.toml -j 2` of 2026-12-20 on
-branch pnp-array (signoff 1.6c); the others from the run named above.
 | res_array_w0p35_1to4 | ResArray | xhigh_po_0p35, A 1 and B 4 segments of 0.35 x 4 um, 1 dummy an end | 107.7 | 8.6 |
 | res_array_w0p69_1to9 | ResArray | xhigh_po_0p69, A 2 and B 18 segments of 0.69 x 6 um, 1 dummy an end | 447.8 | 36.2 |
 | res_array_w1p41_1to4 | ResArray | xhigh_po_1p41, A 2 and B 8 segments of 1.41 x 8 um, 2 dummies an end | 516.5 | 30.1 |
+| mim_array_integrator_side | MimArray | cap_mim_m3_1, units 6.92 x 6.92 um (99.97 fF), CSA:CSB:CF:CDAC = 10:10:20:10, 10 columns, a ring of 34 dummies | 15418 | 883.2 |
+| mim_array_1to4 | MimArray | cap_mim_m3_1, units 4 x 4 um (34.4 fF), CA:CB = 2:8, 5 columns, a ring of 18 dummies | 2862 | 112.1 |
 
 "n x w/l" is n fingers of w by l in one call of the kit's generator (a unit).
 
@@ -179,11 +176,49 @@ drawn stubs, from each head to its track's middle, gives 0.04 to 0.41 kohm a res
 moves R_B / R_A by -0.04 to -0.07% (an estimate; the mcons are left out). The sign-off extracts
 capacitance only (parasitics "c"), so no run here measures it yet.
 
+## MiM arrays
+
+MimArray places the kit's cap_mim_m3_1 (bottom plate metal 3, top plate reached from metal 4)
+with the kit's generator, one unit a call. The core grid is filled in pairs of cells that mirror
+each other through its centre, handed out in row order to the group furthest behind its share,
+so every group's centroid is the centre to the nm and each group spreads over the array; a group
+of odd count takes the centre cell, which only a grid of odd rows and columns has, and counts
+that can't all meet the centre are refused (tests/unit/test_mim_array.py). A ring of dummy
+units surrounds the core: each joins its plates in metal 4 and ties to DUM. A p-tap ring (SUB)
+closes the array.
+
+Routing alternates between two kinds of channel under and over the rows. In a "top" channel
+every unit above and below sends a metal 4 tab from its top plate across the whole channel, with
+a via3 onto its group's metal 3 strap; in a "bottom" channel a metal 3 tab from its bottom plate
+crosses it, with a via2 onto its group's metal 2 strap. Every tab of a kind has the same length,
+so every unit of a group is wired alike. Straps of one net in several channels join through
+jumpers beside the array: metal 4 on the left for top nets, metal 3 on the right for bottom
+nets. Units stand 1.34 um apart from any metal 3 that is not their own plate (capm.11), and
+both kinds of channel have one height, so that rows keep one pitch: with channels of two
+heights the rows' y centroids missed the centre by 200 nm, which the test in nm caught.
+
+The unit: the kit's model gives 2 fF/um2 over (w + 0.15)(l + 0.15) um2, so 6.92 um squares are
+99.97 fF (daelith.primitives.mim_array.unit_capacitance_ff, reading the kit's nominal
+parameters). From `signoff extract` of mim_array_integrator_side (tests/extracted/
+test_mim_array_extracted.py):
+
+| group | units | devices (fF) | wiring between its plates (fF) | total / units (fF) |
+|---|---|---|---|---|
+| CSA | 10 | 999.7 | 50.7 | 105.04 |
+| CSB | 10 | 999.7 | 49.2 | 104.89 |
+| CF | 20 | 1999.4 | 99.9 | 104.96 |
+| CDAC | 10 | 999.7 | 51.4 | 105.11 |
+
+The groups' ratios follow their unit counts within 0.2%; the wiring between a unit's own plates
+(its metal 4 tab over the plate's edge, the straps beside the plates) adds about 5 fF a unit.
+Wiring between the groups' top nets, through straps that run side by side over the array, is
+37 to 40 fF a pair (CDAC_T to CF_T 39.5 fF): the integrator's layout will have to shield or
+order those straps, since the plan shields the virtual grounds. The array is large: 15418 um2 a
+side, and the eight channels between and around its seven rows take 57 of its 108 um of height
+(channel height: 1.34 um clear of each capm on both sides, and five strap slots).
+
 ## Not yet
 
-The pending list (signoff/pending) holds the primitives still to build (MiM and resistor arrays,
-shielded routes; its PNP array row is left for the lead to drop), the layout check and its
-faults. Nothing of the above was waived.
-The pending list (signoff/pending) holds the primitives still to build (MiM and PNP arrays,
-shielded routes; its res_array row goes when this branch is taken in), the layout check and
-its faults. Nothing of the above was waived.
+The pending list (signoff/pending) holds the primitive still to build (shielded routes), the
+layout check and its faults. Nothing of the above was waived. The arrays have no simulation
+bench of their own yet: their ratios are compared on the extracted netlists only.
