@@ -37,9 +37,9 @@ From `signoff run signoff/primitives.toml` of 2026-12-20 (signoff 1.6c): SIGNOFF
 What is not built or not met is in signoff/pending, which CI prints. Details: docs/primitives.md;
 the review of the plan and what answers each finding: docs/review.md.
 
-Cost: `bash .ci/run` on a clean clone took 64 s on this 8-core machine (venv set-up, 76 tests in
-14 s, 12 layouts built, sign-off), of which
-`signoff run signoff/primitives.toml -j 8` took 12.7 s (runs of 2026-12-20 at commit 7e2806e,
+Cost: `bash .ci/run` on a clean clone took 138 s on this 8-core machine (venv set-up, 216 unit
+tests in 35 s, 19 layouts built, extracted-netlist tests, sign-off), of which
+`signoff run signoff/primitives.toml -j 8` took 17.4 s (runs of 2026-12-20 at commit 69633a9,
 signoff 1.6c).
 
 ## Where things are
