@@ -6,10 +6,12 @@ from daelith.primitives.guard_ring_cell import GuardRingCell
 from daelith.primitives.mim_array import MimArray
 from daelith.primitives.pnp_array import PnpArray
 from daelith.primitives.res_array import ResArray
+from daelith.primitives.shielded_route import ShieldedRoute, ShieldedRouteCell
 
 KINDS = {"DiffPair": DiffPair, "CascodeMirror": CascodeMirror, "GuardRing": GuardRingCell,
-         "MimArray": MimArray, "PnpArray": PnpArray, "ResArray": ResArray}
+         "MimArray": MimArray, "PnpArray": PnpArray, "ResArray": ResArray,
+         "ShieldedRoute": ShieldedRouteCell}
 """Cell kinds a cases file may name."""
 
 __all__ = ["CascodeMirror", "DiffPair", "GuardRing", "GuardRingCell", "KINDS", "MimArray",
-           "PnpArray", "ResArray"]
+           "PnpArray", "ResArray", "ShieldedRoute", "ShieldedRouteCell"]

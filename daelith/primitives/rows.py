@@ -44,11 +44,13 @@ class Row:
 
 @dataclass
 class Drawn:
-    """What a drawing put where: unit boxes by role, strap rectangles by net, the ring."""
+    """What a drawing put where: unit boxes by role, strap rectangles by net, the ring, and
+    each unit's diffusion."""
 
     units: list[tuple[Place, Rect]] = field(default_factory=list)
     straps: dict[str, list[Rect]] = field(default_factory=dict)
     ring: GuardRing | None = None
+    diffs: list[Rect] = field(default_factory=list)
 
 
 def _gate_connector_nm(shape: MosShape) -> int:
@@ -106,6 +108,7 @@ def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: 
             ox, oy = x_ll - shape.bbox.x0, y_row0 - shape.bbox.y0
             box = shape.bbox.moved(ox, oy)
             drawn.units.append((place, box))
+            drawn.diffs.append(shape.diff.moved(ox, oy))
             content = box if content is None else content.union(box)
             inst = f"x{r}_{i}_{place.role}"
             tcl.gencell(inst, row.unit.kit_name, row.unit.gencell_params(), box)
@@ -161,6 +164,22 @@ def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: 
                  x_right + n_right * JUMPER_PITCH_NM, y + RING_GAP_NM)
     if ring_box_nm is not None:
         inner = _fit_box(inner, *ring_box_nm)
+    if ring_kind == "ntap":
+        # the project's rule: matched devices 3 um or more from any N-well edge; the ring's
+        # well ends 0.18 um past the ring, so the ring stands far enough out to give that
+        matched = [d for (place, _), d in zip(drawn.units, drawn.diffs) if place.role != "dummy"]
+        reach = matched[0]
+        for d in matched[1:]:
+            reach = reach.union(d)
+        reach = reach.grown(tech.MATCHED_TO_NWELL_EDGE_NM + tech.GRID_NM
+                            - tech.NWELL_ENC_NTAP_NM - ring_width_nm)
+        if not (inner.x0 <= reach.x0 and inner.y0 <= reach.y0
+                and reach.x1 <= inner.x1 and reach.y1 <= inner.y1):
+            if ring_box_nm is not None:
+                raise ParameterError(f"box = {ring_box_nm[0] / 1000:g} x "
+                                     f"{ring_box_nm[1] / 1000:g} um leaves the device under 3 um "
+                                     f"from the N-well edge")
+            inner = inner.union(reach)
     ring = GuardRing(ring_kind, inner, ring_width_nm, body)
     drawn.ring = ring
     ring.layout(tcl)

@@ -192,3 +192,31 @@ unit_l_um = 8.0
 segments = 2
 ratio = 4
 dummies_a_side = 2
+
+[[cell]]
+name = "shielded_route_m2_straight"
+kind = "ShieldedRoute"
+layer = "metal2"
+points_um = [[0.0, 0.0], [40.0, 0.0]]
+width_um = 0.3
+spacing_um = 0.3
+shield_width_um = 0.4
+
+[[cell]]
+name = "shielded_route_m2_bent"
+kind = "ShieldedRoute"
+layer = "metal2"
+points_um = [[0.0, 0.0], [0.0, 15.0], [20.0, 15.0], [20.0, 5.0], [35.0, 5.0]]
+width_um = 0.3
+spacing_um = 0.3
+shield_width_um = 0.4
+
+[[cell]]
+name = "shielded_route_m3_bent_plane"
+kind = "ShieldedRoute"
+layer = "metal3"
+points_um = [[0.0, 0.0], [20.0, 0.0], [20.0, 12.0], [40.0, 12.0]]
+width_um = 0.4
+spacing_um = 0.4
+shield_width_um = 0.5
+plane_below = true
