@@ -1,0 +1,1 @@
+"""The project's own checks: daelith.check.layout reads a cell's GDS and its intent file."""
