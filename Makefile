@@ -1,6 +1,6 @@
 # Daelith: every build and run.
 #   make        build every layout and netlist from source, then sign off
-#   make test   the tests, then the same sign-off, then the pending list
+#   make test   the tests, the layout check, then the same sign-off, then the pending list
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -11,9 +11,9 @@ PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 BUILD := build
 CASES := tests/cases/primitives.toml
-DAELITH := $(shell find daelith -name '*.py')
+DAELITH := $(shell find daelith -name '*.py' -not -path 'daelith/check/*')
 
-.PHONY: all layouts signoff test unit extracted pending lock clean
+.PHONY: all layouts signoff test unit extracted checks check-layout pending lock clean
 
 all: signoff pending
 
@@ -40,7 +40,15 @@ unit: $(VENV)/stamp
 extracted: layouts
 	$(PY) -m pytest -q tests/extracted
 
-test: unit extracted signoff pending
+# tests of the layout check on its cases (tests/cases/layout; their GDS go to build/cases)
+checks: layouts
+	$(PY) -m pytest -q tests/checks
+
+# the project's layout check on every [library] cell, each against its intent file
+check-layout: layouts
+	$(PY) -m daelith.check.layout signoff/primitives.toml --intent tests/cases/intent
+
+test: unit extracted checks check-layout signoff pending
 
 pending:
 	@echo "--- signoff/pending: figures not met and items not built"
