@@ -421,7 +421,7 @@ def _side_cover(box, horizontal: bool, sign: int, reach: int, owners: dict) -> l
         over = [h for h in hits if h[0] <= u and h[1] >= v]
         if not over:
             continue
-        gap, rank, owner = min((h[2], 0 if h[3] == "shield" else 1, h[3]) for h in over)
+        gap, _, owner = min((h[2], 0 if h[3] == "shield" else 1, h[3]) for h in over)
         if owner == "shield" or (owner == "self" and gap == 0):
             covered.append((u, v))
     return _merge(covered)
@@ -563,14 +563,12 @@ def check(gds: Path, intent_path: Path, cell: str | None = None) -> tuple[str, l
                                             f"not {cell!r}")]
     try:
         t = trace(gds, intent.cell)
-    except GdsError as exc:
-        return name, [Item(False, "gds", str(exc))]
-    missing = [n for n in intent.net_names() if not t.clusters(n)]
-    if missing:
-        have = ", ".join(sorted(t.nets)) or "none"
-        return name, [Item(False, "nets", f"the intent names {n!r}, which no label of the GDS "
-                                          f"carries (labelled nets: {have})") for n in missing]
-    try:
+        missing = [n for n in intent.net_names() if not t.clusters(n)]
+        if missing:
+            have = ", ".join(sorted(t.nets)) or "none"
+            return name, [Item(False, "nets", f"the intent names {n!r}, which no label of the "
+                                              f"GDS carries (labelled nets: {have})")
+                          for n in missing]
         chosen = select(t, intent)
         items: list[Item] = []
         for m in intent.matched:
@@ -586,6 +584,8 @@ def check(gds: Path, intent_path: Path, cell: str | None = None) -> tuple[str, l
             items.append(shield_item(t, s))
         if intent.supplies:
             items += supply_items(t, intent.supplies)
+    except GdsError as exc:
+        return name, [Item(False, "gds", str(exc))]
     except CheckError as exc:
         return name, [Item(False, "devices", str(exc))]
     except Exception as exc:   # a crash is a failure, never a pass

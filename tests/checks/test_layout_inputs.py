@@ -71,3 +71,13 @@ def test_a_crash_fails(monkeypatch, capsys):
     out = capsys.readouterr().out
     assert f"FAIL {PAIR}: crash: ZeroDivisionError: deliberate" in out
     assert "PASS" not in out
+
+
+def test_a_crash_while_tracing_fails(monkeypatch):
+    import daelith.check.gds as gds
+
+    def broken(*args, **kwargs):
+        raise RuntimeError("deliberate")
+    monkeypatch.setattr(gds, "trace", broken)
+    _, items = layout.check(ROOT / "build" / "gds" / f"{PAIR}.gds", INTENTS / f"{PAIR}.toml")
+    assert [(i.ok, i.name) for i in items] == [(False, "crash")]

@@ -162,6 +162,22 @@ edits = ["add:64/20:-5,6.53,18,8.53", "add:64/20:9.37,6.524,10.66,6.53"]
 fails = ["N-well pair"]
 says = { "N-well pair" = "least 1.994 um from the mos at (10.015, 3.530) um" }
 
+# the strip with a notch up, 0.2 um wider than the unit each side, over one end unit: that
+# unit 6 nm farther than the others, the greatest
+[[case]]
+name = "nwell_greatest_first"
+base = "diff_pair_n_w2_l0p5"
+edits = ["add:64/20:-5,6.53,18,8.53", "cut:64/20:2.36,6.5,4.05,6.536"]
+fails = ["N-well pair"]
+says = { "N-well pair" = "greatest 2.006 um from the mos at (3.205, 3.530) um" }
+
+[[case]]
+name = "nwell_greatest_last"
+base = "diff_pair_n_w2_l0p5"
+edits = ["add:64/20:-5,6.53,18,8.53", "cut:64/20:9.17,6.5,10.86,6.536"]
+fails = ["N-well pair"]
+says = { "N-well pair" = "greatest 2.006 um from the mos at (10.015, 3.530) um" }
+
 # --- dummies --------------------------------------------------------------------------------------
 
 [[case]]
