@@ -6,6 +6,8 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
 PYTHON_SYS ?= python3
+# the package is imported from this tree, also in the copies that signoff's faults build
+export PYTHONPATH := $(CURDIR)
 VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)

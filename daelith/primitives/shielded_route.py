@@ -233,6 +233,14 @@ class ShieldedRouteCell:
             for layer, size in down[self.layer]:
                 h = size // 2
                 tcl.paint(layer, Rect(x_via - h, y_end - h, x_via + h, y_end + h))
+        # the shields go on beside the signal into the ring: along the tail to the via on
+        # metal 3 and 4, and along the gate's strap itself on metal 2, so that the signal's wires
+        # on the route's metal are shielded up to the gate
+        x_stop = (gate.x1 if self.layer == "metal2" else x_in) + 100
+        hs = route.shield_width_nm // 2
+        for side in (1, -1):
+            yc = y_end + side * route.offset_nm
+            tcl.paint(self.layer, Rect(x_end, yc - hs, x_stop, yc + hs))
         # the far tie lands on the ring's metal 1
         far = wires["ties"][1]
         if below != "metal1":

@@ -35,6 +35,8 @@ def test_no_row_covers_a_whole_check_of_a_configuration():
 def test_signed_off_primitives_are_off_the_list():
     keys = {k for k, _ in rows()}
     for built in ("diff_pair", "cascode_mirror", "guard_ring", "mim_array", "pnp_array",
-                  "res_array"):
+                  "res_array", "shielded_route"):
         assert f"daelith:primitive:{built}" not in keys
+    assert "daelith:check:layout" not in keys
+    assert "daelith:fault:primitive_intent" not in keys
     assert "primitives:*" not in keys

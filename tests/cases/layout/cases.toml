@@ -53,14 +53,14 @@ says = { "centroid CSA" = "4.0 nm", "centroid CSB" = "6.0 nm" }
 name = "pnp_e1_moved_4nm"
 base = "pnp_array_1to8"
 edits = ["move:9.79,9.79:4,0"]
-fails = ["dummies array"]          # this test layout has no dummies (see its intent)
+fails = []                         # the bare variant is held to ring and centroid only
 says = { "centroid E1" = "4.0 nm", "centroid E8" = "0.0 nm" }
 
 [[case]]
 name = "pnp_e1_moved_6nm"
 base = "pnp_array_1to8"
 edits = ["move:9.79,9.79:6,0"]
-fails = ["dummies array", "centroid E1"]
+fails = ["centroid E1"]
 says = { "centroid E1" = "6.0 nm", "centroid E8" = "0.0 nm" }
 
 [[case]]

@@ -9,7 +9,7 @@ its own schematic from its parameters, apart from the drawing code.
 ## Set-up and the two commands
 
     make         # build every layout and netlist from source, then sign off
-    make test    # the tests, then the same sign-off, then the pending list
+    make test    # the tests, the layout check, then the same sign-off, then the pending list
 
 Both make a venv in .venv with the pinned Python packages (pyproject.toml) on first use. CI runs
 `bash .ci/run`, which checks the tools and calls `make test`; it passes with an empty HOME.
@@ -30,10 +30,12 @@ extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signe
 | MimArray (2 test layouts) | from parameters | Python to Magic | pass | pass | group ratios from the extracted netlist (no bench) |
 | PnpArray (2 test layouts) | from parameters | Python to Magic, the kit's fixed cell | pass | pass | E8/E1 from the extracted netlist (no bench) |
 | ResArray (3 test layouts) | from parameters | Python to Magic | pass | pass | R_B/R_A from the extracted netlist (no bench) |
-| ShieldedRoute | not built | | | | |
+| ShieldedRoute (3 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
 | integrator, bandgap | not built | | | | |
 
-From `signoff run signoff/primitives.toml` of 2026-12-20 (signoff 1.6c): SIGNOFF PASS, 19 cells.
+From `signoff run signoff/primitives.toml` of 2026-12-20 (signoff 1.6c): SIGNOFF PASS, 22 cells,
+and its four layout faults caught. The project's layout check (`make check-layout`,
+daelith/check/layout.py) passes all 140 items on the 22 test layouts.
 What is not built or not met is in signoff/pending, which CI prints. Details: docs/primitives.md;
 the review of the plan and what answers each finding: docs/review.md.
 
@@ -45,9 +47,14 @@ signoff 1.6c).
 ## Where things are
 
     daelith/               the package: tech.py (kit numbers with rule names), magic.py (Tcl
-                           writer and runner), netlist.py, build.py, primitives/, views/
-    tests/cases/           primitives.toml (the test layouts), bad/ (refused inputs)
-    tests/unit/            pytest
+                           writer and runner), netlist.py, build.py, primitives/, check/ (the
+                           layout check), views/
+    tests/cases/           primitives.toml (the test layouts), bad/ (refused inputs), intent/
+                           (each test layout's intent), layout/ (the layout check's cases)
+    tests/unit/            pytest without built layouts
+    tests/extracted/       pytest on `signoff extract` netlists of the built layouts
+    tests/checks/          pytest of the layout check on its cases
+    tests/faults/          deliberate test bugs, planted by signoff in a copy
     benches/primitives/    the primitives' matching benches (ngspice decks)
     signoff/               primitives.toml, the locked limits, pending
     docs/                  primitives.md, review.md, pictures/
@@ -64,6 +71,7 @@ Built files go to build/ and are never committed.
 | MimArray | unit_w_um, unit_l_um (2 to 30), groups {NAME: units}, columns | NAME_T NAME_B for each group, DUM, SUB |
 | PnpArray | device (pnp_05v5_W3p40L3p40), ratio (8), grid (3), dummy_ring | E1 E8 B C |
 | ResArray | width_um (0.35, 0.69, 1.41), unit_l_um, segments (of A), ratio, dummies_a_side | A1 A2 B1 B2 SUB |
+| ShieldedRoute | layer (metal1 to 4), points, width, spacing, shield width, plane_below | (test cell) SIG SH |
 
 Every parameter is checked when the primitive is made: a width under the kit's least, a length
 under 0.15 um, zero fingers, an odd count where ABBA needs even, no dummy, an unknown device, a

@@ -2,12 +2,12 @@
 
 The primitives signed off so far, their test layouts and what the sign-off measured of them.
 Unless a line names another run, figures come from `signoff run signoff/primitives.toml -j 8`
-of 2026-12-20 (signoff 1.6c, SIGNOFF PASS, all nineteen cells; build/signoff/primitives/
+of 2026-12-20 (signoff 1.6c, SIGNOFF PASS; build/signoff/primitives/
 report.json and spec/values.csv of that run), on the tree of the commit that adds this text.
 
 ## Test layouts
 
-All nineteen are cells of signoff/primitives.toml, built from tests/cases/primitives.toml by
+All twenty-two are cells of signoff/primitives.toml, built from tests/cases/primitives.toml by
 `python -m daelith.build`; each passed the kit's DRC (KLayout deck and Magic's full rules), LVS
 with pins and sizes, and extraction in that run. Area and wiring capacitance are signoff's figures.
 
@@ -32,6 +32,9 @@ with pins and sizes, and extraction in that run. Area and wiring capacitance are
 | res_array_w1p41_1to4 | ResArray | xhigh_po_1p41, A 2 and B 8 segments of 1.41 x 8 um, 2 dummies an end | 516.5 | 30.1 |
 | mim_array_integrator_side | MimArray | cap_mim_m3_1, units 6.92 x 6.92 um (99.97 fF), CSA:CSB:CF:CDAC = 10:10:20:10, 10 columns, a ring of 34 dummies | 15418 | 883.2 |
 | mim_array_1to4 | MimArray | cap_mim_m3_1, units 4 x 4 um (34.4 fF), CA:CB = 2:8, 5 columns, a ring of 18 dummies | 2862 | 112.1 |
+| shielded_route_m2_straight | ShieldedRoute | metal 2, 40 um straight, 0.3 um wide, shields 0.4 um at 0.3 um, into an nfet gate 2/1 | 285.9 | 8.5 |
+| shielded_route_m2_bent | ShieldedRoute | metal 2, three bends, 60 um, as above | 634.1 | 11.9 |
+| shielded_route_m3_bent_plane | ShieldedRoute | metal 3, two bends, 52 um, 0.4 um wide, shields 0.5 um at 0.4 um, a metal 2 plane below | 645.8 | 15.4 |
 
 "n x w/l" is n fingers of w by l in one call of the kit's generator (a unit).
 
@@ -217,8 +220,56 @@ order those straps, since the plan shields the virtual grounds. The array is lar
 side, and the eight channels between and around its seven rows take 57 of its 108 um of height
 (channel height: 1.34 um clear of each capm on both sides, and five strap slots).
 
+## Shielded routes
+
+ShieldedRoute draws a signal wire along Manhattan points on metal 1 to 4 and a shield wire on
+each side of it on the same metal, at one offset from its centre line (the corners of the outer
+and inner shields meet), tied to the shield net at both ends by a crossbar on the metal below,
+under the signal's end. With `plane_below` the metal below is a plane under signal and shields
+over the whole route, tied to both shields every 5 um. The test cell runs the route from its port
+SIG to the gate of an nfet inside a p-tap ring on the shield net SH (the nfet is a MOS capacitor
+on SH, the load a clock or reset line drives); the route's far tie lands on the ring, and the
+shields go on beside the signal into the ring, along the gate's own strap on metal 2, so the
+signal's metal is shielded up to the gate. Without that, the layout check found 93.4 to 95.0% of
+SIG's length shielded, the gate strap and the tail into the ring bare; with it, 97.0 to 100%
+(the rest is the outer corners of the bends). The three test layouts pass drc, lvs and pex.
+
+## The layout check
+
+daelith/check/layout.py reads a cell's GDS with KLayout and its intent file
+(tests/cases/intent/CELL.toml, the format in the module's text): it finds devices by their
+recognition layers, traces nets through the kit's layer stack, names them by the top cell's
+labels, and never reads the generators. It prints one line an item: a closed guard ring around
+each matched or guarded group; a gated-off dummy at both ends of each matched row; the
+N-well distance (3 um, or equal within 5 nm); each centroid set within 5 nm of the centre;
+shields on both sides along 95% of a shielded net; supplies kept apart, and DVSS taps inside
+the substrate marker (81/53), no AVSS tap in it. `make check-layout` runs it on every cell of
+signoff/primitives.toml: 140 items pass on the 22 test layouts (2026-12-20). Its cases
+(tests/cases/layout, 62 of them, built from the test layouts with one edit each: a unit moved
+40, 50 and 60 nm, an N-well box 3.000 and 2.990 um away, a shield cut to 95 and 94% coverage,
+each in both orders where the check picks a worst, and the missing and garbled inputs) run in
+`make checks`.
+
+What the check found in the primitives: the p-channel pairs and mirrors had the n-tap ring's
+well 0.18 um past the ring, so matched devices stood under 3 um from the N-well edge at unequal
+distances; the rings of rows of p-channel devices now stand out far enough that the well ends
+3 um or more from every matched device (3.08 to 3.99 um). pnp_array_1to8, the variant without
+dummies that "Primitives 2" asks for beside the one with a dummy ring, has no dummy at its rows'
+ends by design: its intent holds it to its ring and centroid only ([[guarded]]); a matched PNP
+array in a block is the dummy-ring variant, which is held to every item.
+
+Four faults, each a patch in tests/faults/ that signoff plants in a copy, rebuilds
+(`make layouts`) and checks (`make check-layout`), are caught in the sign-off run: a diff pair's
+left dummies left out, every guard ring broken by a 1 um gap, each route's left shield cut for
+its first fifth, and a MiM array's corner unit swapped with another group's.
+
+What the check leaves out (each said in its code): dummies along rows only, not columns; the
+shield item reads Manhattan wires only; the substrate is not traced (the marker items answer
+whether AVSS and DVSS taps share it); a cascode mirror's mirror row has no centroid item, since
+its XREF and XOUT nets carry no label; the intent states no device count, so a unit that loses
+its connection drops out of its set (the centroid item then catches it in a MiM array).
+
 ## Not yet
 
-The pending list (signoff/pending) holds the primitive still to build (shielded routes), the
-layout check and its faults. Nothing of the above was waived. The arrays have no simulation
+The pending list (signoff/pending) holds no primitive row now. Nothing of the above was waived. The arrays have no simulation
 bench of their own yet: their ratios are compared on the extracted netlists only.

@@ -8,13 +8,13 @@ part is not built yet; the step that will answer it is named).
 | id | finding | answered by | state |
 |---|---|---|---|
 | R1 | supply-tone fit reads 32.8 dB on an ideal block | step 4: the tone bench's fit, with the tests the plan names (0.2 V (-1)^n plus a 158 uV tone reads 50.0 dB; 2 dB more fails) | open |
-| R2 | AVSS and DVSS short through the substrate | step 5 (clock-buffer island under 81/53) and the layout check of "Primitives 3" (DVSS taps inside the marker, no AVSS tap in it) | open |
+| R2 | AVSS and DVSS short through the substrate | the check's half: daelith/check/layout.py fails a DVSS tap outside the substrate marker (81/53) and an AVSS tap in it, and AVSS joined to DVSS; cases in tests/cases/layout (a tap on the marker's edge and 5 nm past it, first and last tap in both orders, supplies joined by a metal 1 box), run by `make checks`. The layout's half waits for step 5 (the clock-buffer island under 81/53, parasitics "c") | partly |
 | R3 | `xschem -n` comments out the cell's .subckt | `daelith.netlist.read_subckt` fails on a file without `.subckt CELL`: tests/unit/test_netlist.py, `test_commented_subckt_fails`. The xschem call with lvs_netlist lands with the OTA schematic (step 2) | partly |
 | R4 | `signoff sim` empties the folder that `signoff run` wrote | step 4 (`make mc300` with its own --out) and step 6 (datasheet reads only the run's folder) | open |
 | R5 | the model's reset-DAC proof cannot fail; OSR 8 hides folding | step 3, "The modulator model" | open |
 | R6 | a bandgap that never starts passes `starts` | step 6; with S1, `started` also needs VREF in its band | open |
 | R7 | a whole-check pending row hides regressions | signoff/pending names exact items; tests/unit/test_pending.py fails on a `NAME:CHECK` row of a configuration that exists, and on a reason under three words; the project's copy dropped `primitives:*`, under which nothing fails | answered |
-| R8 | integrator faults miss the layout, or probe unlabelled nets | step 5, with the fault patches and their build steps | open |
+| R8 | integrator faults miss the layout, or probe unlabelled nets | the primitives' four layout faults each have a build step (`make layouts`), so the copy's GDS follows the patch; all four caught in `signoff run signoff/primitives.toml` of 2026-12-20. The integrator's faults and its labelled probe nets wait for step 5 | partly |
 | R9 | CI time: 60 min on 8 cores, 3 h on 2 | measured so far: see the README's Cost line; the budget is judged again when the integrator's benches land | partly |
 | R10 | gm/ID tables at VDS = 0.9 V over-predict gain | step 2, "OTA sizing" (tables over VDS and VSB, the comparison with ngspice) | open |
 | R11 | settling budget ignores slewing and Cf feed-through | step 2, "OTA sizing" | open |
