@@ -39,10 +39,10 @@ daelith/check/layout.py) passes all 140 items on the 22 test layouts.
 What is not built or not met is in signoff/pending, which CI prints. Details: docs/primitives.md;
 the review of the plan and what answers each finding: docs/review.md.
 
-Cost: `bash .ci/run` on a clean clone took 138 s on this 8-core machine (venv set-up, 216 unit
-tests in 35 s, 19 layouts built, extracted-netlist tests, sign-off), of which
-`signoff run signoff/primitives.toml -j 8` took 17.4 s (runs of 2026-12-20 at commit 69633a9,
-signoff 1.6c).
+Cost: `bash .ci/run` on a clean clone took 147 s on this 8-core machine (venv set-up, 284 unit
+tests in 28 s, 22 layouts built, extracted-netlist tests, 71 layout-check case tests, the layout
+check, sign-off with its four faults), of which `signoff run signoff/primitives.toml -j 8` took
+91 s, 75 s of it the faults (runs of 2026-12-20 at commit 62cf0b5, signoff 1.6c).
 
 ## Where things are
 
