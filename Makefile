@@ -15,14 +15,15 @@ BUILD := build
 CASES := tests/cases/primitives.toml
 DAELITH := $(shell find daelith -name '*.py' -not -path 'daelith/check/*')
 
-.PHONY: all layouts signoff test unit extracted checks check-layout pending lock clean
+.PHONY: all layouts signoff test unit extracted checks check-layout pending lock clean gmid sizing \
+	sim-tests
 
 all: signoff pending
 
 # a venv with the pinned packages; HOME may be empty, so pip keeps no cache
 $(VENV)/stamp: pyproject.toml
 	$(PYTHON_SYS) -m venv $(VENV)
-	$(PY) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
+	$(PY) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test,analysis]'
 	touch $@
 
 # every test layout of the primitives: Tcl, GDS, .mag and schematic under build/
@@ -51,6 +52,19 @@ check-layout: layouts
 	$(PY) -m daelith.check.layout signoff/primitives.toml --intent tests/cases/intent
 
 test: unit extracted checks check-layout signoff pending
+
+# gm/ID tables from ngspice sweeps (one thread a run, two runs at a time); committed, so not in
+# `make test`
+gmid: $(VENV)/stamp
+	$(PY) -m daelith.sizing.gmid --out data/gmid --jobs 2
+
+# the folded-cascode OTA sized to the settling budget, from the committed tables
+sizing: $(VENV)/stamp
+	$(PY) -m daelith.sizing.ota --doc docs/ota_sizing.md --spice build/sizing/ota.spice
+
+# the sized OTA against ngspice (tests/sim): one ngspice thread a run, at most 2 runs at a time
+sim-tests: $(VENV)/stamp
+	OMP_NUM_THREADS=1 $(PY) -m pytest -q tests/sim -p no:cacheprovider
 
 pending:
 	@echo "--- signoff/pending: figures not met and items not built"
