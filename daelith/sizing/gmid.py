@@ -168,39 +168,56 @@ class Table:
         return (f"L = {self.l_um[i]:g} um, VSB = {self.vsb_v[j]:g} V, "
                 f"VDS = {self.vds_v[k]:g} V")
 
+    def _curve(self, key: tuple) -> PchipInterpolator:
+        """A monotone cubic along VGS (or its inverse), built once per grid point."""
+        cache = self.__dict__.setdefault("_cache", {})
+        got = cache.get(key)
+        if got is None:
+            kind, name, i, j, k = key
+            vgs = self.vgs_v
+            curve = self.values[name][i, j, k] if name else None
+            if kind == "of_vgs":   # every quantity at once, logarithms where they span decades
+                y = np.stack([np.log(self.values[q][i, j, k]) if q in _LOG_QUANTITIES
+                              else self.values[q][i, j, k] for q in self.values], axis=1)
+                got = PchipInterpolator(vgs, y, axis=0)
+            elif kind == "vgs_of_gm_id":
+                first, = _branch(curve)
+                got = PchipInterpolator(curve[first:][::-1], vgs[first:][::-1])
+            else:  # vgs_of_log_id
+                got = PchipInterpolator(np.log(curve), vgs)
+            cache[key] = got
+        return got
+
     def _along_vgs(self, i: int, j: int, k: int, by: str, value: float) -> dict[str, float]:
         vgs = self.vgs_v
         if by == "gm_id_per_v":
             curve = self.values["gm_id_per_v"][i, j, k]
             first, = _branch(curve)
-            x, y = curve[first:][::-1], vgs[first:][::-1]   # gm/ID rising as VGS falls
-            if not x[0] <= value <= x[-1]:
+            lo, hi = curve[-1], curve[first]
+            if not lo <= value <= hi:
                 raise GmidError(f"{self._what()}: gm/ID = {value:g} /V is outside "
-                                f"{x[0]:.3g} to {x[-1]:.3g} /V (strong-inversion side) at "
+                                f"{lo:.3g} to {hi:.3g} /V (strong-inversion side) at "
                                 f"{self._where(i, j, k)}")
-            vgs_v = float(PchipInterpolator(x, y)(value))
+            vgs_v = float(self._curve(("vgs_of_gm_id", "gm_id_per_v", i, j, k))(value))
         elif by == "id_w_ua_um":
-            curve = np.log(self.values["id_w_ua_um"][i, j, k])
+            curve = self.values["id_w_ua_um"][i, j, k]
             if not np.all(np.diff(curve) > 0):
                 raise GmidError(f"{self._what()}: ID/W does not rise with VGS at "
                                 f"{self._where(i, j, k)}")
-            if not curve[0] <= math.log(value) <= curve[-1]:
+            if not curve[0] <= value <= curve[-1]:
                 raise GmidError(f"{self._what()}: ID/W = {value:g} uA/um is outside "
-                                f"{math.exp(curve[0]):.3g} to {math.exp(curve[-1]):.4g} uA/um at "
+                                f"{curve[0]:.3g} to {curve[-1]:.4g} uA/um at "
                                 f"{self._where(i, j, k)}")
-            vgs_v = float(PchipInterpolator(curve, vgs)(math.log(value)))
+            vgs_v = float(self._curve(("vgs_of_log_id", "id_w_ua_um", i, j, k))(math.log(value)))
         else:
             vgs_v = value
             if not vgs[0] <= vgs_v <= vgs[-1]:
                 raise GmidError(f"{self._what()}: VGS = {vgs_v:g} V is outside the table's "
                                 f"{vgs[0]:g} to {vgs[-1]:g} V")
         out = {"vgs_v": vgs_v}
-        for name, arr in self.values.items():
-            curve = arr[i, j, k]
-            if name in _LOG_QUANTITIES:
-                out[name] = float(np.exp(PchipInterpolator(vgs, np.log(curve))(vgs_v)))
-            else:
-                out[name] = float(PchipInterpolator(vgs, curve)(vgs_v))
+        row = self._curve(("of_vgs", None, i, j, k))(vgs_v)
+        for name, got in zip(self.values, row):
+            out[name] = math.exp(got) if name in _LOG_QUANTITIES else float(got)
         return out
 
 
