@@ -109,9 +109,10 @@ class Budget:
             if not getattr(self, name) > 0:
                 raise SizingError(f"{name} = {getattr(self, name)!r} must be positive")
         if self.t_overhead_ns + self.t_margin_ns >= self.t_budget_ns:
-            raise SizingError(f"no settling budget is left: t_budget_ns = {self.t_budget_ns:g} "
-                              f"less overhead {self.t_overhead_ns:g} and margin "
-                              f"{self.t_margin_ns:g} ns")
+            raise SizingError(f"no size meets the settling budget: {self.accuracy:.2%} in "
+                              f"{self.t_budget_ns:g} ns leaves no time after the "
+                              f"{self.t_overhead_ns:g} ns overhead and the {self.t_margin_ns:g} "
+                              f"ns margin")
 
 
 @dataclass(frozen=True)
@@ -678,17 +679,21 @@ def size(choices: Choices = Choices(), loads: Loads = Loads(), budget: Budget = 
             lo_n = mid
     _, design, _ = t_at(hi_n)
     corners = {c: solve(design, c, loads, budget, model=models[c]) for c in CORNER_NAMES}
-    ss = corners["ss"]
-    floor = budget.gain_min_db + budget.gain_margin_db
-    if ss.gain_ends_db < floor:
-        raise SizingError(f"the gain at the swing ends at ss 125 C, {ss.gain_ends_db:.1f} dB, "
-                          f"is under {budget.gain_min_db:g} dB plus the {budget.gain_margin_db:g} "
-                          f"dB margin; choose longer cascodes, sources or sinks")
+    check_gain(corners["ss"], budget)
     clamped: dict[str, float] = {}
     for m in models.values():
         for name, v in m.clamped.items():
             clamped[name] = max(clamped.get(name, 0.0), v)
     return Sized(design, corners, loads, budget, clamped)
+
+
+def check_gain(ss: Corner, budget: Budget) -> None:
+    """The gain at the swing ends at ss 125 C must reach the floor plus its margin."""
+    floor = budget.gain_min_db + budget.gain_margin_db
+    if ss.gain_ends_db < floor:
+        raise SizingError(f"the gain at the swing ends at ss 125 C, {ss.gain_ends_db:.2f} dB, "
+                          f"is under {budget.gain_min_db:g} dB plus the {budget.gain_margin_db:g} "
+                          f"dB margin; choose longer cascodes, sources or sinks")
 
 
 # --- views: the subcircuit, the device table, the report --------------------------------------
