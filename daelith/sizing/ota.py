@@ -123,8 +123,9 @@ class Choices:
     gm_id_pair: float = 16.0
     """Moderate inversion at ss 125 C (19 at tt, 22 at ff -40 C at the same current): a low VGS
     keeps the tail out of triode with the inputs at 0.9 V."""
-    l_src_um: float = 1.0
-    gm_id_src: float = 11.0
+    l_src_um: float = 0.5
+    gm_id_src: float = 10.0
+    """L = 1 um at gm/ID 11 gives 1.4 dB more gain at 2.75 times the width (1 mm a side)."""
     vsd_src_v: float = 0.3
     """VSD of the PMOS sources M3/M4, set by the VCP stack (MB6)."""
     l_pcas_um: float = 0.5

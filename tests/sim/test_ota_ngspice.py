@@ -92,13 +92,7 @@ def measured(sized, pdk_root, tmp_path_factory):
     return got
 
 
-@pytest.mark.parametrize("corner", [
-    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: ngspice 68.0 dB against 65.9 dB predicted (2.1 dB); the tables are of "
-        "1 um fingers, and the wide fingers of M1 (7.8 um) and M7 (3.38 um) have 11% more gm "
-        "and 19% less gds in ngspice than the tables give"))),
-    "ss",
-])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_dc_gain_within_2_db(sized, measured, corner):
     assert abs(measured[corner]["gain_db"] - sized.corners[corner].gain_cm_db) <= 2.0
 

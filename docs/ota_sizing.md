@@ -13,8 +13,8 @@ Instances are written `X<name>` in SPICE (the kit's devices are subcircuits). W 
 | M1 | nfet_01v8 | FOLDN | INP | TAIL | AVSS | 171.6 | 0.3 | 22 | 1 | 171.6 | 7.8 | input pair |
 | M2 | nfet_01v8 | FOLDP | INN | TAIL | AVSS | 171.6 | 0.3 | 22 | 1 | 171.6 | 7.8 | input pair |
 | M0 | nfet_01v8 | TAIL | VBN | AVSS | AVSS | 4.15 | 0.5 | 1 | 36 | 149.4 | 4.15 | tail |
-| M3 | pfet_01v8 | FOLDN | VBP | AVDD | AVDD | 25.06 | 1 | 4 | 40 | 1002.4 | 6.265 | top source |
-| M4 | pfet_01v8 | FOLDP | VBP | AVDD | AVDD | 25.06 | 1 | 4 | 40 | 1002.4 | 6.265 | top source |
+| M3 | pfet_01v8 | FOLDN | VBP | AVDD | AVDD | 9.1 | 0.5 | 2 | 40 | 364 | 4.55 | top source |
+| M4 | pfet_01v8 | FOLDP | VBP | AVDD | AVDD | 9.1 | 0.5 | 2 | 40 | 364 | 4.55 | top source |
 | M5 | pfet_01v8 | OUTN | VCP | FOLDN | AVDD | 8.23 | 0.5 | 2 | 22 | 181.06 | 4.115 | p cascode |
 | M6 | pfet_01v8 | OUTP | VCP | FOLDP | AVDD | 8.23 | 0.5 | 2 | 22 | 181.06 | 4.115 | p cascode |
 | M7 | nfet_01v8 | OUTN | VCN | SN | AVSS | 3.38 | 0.5 | 1 | 22 | 74.36 | 3.38 | n cascode |
@@ -23,15 +23,15 @@ Instances are written `X<name>` in SPICE (the kit's devices are subcircuits). W 
 | M10 | nfet_01v8 | SP | VCMFB | AVSS | AVSS | 82.92 | 0.5 | 12 | 1 | 82.92 | 6.91 | sink (CMFB) |
 | MB1 | nfet_01v8 | IBIAS | IBIAS | AVSS | AVSS | 4.005 | 1 | 1 | 2 | 8.01 | 4.005 | bias: IBIAS diode |
 | MB2 | nfet_01v8 | VBP | IBIAS | AVSS | AVSS | 4.005 | 1 | 1 | 1 | 4.005 | 4.005 | bias: VBP sink |
-| MB3 | pfet_01v8 | NB3 | VBP | AVDD | AVDD | 25.06 | 1 | 4 | 1 | 25.06 | 6.265 | bias: VBP diode (M3 unit) |
+| MB3 | pfet_01v8 | NB3 | VBP | AVDD | AVDD | 9.1 | 0.5 | 2 | 1 | 9.1 | 4.55 | bias: VBP diode (M3 unit) |
 | MB4 | pfet_01v8 | VBP | VCP | NB3 | AVDD | 8.23 | 0.5 | 2 | 1 | 8.23 | 4.115 | bias: VBP cascode (M5 unit) |
 | MB5 | nfet_01v8 | VCP | IBIAS | AVSS | AVSS | 4.005 | 1 | 1 | 1 | 4.005 | 4.005 | bias: VCP sink |
-| MB6 | pfet_01v8 | NB6 | VCP | AVDD | AVDD | 2.275 | 1 | 1 | 1 | 2.275 | 2.275 | bias: VCP stack bottom |
+| MB6 | pfet_01v8 | NB6 | VCP | AVDD | AVDD | 1.07 | 0.5 | 1 | 1 | 1.07 | 1.07 | bias: VCP stack bottom |
 | MB7 | pfet_01v8 | VCP | VCP | NB6 | AVDD | 8.23 | 0.5 | 2 | 1 | 8.23 | 4.115 | bias: VCP stack top (M5 unit) |
-| MB8 | pfet_01v8 | NB8 | VBP | AVDD | AVDD | 25.06 | 1 | 4 | 1 | 25.06 | 6.265 | bias: VBN source (M3 unit) |
+| MB8 | pfet_01v8 | NB8 | VBP | AVDD | AVDD | 9.1 | 0.5 | 2 | 1 | 9.1 | 4.55 | bias: VBN source (M3 unit) |
 | MB9 | pfet_01v8 | VBN | VCP | NB8 | AVDD | 8.23 | 0.5 | 2 | 1 | 8.23 | 4.115 | bias: VBN cascode (M5 unit) |
 | MB10 | nfet_01v8 | VBN | VBN | AVSS | AVSS | 4.15 | 0.5 | 1 | 1 | 4.15 | 4.15 | bias: VBN diode (M0 unit) |
-| MB11 | pfet_01v8 | NB11 | VBP | AVDD | AVDD | 25.06 | 1 | 4 | 1 | 25.06 | 6.265 | bias: VCN source (M3 unit) |
+| MB11 | pfet_01v8 | NB11 | VBP | AVDD | AVDD | 9.1 | 0.5 | 2 | 1 | 9.1 | 4.55 | bias: VCN source (M3 unit) |
 | MB12 | pfet_01v8 | VCN | VCP | NB11 | AVDD | 8.23 | 0.5 | 2 | 1 | 8.23 | 4.115 | bias: VCN cascode (M5 unit) |
 | MB13 | nfet_01v8 | VCN | VCN | NB13 | AVSS | 3.38 | 0.5 | 1 | 1 | 3.38 | 3.38 | bias: VCN stack top (M7 unit) |
 | MB14 | nfet_01v8 | NB13 | VCN | AVSS | AVSS | 0.64 | 1 | 1 | 1 | 0.64 | 0.64 | bias: VCN stack bottom |
@@ -44,44 +44,44 @@ Outputs at 0.9 V common mode, inputs at 0.9 V; the swing is 0.3 V a side (0.6 to
 
 | figure | tt 27 C | ss 125 C, cap high | ff -40 C, cap low |
 |---|---|---|---|
-| supply current, IBIAS included (uA) | 863 | 875 | 852 |
-| tail current M0 (uA) | 322.5 | 333.0 | 310.6 |
-| source current M3, M4, each (uA) | 401.5 | 407.1 | 396.5 |
-| cascode current M5..M8, each (uA) | 240.2 | 240.6 | 241.2 |
-| DC gain, outputs at 0.9 V (dB) | 65.9 | 65.3 | 65.2 |
-| DC gain, outputs at the swing ends (dB) | 64.2 | 62.2 | 64.1 |
-|   one side at the low end, 0.6 V (dB) | 63.9 | 61.9 | 64.0 |
-|   one side at the high end, 1.2 V (dB) | 64.4 | 62.5 | 64.2 |
-| output resistance, up / down (kohm) | 1377 / 1171 | 1388 / 1359 | 1242 / 965 |
-| unity-gain frequency, load CL,eff (MHz) | 223 | 183 | 259 |
-| unity-gain frequency, bench load (MHz) | 230 | 188 | 268 |
-| loop unity-gain frequency, beta A (MHz) | 110 | 91 | 126 |
-| folding-node pole (MHz) | 425 | 363 | 514 |
-| phase margin estimate (deg) | 76 | 76 | 76 |
+| supply current, IBIAS included (uA) | 862 | 874 | 852 |
+| tail current M0 (uA) | 322.6 | 333.0 | 310.8 |
+| source current M3, M4, each (uA) | 401.3 | 406.9 | 396.5 |
+| cascode current M5..M8, each (uA) | 240.0 | 240.4 | 241.1 |
+| DC gain, outputs at 0.9 V (dB) | 64.5 | 63.9 | 64.1 |
+| DC gain, outputs at the swing ends (dB) | 62.8 | 60.8 | 62.9 |
+|   one side at the low end, 0.6 V (dB) | 63.0 | 61.2 | 63.1 |
+|   one side at the high end, 1.2 V (dB) | 62.5 | 60.5 | 62.7 |
+| output resistance, up / down (kohm) | 1003 / 1172 | 1018 / 1361 | 942 / 966 |
+| unity-gain frequency, load CL,eff (MHz) | 239 | 195 | 276 |
+| unity-gain frequency, bench load (MHz) | 247 | 201 | 287 |
+| loop unity-gain frequency, beta A (MHz) | 113 | 93 | 128 |
+| folding-node pole (MHz) | 718 | 602 | 866 |
+| phase margin estimate (deg) | 81 | 81 | 82 |
 | slew rate, differential, Itail / CL,eff (V/us) | 164 | 159 | 168 |
 | feedback factor beta | 0.453 | 0.458 | 0.446 |
-| Cin, Cout, Cfold (fF) | 318, 376, 1281 | 308, 387, 1266 | 332, 363, 1256 |
+| Cin, Cout, Cfold (fF) | 318, 376, 758 | 308, 387, 763 | 332, 363, 744 |
 | CL,eff (pF) | 1.97 | 2.10 | 1.85 |
 | error after feed-through e0, a side (V) | 0.627 | 0.639 | 0.613 |
 | error where slewing ends, 1/(beta gm/ID) (V) | 0.114 | 0.135 | 0.103 |
-| t_slew (ns) | 6.27 | 6.35 | 6.07 |
+| t_slew (ns) | 6.26 | 6.35 | 6.07 |
 | tau (ns) | 1.40 | 1.70 | 1.23 |
-| t_lin to 0.1% (ns) | 7.90 | 9.89 | 6.84 |
-| t_slew + t_lin + 1.5 ns (ns; budget 20) | 15.66 | 17.74 | 14.41 |
-| output swing a side, Vdsat = 2/(gm/ID) (V) | 0.38 to 1.39 | 0.47 to 1.31 | 0.31 to 1.45 |
+| t_lin to 0.1% (ns) | 7.89 | 9.89 | 6.84 |
+| t_slew + t_lin + 1.5 ns (ns; budget 20) | 15.66 | 17.74 | 14.40 |
+| output swing a side, Vdsat = 2/(gm/ID) (V) | 0.38 to 1.38 | 0.47 to 1.31 | 0.31 to 1.44 |
 | gm/ID of the pair (1/V) | 19.3 | 16.2 | 21.7 |
 | V(IBIAS) (V) | 0.729 | 0.709 | 0.742 |
-| V(VBP) (V) | 0.775 | 0.921 | 0.680 |
-| V(VCP) (V) | 0.467 | 0.548 | 0.427 |
+| V(VBP) (V) | 0.776 | 0.919 | 0.686 |
+| V(VCP) (V) | 0.458 | 0.548 | 0.413 |
 | V(VBN) (V) | 0.716 | 0.702 | 0.726 |
 | V(VCN) (V) | 1.026 | 1.083 | 0.979 |
 | V(TAIL) (V) | 0.207 | 0.236 | 0.186 |
-| V(FOLDN/FOLDP) (V) | 1.558 | 1.513 | 1.596 |
+| V(FOLDN/FOLDP) (V) | 1.551 | 1.514 | 1.584 |
 | V(SN/SP) (V) | 0.240 | 0.297 | 0.194 |
 | V(VCMFB) (V) | 0.736 | 0.722 | 0.745 |
-| V(NB3) (V) | 1.552 | 1.508 | 1.589 |
+| V(NB3) (V) | 1.545 | 1.508 | 1.577 |
 
-Sized at ss 125 C with cap high: the smallest tail (in steps of 20 uA) whose settling fits 18 ns (2 ns of margin in the 20 ns budget). The gain asked for at ss 125 C at the swing ends: 55 dB plus 2 dB of margin; predicted 62.2 dB.
+Sized at ss 125 C with cap high: the smallest tail (in steps of 20 uA) whose settling fits 18 ns (2 ns of margin in the 20 ns budget). The gain asked for at ss 125 C at the swing ends: 55 dB plus 2 dB of margin; predicted 60.8 dB.
 
 ## Loads and parasitics assumed (a side)
 
@@ -102,14 +102,14 @@ The SC CMFB's VCMFB node carries the gates of M9 and M10, 499 fF at ss 125 C: th
 
 ## Hand check of slew and settling
 
-At ss 125 C, cap high, from the operating point of M1 (ID1 = 166.5 uA, gm1 = 2.692 mS, gm/ID = 16.17 /V), Cin = 308 fF and Cout = 387 fF, with the MiM capacitors at this corner (Cs = 1.115, Cf = 2.231, Cdac = 1.115 pF), CL = 0.5 pF and Cp = 100 fF:
+At ss 125 C, cap high, from the operating point of M1 (ID1 = 166.5 uA, gm1 = 2.693 mS, gm/ID = 16.17 /V), Cin = 308 fF and Cout = 387 fF, with the MiM capacitors at this corner (Cs = 1.115, Cf = 2.231, Cdac = 1.115 pF), CL = 0.5 pF and Cp = 100 fF:
 
     beta   = Cf / (Cf + Cs + Cdac + Cin + Cp) = 2.231 / 4.870 = 0.458
     CL,eff = CL + Cf (1 - beta) + Cout = 0.5 + 2.231 x 0.542 + 0.387 = 2.096 pF
     a      = Cf / (Cf + CL) = 0.817;  e0 = 0.4 V / (1 - a beta) = 0.639 V
     e_lin  = 1 / (beta gm/ID) = 1 / (0.458 x 16.17) = 0.135 V
     slew a side = ID1 / CL,eff = 166.5 uA / 2.096 pF = 79.4 V/us;  t_slew = (0.639 - 0.135) / 0.0794 V/ns = 6.35 ns
-    tau    = CL,eff / (beta gm1) = 2.096 / (0.458 x 2.692) = 1.699 ns;  t_lin = tau ln(0.135 / 0.4 mV) = 9.89 ns
+    tau    = CL,eff / (beta gm1) = 2.096 / (0.458 x 2.693) = 1.699 ns;  t_lin = tau ln(0.135 / 0.4 mV) = 9.89 ns
     total  = 6.35 + 9.89 + 1.5 = 17.74 ns (the sizing code: 17.74 ns; budget 20 ns)
 
 ## Operating points at ss 125 C
@@ -117,34 +117,34 @@ At ss 125 C, cap high, from the operating point of M1 (ID1 = 166.5 uA, gm1 = 2.6
 | device | ID (uA) | VGS (V) | VDS (V) | VSB (V) | gm/ID (1/V) | gm/gds | fT (GHz) |
 |---|---|---|---|---|---|---|---|
 | MB1 | 20.0 | 0.709 | 0.709 | 0.000 | 10.0 | 99 | 0.74 |
-| MB5 | 9.8 | 0.709 | 0.548 | 0.000 | 10.0 | 79 | 0.72 |
-| MB7 | 9.8 | 0.955 | 0.955 | 0.298 | 10.1 | 136 | 0.78 |
-| MB6 | 9.8 | 1.253 | 0.298 | 0.000 | 3.1 | 2 | 0.34 |
-| MB2 | 10.2 | 0.709 | 0.921 | 0.000 | 10.0 | 117 | 0.75 |
-| MB3 | 10.2 | 0.879 | 0.292 | 0.000 | 10.9 | 87 | 0.16 |
-| MB4 | 10.2 | 0.960 | 0.587 | 0.292 | 9.9 | 98 | 0.79 |
-| MB8 | 10.2 | 0.879 | 0.294 | 0.000 | 10.9 | 88 | 0.16 |
-| MB9 | 10.2 | 0.958 | 0.804 | 0.294 | 10.0 | 122 | 0.79 |
+| MB5 | 9.8 | 0.709 | 0.548 | 0.000 | 10.0 | 80 | 0.72 |
+| MB7 | 9.8 | 0.954 | 0.954 | 0.297 | 10.1 | 136 | 0.78 |
+| MB6 | 9.8 | 1.253 | 0.297 | 0.000 | 2.9 | 2 | 1.29 |
+| MB2 | 10.2 | 0.709 | 0.919 | 0.000 | 10.0 | 117 | 0.75 |
+| MB3 | 10.2 | 0.881 | 0.292 | 0.000 | 9.9 | 48 | 0.70 |
+| MB4 | 10.2 | 0.960 | 0.590 | 0.292 | 9.9 | 98 | 0.79 |
+| MB8 | 10.2 | 0.881 | 0.293 | 0.000 | 9.9 | 48 | 0.70 |
+| MB9 | 10.2 | 0.958 | 0.804 | 0.293 | 10.0 | 122 | 0.79 |
 | MB10 | 10.2 | 0.702 | 0.702 | 0.000 | 12.5 | 95 | 1.66 |
-| MB11 | 10.2 | 0.879 | 0.291 | 0.000 | 10.9 | 86 | 0.16 |
-| MB12 | 10.2 | 0.962 | 0.426 | 0.291 | 9.9 | 75 | 0.78 |
+| MB11 | 10.2 | 0.881 | 0.290 | 0.000 | 9.9 | 47 | 0.70 |
+| MB12 | 10.2 | 0.961 | 0.426 | 0.290 | 9.9 | 75 | 0.78 |
 | MB13 | 10.2 | 0.779 | 0.779 | 0.304 | 12.0 | 98 | 1.97 |
 | MB14 | 10.2 | 1.084 | 0.304 | 0.000 | 2.5 | 1 | 0.89 |
 | M0 | 333.0 | 0.702 | 0.236 | 0.000 | 12.4 | 28 | 1.46 |
 | M1 | 166.5 | 0.664 | 1.278 | 0.236 | 16.2 | 71 | 1.40 |
 | M2 | 166.5 | 0.664 | 1.278 | 0.236 | 16.2 | 71 | 1.40 |
-| M3 | 407.1 | 0.879 | 0.287 | 0.000 | 10.9 | 83 | 0.16 |
-| M4 | 407.1 | 0.879 | 0.287 | 0.000 | 10.9 | 83 | 0.16 |
-| M5 | 240.6 | 0.966 | 0.613 | 0.287 | 9.7 | 99 | 0.82 |
-| M6 | 240.6 | 0.966 | 0.613 | 0.287 | 9.7 | 99 | 0.82 |
-| M7 | 240.6 | 0.786 | 0.603 | 0.297 | 11.7 | 81 | 2.04 |
-| M8 | 240.6 | 0.786 | 0.603 | 0.297 | 11.7 | 81 | 2.04 |
-| M9 | 240.6 | 0.722 | 0.297 | 0.000 | 11.7 | 38 | 1.79 |
-| M10 | 240.6 | 0.722 | 0.297 | 0.000 | 11.7 | 38 | 1.79 |
+| M3 | 406.9 | 0.881 | 0.286 | 0.000 | 9.9 | 46 | 0.69 |
+| M4 | 406.9 | 0.881 | 0.286 | 0.000 | 9.9 | 46 | 0.69 |
+| M5 | 240.4 | 0.966 | 0.614 | 0.286 | 9.7 | 99 | 0.82 |
+| M6 | 240.4 | 0.966 | 0.614 | 0.286 | 9.7 | 99 | 0.82 |
+| M7 | 240.4 | 0.786 | 0.603 | 0.297 | 11.7 | 81 | 2.04 |
+| M8 | 240.4 | 0.786 | 0.603 | 0.297 | 11.7 | 81 | 2.04 |
+| M9 | 240.4 | 0.722 | 0.297 | 0.000 | 11.7 | 38 | 1.79 |
+| M10 | 240.4 | 0.722 | 0.297 | 0.000 | 11.7 | 38 | 1.79 |
 
 ## What this does not cover
 
 - Narrow-width and layout effects: the tables are of one 1 um finger; the devices scale them by width. The ngspice comparison (tests/sim) measures what this misses.
 - The slew and settling figures are from the formulas above (hand check here), not from a transient simulation; the settle bench of the integrator measures them.
 - The loop's phase margin is an estimate from the output pole and the folding node's pole only (the n-cascodes' source node and the CMFB are left out).
-- Read at the tables' last VDS (1.3 V) though above it: M1 at 1.41 V.
+- Read at the tables' last VDS (1.3 V) though above it: M1 at 1.40 V.
