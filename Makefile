@@ -1,6 +1,8 @@
 # Daelith: every build and run.
 #   make        build every layout and netlist from source, then sign off
 #   make test   the tests, the layout check, then the same sign-off, then the pending list
+#   make gmid   gm/ID tables (data/gmid, committed); make sizing  the OTA (docs/ota_sizing.md)
+#   make sim-tests  the sized OTA and the tables against ngspice (tests/sim)
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:

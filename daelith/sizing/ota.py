@@ -908,6 +908,19 @@ def report(sized: Sized) -> str:
         "",
         *operating_table(ss),
         "",
+        "## Checks of these figures",
+        "",
+        "| figure | checked by | bound |",
+        "|---|---|---|",
+        "| DC gain at 0.9 V, unity-gain frequency (bench load), supply current | ngspice, tt 27 C "
+        "and ss 125 C, ideal bench: tests/sim/test_ota_ngspice.py (`make sim-tests`) | 2 dB, "
+        "25%, 25% |",
+        "| phase margin; V(TAIL), V(FOLDN), V(SN), on which the swing rests | the same runs | "
+        "10 deg; 50 mV |",
+        "| slew rate, slewing and settling times | the hand check above | |",
+        "| the tables' lookup between grid points | ngspice, one nfet off every grid line: "
+        "tests/sim/test_gmid_point.py | 10% ID/W, 5% gm/ID, 15% gm/gds |",
+        "",
         "## What this does not cover",
         "",
         "- Narrow-width and layout effects: the tables are of one 1 um finger; the devices "
