@@ -153,14 +153,6 @@ class Table:
         out[by] = value
         return {name: float(got) for name, got in out.items()}
 
-    def gm_id_max(self, l_um: float, vds_v: float, vsb_v: float = 0.0) -> float:
-        """The largest gm/ID that the strong-inversion side reaches at the grid point nearest."""
-        i = int(np.argmin(abs(self.l_um - l_um)))
-        j = int(np.argmin(abs(self.vsb_v - vsb_v)))
-        k = int(np.argmin(abs(self.vds_v - vds_v)))
-        return float(self.values["gm_id_per_v"][i, j, k][_branch(
-            self.values["gm_id_per_v"][i, j, k])[0]])
-
     def _what(self) -> str:
         return f"{self.device} at corner {self.corner}"
 
@@ -250,7 +242,8 @@ def _corners(axes, what: str) -> list[tuple[tuple[int, ...], float]]:
     return out
 
 
-def _read_wrdata(path: Path, device: str) -> dict[str, np.ndarray]:
+def _read_wrdata(path: Path) -> dict[str, np.ndarray]:
+    """The columns of an ngspice wrdata file, by vector name."""
     lines = path.read_text().split("\n")
     head = lines[0].split()
     rows = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
@@ -273,7 +266,7 @@ def sweep(device: str, corner: str, pdk_root: str, work: Path) -> Table:
     values = {q: np.zeros(shape) for q in QUANTITIES}
     for a in range(len(VSB_V)):
         for b in range(len(VDS_V)):
-            got = _read_wrdata(work / f"sweep_{a}_{b}.txt", device)
+            got = _read_wrdata(work / f"sweep_{a}_{b}.txt")
             order = np.argsort(np.abs(got["v-sweep"]))
             if not np.allclose(np.abs(got["v-sweep"])[order], vgs, atol=1e-6):
                 raise GmidError(f"{device} {corner}: the VGS points of sweep {a},{b} are not "

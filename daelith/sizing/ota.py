@@ -28,7 +28,7 @@ from __future__ import annotations
 import argparse
 import math
 import sys
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from daelith.netlist import subckt
@@ -176,10 +176,6 @@ class Device:
     def w_total_um(self) -> float:
         """W of all m instances."""
         return round(self.wf_um * self.nf * self.m, 4)
-
-    @property
-    def kind(self) -> str:
-        return self.model
 
 
 def grid(x_um: float) -> float:
@@ -745,8 +741,10 @@ def figures_table(sized: Sized) -> list[str]:
     rows = [
         ("supply current, IBIAS included (uA)", lambda c: c.supply_ua, ".0f"),
         ("tail current M0 (uA)", lambda c: c.currents_ua["tail M0"], ".1f"),
-        ("source current M3, M4, each (uA)", lambda c: c.currents_ua["sources M3, M4 (each)"], ".1f"),
-        ("cascode current M5..M8, each (uA)", lambda c: c.currents_ua["cascodes M5..M8 (each)"], ".1f"),
+        ("source current M3, M4, each (uA)",
+         lambda c: c.currents_ua["sources M3, M4 (each)"], ".1f"),
+        ("cascode current M5..M8, each (uA)",
+         lambda c: c.currents_ua["cascodes M5..M8 (each)"], ".1f"),
         ("DC gain, outputs at 0.9 V (dB)", lambda c: c.gain_cm_db, ".1f"),
         ("DC gain, outputs at the swing ends (dB)", lambda c: c.gain_ends_db, ".1f"),
         ("  one side at the low end, 0.6 V (dB)", lambda c: c.gain_lo_db, ".1f"),
@@ -760,7 +758,8 @@ def figures_table(sized: Sized) -> list[str]:
         ("phase margin estimate (deg)", lambda c: c.phase_margin_deg, ".0f"),
         ("slew rate, differential, Itail / CL,eff (V/us)", lambda c: c.slew_v_us, ".0f"),
         ("feedback factor beta", lambda c: c.beta, ".3f"),
-        ("Cin, Cout, Cfold (fF)", lambda c: f"{c.cin_ff:.0f}, {c.cout_ff:.0f}, {c.cfold_ff:.0f}", ""),
+        ("Cin, Cout, Cfold (fF)",
+         lambda c: f"{c.cin_ff:.0f}, {c.cout_ff:.0f}, {c.cfold_ff:.0f}", ""),
         ("CL,eff (pF)", lambda c: c.cl_eff_pf, ".2f"),
         ("error after feed-through e0, a side (V)", lambda c: c.e0_v, ".3f"),
         ("error where slewing ends, 1/(beta gm/ID) (V)", lambda c: c.e_lin_v, ".3f"),
@@ -880,16 +879,20 @@ def report(sized: Sized) -> str:
         "",
         "| item | value | note |",
         "|---|---|---|",
-        f"| Cs, Cf, Cdac | {ld.cs_pf:g}, {ld.cf_pf:g}, {ld.cdac_pf:g} pF | MiM: x{MIM_SCALE['ss']:.4f} at ss (cap high), x{MIM_SCALE['ff']:.4f} at ff (cap low), from the kit's camimc |",
+        f"| Cs, Cf, Cdac | {ld.cs_pf:g}, {ld.cf_pf:g}, {ld.cdac_pf:g} pF | MiM: "
+        f"x{MIM_SCALE['ss']:.4f} at ss (cap high), x{MIM_SCALE['ff']:.4f} at ff (cap low), "
+        "from the kit's camimc |",
         f"| CL | {ld.cl_pf:g} pF | the bench's load, ideal, not scaled |",
         f"| Cp | {ld.cp_ff:g} fF | virtual ground: switch junctions, top plates, shielded route |",
-        f"| Cin | from the tables | M1's gate capacitance (cgg) |",
+        "| Cin | from the tables | M1's gate capacitance (cgg) |",
         f"| output wiring | {ld.c_out_wire_ff:g} fF | |",
         f"| SC CMFB, held capacitor | {ld.c_cmfb_sense_ff:g} fF | output to VCMFB |",
-        f"| SC CMFB, switched capacitor | {ld.c_cmfb_switched_ff:g} fF | two sets a side; one set across output and VCMFB in each phase |",
-        f"| SC CMFB load on each output | {ld.c_cmfb_load_ff:g} fF | VCMFB is a virtual ground for differential signals |",
+        f"| SC CMFB, switched capacitor | {ld.c_cmfb_switched_ff:g} fF | two sets a side; one "
+        "set across output and VCMFB in each phase |",
+        f"| SC CMFB load on each output | {ld.c_cmfb_load_ff:g} fF | VCMFB is a virtual ground "
+        "for differential signals |",
         f"| folding node wiring | {C_FOLD_WIRE_F * 1e15:g} fF | |",
-        f"| Cout | from the tables | drains of M5 and M7 (cdd), plus the CMFB and wiring |",
+        "| Cout | from the tables | drains of M5 and M7 (cdd), plus the CMFB and wiring |",
         "",
         f"The SC CMFB's VCMFB node carries the gates of M9 and M10, "
         f"{2 * ss.ops['M9'].cgg_f * 1e15:.0f} fF at ss 125 C: the held capacitors divide a "

@@ -80,7 +80,8 @@ def test_l_halfway_reads_the_mean():
     lo = table.at(0.5, 0.9, 0.0, vgs_v=0.7)
     hi = table.at(1.0, 0.9, 0.0, vgs_v=0.7)
     mid = table.at(0.75, 0.9, 0.0, vgs_v=0.7)
-    assert lo["gm_gds"] == pytest.approx(45.0, rel=1e-3) and hi["gm_gds"] == pytest.approx(90.0, rel=1e-3)
+    assert lo["gm_gds"] == pytest.approx(45.0, rel=1e-3)
+    assert hi["gm_gds"] == pytest.approx(90.0, rel=1e-3)
     assert mid["gm_gds"] == pytest.approx(67.5, rel=1e-6)
 
 
