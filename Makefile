@@ -1,6 +1,7 @@
 # Daelith: every build and run.
 #   make        build every layout and netlist from source, then sign off
-#   make test   the tests, the layout check, then the same sign-off, then the pending list
+#   make test   the tests, the layout check, then the same sign-off, the schematic checks, then the
+#               pending list
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -15,7 +16,8 @@ BUILD := build
 CASES := tests/cases/primitives.toml
 DAELITH := $(shell find daelith -name '*.py' -not -path 'daelith/check/*')
 
-.PHONY: all layouts signoff test unit extracted checks check-layout pending lock clean
+.PHONY: all layouts netlists signoff schematic test unit sim extracted checks check-layout \
+	pending lock clean
 
 all: signoff pending
 
@@ -32,11 +34,49 @@ $(BUILD)/primitives.stamp: $(VENV)/stamp $(CASES) $(DAELITH)
 
 layouts: $(BUILD)/primitives.stamp
 
-signoff: layouts
+# xschem with the kit's rc and the project's root on the symbol path (benches name
+# blocks/B/C.sym); HOME may be empty once $HOME/.xschem exists; undo in memory, so that runs side
+# by side keep apart. xschem exits 0 with a symbol missing, so the netlist is searched for it.
+XSCHEM := xschem -n -s -q --no_x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_TCL := append XSCHEM_LIBRARY_PATH :$(CURDIR); set undo_type memory
+INTEGRATOR_CELLS := ota
+INTEGRATOR_BENCHES := loop
+CELL_NETLISTS := $(INTEGRATOR_CELLS:%=$(BUILD)/netlist/%.spice)
+BENCH_DECKS := $(INTEGRATOR_BENCHES:%=$(BUILD)/benches/integrator/%.spice)
+INTEGRATOR_VIEWS := $(foreach c,$(INTEGRATOR_CELLS),$(addprefix blocks/integrator/$(c),.sch .sym))
+
+# cells with lvs_netlist: a real .subckt CELL (plain -n comments it out: design review R3)
+$(CELL_NETLISTS): $(BUILD)/netlist/%.spice: blocks/integrator/%.sch blocks/integrator/%.sym
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	$(XSCHEM) -o $(@D) --tcl '$(XSCHEM_TCL); set lvs_netlist 1' $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $* in it" >&2; exit 1; }
+	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing" >&2; exit 1; fi
+
+# benches with plain -n: ngspice decks that signoff runs
+$(BENCH_DECKS): $(BUILD)/benches/integrator/%.spice: benches/integrator/%.sch $(INTEGRATOR_VIEWS)
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	$(XSCHEM) -o $(@D) --tcl '$(XSCHEM_TCL)' $<
+	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing" >&2; exit 1; fi
+
+netlists: $(CELL_NETLISTS) $(BENCH_DECKS)
+
+# the primitives' sign-off, then the integrator's (its cells have layout = "" until layout.py lands)
+signoff: layouts netlists
 	signoff run signoff/primitives.toml -j $(JOBS)
+	signoff run signoff/integrator.toml -j $(JOBS)
+
+# each bench whose rows are met, on the schematic at every corner; exits 1 on a miss. Each --out
+# is its own folder, since signoff empties it first (design review R4)
+schematic: netlists
+	signoff sim signoff/integrator.toml loop --schematic --samples 0 \
+	  --out $(BUILD)/signoff/integrator-schematic/loop -j $(JOBS)
 
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q
+
+# the benches' measures on behavioural stand-ins whose figures are known by hand (ngspice)
+sim: $(VENV)/stamp
+	$(PY) -m pytest -q tests/sim
 
 # tests on `signoff extract` netlists of the built layouts
 extracted: layouts
@@ -50,7 +90,7 @@ checks: layouts
 check-layout: layouts
 	$(PY) -m daelith.check.layout signoff/primitives.toml --intent tests/cases/intent
 
-test: unit extracted checks check-layout signoff pending
+test: unit sim extracted checks check-layout signoff schematic pending
 
 pending:
 	@echo "--- signoff/pending: figures not met and items not built"
