@@ -6,130 +6,168 @@ K {}
 V {}
 S {}
 E {}
+T {ota: fully differential folded cascode; n input pair M1 M2, tail M0, p sources M3 M4,} -1520 -1100 0 0 0.5 0.5 {}
+T {p cascodes M5 M6, n cascodes M7 M8, n sinks M9 M10 under the CMFB (VCMFB)} -1520 -1060 0 0 0.5 0.5 {}
+T {Sizes: W (um, all fingers of one instance), L (um), nf, mult on each device, from daelith.sizing.ota (make sizing; docs/ota_sizing.md)} -1520 -1015 0 0 0.35 0.35 {}
+T {bias: 20 uA into IBIAS, diode MB1 (2 units); every mirror in 10 uA units; VBP, VBN from cascoded p mirrors, VCP and VCN from self-cascode stacks} -1520 -975 0 0 0.35 0.35 {}
+T {core} 300 -900 0 0 0.35 0.35 {}
+T {bias} -1520 -900 0 0 0.35 0.35 {}
 T {pins} -1520 -680 0 0 0.4 0.4 {}
-T {ota: fully differential folded cascode; n input pair M1 M2, tail M0, p sources M3 M4,} -1520 -900 0 0 0.5 0.5 {}
-T {p cascodes M5 M6, n cascodes M7 M8, n sinks M9 M10 under the CMFB (VCMFB)} -1520 -860 0 0 0.5 0.5 {}
-T {Sizes: W (um, all fingers), L (um), nf on each device: a first pass from a hand calculation (docs/ota.md), to be replaced by daelith/sizing/ota.py} -1520 -815 0 0 0.35 0.35 {}
-T {bias: 20 uA into IBIAS, diode MB1; each branch 10 uA; VBP and VBN from low-voltage cascoded mirrors; VCP and VCN from long diodes} -1320 -770 0 0 0.35 0.35 {}
-T {core} 300 -770 0 0 0.35 0.35 {}
-N 350 -620 380 -620 {}
-N 420 -620 490 -620 {}
-N 350 -480 380 -480 {}
-N 420 -480 490 -480 {}
-N 350 -340 380 -340 {}
-N 420 -340 490 -340 {}
-N 350 -200 380 -200 {}
-N 420 -200 490 -200 {}
-N 420 -720 420 -650 {lab=AVDD}
-N 420 -590 420 -550 {lab=FOLDN}
-N 420 -550 420 -510 {lab=FOLDN}
-N 420 -450 420 -410 {lab=OUTN}
-N 420 -410 420 -370 {lab=OUTN}
-N 420 -310 420 -270 {lab=SN}
-N 420 -270 420 -230 {lab=SN}
-N 420 -170 420 -100 {lab=AVSS}
-N 1130 -620 1100 -620 {}
-N 1060 -620 990 -620 {}
-N 1130 -480 1100 -480 {}
-N 1060 -480 990 -480 {}
-N 1130 -340 1100 -340 {}
-N 1060 -340 990 -340 {}
-N 1130 -200 1100 -200 {}
-N 1060 -200 990 -200 {}
-N 1060 -720 1060 -650 {lab=AVDD}
-N 1060 -590 1060 -550 {lab=FOLDP}
-N 1060 -550 1060 -510 {lab=FOLDP}
-N 1060 -450 1060 -410 {lab=OUTP}
-N 1060 -410 1060 -370 {lab=OUTP}
-N 1060 -310 1060 -270 {lab=SP}
-N 1060 -270 1060 -230 {lab=SP}
-N 1060 -170 1060 -100 {lab=AVSS}
-N 530 -400 560 -400 {}
-N 600 -400 670 -400 {}
-N 950 -400 920 -400 {}
-N 880 -400 810 -400 {}
-N 670 -200 700 -200 {}
-N 740 -200 810 -200 {}
-N 420 -550 600 -550 {lab=FOLDN}
-N 600 -550 600 -430 {lab=FOLDN}
-N 1060 -550 880 -550 {lab=FOLDP}
-N 880 -550 880 -430 {lab=FOLDP}
-N 600 -370 600 -300 {lab=TAIL}
-N 600 -300 740 -300 {lab=TAIL}
-N 880 -370 880 -300 {lab=TAIL}
-N 880 -300 740 -300 {lab=TAIL}
-N 740 -300 740 -230 {lab=TAIL}
-N 740 -170 740 -100 {lab=AVSS}
-N 300 -720 1180 -720 {lab=AVDD}
-N 300 -100 1180 -100 {lab=AVSS}
-N 420 -410 280 -410 {lab=OUTN}
-N 1060 -410 1200 -410 {lab=OUTP}
-N 420 -270 320 -270 {lab=SN}
-N 1060 -270 1160 -270 {lab=SP}
-N -1240 -200 -1170 -200 {}
-N -1280 -200 -1300 -200 {lab=IBIAS}
-N -1300 -200 -1300 -260 {lab=IBIAS}
-N -1300 -260 -1240 -260 {lab=IBIAS}
-N -1240 -230 -1240 -260 {lab=IBIAS}
-N -1240 -170 -1240 -100 {lab=AVSS}
-N -1240 -260 -1240 -400 {lab=IBIAS}
-N -1050 -200 -1020 -200 {}
-N -980 -200 -910 -200 {}
-N -980 -170 -980 -100 {lab=AVSS}
-N -1050 -620 -1020 -620 {}
-N -980 -620 -910 -620 {}
-N -1050 -480 -1020 -480 {}
-N -980 -480 -910 -480 {}
-N -980 -720 -980 -650 {lab=AVDD}
-N -980 -590 -980 -510 {lab=NP1}
-N -980 -450 -980 -230 {lab=VBP}
-N -980 -360 -900 -360 {lab=VBP}
-N -790 -200 -760 -200 {}
-N -720 -200 -650 -200 {}
-N -720 -170 -720 -100 {lab=AVSS}
-N -720 -620 -650 -620 {}
-N -760 -620 -780 -620 {lab=VCP}
-N -780 -620 -780 -560 {lab=VCP}
-N -780 -560 -720 -560 {lab=VCP}
-N -720 -590 -720 -560 {lab=VCP}
-N -720 -650 -720 -720 {lab=AVDD}
-N -720 -560 -720 -230 {lab=VCP}
-N -720 -360 -640 -360 {lab=VCP}
-N -460 -200 -390 -200 {}
-N -500 -200 -520 -200 {lab=VBN}
-N -520 -200 -520 -260 {lab=VBN}
-N -520 -260 -460 -260 {lab=VBN}
-N -460 -230 -460 -260 {lab=VBN}
-N -460 -170 -460 -100 {lab=AVSS}
-N -530 -620 -500 -620 {}
-N -460 -620 -390 -620 {}
-N -530 -480 -500 -480 {}
-N -460 -480 -390 -480 {}
-N -460 -720 -460 -650 {lab=AVDD}
-N -460 -590 -460 -510 {lab=NP2}
-N -460 -450 -460 -260 {lab=VBN}
-N -460 -360 -380 -360 {lab=VBN}
-N -200 -200 -130 -200 {}
-N -240 -200 -260 -200 {lab=VCN}
-N -260 -200 -260 -260 {lab=VCN}
-N -260 -260 -200 -260 {lab=VCN}
-N -200 -230 -200 -260 {lab=VCN}
-N -200 -170 -200 -100 {lab=AVSS}
-N -270 -620 -240 -620 {}
-N -200 -620 -130 -620 {}
-N -270 -480 -240 -480 {}
-N -200 -480 -130 -480 {}
-N -200 -720 -200 -650 {lab=AVDD}
-N -200 -590 -200 -510 {lab=NP3}
-N -200 -450 -200 -260 {lab=VCN}
-N -200 -360 -120 -360 {lab=VCN}
-N -1320 -720 -160 -720 {lab=AVDD}
-N -1320 -100 -160 -100 {lab=AVSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -620 0 0 {name=M3
-W=240
-L=1
-nf=24
-mult=1
+N 330 -780 380 -780 {lab=VBP}
+N 420 -780 490 -780 {lab=AVDD}
+N 420 -810 420 -830 {lab=AVDD}
+N 420 -830 490 -830 {lab=AVDD}
+N 420 -750 420 -730 {lab=FOLDN}
+N 420 -730 490 -730 {lab=FOLDN}
+N 330 -600 380 -600 {lab=VCP}
+N 420 -600 490 -600 {lab=AVDD}
+N 420 -630 420 -650 {lab=FOLDN}
+N 420 -650 490 -650 {lab=FOLDN}
+N 420 -570 420 -550 {lab=OUTN}
+N 420 -550 490 -550 {lab=OUTN}
+N 330 -420 380 -420 {lab=VCN}
+N 420 -420 490 -420 {lab=AVSS}
+N 420 -450 420 -470 {lab=OUTN}
+N 420 -470 490 -470 {lab=OUTN}
+N 420 -390 420 -370 {lab=SN}
+N 420 -370 490 -370 {lab=SN}
+N 330 -240 380 -240 {lab=VCMFB}
+N 420 -240 490 -240 {lab=AVSS}
+N 420 -270 420 -290 {lab=SN}
+N 420 -290 490 -290 {lab=SN}
+N 420 -210 420 -190 {lab=AVSS}
+N 420 -190 490 -190 {lab=AVSS}
+N 650 -780 700 -780 {lab=INP}
+N 740 -780 810 -780 {lab=AVSS}
+N 740 -810 740 -830 {lab=FOLDN}
+N 740 -830 810 -830 {lab=FOLDN}
+N 740 -750 740 -730 {lab=TAIL}
+N 740 -730 810 -730 {lab=TAIL}
+N 650 -600 700 -600 {lab=VBN}
+N 740 -600 810 -600 {lab=AVSS}
+N 740 -630 740 -650 {lab=TAIL}
+N 740 -650 810 -650 {lab=TAIL}
+N 740 -570 740 -550 {lab=AVSS}
+N 740 -550 810 -550 {lab=AVSS}
+N 970 -780 1020 -780 {lab=INN}
+N 1060 -780 1130 -780 {lab=AVSS}
+N 1060 -810 1060 -830 {lab=FOLDP}
+N 1060 -830 1130 -830 {lab=FOLDP}
+N 1060 -750 1060 -730 {lab=TAIL}
+N 1060 -730 1130 -730 {lab=TAIL}
+N 1290 -780 1340 -780 {lab=VBP}
+N 1380 -780 1450 -780 {lab=AVDD}
+N 1380 -810 1380 -830 {lab=AVDD}
+N 1380 -830 1450 -830 {lab=AVDD}
+N 1380 -750 1380 -730 {lab=FOLDP}
+N 1380 -730 1450 -730 {lab=FOLDP}
+N 1290 -600 1340 -600 {lab=VCP}
+N 1380 -600 1450 -600 {lab=AVDD}
+N 1380 -630 1380 -650 {lab=FOLDP}
+N 1380 -650 1450 -650 {lab=FOLDP}
+N 1380 -570 1380 -550 {lab=OUTP}
+N 1380 -550 1450 -550 {lab=OUTP}
+N 1290 -420 1340 -420 {lab=VCN}
+N 1380 -420 1450 -420 {lab=AVSS}
+N 1380 -450 1380 -470 {lab=OUTP}
+N 1380 -470 1450 -470 {lab=OUTP}
+N 1380 -390 1380 -370 {lab=SP}
+N 1380 -370 1450 -370 {lab=SP}
+N 1290 -240 1340 -240 {lab=VCMFB}
+N 1380 -240 1450 -240 {lab=AVSS}
+N 1380 -270 1380 -290 {lab=SP}
+N 1380 -290 1450 -290 {lab=SP}
+N 1380 -210 1380 -190 {lab=AVSS}
+N 1380 -190 1450 -190 {lab=AVSS}
+N -1370 -780 -1320 -780 {lab=IBIAS}
+N -1280 -780 -1210 -780 {lab=AVSS}
+N -1280 -810 -1280 -830 {lab=IBIAS}
+N -1280 -830 -1210 -830 {lab=IBIAS}
+N -1280 -750 -1280 -730 {lab=AVSS}
+N -1280 -730 -1210 -730 {lab=AVSS}
+N -1050 -780 -1000 -780 {lab=IBIAS}
+N -960 -780 -890 -780 {lab=AVSS}
+N -960 -810 -960 -830 {lab=VBP}
+N -960 -830 -890 -830 {lab=VBP}
+N -960 -750 -960 -730 {lab=AVSS}
+N -960 -730 -890 -730 {lab=AVSS}
+N -730 -780 -680 -780 {lab=VBP}
+N -640 -780 -570 -780 {lab=AVDD}
+N -640 -810 -640 -830 {lab=AVDD}
+N -640 -830 -570 -830 {lab=AVDD}
+N -640 -750 -640 -730 {lab=NB3}
+N -640 -730 -570 -730 {lab=NB3}
+N -410 -780 -360 -780 {lab=VCP}
+N -320 -780 -250 -780 {lab=AVDD}
+N -320 -810 -320 -830 {lab=NB3}
+N -320 -830 -250 -830 {lab=NB3}
+N -320 -750 -320 -730 {lab=VBP}
+N -320 -730 -250 -730 {lab=VBP}
+N -1370 -600 -1320 -600 {lab=IBIAS}
+N -1280 -600 -1210 -600 {lab=AVSS}
+N -1280 -630 -1280 -650 {lab=VCP}
+N -1280 -650 -1210 -650 {lab=VCP}
+N -1280 -570 -1280 -550 {lab=AVSS}
+N -1280 -550 -1210 -550 {lab=AVSS}
+N -1050 -600 -1000 -600 {lab=VCP}
+N -960 -600 -890 -600 {lab=AVDD}
+N -960 -630 -960 -650 {lab=AVDD}
+N -960 -650 -890 -650 {lab=AVDD}
+N -960 -570 -960 -550 {lab=NB6}
+N -960 -550 -890 -550 {lab=NB6}
+N -730 -600 -680 -600 {lab=VCP}
+N -640 -600 -570 -600 {lab=AVDD}
+N -640 -630 -640 -650 {lab=NB6}
+N -640 -650 -570 -650 {lab=NB6}
+N -640 -570 -640 -550 {lab=VCP}
+N -640 -550 -570 -550 {lab=VCP}
+N -410 -600 -360 -600 {lab=VBP}
+N -320 -600 -250 -600 {lab=AVDD}
+N -320 -630 -320 -650 {lab=AVDD}
+N -320 -650 -250 -650 {lab=AVDD}
+N -320 -570 -320 -550 {lab=NB8}
+N -320 -550 -250 -550 {lab=NB8}
+N -1370 -420 -1320 -420 {lab=VCP}
+N -1280 -420 -1210 -420 {lab=AVDD}
+N -1280 -450 -1280 -470 {lab=NB8}
+N -1280 -470 -1210 -470 {lab=NB8}
+N -1280 -390 -1280 -370 {lab=VBN}
+N -1280 -370 -1210 -370 {lab=VBN}
+N -1050 -420 -1000 -420 {lab=VBN}
+N -960 -420 -890 -420 {lab=AVSS}
+N -960 -450 -960 -470 {lab=VBN}
+N -960 -470 -890 -470 {lab=VBN}
+N -960 -390 -960 -370 {lab=AVSS}
+N -960 -370 -890 -370 {lab=AVSS}
+N -730 -420 -680 -420 {lab=VBP}
+N -640 -420 -570 -420 {lab=AVDD}
+N -640 -450 -640 -470 {lab=AVDD}
+N -640 -470 -570 -470 {lab=AVDD}
+N -640 -390 -640 -370 {lab=NB11}
+N -640 -370 -570 -370 {lab=NB11}
+N -410 -420 -360 -420 {lab=VCP}
+N -320 -420 -250 -420 {lab=AVDD}
+N -320 -450 -320 -470 {lab=NB11}
+N -320 -470 -250 -470 {lab=NB11}
+N -320 -390 -320 -370 {lab=VCN}
+N -320 -370 -250 -370 {lab=VCN}
+N -1370 -240 -1320 -240 {lab=VCN}
+N -1280 -240 -1210 -240 {lab=AVSS}
+N -1280 -270 -1280 -290 {lab=VCN}
+N -1280 -290 -1210 -290 {lab=VCN}
+N -1280 -210 -1280 -190 {lab=NB13}
+N -1280 -190 -1210 -190 {lab=NB13}
+N -1050 -240 -1000 -240 {lab=VCN}
+N -960 -240 -890 -240 {lab=AVSS}
+N -960 -270 -960 -290 {lab=NB13}
+N -960 -290 -890 -290 {lab=NB13}
+N -960 -210 -960 -190 {lab=AVSS}
+N -960 -190 -890 -190 {lab=AVSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -780 0 0 {name=M3
+W=9.1
+L=0.5
+nf=2
+mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -139,10 +177,48 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 350 -620 0 0 {name=l1 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 490 -620 0 1 {name=l2 sig_type=std_logic lab=AVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -480 0 0 {name=M5
-W=120
+C {devices/lab_pin.sym} 330 -780 0 0 {name=l1 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 490 -780 0 1 {name=l2 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 490 -830 0 1 {name=l3 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 490 -730 0 1 {name=l4 sig_type=std_logic lab=FOLDN}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=M5
+W=8.23
+L=0.5
+nf=2
+mult=22
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 330 -600 0 0 {name=l5 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 490 -600 0 1 {name=l6 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 490 -650 0 1 {name=l7 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 490 -550 0 1 {name=l8 sig_type=std_logic lab=OUTN}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -420 0 0 {name=M7
+W=3.38
+L=0.5
+nf=1
+mult=22
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 330 -420 0 0 {name=l9 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 490 -420 0 1 {name=l10 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 490 -470 0 1 {name=l11 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 490 -370 0 1 {name=l12 sig_type=std_logic lab=SN}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -240 0 0 {name=M9
+W=82.92
 L=0.5
 nf=12
 mult=1
@@ -152,15 +228,53 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 350 -480 0 0 {name=l3 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 490 -480 0 1 {name=l4 sig_type=std_logic lab=AVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -340 0 0 {name=M7
-W=60
+C {devices/lab_pin.sym} 330 -240 0 0 {name=l13 sig_type=std_logic lab=VCMFB}
+C {devices/lab_pin.sym} 490 -240 0 1 {name=l14 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 490 -290 0 1 {name=l15 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 490 -190 0 1 {name=l16 sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -780 0 0 {name=M1
+W=171.6
+L=0.3
+nf=22
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 650 -780 0 0 {name=l17 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 810 -780 0 1 {name=l18 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 810 -830 0 1 {name=l19 sig_type=std_logic lab=FOLDN}
+C {devices/lab_pin.sym} 810 -730 0 1 {name=l20 sig_type=std_logic lab=TAIL}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -600 0 0 {name=M0
+W=4.15
 L=0.5
-nf=6
+nf=1
+mult=36
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 650 -600 0 0 {name=l21 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 810 -600 0 1 {name=l22 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 810 -650 0 1 {name=l23 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 810 -550 0 1 {name=l24 sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -780 0 0 {name=M2
+W=171.6
+L=0.3
+nf=22
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -171,29 +285,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 350 -340 0 0 {name=l5 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 490 -340 0 1 {name=l6 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M9
-W=80
-L=1
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 350 -200 0 0 {name=l7 sig_type=std_logic lab=VCMFB}
-C {devices/lab_pin.sym} 490 -200 0 1 {name=l8 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 -620 0 1 {name=M4
-W=240
-L=1
-nf=24
-mult=1
+C {devices/lab_pin.sym} 970 -780 0 0 {name=l25 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 1130 -780 0 1 {name=l26 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 1130 -830 0 1 {name=l27 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 1130 -730 0 1 {name=l28 sig_type=std_logic lab=TAIL}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -780 0 0 {name=M4
+W=9.1
+L=0.5
+nf=2
+mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -203,10 +303,48 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1130 -620 0 1 {name=l9 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 990 -620 0 0 {name=l10 sig_type=std_logic lab=AVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 -480 0 1 {name=M6
-W=120
+C {devices/lab_pin.sym} 1290 -780 0 0 {name=l29 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1450 -780 0 1 {name=l30 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 1450 -830 0 1 {name=l31 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 1450 -730 0 1 {name=l32 sig_type=std_logic lab=FOLDP}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -600 0 0 {name=M6
+W=8.23
+L=0.5
+nf=2
+mult=22
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1290 -600 0 0 {name=l33 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 1450 -600 0 1 {name=l34 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 1450 -650 0 1 {name=l35 sig_type=std_logic lab=FOLDP}
+C {devices/lab_pin.sym} 1450 -550 0 1 {name=l36 sig_type=std_logic lab=OUTP}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 -420 0 0 {name=M8
+W=3.38
+L=0.5
+nf=1
+mult=22
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1290 -420 0 0 {name=l37 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 1450 -420 0 1 {name=l38 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 1450 -470 0 1 {name=l39 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1450 -370 0 1 {name=l40 sig_type=std_logic lab=SP}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 -240 0 0 {name=M10
+W=82.92
 L=0.5
 nf=12
 mult=1
@@ -216,136 +354,53 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1130 -480 0 1 {name=l11 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 990 -480 0 0 {name=l12 sig_type=std_logic lab=AVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 -340 0 1 {name=M8
-W=60
+C {devices/lab_pin.sym} 1290 -240 0 0 {name=l41 sig_type=std_logic lab=VCMFB}
+C {devices/lab_pin.sym} 1450 -240 0 1 {name=l42 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 1450 -290 0 1 {name=l43 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 1450 -190 0 1 {name=l44 sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 -780 0 0 {name=MB1
+W=4.005
+L=1
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1370 -780 0 0 {name=l45 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} -1210 -780 0 1 {name=l46 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} -1210 -830 0 1 {name=l47 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} -1210 -730 0 1 {name=l48 sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/nfet_01v8.sym} -980 -780 0 0 {name=MB2
+W=4.005
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1050 -780 0 0 {name=l49 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} -890 -780 0 1 {name=l50 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} -890 -830 0 1 {name=l51 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} -890 -730 0 1 {name=l52 sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/pfet_01v8.sym} -660 -780 0 0 {name=MB3
+W=9.1
 L=0.5
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1130 -340 0 1 {name=l13 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 990 -340 0 0 {name=l14 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 -200 0 1 {name=M10
-W=80
-L=1
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1130 -200 0 1 {name=l15 sig_type=std_logic lab=VCMFB}
-C {devices/lab_pin.sym} 990 -200 0 0 {name=l16 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -400 0 0 {name=M1
-W=80
-L=0.35
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 530 -400 0 0 {name=l17 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 670 -400 0 1 {name=l18 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 1 {name=M2
-W=80
-L=0.35
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 950 -400 0 1 {name=l19 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 810 -400 0 0 {name=l20 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -200 0 0 {name=M0
-W=200
-L=0.5
-nf=20
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 670 -200 0 0 {name=l21 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 810 -200 0 1 {name=l22 sig_type=std_logic lab=AVSS}
-C {devices/lab_wire.sym} 520 -550 0 0 {name=lw1 sig_type=std_logic lab=FOLDN}
-C {devices/lab_wire.sym} 960 -550 0 0 {name=lw2 sig_type=std_logic lab=FOLDP}
-C {devices/lab_wire.sym} 670 -300 0 0 {name=lw3 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 300 -720 0 0 {name=l23 sig_type=std_logic lab=AVDD}
-C {devices/lab_pin.sym} 300 -100 0 0 {name=l24 sig_type=std_logic lab=AVSS}
-C {devices/lab_pin.sym} 280 -410 0 0 {name=l25 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1200 -410 0 1 {name=l26 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 320 -270 0 0 {name=l27 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 1160 -270 0 1 {name=l28 sig_type=std_logic lab=SP}
-C {sky130_fd_pr/nfet_01v8.sym} -1260 -200 0 0 {name=MB1
-W=4
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -1170 -200 0 1 {name=l29 sig_type=std_logic lab=AVSS}
-C {devices/lab_pin.sym} -1240 -400 1 0 {name=l30 sig_type=std_logic lab=IBIAS}
-C {sky130_fd_pr/nfet_01v8.sym} -1000 -200 0 0 {name=MB2
-W=2
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -1050 -200 0 0 {name=l31 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} -910 -200 0 1 {name=l32 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 -620 0 0 {name=MB3
-W=6
-L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -356,10 +411,48 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1050 -620 0 0 {name=l33 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} -910 -620 0 1 {name=l34 sig_type=std_logic lab=AVDD}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 -480 0 0 {name=MB4
-W=6
+C {devices/lab_pin.sym} -730 -780 0 0 {name=l53 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} -570 -780 0 1 {name=l54 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} -570 -830 0 1 {name=l55 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} -570 -730 0 1 {name=l56 sig_type=std_logic lab=NB3}
+C {sky130_fd_pr/pfet_01v8.sym} -340 -780 0 0 {name=MB4
+W=8.23
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -410 -780 0 0 {name=l57 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} -250 -780 0 1 {name=l58 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} -250 -830 0 1 {name=l59 sig_type=std_logic lab=NB3}
+C {devices/lab_pin.sym} -250 -730 0 1 {name=l60 sig_type=std_logic lab=VBP}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 -600 0 0 {name=MB5
+W=4.005
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1370 -600 0 0 {name=l61 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} -1210 -600 0 1 {name=l62 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} -1210 -650 0 1 {name=l63 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} -1210 -550 0 1 {name=l64 sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/pfet_01v8.sym} -980 -600 0 0 {name=MB6
+W=1.07
 L=0.5
 nf=1
 mult=1
@@ -372,30 +465,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1050 -480 0 0 {name=l35 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} -910 -480 0 1 {name=l36 sig_type=std_logic lab=AVDD}
-C {devices/lab_wire.sym} -980 -550 3 0 {name=lwNP1 sig_type=std_logic lab=NP1}
-C {devices/lab_pin.sym} -900 -360 0 1 {name=l37 sig_type=std_logic lab=VBP}
-C {sky130_fd_pr/nfet_01v8.sym} -740 -200 0 0 {name=MB6
-W=2
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -790 -200 0 0 {name=l38 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} -650 -200 0 1 {name=l39 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8.sym} -740 -620 0 0 {name=MB5
-W=2.8
-L=2
-nf=1
+C {devices/lab_pin.sym} -1050 -600 0 0 {name=l65 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} -890 -600 0 1 {name=l66 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} -890 -650 0 1 {name=l67 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} -890 -550 0 1 {name=l68 sig_type=std_logic lab=NB6}
+C {sky130_fd_pr/pfet_01v8.sym} -660 -600 0 0 {name=MB7
+W=8.23
+L=0.5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -406,10 +483,48 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -650 -620 0 1 {name=l40 sig_type=std_logic lab=AVDD}
-C {devices/lab_pin.sym} -640 -360 0 1 {name=l41 sig_type=std_logic lab=VCP}
-C {sky130_fd_pr/nfet_01v8.sym} -480 -200 0 0 {name=MB7
-W=5
+C {devices/lab_pin.sym} -730 -600 0 0 {name=l69 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} -570 -600 0 1 {name=l70 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} -570 -650 0 1 {name=l71 sig_type=std_logic lab=NB6}
+C {devices/lab_pin.sym} -570 -550 0 1 {name=l72 sig_type=std_logic lab=VCP}
+C {sky130_fd_pr/pfet_01v8.sym} -340 -600 0 0 {name=MB8
+W=9.1
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -410 -600 0 0 {name=l73 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} -250 -600 0 1 {name=l74 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} -250 -650 0 1 {name=l75 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} -250 -550 0 1 {name=l76 sig_type=std_logic lab=NB8}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 -420 0 0 {name=MB9
+W=8.23
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1370 -420 0 0 {name=l77 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} -1210 -420 0 1 {name=l78 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} -1210 -470 0 1 {name=l79 sig_type=std_logic lab=NB8}
+C {devices/lab_pin.sym} -1210 -370 0 1 {name=l80 sig_type=std_logic lab=VBN}
+C {sky130_fd_pr/nfet_01v8.sym} -980 -420 0 0 {name=MB10
+W=4.15
 L=0.5
 nf=1
 mult=1
@@ -422,11 +537,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -390 -200 0 1 {name=l42 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8.sym} -480 -620 0 0 {name=MB8
-W=6
-L=1
-nf=1
+C {devices/lab_pin.sym} -1050 -420 0 0 {name=l81 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} -890 -420 0 1 {name=l82 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} -890 -470 0 1 {name=l83 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} -890 -370 0 1 {name=l84 sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/pfet_01v8.sym} -660 -420 0 0 {name=MB11
+W=9.1
+L=0.5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -437,10 +555,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -530 -620 0 0 {name=l43 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} -390 -620 0 1 {name=l44 sig_type=std_logic lab=AVDD}
-C {sky130_fd_pr/pfet_01v8.sym} -480 -480 0 0 {name=MB9
-W=6
+C {devices/lab_pin.sym} -730 -420 0 0 {name=l85 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} -570 -420 0 1 {name=l86 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} -570 -470 0 1 {name=l87 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} -570 -370 0 1 {name=l88 sig_type=std_logic lab=NB11}
+C {sky130_fd_pr/pfet_01v8.sym} -340 -420 0 0 {name=MB12
+W=8.23
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -410 -420 0 0 {name=l89 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} -250 -420 0 1 {name=l90 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} -250 -470 0 1 {name=l91 sig_type=std_logic lab=NB11}
+C {devices/lab_pin.sym} -250 -370 0 1 {name=l92 sig_type=std_logic lab=VCN}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 -240 0 0 {name=MB13
+W=3.38
 L=0.5
 nf=1
 mult=1
@@ -450,15 +588,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -530 -480 0 0 {name=l45 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} -390 -480 0 1 {name=l46 sig_type=std_logic lab=AVDD}
-C {devices/lab_wire.sym} -460 -550 3 0 {name=lwNP2 sig_type=std_logic lab=NP2}
-C {devices/lab_pin.sym} -380 -360 0 1 {name=l47 sig_type=std_logic lab=VBN}
-C {sky130_fd_pr/nfet_01v8.sym} -220 -200 0 0 {name=MB10
-W=0.42
+C {devices/lab_pin.sym} -1370 -240 0 0 {name=l93 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} -1210 -240 0 1 {name=l94 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} -1210 -290 0 1 {name=l95 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} -1210 -190 0 1 {name=l96 sig_type=std_logic lab=NB13}
+C {sky130_fd_pr/nfet_01v8.sym} -980 -240 0 0 {name=MB14
+W=0.64
 L=1
 nf=1
 mult=1
@@ -471,48 +609,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -130 -200 0 1 {name=l48 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8.sym} -220 -620 0 0 {name=MB11
-W=6
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -270 -620 0 0 {name=l49 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} -130 -620 0 1 {name=l50 sig_type=std_logic lab=AVDD}
-C {sky130_fd_pr/pfet_01v8.sym} -220 -480 0 0 {name=MB12
-W=6
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -270 -480 0 0 {name=l51 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} -130 -480 0 1 {name=l52 sig_type=std_logic lab=AVDD}
-C {devices/lab_wire.sym} -200 -550 3 0 {name=lwNP3 sig_type=std_logic lab=NP3}
-C {devices/lab_pin.sym} -120 -360 0 1 {name=l53 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} -1320 -720 0 0 {name=l54 sig_type=std_logic lab=AVDD}
-C {devices/lab_pin.sym} -1320 -100 0 0 {name=l55 sig_type=std_logic lab=AVSS}
-C {devices/ipin.sym} -1500 -620 0 0 {name=p1 lab=INP}
-C {devices/ipin.sym} -1500 -580 0 0 {name=p2 lab=INN}
-C {devices/opin.sym} -1500 -540 0 0 {name=p3 lab=OUTP}
-C {devices/opin.sym} -1500 -500 0 0 {name=p4 lab=OUTN}
-C {devices/ipin.sym} -1500 -460 0 0 {name=p5 lab=VCMFB}
-C {devices/ipin.sym} -1500 -420 0 0 {name=p6 lab=IBIAS}
-C {devices/iopin.sym} -1500 -380 0 0 {name=p7 lab=AVDD}
-C {devices/iopin.sym} -1500 -340 0 0 {name=p8 lab=AVSS}
+C {devices/lab_pin.sym} -1050 -240 0 0 {name=l97 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} -890 -240 0 1 {name=l98 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} -890 -290 0 1 {name=l99 sig_type=std_logic lab=NB13}
+C {devices/lab_pin.sym} -890 -190 0 1 {name=l100 sig_type=std_logic lab=AVSS}
+C {devices/ipin.sym} -1500 -220 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} -1500 -180 0 0 {name=p2 lab=INN}
+C {devices/opin.sym} -1500 -140 0 0 {name=p3 lab=OUTP}
+C {devices/opin.sym} -1500 -100 0 0 {name=p4 lab=OUTN}
+C {devices/ipin.sym} -1500 -60 0 0 {name=p5 lab=VCMFB}
+C {devices/ipin.sym} -1500 -20 0 0 {name=p6 lab=IBIAS}
+C {devices/iopin.sym} -1500 20 0 0 {name=p7 lab=AVDD}
+C {devices/iopin.sym} -1500 60 0 0 {name=p8 lab=AVSS}

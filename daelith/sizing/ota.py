@@ -916,7 +916,7 @@ def report(sized: Sized) -> str:
         "| figure | checked by | bound |",
         "|---|---|---|",
         "| DC gain at 0.9 V, unity-gain frequency (bench load), supply current | ngspice, tt 27 C "
-        "and ss 125 C, ideal bench: tests/sim/test_ota_ngspice.py (`make sim-tests`) | 2 dB, "
+        "and ss 125 C, ideal bench: tests/sim/test_ota_ngspice.py (`make sim`) | 2 dB, "
         "25%, 25% |",
         "| phase margin; V(TAIL), V(FOLDN), V(SN), on which the swing rests | the same runs | "
         "10 deg; 50 mV |",

@@ -1,8 +1,8 @@
 """The OTA's schematic, netlisted by xschem with lvs_netlist and read back with read_subckt.
 
 The ports come in the cell's order, and every device of the fixed topology (architecture,
-"The integrator"; issue "OTA sizing") is there by instance name, with its connections. Sizes are
-the sizing's to choose, so only their presence and the symmetry of each pair are checked.
+"The integrator"; issue "OTA sizing") is there by instance name, with its connections; every
+device of the sizing's design is there with its sizes (the schematic takes the sizing's sizes).
 """
 from __future__ import annotations
 
@@ -56,10 +56,26 @@ def test_core_device_and_its_connections(ota, name):
     assert inst.nodes == nodes
 
 
-def test_every_device_has_a_size_and_m_1(ota):
+def test_every_device_has_a_size(ota):
     for inst in ota.instances:
         assert float(inst.params["w"]) > 0 and float(inst.params["l"]) >= 0.15, inst.name
-        assert int(inst.params["nf"]) >= 1 and inst.params["m"] == "1", inst.name
+        assert int(inst.params["nf"]) >= 1 and int(inst.params["m"]) >= 1, inst.name
+
+
+def test_schematic_holds_the_sizing_devices(ota):
+    """Every device of daelith.sizing.ota's design is in the schematic, with its nets, W, L,
+    nf and m, and nothing else is (the schematic takes the sizing's sizes)."""
+    from daelith.sizing.ota import KIT_NAME, size
+    design = size().design
+    by_name = {i.name: i for i in ota.instances}
+    assert set(by_name) == {f"X{name}" for name in design.devices}
+    for name, dev in design.devices.items():
+        inst = by_name[f"X{name}"]
+        assert inst.model == KIT_NAME[dev.model], name
+        assert inst.nodes == [dev.d, dev.g, dev.s, dev.b], name
+        assert float(inst.params["w"]) == pytest.approx(dev.w_um, abs=1e-6), name
+        assert float(inst.params["l"]) == pytest.approx(dev.l_um, abs=1e-6), name
+        assert (int(inst.params["nf"]), int(inst.params["m"])) == (dev.nf, dev.m), name
 
 
 @pytest.mark.parametrize("a,b", PAIRS)

@@ -9,7 +9,7 @@ its own schematic from its parameters, apart from the drawing code.
 ## Set-up and the two commands
 
     make         # build every layout and netlist from source, then sign off
-    make test    # the tests, the layout check, then the same sign-off, then the pending list
+    make test    # the tests, the layout check, the sign-offs, the schematic checks, the pending list
 
 Both make a venv in .venv with the pinned Python packages (pyproject.toml) on first use. CI runs
 `bash .ci/run`, which checks the tools and calls `make test`; it passes with an empty HOME.
@@ -31,12 +31,15 @@ extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signe
 | PnpArray (2 test layouts) | from parameters | Python to Magic, the kit's fixed cell | pass | pass | E8/E1 from the extracted netlist (no bench) |
 | ResArray (3 test layouts) | from parameters | Python to Magic | pass | pass | R_B/R_A from the extracted netlist (no bench) |
 | ShieldedRoute (3 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
+| ota (integrator's OTA) | xschem, sizes from daelith.sizing.ota | not built | | | loop bench on the schematic: 63.8 dB at ss 125 C (row >= 55 dB), 78.6 deg |
 | integrator, bandgap | not built | | | | |
 
 From `signoff run signoff/primitives.toml` of 2026-12-20 (signoff 1.6c): SIGNOFF PASS, 22 cells,
-and its four layout faults caught. The project's layout check (`make check-layout`,
+and its four layout faults caught. `signoff run signoff/integrator.toml`: SIGNOFF OPEN, the OTA's
+schematic meeting ota_dc_gain at all three corners, every other item on signoff/pending. The project's layout check (`make check-layout`,
 daelith/check/layout.py) passes all 140 items on the 22 test layouts.
-What is not built or not met is in signoff/pending, which CI prints. Details: docs/primitives.md;
+What is not built or not met is in signoff/pending, which CI prints. Details: docs/primitives.md,
+docs/ota.md and docs/ota_sizing.md;
 the review of the plan and what answers each finding: docs/review.md.
 
 Cost: `bash .ci/run` on a clean clone took 147 s on this 8-core machine (venv set-up, 284 unit
@@ -58,6 +61,13 @@ check, sign-off with its four faults), of which `signoff run signoff/primitives.
     benches/primitives/    the primitives' matching benches (ngspice decks)
     signoff/               primitives.toml, the locked limits, pending
     docs/                  primitives.md, review.md, pictures/
+
+    blocks/integrator/     ota.sch and ota.sym (xschem)
+    benches/integrator/    loop.sch (xschem), netlisted to the deck signoff runs
+    daelith/sizing/        gmid.py (gm/ID tables from ngspice, data/gmid), ota.py (the sizing)
+
+Other commands: `make gmid` (the gm/ID tables, committed), `make sizing` (docs/ota_sizing.md),
+`make sim` (the ngspice tests, part of `make test`), `make netlists` (xschem netlists).
 
 Built files go to build/ and are never committed.
 

@@ -146,7 +146,7 @@ At ss 125 C, cap high, from the operating point of M1 (ID1 = 166.5 uA, gm1 = 2.6
 
 | figure | checked by | bound |
 |---|---|---|
-| DC gain at 0.9 V, unity-gain frequency (bench load), supply current | ngspice, tt 27 C and ss 125 C, ideal bench: tests/sim/test_ota_ngspice.py (`make sim-tests`) | 2 dB, 25%, 25% |
+| DC gain at 0.9 V, unity-gain frequency (bench load), supply current | ngspice, tt 27 C and ss 125 C, ideal bench: tests/sim/test_ota_ngspice.py (`make sim`) | 2 dB, 25%, 25% |
 | phase margin; V(TAIL), V(FOLDN), V(SN), on which the swing rests | the same runs | 10 deg; 50 mV |
 | slew rate, slewing and settling times | the hand check above | |
 | the tables' lookup between grid points | ngspice, one nfet off every grid line: tests/sim/test_gmid_point.py | 10% ID/W, 5% gm/ID, 15% gm/gds |
