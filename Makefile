@@ -13,7 +13,8 @@ PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 BUILD := build
 CASES := tests/cases/primitives.toml
-DAELITH := $(shell find daelith -name '*.py' -not -path 'daelith/check/*')
+DAELITH := $(shell find daelith -name '*.py' -not -path 'daelith/check/*' \
+                  -not -path 'daelith/model/*')
 
 .PHONY: all layouts signoff test unit extracted checks check-layout pending lock clean
 
@@ -22,7 +23,7 @@ all: signoff pending
 # a venv with the pinned packages; HOME may be empty, so pip keeps no cache
 $(VENV)/stamp: pyproject.toml
 	$(PYTHON_SYS) -m venv $(VENV)
-	$(PY) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
+	$(PY) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test,analysis]'
 	touch $@
 
 # every test layout of the primitives: Tcl, GDS, .mag and schematic under build/
