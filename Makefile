@@ -1,6 +1,7 @@
 # Daelith: every build and run.
 #   make        build every layout and netlist from source, then sign off
 #   make test   the tests, the layout check, then the same sign-off, then the pending list
+#   make model  the modulator study: docs/model.md and its plots
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -16,7 +17,7 @@ CASES := tests/cases/primitives.toml
 DAELITH := $(shell find daelith -name '*.py' -not -path 'daelith/check/*' \
                   -not -path 'daelith/model/*')
 
-.PHONY: all layouts signoff test unit extracted checks check-layout pending lock clean
+.PHONY: all layouts signoff test unit extracted checks check-layout model pending lock clean
 
 all: signoff pending
 
@@ -52,6 +53,10 @@ check-layout: layouts
 	$(PY) -m daelith.check.layout signoff/primitives.toml --intent tests/cases/intent
 
 test: unit extracted checks check-layout signoff pending
+
+# the modulator study (daelith/model): docs/model.md and its PSD plots in docs/model/
+model: $(VENV)/stamp
+	$(PY) -m daelith.model.study --out docs
 
 pending:
 	@echo "--- signoff/pending: figures not met and items not built"
