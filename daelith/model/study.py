@@ -265,8 +265,9 @@ def report(m: dict[tuple[str, int], Measured], n: int, made_at: str,
              for lv in LEVELS for osr in OSRS]
     lines.extend(_comparison_rows(reset, "no mismatch", unit="dBFS"))
     add("")
-    add("The fault case: a reset DAC whose charge alternates 0.5% between the phases (as if its "
-        "reset failed to make the phases alike). It must fail the same bound:")
+    add("The fault case: a reset DAC whose charge alternates 0.5% between the phases, as if its "
+        "one capacitor were two. It must fail the same bound (it is the two-capacitor DAC by "
+        "another name, with the same numbers):")
     add("")
     alt = [reset_comparison(m[("reset_alt", lv)], m[("none", lv)], lv, osr,
                             "reset, alternating") for lv in LEVELS for osr in OSRS]
@@ -289,8 +290,9 @@ def report(m: dict[tuple[str, int], Measured], n: int, made_at: str,
         f"variance {e2:.3f}: in band the NTF is (1 - z^-1)^2 / K, {_f(-20 * math.log10(k2))} dB "
         f"more noise, less {_f(10 * math.log10((4 / 12) / e2), 2)} dB for the smaller error. "
         f"The 9-level quantizer is the formula's model, and meets it. The 2-level cases outside "
-        f"the bound are listed misses; those inside it are inside by less than the spread of "
-        f"the estimate between records.")
+        f"the bound are listed misses; those inside it are inside by "
+        + " and ".join(f"{c.margin:.2f} dB" for c in formula if c.ok and "2 levels" in c.name)
+        + ".")
     add("")
     add("### 4. Fully floating DAC: impulse response against L(z) by hand (bound 2%)")
     add("")
