@@ -4,6 +4,7 @@
 #               pending list
 #   make gmid   gm/ID tables (data/gmid, committed); make sizing  the OTA (docs/ota_sizing.md)
 #   make sim    the ngspice tests (tests/sim), also part of make test
+#   make model  the modulator study: docs/model.md and its plots
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -16,10 +17,11 @@ PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 BUILD := build
 CASES := tests/cases/primitives.toml
-DAELITH := $(shell find daelith -name '*.py' -not -path 'daelith/check/*')
+DAELITH := $(shell find daelith -name '*.py' -not -path 'daelith/check/*' \
+                  -not -path 'daelith/model/*' -not -path 'daelith/sizing/*')
 
 .PHONY: all layouts netlists signoff schematic test unit sim extracted checks check-layout \
-	pending lock clean gmid sizing
+	pending lock clean gmid sizing model
 
 all: signoff pending
 
@@ -103,6 +105,10 @@ gmid: $(VENV)/stamp
 # the folded-cascode OTA sized to the settling budget, from the committed tables
 sizing: $(VENV)/stamp
 	$(PY) -m daelith.sizing.ota --doc docs/ota_sizing.md --spice build/sizing/ota.spice
+
+# the modulator study (daelith/model): docs/model.md and its PSD plots in docs/model/
+model: $(VENV)/stamp
+	$(PY) -m daelith.model.study --out docs
 
 pending:
 	@echo "--- signoff/pending: figures not met and items not built"

@@ -33,6 +33,7 @@ extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signe
 | ShieldedRoute (3 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
 | ota (integrator's OTA) | xschem, sizes from daelith.sizing.ota | not built | | | loop bench on the schematic: 63.8 dB at ss 125 C (row >= 55 dB), 78.6 deg |
 | integrator, bandgap | not built | | | | |
+| modulator model (numpy) | daelith/model | | | | docs/model.md: the reset DAC folds no noise; 5 listed misses (2-level hand figures) |
 
 From `signoff run signoff/primitives.toml` of 2026-12-20 (signoff 1.6c): SIGNOFF PASS, 22 cells,
 and its four layout faults caught. `signoff run signoff/integrator.toml`: SIGNOFF OPEN, the OTA's
@@ -67,7 +68,8 @@ check, sign-off with its four faults), of which `signoff run signoff/primitives.
     daelith/sizing/        gmid.py (gm/ID tables from ngspice, data/gmid), ota.py (the sizing)
 
 Other commands: `make gmid` (the gm/ID tables, committed), `make sizing` (docs/ota_sizing.md),
-`make sim` (the ngspice tests, part of `make test`), `make netlists` (xschem netlists).
+`make sim` (the ngspice tests, part of `make test`), `make netlists` (xschem netlists),
+`make model` (the modulator study: docs/model.md and its plots).
 
 Built files go to build/ and are never committed.
 

@@ -11,7 +11,7 @@ part is not built yet; the step that will answer it is named).
 | R2 | AVSS and DVSS short through the substrate | the check's half: daelith/check/layout.py fails a DVSS tap outside the substrate marker (81/53) and an AVSS tap in it, and AVSS joined to DVSS; cases in tests/cases/layout (a tap on the marker's edge and 5 nm past it, first and last tap in both orders, supplies joined by a metal 1 box), run by `make checks`. The layout's half waits for step 5 (the clock-buffer island under 81/53, parasitics "c") | partly |
 | R3 | `xschem -n` comments out the cell's .subckt | cells are netlisted with lvs_netlist (`make netlists`, daelith/xschem.py), which fails on a netlist without `.subckt CELL` or with a missing symbol; `daelith.netlist.read_subckt` fails on a file without `.subckt CELL` (tests/unit/test_netlist.py, `test_commented_subckt_fails`); a plain `-n` netlist of ota.sch holds no cell (tests/unit/test_ota_schematic.py, `test_plain_netlist_has_no_cell`) | answered |
 | R4 | `signoff sim` empties the folder that `signoff run` wrote | the loop bench's schematic run in `make test` has its own folder (build/signoff/integrator-schematic/loop); `make mc300` (step 4) and the datasheet (step 6) are not built | partly |
-| R5 | the model's reset-DAC proof cannot fail; OSR 8 hides folding | step 3, "The modulator model" | open |
+| R5 | the model's reset-DAC proof cannot fail; OSR 8 hides folding | daelith/model (`make model`, docs/model.md): every DAC kind gets the same seeded 0.5% Cs_a/Cs_b mismatch; OSR 8 to 128; the reset DAC lies within 0.30 dB of the no-mismatch loop at every OSR, and a reset DAC that alternates two mismatched values fails the 1 dB bound at OSR 32 to 128 (tests/unit/test_model_derivations.py); folding compared at OSR >= 32: within 0.1 dB with 9 levels, but 3.15 and 3.44 dB under the hand figure at OSR 64 and 128 with 2 levels (listed misses, docs/misses.md) | partly |
 | R6 | a bandgap that never starts passes `starts` | step 6; with S1, `started` also needs VREF in its band | open |
 | R7 | a whole-check pending row hides regressions | signoff/pending names exact items; tests/unit/test_pending.py fails on a `NAME:CHECK` row of a configuration that exists, and on a reason under three words; the project's copy dropped `primitives:*`, under which nothing fails | answered |
 | R8 | integrator faults miss the layout, or probe unlabelled nets | the primitives' four layout faults each have a build step (`make layouts`), so the copy's GDS follows the patch; all four caught in `signoff run signoff/primitives.toml` of 2026-12-20. The integrator's faults and its labelled probe nets wait for step 5 | partly |
