@@ -43,10 +43,12 @@ What is not built or not met is in signoff/pending, which CI prints. Details: do
 docs/ota.md and docs/ota_sizing.md;
 the review of the plan and what answers each finding: docs/review.md.
 
-Cost: `bash .ci/run` on a clean clone took 147 s on this 8-core machine (venv set-up, 284 unit
-tests in 28 s, 22 layouts built, extracted-netlist tests, 71 layout-check case tests, the layout
-check, sign-off with its four faults), of which `signoff run signoff/primitives.toml -j 8` took
-91 s, 75 s of it the faults (runs of 2026-12-20 at commit 62cf0b5, signoff 1.6c).
+Cost: `bash .ci/run` on a clean clone took 217 s on this 8-core machine (venv set-up, 453 unit
+tests in 43 s, 19 ngspice tests in 22 s, 22 layouts built, extracted-netlist tests, 71 layout-check
+case tests, the layout check, both sign-offs, the loop bench's schematic run), of which
+`signoff run signoff/primitives.toml -j 8` took 48.6 s with its four faults and
+`signoff run signoff/integrator.toml -j 8` 2.5 s (runs of 2026-12-20 at commit 5657796, signoff
+1.6c).
 
 ## Where things are
 
