@@ -17,7 +17,7 @@ import tomllib
 from pathlib import Path
 
 from daelith import tech
-from daelith.magic import MagicError, Tcl, run_magic, zero_gds_dates
+from daelith.magic import MagicError, Tcl, render
 from daelith.netlist import NetlistError
 from daelith.primitives import KINDS
 from daelith.primitives.kitcell import Kit
@@ -78,14 +78,7 @@ def build_cell(prim, out: Path) -> dict[str, Path]:
     out.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix=f".{name}-", dir=out) as tmp:
         work = Path(tmp)
-        (work / "mag").mkdir()
-        script = work / f"{name}.tcl"
-        script.write_text(tcl.script(f"../{name}.gds"))
-        run_magic(script, work / "mag")
-        gds = work / f"{name}.gds"
-        if not gds.is_file() or gds.stat().st_size == 0:
-            raise MagicError(f"{name}: Magic wrote no GDS")
-        zero_gds_dates(gds)
+        script, gds = render(tcl, work)
         (work / f"{name}.spice").write_text(spice)
         for key, src in (("tcl", script), ("gds", gds), ("spice", work / f"{name}.spice"),
                          ("mag", work / "mag")):

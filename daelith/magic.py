@@ -228,6 +228,20 @@ _MAGIC_COMPLAINT = re.compile(
 """Lines that Magic prints when a command fails without a Tcl error."""
 
 
+def render(tcl: Tcl, work: Path) -> tuple[Path, Path]:
+    """Write `tcl`'s script into `work`, run Magic there (its .mag files into work/mag), and
+    return the script and the GDS, whose dates are zeroed; no GDS, or an empty one, fails."""
+    (work / "mag").mkdir(parents=True, exist_ok=True)
+    script = work / f"{tcl.cell}.tcl"
+    script.write_text(tcl.script(f"../{tcl.cell}.gds"))
+    run_magic(script, work / "mag")
+    gds = work / f"{tcl.cell}.gds"
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise MagicError(f"{tcl.cell}: Magic wrote no GDS")
+    zero_gds_dates(gds)
+    return script, gds
+
+
 def magicrc() -> Path:
     """The kit's Magic start-up file under $PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")

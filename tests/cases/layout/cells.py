@@ -7,7 +7,7 @@
     supplies        p-taps on AVSS (two) and DVSS (two), n-taps in their own n-wells on AVDD
                     and DVDD, and the substrate marker (isosub, 81/53) around the DVSS taps
 
-Lengths in nm. Magic writes the GDS (daelith.magic.run_magic); the edits of the cases are made
+Lengths in nm. Magic writes the GDS (daelith.magic.render); the edits of the cases are made
 on it afterwards by edit_gds.py.
 """
 from __future__ import annotations
@@ -15,7 +15,7 @@ from __future__ import annotations
 import tempfile
 from pathlib import Path
 
-from daelith.magic import Rect, Tcl, run_magic, zero_gds_dates
+from daelith.magic import Rect, Tcl, render
 
 WIRE_NM = 300         # met2 width of signal and shields
 GAP_NM = 500          # signal to shield, each side
@@ -87,13 +87,7 @@ def build(name: str, out: Path) -> Path:
     tcl = CELLS[name]()
     out.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix=f".{name}-", dir=out) as tmp:
-        work = Path(tmp)
-        (work / "mag").mkdir()
-        script = work / f"{name}.tcl"
-        script.write_text(tcl.script(f"../{name}.gds"))
-        run_magic(script, work / "mag")
-        gds = work / f"{name}.gds"
-        zero_gds_dates(gds)
+        _, gds = render(tcl, Path(tmp))
         final = out / f"{name}.gds"
         gds.replace(final)
     return final
