@@ -75,11 +75,11 @@ POLY_SPACE_NM = 210       # poly.2
 
 # xhigh_po poly resistor (sky130_fd_pr__res_xhigh_po_WpWW), drawn by the kit's generator
 XHIGH_PO_KIT_WIDTHS_NM = (350, 690, 1410, 2850, 5730)  # the kit's devices: one width each
-XHIGH_PO_WIDTHS_NM = (350, 690, 1410)  # those the project uses (architecture, section 2)
+XHIGH_PO_WIDTHS_NM = (350, 690, 1410)  # those the project uses
 XHIGH_PO_L_MIN_NM = 500   # lmin in the kit generator's defaults (res_xhigh_po_*_defaults)
 XHIGH_PO_SPACE_NM = 480   # res_spacing: body to body, as the kit's generator draws its own arrays
 
-# Project rules (architecture, "Layout rules of the project")
+# Project layout rules
 MATCHED_TO_NWELL_EDGE_NM = 3000  # matched devices at least 3 um from any N-well edge, or equal
 
 

@@ -11,7 +11,7 @@ unit current, so that the mirrors are ratios of fingers; VCP and VCN come from s
 (Sooch) stacks whose top device is a finger of the cascode it biases, so that the bottom device's
 VDS sets the VDS of the source or sink under that cascode.
 
-Sizing (architecture section 6, design review R10 and R11), at ss 125 C with the MiM caps high:
+Sizing (design review R10 and R11), at ss 125 C with the MiM caps high:
 beta = Cf / (Cf + Cs + Cdac + Cin + Cp); CL,eff = CL + Cf (1 - beta) + Cout; the 0.8 V
 differential step's error starts at 0.4 V / (1 - a beta) a side (a = Cf / (Cf + CL), Cf's
 feed-through); slewing at ID1 = Itail / 2 a side (Itail / CL,eff differential) down to an error

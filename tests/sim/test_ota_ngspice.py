@@ -4,7 +4,7 @@ An ideal bench: inputs at 0.9 V with a 1 V differential ac signal, IBIAS from an
 source, the output common mode held at 0.9 V by an ideal loop on VCMFB, and at each output the
 integrating phase's load: CL, Cf in series with Cs + Cdac + Cp, and what the SC CMFB and the
 wiring add (the capacitors at the corner, MiM scaled). Bounds: DC gain within 2 dB, unity-gain
-frequency within 25%, supply current (IBIAS included) within 25%. Besides the issue's three: the
+frequency within 25%, supply current (IBIAS included) within 25%. Besides those three: the
 phase margin of the loop (beta times the measured open-loop response) within 10 degrees of the
 estimate, and the DC solution's TAIL, FOLDN and SN within 50 mV (the swing is read from them).
 """

@@ -1,4 +1,4 @@
-"""The modulator model against its hand derivations (architecture 11, design review R5).
+"""The modulator model against its hand derivations (design review R5).
 
 The closed-loop runs are 2^19 samples (N_STUDY, the same as `make model`): the least power of
 two at which the reset DAC stays within 0.4 dB of the loop with no mismatch over eight seeds.

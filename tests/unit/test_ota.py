@@ -13,7 +13,7 @@ from daelith.sizing import gmid, ota
 from daelith.sizing.gmid import GmidError
 from daelith.sizing.ota import Budget, Loads, SizingError
 
-TOPOLOGY = {   # the fixed topology: D G S B
+TOPOLOGY = {   # the fixed folded-cascode topology: D G S B
     "M1": ("FOLDN", "INP", "TAIL", "AVSS"), "M2": ("FOLDP", "INN", "TAIL", "AVSS"),
     "M0": ("TAIL", "VBN", "AVSS", "AVSS"),
     "M3": ("FOLDN", "VBP", "AVDD", "AVDD"), "M4": ("FOLDP", "VBP", "AVDD", "AVDD"),

@@ -1,7 +1,7 @@
 """The OTA's schematic, netlisted by xschem with lvs_netlist and read back with read_subckt.
 
-The ports come in the cell's order, and every device of the fixed topology (architecture,
-"The integrator"; issue "OTA sizing") is there by instance name, with its connections; every
+The ports come in the cell's order, and every device of the fixed topology (the folded
+cascode of the integrator's OTA) is there by instance name, with its connections; every
 device of the sizing's design is there with its sizes (the schematic takes the sizing's sizes).
 """
 from __future__ import annotations

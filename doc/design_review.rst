@@ -1,0 +1,246 @@
+Design review
+=============
+
+This table answers every finding of the design review of the plan (R1 to R13), of the first
+review of the built work (R14 to R21) and of the second reading of the plan (S1, S2). Each row
+gives the concrete case that breaks the plan, how much it matters, the fix, and the test or run
+that shows the fix holds.
+
+Severity is **high** where a row or a sign-off would pass or fail wrongly, **medium** where a
+figure would be off by a margin, and **low** where only cost or convenience suffers. The state is
+**answered** when the test or run named shows the fix, **partly** when what is built answers part
+of it and the rest is named, and **open** when the part is not built yet. An answered row must
+name a test (file and test name) or a make target, and `tests/unit/test_design_review.py` fails
+when that file, test or target is missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - state
+   * - R1
+     - The DAC code alternates, so the sampled differential output carries 0.2 V (-1)^n. A fit
+       of sine, cosine, offset and line to that output reads 1.14 mV at 1 MHz (32.8 dB) on an
+       ideal block, against 158 uV for the 50 dB of supply_rejection.
+     - high
+     - The tone bench runs each sample twice in one deck, with the tone and, after alterparam
+       and reset, without it, and fits the difference over one tone period after 0.5 us.
+     - The tone bench and its fit tests (0.2 V (-1)^n plus a 158 uV tone reads 50.0 dB, 2 dB
+       more fails), not built yet.
+     - open
+   * - R2
+     - The p-tap rings on AVSS and on DVSS share one p-substrate, so Magic extracts one node and
+       LVS of the integrator fails on every run, while a shape-only supply check still passes.
+     - high
+     - The clock buffers sit in an island under Magic's isosub (GDS 81/53) with every DVSS tap
+       inside it, and the integrator keeps parasitics = "c". The layout check fails a DVSS tap
+       outside the marker, an AVSS tap in it, and AVSS joined to DVSS.
+     - tests/checks/test_layout_cases.py::test_case (cases dvss_* and avss_* of
+       tests/cases/layout/cases.toml), `make checks`. The island itself comes with the
+       integrator's layout.
+     - partly
+   * - R3
+     - xschem 3.4.7 with the kit's xschemrc writes a cell's .subckt commented out
+       (``**.subckt``) under plain ``-n``, so LVS finds no cell and layout.py finds no ports.
+     - high
+     - Cells are netlisted as cells, benches with plain ``-n``. The netlist reader and the
+       netlist step both fail on a file without ``.subckt CELL``.
+     - tests/unit/test_netlist.py::test_commented_subckt_fails,
+       tests/unit/test_ota_schematic.py::test_plain_netlist_has_no_cell, `make netlists`
+     - answered
+   * - R4
+     - ``signoff sim`` empties its --out folder first. A schematic run or mc300 after
+       ``signoff run`` into build/signoff/integrator would leave a datasheet reading schematic
+       figures as extracted ones.
+     - high
+     - Every sim gets its own --out folder (B-schematic/BENCH, B-mc300). The datasheet reads
+       extracted figures only from the run's folder and fails on a row that lacks a column.
+     - `make schematic` (build/signoff/integrator-schematic/loop). mc300 and the datasheet are
+       not built yet.
+     - partly
+   * - R5
+     - Only the two-capacitor DAC had mismatch, so the reset DAC was compared with itself. At
+       OSR 8 the folded noise lies 0.09 dB under the shaped noise, so any model passes a 2 dB
+       bound (+7.6 dB at OSR 32).
+     - high
+     - Every DAC kind gets the same seeded 0.5% Cs_a/Cs_b mismatch, OSR runs from 8 to 128,
+       folding is compared at OSR 32 and above, and a reset DAC that alternates must fail.
+     - tests/unit/test_modulator.py::test_alternating_reset_dac_fails_the_1db_bound,
+       tests/unit/test_modulator.py::test_every_kind_has_the_same_cs_pair_half_a_percent_apart,
+       tests/unit/test_modulator.py::test_two_cap_noise_is_the_folded_power_plus_the_shaped_noise
+       (2-level at OSR 64 and 128 are listed misses in docs/misses.md)
+     - partly
+   * - R6
+     - "VREF within 1% of its final value" holds for a core that stays in its zero-current
+       state, flat and fast, and every other bandgap row is a stretch row, so a dead bandgap
+       signs off.
+     - high
+     - ``started`` compares the ramp's final VREF with the on-state operating point found with
+       a .nodeset, and a fault that cuts the start-up branch must fail ``starts``.
+     - The bandgap's startup bench and the fault bandgap_startup_cut, not built yet.
+     - open
+   * - R7
+     - With ``integrator:spec`` on the pending list, a change that breaks a met row still gives
+       SIGNOFF OPEN and a green CI.
+     - high
+     - Pending rows name exact items, a bare ``NAME:*`` covers nothing, and a cell keeps
+       layout = "" until its layout lands so that its schematic is held to the rows.
+     - tests/unit/test_pending.py::test_no_row_covers_a_whole_check_of_a_configuration
+     - answered
+   * - R8
+     - A patch to a schematic size without a build step leaves the copy's GDS as it was, and a
+       layout fault that makes the residue bench probe an unlabelled Cdac plate errors in
+       ngspice, so the run is void rather than caught.
+     - high
+     - Every fault has a build step, and every probed internal net is labelled on metal in the
+       top cell and listed in the intent file.
+     - The primitives' faults (tests/faults/dummy_left_out.patch and the others) with
+       build = "make layouts", caught in `make signoff`. The integrator's faults and labelled
+       probe nets come with its layout.
+     - partly
+   * - R9
+     - At 50 s a simulated microsecond, the tone, cmfb, residue and settle rows with 30 samples
+       came to about 200 us of simulation: 60 min on 8 cores and 3 h on 2, before schematic
+       runs and faults.
+     - low
+     - The tone runs one period after 0.5 us, cmfb is judged from 0.4 us, noise runs at most
+       2 us, schematic runs use --samples 0, mc300 runs before a release only, and the extracted
+       integrator is held to 25 s a simulated microsecond.
+     - The README's cost line, measured on each landing. The integrator's benches and
+       ``make simspeed`` are not built yet.
+     - partly
+   * - R10
+     - nfet_01v8 at L = 1 um and ss 125 C has gm/gds 185 at VDS 0.9 V but 49 at 0.3 V. Tables
+       taken at 0.9 V predict 60 dB for an OTA that lands at 46 to 54 dB.
+     - medium
+     - The tables sweep VDS from 0.1 to 0.9 V and VSB, each device is looked up at its own VDS,
+       and the sized OTA is compared with ngspice at tt and ss 125 C within 2 dB.
+     - tests/sim/test_ota_ngspice.py::test_dc_gain_within_2_db,
+       tests/unit/test_gmid.py::test_gain_falls_at_low_vds_as_design_review_r10_says
+     - answered
+   * - R11
+     - At ss 125 C with beta = 0.465 and CL,eff = 1.92 pF, the largest step starts 0.59 V a side
+       after Cf's feed-through, and slewing (5.8 ns) plus linear settling (15.3 ns) take
+       21.1 ns against 20 ns.
+     - medium
+     - The sizing budgets slewing, linear settling from that starting error and 1.5 ns of
+       buffer delay and switch RC within 20 ns at ss 125 C with cap high (17.7 ns, 0.86 mA).
+     - tests/unit/test_ota.py::test_settling_is_met_at_every_corner_and_the_ota_is_near_0p8_ma.
+       The settle bench, which measures it, is not built yet.
+     - partly
+   * - R12
+     - An NMOS reset switch of about 45 um (200 ohm at ss 125 C) puts about 25 fC on each plate.
+       With plate parasitics of 60 and 75 fF it leaves about 3 mV, 0.37% of FS, against the
+       0.1% of reset_residue.
+     - medium
+     - Transmission-gate reset switches driven by RST and its complement from matched buffers,
+       and the two plates' extracted parasitics equal within 3%.
+     - The residue bench and the integrator's layout, not built yet.
+     - open
+   * - R13
+     - Phase 1 delayed falls at 21.3 ns and RST rose at 21.5 ns, a guard of 0.2 ns. With
+       0.2 ns edges and a heavier RST chain one corner overlaps them and shorts VREF to VCM.
+     - high
+     - RST at 21.6 to 24.6 ns (and 46.6 to 49.6 ns), the RST chain matched in stages and load
+       to the delayed chains, and guard_ns printed by the settle bench at every corner.
+     - The clock buffers and the settle bench, not built yet.
+     - open
+   * - R14
+     - With ``set lvs_netlist 1`` xschem writes the kit symbols' lvs_format without ad, as, pd
+       and ps, and signoff simulates that netlist as the schematic. Every schematic figure then
+       lacks junction capacitance, at the OTA's folding nodes and at the switches on the
+       virtual grounds.
+     - high
+     - Cells are netlisted with ``set top_is_subckt 1``, which keeps the normal device format
+       and its junction areas, once LVS with those properties is shown to pass.
+     - The integrator's schematic step. The OTA is still netlisted with lvs_netlist.
+     - open
+   * - R15
+     - The sized OTA in one integrating phase at ss 125 C reaches 0.1% at 13.6 ns with ideal
+       200 ohm switches, but with 500 ohm switches and 200 fF at each virtual ground it reads
+       0.107% at 20 ns and misses settling_error.
+     - medium
+     - Switches in the integrating path stay at or below about 300 ohm at ss 125 C, and the
+       clock buffers' delay is budgeted inside the 20 ns.
+     - The integrator's schematic and the settle bench, not built yet.
+     - open
+   * - R16
+     - The loop bench's tanh B-source CMFB (gain 1000, no bandwidth limit), reused in a
+       transient bench, rings at about 20 GHz with VCMFB swinging rail to rail.
+     - high
+     - Transient benches use the cell's own switched-capacitor CMFB. The ideal source stays in
+       the ac loop bench only.
+     - The integrator's SC CMFB and its transient benches, not built yet.
+     - open
+   * - R17
+     - A cut through every layer of the outermost tap ring of pnp_array_1to8_dummies passes the
+       layout check, because each kit PNP unit has its own closed collector ring and the guard
+       ring item took any closed ring on the net.
+     - high
+     - The guard ring item finds the ring that the intent names and checks that it encloses the
+       whole group with its dummies. A centroid fault moves a unit without merging it with a
+       neighbour, so that the centroid item itself fails.
+     - The outer ring and centroid cases of the layout check, not merged yet.
+     - open
+   * - R18
+     - Early phases falling 0.3 ns before the delayed ones, with RST rising 0.6 ns after the
+       pin edge, leave a guard of exactly 0.3 ns. Two matched four-stage chains with 400 fF
+       each read 0.298, 0.316 and 0.282 ns at tt, ss 125 C and ff -40 C, so clock_guard fails
+       at two corners.
+     - high
+     - Early phases fall 0.2 ns before the delayed ones. With RST at 21.6 to 24.6 ns both
+       guards sit near 0.4 ns.
+     - The clock buffers and the settle bench (guard_ns), not built yet.
+     - open
+   * - R19
+     - The plate that held VREFP enters the reset at 1.3 V, where an nfet has about 0.5 V of
+       drive. A 42 um nfet with half-size dummies leaves 0.215% of FS at ss 125 C, and a 42/42
+       CMOS pair ends both plates at 0.76 V, because the pfet's threshold at VCM is 0.83 to
+       1.02 V.
+     - medium
+     - Reset switches sized for ln(500) time constants from a 1.3 V plate at ss 125 C (a
+       transmission gate of nfet 42 um and pfet 84 um leaves 0.008 to 0.017%), the residue read
+       after the switches open and before the next phase.
+     - The integrator's schematic and the residue bench, not built yet.
+     - open
+   * - R20
+     - Printing the lesser of an AVDD and a DVDD tone as tone.rejection_db changes the locked
+       row's definition (AVDD only) and doubles CI's largest item, about 200 us of extracted
+       simulation for 33 samples.
+     - high
+     - The locked rows keep the AVDD tone, and a project row holds the DVDD tone at the three
+       corners without Monte Carlo.
+     - The tone bench, not built yet.
+     - open
+   * - R21
+     - On a 0 to 1.8 V ramp in 1 us, displacement currents through the core's capacitances can
+       pull it into the on-state with no start-up branch, so the fault that cuts the branch
+       passes ``starts``. This case is reasoned, not simulated.
+     - high
+     - The startup bench also starts with the supply at 1.8 V and every core node at 0 V
+       (uic), and a project row holds that at every corner.
+     - The bandgap's startup bench and the fault bandgap_startup_cut, not built yet.
+     - open
+   * - S1
+     - A .nodeset is released, so the .op can land in the zero-current state and the ramp agrees
+       with it. A dead core, or a wrong resistor ratio, then gives started = 1.
+     - high
+     - ``started`` is 0 unless the .op VREF lies within 10% of the designed value at every
+       corner and mismatch sample (pending row bandgap:spec:vref_in_band).
+     - The bandgap's startup bench and its measure tests, not built yet.
+     - open
+   * - S2
+     - With RST matched to the delayed phases, an early phase that rises 0.3 ns before the
+       delayed one closes 0.1 ns after RST opens at tt, and below zero at ss 125 C if delays grow
+       1.5 times. No row limits guard_ns.
+     - high
+     - Early phases fall early and rise together with the delayed ones, and a project row holds
+       guard_ns, the least over all switch gates and both edges, at 0.3 ns or more (pending row
+       integrator:spec:clock_guard).
+     - The clock buffers and the settle bench, not built yet.
+     - open

@@ -41,7 +41,8 @@ schematic meeting ota_dc_gain at all three corners, every other item on signoff/
 daelith/check/layout.py) passes all 140 items on the 22 test layouts.
 What is not built or not met is in signoff/pending, which CI prints. Details: docs/primitives.md,
 docs/ota.md and docs/ota_sizing.md;
-the review of the plan and what answers each finding: docs/review.md.
+the design review, each finding with its failing case, severity, fix and the test that covers
+it: doc/design_review.rst.
 
 Cost: `bash .ci/run` on a clean clone took 217 s on this 8-core machine (venv set-up, 453 unit
 tests in 43 s, 19 ngspice tests in 22 s, 22 layouts built, extracted-netlist tests, 71 layout-check
@@ -63,7 +64,8 @@ case tests, the layout check, both sign-offs, the loop bench's schematic run), o
     tests/faults/          deliberate test bugs, planted by signoff in a copy
     benches/primitives/    the primitives' matching benches (ngspice decks)
     signoff/               primitives.toml, the locked limits, pending
-    docs/                  primitives.md, review.md, pictures/
+    doc/                   design_review.rst (the design review table)
+    docs/                  primitives.md, misses.md, pictures/
 
     blocks/integrator/     ota.sch and ota.sym (xschem)
     benches/integrator/    loop.sch (xschem), netlisted to the deck signoff runs

@@ -153,8 +153,8 @@ so a link that jumps over the other resistor's segments crosses their stubs in l
 on metal 1. Links that do not overlap share a track level. The ends A1 A2 B1 B2 are metal 1
 tracks across the whole row, so the level above can land a via anywhere on them; SUB is the
 ring. The link nets are labelled in the top cell (A_link1, B_link1, ...), and the extracted
-netlist keeps them. Widths: 0.35, 0.69 and 1.41 um, the kit widths of the architecture's
-conditions, each in a test layout; 2.85 and 5.73 exist in the kit but are refused until the
+netlist keeps them. Widths: 0.35, 0.69 and 1.41 um, the kit widths that the
+specification's conditions name, each in a test layout; 2.85 and 5.73 exist in the kit but are refused until the
 project uses them. Lengths from the kit's least, 0.5 um, in steps of 0.01 um (the generator
 centres the body on its origin).
 
