@@ -17,8 +17,12 @@ generators' code or data.
 
 Items, for each table of the intent (the limits are the specification's and fixed here):
 
-- guard ring ([[matched]], [[guarded]]): a closed ring of tap (65/44) on the `ring` net around
-  every device of the group, each device inside a hole of one tap shape.
+- guard ring ([[matched]], [[guarded]]): one closed ring of tap (65/44) on the `ring` net around
+  the group and its dummies, each device inside a hole of that one tap shape. A matched group's
+  dummies are every other device of its kind in the cell that its `off` nets hold off (the
+  dummy item's test, in any row or column). Rings inside an array therefore cannot stand in for
+  the outer one. With a gap in a PNP array's outer collector ring, every unit still sits in its
+  own closed ring, but the dummy behind the gap lies outside. A [[guarded]] group has no dummies.
 - dummies ([[matched]]): the group's devices fall into rows (devices whose outlines overlap in
   y); in each row the device next beyond the group's first and last devices is a dummy: a
   device of the row outside the group whose control terminals all sit on `off` nets (mos: the
@@ -161,35 +165,54 @@ def _group_box(devs: list) -> "db.Box":
 
 # --- guard ring --------------------------------------------------------------------------------
 
-def ring_item(t, label: str, devs: list, net: str) -> Item:
-    """A closed tap ring on `net`: every device inside a hole of one tap shape."""
+def _held_off(dev, off_ids: set[int]) -> bool:
+    """Every control terminal of the device on an off net (a dummy's wiring)."""
+    nets = [dev.terms.get(role, frozenset()) for role in CONTROL[dev.kind]]
+    return all(v and v <= off_ids for v in nets)
+
+
+def group_dummies(t, devs: list, off: tuple[str, ...]) -> list:
+    """Every other device of the group's kind in the cell that the off nets hold off."""
+    if not off:
+        return []
+    mine = {id(d) for d in devs}
+    off_ids = set().union(*(t.clusters(n) for n in off))
+    return [d for d in t.devices if d.kind == devs[0].kind and id(d) not in mine
+            and _held_off(d, off_ids)]
+
+
+def ring_item(t, label: str, devs: list, net: str, off: tuple[str, ...] = ()) -> Item:
+    """One closed tap ring on `net` around the group and its dummies, each inside a hole of
+    that one tap shape."""
     name = f"guard ring {label}"
     ids = t.clusters(net)
     taps = (t.net_shapes(ids, "ptap") + t.net_shapes(ids, "ntap")).merged()
-    where = t.box(_group_box(devs))
+    dummies = group_dummies(t, devs, off)
+    held = [(d, "") for d in devs] + [(d, "dummy ") for d in dummies]
+    where = t.box(_group_box(devs + dummies))
+    count = f"{len(devs)} devices" + (f" and {len(dummies)} dummies" if dummies else "")
     if taps.is_empty():
-        return Item(False, name, f"no tap on {net}; the group's {len(devs)} devices lie in "
-                                 f"{where}")
+        return Item(False, name, f"no tap on {net}; the group's {count} lie in {where}")
     partial = None
     for poly in taps.each():
         if poly.holes() == 0:
             continue
         hull = db.Region(db.Polygon(list(poly.each_point_hull())))
         ring = db.Region(poly)
-        outside = [d for d in devs if not (db.Region(d.outline) - hull).is_empty()
+        outside = [(d, what) for d, what in held if not (db.Region(d.outline) - hull).is_empty()
                    or not (db.Region(d.outline) & ring).is_empty()]
         if not outside:
             return Item(True, name, f"closed tap ring on {net}, {t.box(poly.bbox())}, around "
-                                    f"{len(devs)} devices")
-        if len(outside) < len(devs) and partial is None:
+                                    f"{count}")
+        if len(outside) < len(held) and partial is None:
             partial = (poly, outside[0])
     if partial is not None:
-        poly, dev = partial
-        return Item(False, name, f"the {dev.kind} at {dev.place_um(t.dbu)} lies outside the "
-                                 f"closed tap ring on {net} at {t.box(poly.bbox())}")
+        poly, (dev, what) = partial
+        return Item(False, name, f"the {what}{dev.kind} at {dev.place_um(t.dbu)} lies outside "
+                                 f"the closed tap ring on {net} at {t.box(poly.bbox())}")
     return Item(False, name, f"the taps on {net} ({taps.count()} shape(s) within "
                              f"{t.box(taps.bbox())}) close no ring around the group's "
-                             f"{len(devs)} devices in {where}")
+                             f"{count} in {where}")
 
 
 # --- dummies -----------------------------------------------------------------------------------
@@ -225,10 +248,10 @@ def dummy_items(t, label: str, devs: list, off: tuple[str, ...]) -> list[Item]:
                               f"{end.place_um(t.dbu)}")
                 continue
             d = row[j]
-            nets = {r: d.terms.get(r, frozenset()) for r in control}
-            if all(v and v <= off_ids for v in nets.values()):
+            if _held_off(d, off_ids):
                 found.append(f"{side} dummy at {d.place_um(t.dbu)}")
             else:
+                nets = {r: d.terms.get(r, frozenset()) for r in control}
                 on = "; ".join(f"{r} on {t.names_of(v)}" for r, v in nets.items())
                 faults.append(f"the {kind} {side} of the matched ones, at {d.place_um(t.dbu)}, "
                               f"is not held off ({on}; off nets: {', '.join(off)})")
@@ -573,7 +596,7 @@ def check(gds: Path, intent_path: Path, cell: str | None = None) -> tuple[str, l
         items: list[Item] = []
         for m in intent.matched:
             devs = [d for s in m.devices for d in chosen[s]]
-            items.append(ring_item(t, m.name, devs, m.ring))
+            items.append(ring_item(t, m.name, devs, m.ring, m.off))
             items += dummy_items(t, m.name, devs, m.off)
             items.append(nwell_item(t, m.name, devs))
         for g in intent.guarded:

@@ -2,7 +2,8 @@
 #
 # Each case is a built test layout (build/gds/<base>.gds, from tests/cases/primitives.toml) or a
 # cell of cells.py, with the edits of edit_gds.py made on it (move:X,Y:DX,DY in um and nm,
-# delete:X,Y, cut:L/D:box, add:L/D:box, boxes in um); the GDS goes to build/cases/layout/.
+# delete:X,Y, cut:L/D:box, add:L/D:box, boxes in um; flatten first where a cut must reach the
+# kit's own cells); the GDS goes to build/cases/layout/.
 # intent: the intent file, default tests/cases/intent/<base>.toml, else intent/<intent> here.
 # fails: the items that must fail, each by the start of its name; every other item must pass.
 # says: text that an item's line must hold (the figure, the place), one string or a list.
@@ -236,6 +237,77 @@ name = "guard_ring_cell_ring_cut"
 base = "guard_ring_n_8x8"
 edits = ["cut:65/44:-4,2,-3,2.5"]
 fails = ["guard ring M"]
+
+# pnp_array_1to8_dummies: 5 x 5 kit PNP units at a 6.44 um pitch, each in its own p-tap
+# collector ring (x 0.130..0.635 um on a unit's left side); the rings merge into one mesh on C,
+# whose outermost ring, with metal 1 over it, is the array's guard ring (design review R17).
+# Each cut takes a 1 um gap out of every layer of that ring (tap, psdm, licon, li1, mcon,
+# metal 1): the gap opens one dummy's own ring, while every E1 and E8 unit still sits in a
+# closed ring of the mesh, so only the dummies the ring must hold show the cut.
+[[case]]
+name = "pnp_dummies_ring_cut_left"
+base = "pnp_array_1to8_dummies"
+edits = ["flatten", "cut:65/44:-0.1,15.73,0.635,16.73", "cut:94/20:-0.1,15.73,0.635,16.73",
+         "cut:66/44:-0.1,15.73,0.635,16.73", "cut:67/20:-0.1,15.73,0.635,16.73",
+         "cut:67/44:-0.1,15.73,0.635,16.73", "cut:68/20:-0.1,15.73,0.635,16.73"]
+fails = ["guard ring array"]
+[case.says]
+"guard ring array" = "the dummy pnp at (3.350, 16.230) um lies outside the closed tap ring on C"
+
+# the same gap 5 nm short of the ring's inner edge: 5 nm of tap closes the ring
+[[case]]
+name = "pnp_dummies_ring_5nm_of_tap_left"
+base = "pnp_array_1to8_dummies"
+edits = ["flatten", "cut:65/44:-0.1,15.73,0.63,16.73", "cut:94/20:-0.1,15.73,0.63,16.73",
+         "cut:66/44:-0.1,15.73,0.63,16.73", "cut:67/20:-0.1,15.73,0.63,16.73",
+         "cut:67/44:-0.1,15.73,0.63,16.73", "cut:68/20:-0.1,15.73,0.63,16.73"]
+fails = []
+says = { "guard ring array" = "around 9 devices and 16 dummies" }
+
+# the top side over the middle column: a dummy in no row of the group
+[[case]]
+name = "pnp_dummies_ring_cut_top"
+base = "pnp_array_1to8_dummies"
+edits = ["flatten", "cut:65/44:15.73,31.825,16.73,32.56", "cut:94/20:15.73,31.825,16.73,32.56",
+         "cut:66/44:15.73,31.825,16.73,32.56", "cut:67/20:15.73,31.825,16.73,32.56",
+         "cut:67/44:15.73,31.825,16.73,32.56", "cut:68/20:15.73,31.825,16.73,32.56"]
+fails = ["guard ring array"]
+says = { "guard ring array" = "the dummy pnp at (16.230, 29.110) um lies outside" }
+
+# the left side of the lower left corner unit: a dummy in no row or column of the group
+[[case]]
+name = "pnp_dummies_ring_cut_corner"
+base = "pnp_array_1to8_dummies"
+edits = ["flatten", "cut:65/44:-0.1,2.85,0.635,3.85", "cut:94/20:-0.1,2.85,0.635,3.85",
+         "cut:66/44:-0.1,2.85,0.635,3.85", "cut:67/20:-0.1,2.85,0.635,3.85",
+         "cut:67/44:-0.1,2.85,0.635,3.85", "cut:68/20:-0.1,2.85,0.635,3.85"]
+fails = ["guard ring array"]
+says = { "guard ring array" = "the dummy pnp at (3.350, 3.350) um lies outside" }
+
+# the left gap, and another through the li1 ring that the dummy shares with the E8 unit right
+# of it (x 6.065..7.075 um; its metal 1 is B's bridge, left whole): both lie outside, and the
+# group's unit is named before the dummy
+[[case]]
+name = "pnp_dummies_ring_cut_to_e8"
+base = "pnp_array_1to8_dummies"
+edits = ["flatten", "cut:65/44:-0.1,15.73,0.635,16.73", "cut:94/20:-0.1,15.73,0.635,16.73",
+         "cut:66/44:-0.1,15.73,0.635,16.73", "cut:67/20:-0.1,15.73,0.635,16.73",
+         "cut:67/44:-0.1,15.73,0.635,16.73", "cut:68/20:-0.1,15.73,0.635,16.73",
+         "cut:65/44:6.0,15.73,7.1,16.73", "cut:94/20:6.0,15.73,7.1,16.73",
+         "cut:66/44:6.0,15.73,7.1,16.73", "cut:67/20:6.0,15.73,7.1,16.73"]
+fails = ["guard ring array"]
+says = { "guard ring array" = "the pnp at (9.790, 16.230) um lies outside the closed tap ring" }
+
+# pnp_array_1to8 (no dummies): the same gap on the left side opens an E8 unit's ring
+[[case]]
+name = "pnp_ring_cut_left"
+base = "pnp_array_1to8"
+edits = ["flatten", "cut:65/44:-0.1,9.29,0.635,10.29", "cut:94/20:-0.1,9.29,0.635,10.29",
+         "cut:66/44:-0.1,9.29,0.635,10.29", "cut:67/20:-0.1,9.29,0.635,10.29",
+         "cut:67/44:-0.1,9.29,0.635,10.29", "cut:68/20:-0.1,9.29,0.635,10.29"]
+fails = ["guard ring array"]
+[case.says]
+"guard ring array" = "the pnp at (3.350, 9.790) um lies outside the closed tap ring on C"
 
 # --- shield: 95% -------------------------------------------------------------------------------
 # shielded_wire (cells.py): SIG on met2 x 0..20 um, y 0..0.3 um; VSS 0.5 um above (y 0.8..1.1)

@@ -7,6 +7,8 @@ Edits, on the top cell, coordinates in um, moves in nm:
     delete:X,Y            delete the one instance whose box holds (X, Y)
     cut:L/D:X0,Y0,X1,Y1   cut a box out of the top cell's own shapes on layer L/D
     add:L/D:X0,Y0,X1,Y1   add a box on layer L/D
+    flatten               flatten the top cell, so that later cuts reach the shapes of the
+                          kit's own cells (a PNP unit's tap rings, for one)
 
 An edit that finds no instance, or more than one, or nothing to cut, is an error: a case must
 never pass because its edit missed.
@@ -42,6 +44,11 @@ def apply(layout: db.Layout, cell: db.Cell, edit: str) -> None:
     """Make one edit on the top cell."""
     kind, _, rest = edit.partition(":")
     dbu = layout.dbu
+    if kind == "flatten":
+        if rest:
+            raise EditError(f"{edit!r}: flatten takes nothing after it")
+        cell.flatten(True)
+        return
     if kind in ("move", "delete"):
         where, _, by = rest.partition(":")
         inst = _instance(cell, *_numbers(where, 2))
@@ -68,7 +75,7 @@ def apply(layout: db.Layout, cell: db.Cell, edit: str) -> None:
         shapes.clear(db.Shapes.SPolygons | db.Shapes.SBoxes | db.Shapes.SPaths)
         shapes.insert(after)
         return
-    raise EditError(f"unknown edit {edit!r} (move, delete, cut, add)")
+    raise EditError(f"unknown edit {edit!r} (move, delete, cut, add, flatten)")
 
 
 def edit(src: Path, dst: Path, edits: list[str]) -> Path:

@@ -239,16 +239,27 @@ SIG's length shielded, the gate strap and the tail into the ring bare; with it, 
 daelith/check/layout.py reads a cell's GDS with KLayout and its intent file
 (tests/cases/intent/CELL.toml, the format in the module's text): it finds devices by their
 recognition layers, traces nets through the kit's layer stack, names them by the top cell's
-labels, and never reads the generators. It prints one line an item: a closed guard ring around
-each matched or guarded group; a gated-off dummy at both ends of each matched row; the
-N-well distance (3 um, or equal within 5 nm); each centroid set within 5 nm of the centre;
-shields on both sides along 95% of a shielded net; supplies kept apart, and DVSS taps inside
-the substrate marker (81/53), no AVSS tap in it. `make check-layout` runs it on every cell of
-signoff/primitives.toml: 140 items pass on the 22 test layouts (2026-12-20). Its cases
-(tests/cases/layout, 62 of them, built from the test layouts with one edit each: a unit moved
-40, 50 and 60 nm, an N-well box 3.000 and 2.990 um away, a shield cut to 95 and 94% coverage,
-each in both orders where the check picks a worst, and the missing and garbled inputs) run in
-`make checks`.
+labels, and never reads the generators. It prints one line an item: one closed tap ring on the
+group's net around each matched or guarded group and its dummies; a gated-off dummy at both
+ends of each matched row; the N-well distance (3 um, or equal within 5 nm); each centroid set
+within 5 nm of the centre; shields on both sides along 95% of a shielded net; supplies kept
+apart, and DVSS taps inside the substrate marker (81/53), no AVSS tap in it.
+`make check-layout` runs it on every cell of signoff/primitives.toml: 140 items pass on the 22
+test layouts (2026-12-20). Its cases (tests/cases/layout, 68 of them, built from the test
+layouts with one edit or a few: a unit moved 40, 50 and 60 nm, an N-well box 3.000 and 2.990 um
+away, a shield cut to 95 and 94% coverage, each in both orders where the check picks a worst,
+guard rings cut, and the missing and garbled inputs) run in `make checks`.
+
+A matched group's dummies, for the guard-ring item, are every other device of its kind in the
+cell that the group's off nets hold off, in any row or column. The ring must close around
+them too, because the rings inside an array would otherwise stand in for the outer one. In
+pnp_array_1to8_dummies each unit sits in its own collector ring, so a 1 um gap through every
+layer of the outer ring (tap, psdm, licon, li1, mcon, metal 1) left every E1 and E8 unit in a
+closed ring and passed (design review R17). The gap now leaves the dummy behind it outside the
+ring, and the item fails on the left side, the top side and a corner alike. A gap 5 nm short of
+the ring's inner edge leaves the ring closed and passes, since the item reads closure and DRC
+reads width. In pnp_array_1to8, which has no dummies, any gap in the outer ring opens an E8
+unit's ring.
 
 What the check found in the primitives: the p-channel pairs and mirrors had the n-tap ring's
 well 0.18 um past the ring, so matched devices stood under 3 um from the N-well edge at unequal
@@ -267,7 +278,10 @@ What the check leaves out (each said in its code): dummies along rows only, not 
 shield item reads Manhattan wires only; the substrate is not traced (the marker items answer
 whether AVSS and DVSS taps share it); a cascode mirror's mirror row has no centroid item, since
 its XREF and XOUT nets carry no label; the intent states no device count, so a unit that loses
-its connection drops out of its set (the centroid item then catches it in a MiM array).
+its connection drops out of its set (the centroid item then catches it in a MiM array); a
+matched group's ring must hold every device of its kind that the group's off nets hold off
+anywhere in the cell, so in a block where two groups share an off net and each has its own ring,
+each ring would have to hold the other's dummies too.
 
 ## Not yet
 

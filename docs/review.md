@@ -1,9 +1,9 @@
 # Daelith: the project's review table
 
-Each finding of the design review of the plan (R1 to R13) and of its second review (S1, S2), the
-test or run that answers it, or the step that will, and its state. States: **answered** (the test
-or run named shows it), **partly** (what is built answers part; the rest is named), **open** (the
-part is not built yet; the step that will answer it is named).
+Each finding of the design review of the plan (R1 to R13, R17) and of its second review (S1,
+S2), the test or run that answers it, or the step that will, and its state. States: **answered**
+(the test or run named shows it), **partly** (what is built answers part; the rest is named),
+**open** (the part is not built yet; the step that will answer it is named).
 
 | id | finding | answered by | state |
 |---|---|---|---|
@@ -20,6 +20,7 @@ part is not built yet; the step that will answer it is named).
 | R11 | settling budget ignores slewing and Cf feed-through | daelith.sizing.ota budgets Cf's feed-through, slewing at the tail current over CL,eff and linear settling, at ss 125 C with cap high: 6.35 + 9.89 + 1.5 = 17.7 ns against 20 ns, hand-checked in docs/ota_sizing.md; the OTA draws 0.86 mA. The settle bench (step 4) will measure it | partly |
 | R12 | reset switch charge injection is 4x the residue budget | step 3 (schematic) and step 5 (layout: plate parasitics within 3%) | open |
 | R13 | the reset pulse's guard in the gap is 0.2 ns, not 0.3 | step 3 and the settle bench's guard_ns; with S2, a row holds it | open |
+| R17 | a gap cut through every layer of pnp_array_1to8_dummies' outer collector ring passes the layout check, since each unit's own collector ring still closes around it | the guard-ring item asks one closed ring on the named net around the group and its dummies (every other device of its kind that the group's off nets hold off), so the gap fails it on the left side, the top side and a corner of the dummy ring, and in the array without dummies; a gap 5 nm short of the ring's inner edge passes (tests/cases/layout, `make checks`) | answered |
 | S1 | the start-up check compares VREF only with itself: a .nodeset is released, so the .op can land in the zero-current state and the ramp agrees with it; a wrong resistor ratio passes too | rule for the startup bench: started = 0 unless the .op VREF lies within 10% of the designed value, at every corner and mismatch sample; pending row `bandgap:spec:vref_in_band` | open (not built) |
 | S2 | with RST matched to the delayed phases, the early phase rises 0.3 ns before the delayed one and closes 0.1 ns after RST opens at tt (below zero at ss 125 C if delays grow 1.5 times); no row limits guard_ns | rule for the clock buffers: early phases fall early and rise together with the delayed ones; a project row holds guard_ns, the least over all switch gates and both edges, at 0.3 ns or more; pending row `integrator:spec:clock_guard` | open (not built) |
 
