@@ -78,6 +78,65 @@ edits = ["move:16.23,16.23:0,5"]
 fails = []
 says = { "centroid E1" = "5.0 nm" }
 
+# An outer unit moved outward by d touches no neighbour (a moved unit that overlaps one merges
+# with it and fails the devices item instead). It widens the box of the sets' shapes by d, so
+# the centre moves d/2: the sets without the unit end d/2 off, its own set d/2 - d/n (n units).
+
+# pnp_array_1to8: the E8 unit left of the centre, at (3.35, 9.79) um, moved left; E1 is d/2 off,
+# E8 3d/8
+[[case]]
+name = "pnp_e8_outer_moved_out_10nm"
+base = "pnp_array_1to8"
+edits = ["move:3.35,9.79:-10,0"]
+fails = []
+says = { "centroid E1" = "5.0 nm from the centre", "centroid E8" = "3.8 nm from the centre" }
+
+[[case]]
+name = "pnp_e8_outer_moved_out_14nm"
+base = "pnp_array_1to8"
+edits = ["move:3.35,9.79:-14,0"]
+fails = ["centroid E1", "centroid E8"]
+says = { "centroid E1" = "7.0 nm from the centre", "centroid E8" = "5.2 nm from the centre" }
+
+# pnp_array_1to8_dummies: the E8 unit at (9.79, 16.23) um stands 10 nm (marker to marker) from
+# the dummy left of it, so the two are moved left together
+[[case]]
+name = "pnp_dummies_e8_outer_moved_out_13nm"
+base = "pnp_array_1to8_dummies"
+edits = ["move:9.79,16.23:-13,0", "move:3.35,16.23:-13,0"]
+fails = ["centroid E1"]
+says = { "centroid E1" = "6.5 nm from the centre", "centroid E8" = "4.9 nm from the centre" }
+
+[[case]]
+name = "pnp_dummies_e8_outer_moved_out_14nm"
+base = "pnp_array_1to8_dummies"
+edits = ["move:9.79,16.23:-14,0", "move:3.35,16.23:-14,0"]
+fails = ["centroid E1", "centroid E8"]
+says = { "centroid E1" = "7.0 nm from the centre", "centroid E8" = "5.2 nm from the centre" }
+
+# mim_array_1to4: CA has the two centre units, CB eight; the CB unit at the left end of the lower
+# core row, (9.3, 16.96) um, moved left, 3.1 um clear of the dummy beside it: CA d/2 off, CB 3d/8
+[[case]]
+name = "mim_cb_outer_moved_out_10nm"
+base = "mim_array_1to4"
+edits = ["move:9.3,16.96:-10,0"]
+fails = []
+says = { "centroid CA" = "5.0 nm from the centre", "centroid CB" = "3.8 nm from the centre" }
+
+[[case]]
+name = "mim_cb_outer_moved_out_12nm"
+base = "mim_array_1to4"
+edits = ["move:9.3,16.96:-12,0"]
+fails = ["centroid CA"]
+says = { "centroid CA" = "6.0 nm from the centre", "centroid CB" = "4.5 nm from the centre" }
+
+[[case]]
+name = "mim_cb_outer_moved_out_14nm"
+base = "mim_array_1to4"
+edits = ["move:9.3,16.96:-14,0"]
+fails = ["centroid CA", "centroid CB"]
+says = { "centroid CA" = "7.0 nm from the centre", "centroid CB" = "5.2 nm from the centre" }
+
 # res_array_w0p69_1to9: A has two segments; the one at x 7.365 um moved by 8 and 12 nm moves
 # A's centroid by 4 and 6 nm
 [[case]]

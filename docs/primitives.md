@@ -245,10 +245,19 @@ ends of each matched row; the N-well distance (3 um, or equal within 5 nm); each
 within 5 nm of the centre; shields on both sides along 95% of a shielded net; supplies kept
 apart, and DVSS taps inside the substrate marker (81/53), no AVSS tap in it.
 `make check-layout` runs it on every cell of signoff/primitives.toml: 140 items pass on the 22
-test layouts (2026-12-20). Its cases (tests/cases/layout, 68 of them, built from the test
-layouts with one edit or a few: a unit moved 40, 50 and 60 nm, an N-well box 3.000 and 2.990 um
-away, a shield cut to 95 and 94% coverage, each in both orders where the check picks a worst,
-guard rings cut, and the missing and garbled inputs) run in `make checks`.
+test layouts (2026-12-20). Its cases (tests/cases/layout, 75 of them, built from the test
+layouts with one edit or a few: a unit moved 40, 50 and 60 nm, an outer unit moved outward just
+inside and past the limit, an N-well box 3.000 and 2.990 um away, a shield cut to 95 and 94%
+coverage, each in both orders where the check picks a worst, guard rings cut, and the missing
+and garbled inputs) run in `make checks`.
+
+A unit moved onto a neighbour merges with it, and the devices item fails instead of the
+centroid, so the centroid cases also move an outer unit outward, clear of every neighbour. The
+box of the sets' shapes then widens by the move d and its centre moves d/2, which leaves the
+other sets d/2 off and the unit's own set d/2 - d/n (n units). In pnp_array_1to8 an E8 unit
+moved 10 nm leaves E1 5.0 nm off (a pass), and moved 14 nm leaves E1 7.0 nm and E8 5.2 nm off.
+In pnp_array_1to8_dummies the E8 unit stands 10 nm from the dummy beside it, so the two are
+moved together. In mim_array_1to4 a CB unit moved 12 nm leaves CA 6.0 nm and CB 4.5 nm off.
 
 A matched group's dummies, for the guard-ring item, are every other device of its kind in the
 cell that the group's off nets hold off, in any row or column. The ring must close around
