@@ -36,7 +36,7 @@ extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signe
 | modulator model (numpy) | daelith/model | | | | docs/model.md: the reset DAC folds no noise; 5 listed misses (2-level hand figures) |
 
 From `signoff run signoff/primitives.toml` of 2026-12-20 (signoff 1.6c): SIGNOFF PASS, 22 cells,
-and its four layout faults caught. `signoff run signoff/integrator.toml`: SIGNOFF OPEN, the OTA's
+and its five layout faults caught. `signoff run signoff/integrator.toml`: SIGNOFF OPEN, the OTA's
 schematic meeting ota_dc_gain at all three corners, every other item on signoff/pending. The project's layout check (`make check-layout`,
 daelith/check/layout.py) passes all 140 items on the 22 test layouts.
 What is not built or not met is in signoff/pending, which CI prints. Details: docs/primitives.md,

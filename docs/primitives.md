@@ -278,10 +278,13 @@ dummies that "Primitives 2" asks for beside the one with a dummy ring, has no du
 ends by design: its intent holds it to its ring and centroid only ([[guarded]]); a matched PNP
 array in a block is the dummy-ring variant, which is held to every item.
 
-Four faults, each a patch in tests/faults/ that signoff plants in a copy, rebuilds
+Five faults, each a patch in tests/faults/ that signoff plants in a copy, rebuilds
 (`make layouts`) and checks (`make check-layout`), are caught in the sign-off run: a diff pair's
 left dummies left out, every guard ring broken by a 1 um gap, each route's left shield cut for
-its first fifth, and a MiM array's corner unit swapped with another group's.
+its first fifth, a MiM array's corner unit swapped with another group's, and a PNP array's
+centre unit placed 5 nm right and 5 nm up of its wiring. That last one fails only the E1
+centroid of both PNP arrays (7.1 nm), since the unit's marker stays at least 5 nm clear of
+every neighbour's.
 
 What the check leaves out (each said in its code): dummies along rows only, not columns; the
 shield item reads Manhattan wires only; the substrate is not traced (the marker items answer
