@@ -99,7 +99,7 @@ when that file, test or target is missing.
      - high
      - Every fault has a build step, and every probed internal net is labelled on metal in the
        top cell and listed in the intent file.
-     - The primitives' faults (tests/faults/dummy_left_out.patch and the others) with
+     - The primitives' five faults (tests/faults/dummy_left_out.patch and the others) with
        build = "make layouts", caught in `make signoff`. The integrator's faults and labelled
        probe nets come with its layout.
      - partly
@@ -185,8 +185,11 @@ when that file, test or target is missing.
      - The guard ring item finds the ring that the intent names and checks that it encloses the
        whole group with its dummies. A centroid fault moves a unit without merging it with a
        neighbour, so that the centroid item itself fails.
-     - The outer ring and centroid cases of the layout check, not merged yet.
-     - open
+     - tests/checks/test_layout_cases.py::test_case (cases pnp_dummies_ring_cut_left, _top,
+       _corner, pnp_ring_cut_left, pnp_e8_outer_moved_out_14nm and mim_cb_outer_moved_out_12nm
+       of tests/cases/layout/cases.toml), `make checks`; the fault
+       tests/faults/pnp_centroid_moved.patch, caught in `make signoff`
+     - answered
    * - R18
      - Early phases falling 0.3 ns before the delayed ones, with RST rising 0.6 ns after the
        pin edge, leave a guard of exactly 0.3 ns. Two matched four-stage chains with 400 fF

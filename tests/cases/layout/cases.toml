@@ -2,7 +2,8 @@
 #
 # Each case is a built test layout (build/gds/<base>.gds, from tests/cases/primitives.toml) or a
 # cell of cells.py, with the edits of edit_gds.py made on it (move:X,Y:DX,DY in um and nm,
-# delete:X,Y, cut:L/D:box, add:L/D:box, boxes in um); the GDS goes to build/cases/layout/.
+# delete:X,Y, cut:L/D:box, add:L/D:box, boxes in um; flatten first where a cut must reach the
+# kit's own cells); the GDS goes to build/cases/layout/.
 # intent: the intent file, default tests/cases/intent/<base>.toml, else intent/<intent> here.
 # fails: the items that must fail, each by the start of its name; every other item must pass.
 # says: text that an item's line must hold (the figure, the place), one string or a list.
@@ -76,6 +77,65 @@ base = "pnp_array_1to8_dummies"
 edits = ["move:16.23,16.23:0,5"]
 fails = []
 says = { "centroid E1" = "5.0 nm" }
+
+# An outer unit moved outward by d touches no neighbour (a moved unit that overlaps one merges
+# with it and fails the devices item instead). It widens the box of the sets' shapes by d, so
+# the centre moves d/2: the sets without the unit end d/2 off, its own set d/2 - d/n (n units).
+
+# pnp_array_1to8: the E8 unit left of the centre, at (3.35, 9.79) um, moved left; E1 is d/2 off,
+# E8 3d/8
+[[case]]
+name = "pnp_e8_outer_moved_out_10nm"
+base = "pnp_array_1to8"
+edits = ["move:3.35,9.79:-10,0"]
+fails = []
+says = { "centroid E1" = "5.0 nm from the centre", "centroid E8" = "3.8 nm from the centre" }
+
+[[case]]
+name = "pnp_e8_outer_moved_out_14nm"
+base = "pnp_array_1to8"
+edits = ["move:3.35,9.79:-14,0"]
+fails = ["centroid E1", "centroid E8"]
+says = { "centroid E1" = "7.0 nm from the centre", "centroid E8" = "5.2 nm from the centre" }
+
+# pnp_array_1to8_dummies: the E8 unit at (9.79, 16.23) um stands 10 nm (marker to marker) from
+# the dummy left of it, so the two are moved left together
+[[case]]
+name = "pnp_dummies_e8_outer_moved_out_13nm"
+base = "pnp_array_1to8_dummies"
+edits = ["move:9.79,16.23:-13,0", "move:3.35,16.23:-13,0"]
+fails = ["centroid E1"]
+says = { "centroid E1" = "6.5 nm from the centre", "centroid E8" = "4.9 nm from the centre" }
+
+[[case]]
+name = "pnp_dummies_e8_outer_moved_out_14nm"
+base = "pnp_array_1to8_dummies"
+edits = ["move:9.79,16.23:-14,0", "move:3.35,16.23:-14,0"]
+fails = ["centroid E1", "centroid E8"]
+says = { "centroid E1" = "7.0 nm from the centre", "centroid E8" = "5.2 nm from the centre" }
+
+# mim_array_1to4: CA has the two centre units, CB eight; the CB unit at the left end of the lower
+# core row, (9.3, 16.96) um, moved left, 3.1 um clear of the dummy beside it: CA d/2 off, CB 3d/8
+[[case]]
+name = "mim_cb_outer_moved_out_10nm"
+base = "mim_array_1to4"
+edits = ["move:9.3,16.96:-10,0"]
+fails = []
+says = { "centroid CA" = "5.0 nm from the centre", "centroid CB" = "3.8 nm from the centre" }
+
+[[case]]
+name = "mim_cb_outer_moved_out_12nm"
+base = "mim_array_1to4"
+edits = ["move:9.3,16.96:-12,0"]
+fails = ["centroid CA"]
+says = { "centroid CA" = "6.0 nm from the centre", "centroid CB" = "4.5 nm from the centre" }
+
+[[case]]
+name = "mim_cb_outer_moved_out_14nm"
+base = "mim_array_1to4"
+edits = ["move:9.3,16.96:-14,0"]
+fails = ["centroid CA", "centroid CB"]
+says = { "centroid CA" = "7.0 nm from the centre", "centroid CB" = "5.2 nm from the centre" }
 
 # res_array_w0p69_1to9: A has two segments; the one at x 7.365 um moved by 8 and 12 nm moves
 # A's centroid by 4 and 6 nm
@@ -236,6 +296,77 @@ name = "guard_ring_cell_ring_cut"
 base = "guard_ring_n_8x8"
 edits = ["cut:65/44:-4,2,-3,2.5"]
 fails = ["guard ring M"]
+
+# pnp_array_1to8_dummies: 5 x 5 kit PNP units at a 6.44 um pitch, each in its own p-tap
+# collector ring (x 0.130..0.635 um on a unit's left side); the rings merge into one mesh on C,
+# whose outermost ring, with metal 1 over it, is the array's guard ring (design review R17).
+# Each cut takes a 1 um gap out of every layer of that ring (tap, psdm, licon, li1, mcon,
+# metal 1): the gap opens one dummy's own ring, while every E1 and E8 unit still sits in a
+# closed ring of the mesh, so only the dummies the ring must hold show the cut.
+[[case]]
+name = "pnp_dummies_ring_cut_left"
+base = "pnp_array_1to8_dummies"
+edits = ["flatten", "cut:65/44:-0.1,15.73,0.635,16.73", "cut:94/20:-0.1,15.73,0.635,16.73",
+         "cut:66/44:-0.1,15.73,0.635,16.73", "cut:67/20:-0.1,15.73,0.635,16.73",
+         "cut:67/44:-0.1,15.73,0.635,16.73", "cut:68/20:-0.1,15.73,0.635,16.73"]
+fails = ["guard ring array"]
+[case.says]
+"guard ring array" = "the dummy pnp at (3.350, 16.230) um lies outside the closed tap ring on C"
+
+# the same gap 5 nm short of the ring's inner edge: 5 nm of tap closes the ring
+[[case]]
+name = "pnp_dummies_ring_5nm_of_tap_left"
+base = "pnp_array_1to8_dummies"
+edits = ["flatten", "cut:65/44:-0.1,15.73,0.63,16.73", "cut:94/20:-0.1,15.73,0.63,16.73",
+         "cut:66/44:-0.1,15.73,0.63,16.73", "cut:67/20:-0.1,15.73,0.63,16.73",
+         "cut:67/44:-0.1,15.73,0.63,16.73", "cut:68/20:-0.1,15.73,0.63,16.73"]
+fails = []
+says = { "guard ring array" = "around 9 devices and 16 dummies" }
+
+# the top side over the middle column: a dummy in no row of the group
+[[case]]
+name = "pnp_dummies_ring_cut_top"
+base = "pnp_array_1to8_dummies"
+edits = ["flatten", "cut:65/44:15.73,31.825,16.73,32.56", "cut:94/20:15.73,31.825,16.73,32.56",
+         "cut:66/44:15.73,31.825,16.73,32.56", "cut:67/20:15.73,31.825,16.73,32.56",
+         "cut:67/44:15.73,31.825,16.73,32.56", "cut:68/20:15.73,31.825,16.73,32.56"]
+fails = ["guard ring array"]
+says = { "guard ring array" = "the dummy pnp at (16.230, 29.110) um lies outside" }
+
+# the left side of the lower left corner unit: a dummy in no row or column of the group
+[[case]]
+name = "pnp_dummies_ring_cut_corner"
+base = "pnp_array_1to8_dummies"
+edits = ["flatten", "cut:65/44:-0.1,2.85,0.635,3.85", "cut:94/20:-0.1,2.85,0.635,3.85",
+         "cut:66/44:-0.1,2.85,0.635,3.85", "cut:67/20:-0.1,2.85,0.635,3.85",
+         "cut:67/44:-0.1,2.85,0.635,3.85", "cut:68/20:-0.1,2.85,0.635,3.85"]
+fails = ["guard ring array"]
+says = { "guard ring array" = "the dummy pnp at (3.350, 3.350) um lies outside" }
+
+# the left gap, and another through the li1 ring that the dummy shares with the E8 unit right
+# of it (x 6.065..7.075 um; its metal 1 is B's bridge, left whole): both lie outside, and the
+# group's unit is named before the dummy
+[[case]]
+name = "pnp_dummies_ring_cut_to_e8"
+base = "pnp_array_1to8_dummies"
+edits = ["flatten", "cut:65/44:-0.1,15.73,0.635,16.73", "cut:94/20:-0.1,15.73,0.635,16.73",
+         "cut:66/44:-0.1,15.73,0.635,16.73", "cut:67/20:-0.1,15.73,0.635,16.73",
+         "cut:67/44:-0.1,15.73,0.635,16.73", "cut:68/20:-0.1,15.73,0.635,16.73",
+         "cut:65/44:6.0,15.73,7.1,16.73", "cut:94/20:6.0,15.73,7.1,16.73",
+         "cut:66/44:6.0,15.73,7.1,16.73", "cut:67/20:6.0,15.73,7.1,16.73"]
+fails = ["guard ring array"]
+says = { "guard ring array" = "the pnp at (9.790, 16.230) um lies outside the closed tap ring" }
+
+# pnp_array_1to8 (no dummies): the same gap on the left side opens an E8 unit's ring
+[[case]]
+name = "pnp_ring_cut_left"
+base = "pnp_array_1to8"
+edits = ["flatten", "cut:65/44:-0.1,9.29,0.635,10.29", "cut:94/20:-0.1,9.29,0.635,10.29",
+         "cut:66/44:-0.1,9.29,0.635,10.29", "cut:67/20:-0.1,9.29,0.635,10.29",
+         "cut:67/44:-0.1,9.29,0.635,10.29", "cut:68/20:-0.1,9.29,0.635,10.29"]
+fails = ["guard ring array"]
+[case.says]
+"guard ring array" = "the pnp at (3.350, 9.790) um lies outside the closed tap ring on C"
 
 # --- shield: 95% -------------------------------------------------------------------------------
 # shielded_wire (cells.py): SIG on met2 x 0..20 um, y 0..0.3 um; VSS 0.5 um above (y 0.8..1.1)
