@@ -2,8 +2,10 @@
 
 Sides A and B each have `units_a_side` generator units of `nf` fingers of `w_um` by `l_um`. The
 row is the pattern (ABBA for a common centroid, ABAB interdigitated) with `dummies_a_side`
-gated-off units at each end. Sources share one strap (S); drains (DA, DB) and gates (GA, GB) each
-have a strap of their own, all spanning the whole row so that the two sides see the same wiring.
+gated-off units at each end. Under the row the drain straps DA and DB lie side by side between two
+source straps (S, DA, DB, S, then the body B); above it the gate straps GA and GB lie between two
+body straps (B, GA, GB, B). Every strap spans the whole row, and each drain's drops and each gate's
+risers run as far as the farther of the two, so that the two sides see the same wiring.
 Ports: DA DB GA GB S B (B is the body: the guard ring, and every dummy's terminals).
 """
 from __future__ import annotations
@@ -15,9 +17,10 @@ from daelith.magic import Tcl
 from daelith.netlist import mos_line, subckt
 from daelith.primitives.base import Primitive, check_kit, count, length_nm
 from daelith.primitives.mos import MosShape, MosUnit, ParameterError
-from daelith.primitives.rows import Drawn, Place, Row, draw_rows
+from daelith.primitives.rows import Drawn, Place, Row, Twins, draw_rows
 
 PATTERNS = ("ABBA", "ABAB")
+TWINS = (Twins("DA", "DB", "S"), Twins("GA", "GB", "B"))
 
 
 def sequence(pattern: str, units_a_side: int) -> list[str]:
@@ -73,7 +76,8 @@ class DiffPair(Primitive):
 
     def layout(self, tcl: Tcl, shapes: dict[MosUnit, MosShape]) -> Drawn:
         ring = "ptap" if tech.DEVICES[self.device]["well"] == "p" else "ntap"
-        return draw_rows(tcl, [Row(self.unit, self.places())], shapes, "B", ring, self.ports)
+        return draw_rows(tcl, [Row(self.unit, self.places())], shapes, "B", ring, self.ports,
+                         twins=TWINS)
 
     def spice(self) -> str:
         model = str(tech.DEVICES[self.device]["kit_name"])

@@ -4,7 +4,9 @@ A row is a line of units of one size. Every source and drain column runs down in
 metal 2 strap of its net in the channel under the row; every unit's gate contacts are joined in
 li1 and rise in metal 1 to a metal 2 strap of its gate net in the channel above the row. A net
 whose straps lie in more than one channel is joined by a metal 3 jumper beside the rows. The body
-net's straps land on the guard ring. DiffPair and CascodeMirror are built from this.
+net's straps land on the guard ring. Twin nets (a pair's two drains, its two gates) lie side by
+side between two straps of a shield net, and every drop or riser of either twin runs as far as
+the farther twin, so that both see the same wiring. DiffPair and CascodeMirror are built from this.
 """
 from __future__ import annotations
 
@@ -34,6 +36,15 @@ class Place:
     gate: str
 
 
+@dataclass(frozen=True)
+class Twins:
+    """Two nets drawn side by side between two straps of `shield`, first nearest the row."""
+
+    first: str
+    second: str
+    shield: str
+
+
 @dataclass
 class Row:
     """Units of one size, left to right."""
@@ -44,11 +55,12 @@ class Row:
 
 @dataclass
 class Drawn:
-    """What a drawing put where: unit boxes by role, strap rectangles by net, the ring, and
-    each unit's diffusion."""
+    """What a drawing put where: unit boxes by role, strap rectangles by net, the metal 1 drops
+    and risers by net, the ring, and each unit's diffusion."""
 
     units: list[tuple[Place, Rect]] = field(default_factory=list)
     straps: dict[str, list[Rect]] = field(default_factory=dict)
+    drops: list[tuple[str, Rect]] = field(default_factory=list)
     ring: GuardRing | None = None
     diffs: list[Rect] = field(default_factory=list)
 
@@ -67,24 +79,44 @@ def unit_pitch_nm(shape: MosShape) -> int:
     return tech.snap_up(shape.bbox.width + gap)
 
 
-def _channel_nets(places: list[Place], body: str, where: str) -> list[str]:
+def _channel_nets(places: list[Place], body: str, where: str,
+                  twins: tuple[Twins, ...] = ()) -> list[str]:
+    """The channel's straps, nearest the row first; a net may have two."""
     nets: list[str] = []
     for p in places:
         for net in ((p.source, p.drain) if where == "below" else (p.gate,)):
             if net not in nets:
                 nets.append(net)
+
+    # twins first, each pair between two shield straps
+    front: list[str] = []
+    for twin in twins:
+        if twin.first in nets and twin.second in nets:
+            front += [twin.shield, twin.first, twin.second, twin.shield]
+    rest = [net for net in nets if net not in front]
+
     # the body strap lies farthest from the row, next to the ring
-    return sorted(nets, key=lambda n: n == body)
+    return front + sorted(rest, key=lambda n: n == body)
+
+
+def _twin_of(twins: tuple[Twins, ...], net: str) -> str | None:
+    for twin in twins:
+        if net == twin.first:
+            return twin.second
+        if net == twin.second:
+            return twin.first
+    return None
 
 
 def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: str,
               ring_kind: str, ports: list[str], ring_width_nm: int = 500,
-              ring_box_nm: tuple[int, int] | None = None) -> Drawn:
+              ring_box_nm: tuple[int, int] | None = None, twins: tuple[Twins, ...] = ()) -> Drawn:
     """Draw rows bottom to top with their channels, jumpers and a guard ring on `body`.
 
     `ports` names the nets to label, in order; each is labelled on its first strap (the body on
     the ring's bottom side). `ring_box_nm`, if given, is the ring's inner width and height: the
-    contents sit in its middle, and a box too small for them is refused.
+    contents sit in its middle, and a box too small for them is refused. `twins` names the pairs
+    of nets to draw side for side alike in every channel that holds both.
     """
     drawn = Drawn()
     taps_below: list[tuple[str, int, int, int]] = []   # net, column x0, x1, column bottom y
@@ -98,8 +130,8 @@ def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: 
         shape = shapes[row.unit]
         centring = (widest - shape.bbox.width) // 2
         centring -= centring % tech.GRID_NM
-        below = _channel_nets(row.places, body, "below")
-        above = _channel_nets(row.places, body, "above")
+        below = _channel_nets(row.places, body, "below", twins)
+        above = _channel_nets(row.places, body, "above", twins)
         # channel under the row: straps downward from y
         channel_y.append((f"row{r}_below", below, y))
         y_row0 = y + len(below) * STRAP_PITCH_NM + CHANNEL_GAP_NM   # the units' bbox bottom
@@ -122,7 +154,7 @@ def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: 
         y += len(above) * STRAP_PITCH_NM
     assert content is not None
     # straps: channel "below" stacks downward under its row, "above" stacks upward
-    strap_of: dict[tuple[str, str], Rect] = {}
+    strap_of: dict[tuple[str, str], list[Rect]] = {}
     for name, nets, y0 in channel_y:
         for k, net in enumerate(nets):
             if name.endswith("below"):
@@ -133,22 +165,30 @@ def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: 
                 bottom = y0 + k * STRAP_PITCH_NM
                 rect = Rect(content.x0 - STRAP_OVERHANG_NM, bottom,
                             content.x1 + STRAP_OVERHANG_NM, bottom + STRAP_NM)
-            strap_of[(name, net)] = rect
-    # metal 1 from each column down to its strap, or from each gate riser up to its strap
+            strap_of.setdefault((name, net), []).append(rect)
+
+    # metal 1 from each column down to its straps, or from each gate riser up to its straps
     row_channels = [(channel_y[2 * r][0], channel_y[2 * r + 1][0]) for r in range(len(rows))]
     tap_row = _tap_rows(drawn, rows)
     for net, x0, x1, yb in taps_below:
-        strap = strap_of[(row_channels[tap_row(x0, yb)][0], net)]
-        _drop(tcl, x0, x1, strap, yb)
+        channel = row_channels[tap_row(x0, yb)][0]
+        own, reach = _reach(strap_of, channel, net, twins)
+        drop = _drop(tcl, x0, x1, own, min(reach, key=lambda r: r.y0), yb)
+        drawn.drops.append((net, drop))
     for net, x0, x1, yb in taps_above:
-        strap = strap_of[(row_channels[tap_row(x0, yb)][1], net)]
-        _rise(tcl, x0, x1, yb, strap)
+        channel = row_channels[tap_row(x0, yb)][1]
+        own, reach = _reach(strap_of, channel, net, twins)
+        rise = _rise(tcl, x0, x1, yb, own, max(reach, key=lambda r: r.y1))
+        drawn.drops.append((net, rise))
+
     # jumpers for nets with straps in several channels (the body joins through the ring)
-    multi = {}
-    for (name, net), rect in strap_of.items():
+    multi: dict[str, list[Rect]] = {}
+    channels_of: dict[str, set[str]] = {}
+    for (name, net), rects in strap_of.items():
         if net != body:
-            multi.setdefault(net, []).append(rect)
-    jumpers = [(net, rects) for net, rects in multi.items() if len(rects) > 1]
+            multi.setdefault(net, []).extend(rects)
+            channels_of.setdefault(net, set()).add(name)
+    jumpers = [(net, rects) for net, rects in multi.items() if len(channels_of[net]) > 1]
     x_right = content.x1 + RING_GAP_NM
     x_left = content.x0 - RING_GAP_NM
     extent = {}
@@ -185,19 +225,20 @@ def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: 
     ring.layout(tcl)
     ring_left, ring_right = ring.metal_sides()[2], ring.metal_sides()[3]
     # straps: span the row, reach out to their jumper, and the body's to both sides of the ring
-    for (name, net), rect in strap_of.items():
-        x0, x1 = rect.x0, rect.x1
-        if net in extent:
-            x0, x1 = min(x0, extent[net]), max(x1, extent[net])
-        if net == body:
-            x0, x1 = ring.outside.x0, ring.outside.x1
-        rect = Rect(x0, rect.y0, x1, rect.y1)
-        tcl.paint("metal2", rect)
-        drawn.straps.setdefault(net, []).append(rect)
-        if net == body:
-            for side in (ring_left, ring_right):
-                xc = (side.x0 + side.x1) // 2
-                _via1(tcl, xc, rect)
+    for (name, net), rects in strap_of.items():
+        for rect in rects:
+            x0, x1 = rect.x0, rect.x1
+            if net in extent:
+                x0, x1 = min(x0, extent[net]), max(x1, extent[net])
+            if net == body:
+                x0, x1 = ring.outside.x0, ring.outside.x1
+            rect = Rect(x0, rect.y0, x1, rect.y1)
+            tcl.paint("metal2", rect)
+            drawn.straps.setdefault(net, []).append(rect)
+            if net == body:
+                for side in (ring_left, ring_right):
+                    xc = (side.x0 + side.x1) // 2
+                    _via1(tcl, xc, rect)
     for net in ports:
         if net == body:
             tcl.port(net, "metal1", ring.metal_sides()[0])
@@ -206,6 +247,16 @@ def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: 
                 raise ValueError(f"port {net} has no strap")
             tcl.port(net, "metal2", drawn.straps[net][0])
     return drawn
+
+
+def _reach(strap_of: dict[tuple[str, str], list[Rect]], channel: str, net: str,
+           twins: tuple[Twins, ...]) -> tuple[list[Rect], list[Rect]]:
+    """A net's own straps in a channel, and the straps its metal 1 must reach across."""
+    own = strap_of[(channel, net)]
+    twin = _twin_of(twins, net)
+    if twin is None:
+        return own, own
+    return own, own + strap_of.get((channel, twin), [])
 
 
 def _fit_box(needed: Rect, w_nm: int, h_nm: int) -> Rect:
@@ -273,27 +324,36 @@ def _via1(tcl: Tcl, xc: int, strap: Rect) -> None:
     tcl.paint("via1", Rect(xc - half, yc - half, xc + half, yc + half))
 
 
-def _drop(tcl: Tcl, x0: int, x1: int, strap: Rect, y_top: int) -> None:
-    """Metal 1 from a column's bottom down to a strap, with a via1 at the strap."""
+def _drop(tcl: Tcl, x0: int, x1: int, straps: list[Rect], farthest: Rect, y_top: int) -> Rect:
+    """Metal 1 from a column's bottom down to the farthest strap, with a via1 on each of its
+    own straps."""
     xc = (x0 + x1) // 2
     xc -= xc % tech.GRID_NM
     half = tech.VIA1_TILE_NM // 2
-    yc = (strap.y0 + strap.y1) // 2
+    yc = (farthest.y0 + farthest.y1) // 2
     y_low = yc - half - tech.VIA1_ENC_ADJ_EXTRA_NM
     # as wide as the via tile at least, so that the metal runs 0.03 um past it above and below
-    tcl.paint("metal1", Rect(min(x0, xc - half), y_low, max(x1, xc + half), y_top))
-    _via1(tcl, xc, strap)
+    wire = Rect(min(x0, xc - half), y_low, max(x1, xc + half), y_top)
+    tcl.paint("metal1", wire)
+    for strap in straps:
+        _via1(tcl, xc, strap)
+    return wire
 
 
-def _rise(tcl: Tcl, x0: int, x1: int, y_bottom: int, strap: Rect) -> None:
-    """Metal 1 from a gate's mcon up to a strap, with a via1 at the strap."""
+def _rise(tcl: Tcl, x0: int, x1: int, y_bottom: int, straps: list[Rect],
+          farthest: Rect) -> Rect:
+    """Metal 1 from a gate's mcon up to the farthest strap, with a via1 on each of its own
+    straps."""
     xc = (x0 + x1) // 2
     xc -= xc % tech.GRID_NM
     half = tech.VIA1_TILE_NM // 2
-    yc = (strap.y0 + strap.y1) // 2
+    yc = (farthest.y0 + farthest.y1) // 2
     y_high = yc + half + tech.VIA1_ENC_ADJ_EXTRA_NM
-    tcl.paint("metal1", Rect(min(x0, xc - half), y_bottom, max(x1, xc + half), y_high))
-    _via1(tcl, xc, strap)
+    wire = Rect(min(x0, xc - half), y_bottom, max(x1, xc + half), y_high)
+    tcl.paint("metal1", wire)
+    for strap in straps:
+        _via1(tcl, xc, strap)
+    return wire
 
 
 def _jumper(tcl: Tcl, xc: int, straps: list[Rect]) -> None:

@@ -94,42 +94,42 @@ fails = ["centroid A"]
 says = { "centroid A" = "6.0 nm" }
 
 # --- N-well: 3 um, or equal within 5 nm ---------------------------------------------------------
-# diff_pair_n_w2_l0p5: the row's channels span y 2.53..4.53 um; the leftmost matched unit's
+# diff_pair_n_w2_l0p5: the row's channels span y 3.08..5.08 um; the leftmost matched unit's
 # channels start at x 2.560 um (A at 3.205 um), the rightmost's end at 10.660 um (A at 10.015).
 
 [[case]]
 name = "nwell_left_3p00um"
 base = "diff_pair_n_w2_l0p5"
-edits = ["add:64/20:-2.44,2.0,-0.44,5.0"]
+edits = ["add:64/20:-2.44,2.55,-0.44,5.55"]
 fails = []
-says = { "N-well pair" = "least 3.000 um from the mos at (3.205, 3.530) um" }
+says = { "N-well pair" = "least 3.000 um from the mos at (3.205, 4.080) um" }
 
 [[case]]
 name = "nwell_left_2p99um"
 base = "diff_pair_n_w2_l0p5"
-edits = ["add:64/20:-2.43,2.0,-0.43,5.0"]
+edits = ["add:64/20:-2.43,2.55,-0.43,5.55"]
 fails = ["N-well pair"]
-says = { "N-well pair" = "least 2.990 um from the mos at (3.205, 3.530) um" }
+says = { "N-well pair" = "least 2.990 um from the mos at (3.205, 4.080) um" }
 
 [[case]]
 name = "nwell_right_3p00um"
 base = "diff_pair_n_w2_l0p5"
-edits = ["add:64/20:13.66,2.0,15.66,5.0"]
+edits = ["add:64/20:13.66,2.55,15.66,5.55"]
 fails = []
-says = { "N-well pair" = "least 3.000 um from the mos at (10.015, 3.530) um" }
+says = { "N-well pair" = "least 3.000 um from the mos at (10.015, 4.080) um" }
 
 [[case]]
 name = "nwell_right_2p99um"
 base = "diff_pair_n_w2_l0p5"
-edits = ["add:64/20:13.65,2.0,15.65,5.0"]
+edits = ["add:64/20:13.65,2.55,15.65,5.55"]
 fails = ["N-well pair"]
-says = { "N-well pair" = "least 2.990 um from the mos at (10.015, 3.530) um" }
+says = { "N-well pair" = "least 2.990 um from the mos at (10.015, 4.080) um" }
 
 # an N-well strip 2 um above every channel: all under 3 um, all equal
 [[case]]
 name = "nwell_equal_2um"
 base = "diff_pair_n_w2_l0p5"
-edits = ["add:64/20:-5,6.53,18,8.53"]
+edits = ["add:64/20:-5,7.08,18,9.08"]
 fails = []
 says = { "N-well pair" = "spread 0.0 nm" }
 
@@ -137,63 +137,63 @@ says = { "N-well pair" = "spread 0.0 nm" }
 [[case]]
 name = "nwell_spread_4nm_first"
 base = "diff_pair_n_w2_l0p5"
-edits = ["add:64/20:-5,6.53,18,8.53", "add:64/20:2.56,6.526,3.85,6.53"]
+edits = ["add:64/20:-5,7.08,18,9.08", "add:64/20:2.56,7.076,3.85,7.08"]
 fails = []
-says = { "N-well pair" = "least 1.996 um from the mos at (3.205, 3.530) um" }
+says = { "N-well pair" = "least 1.996 um from the mos at (3.205, 4.080) um" }
 
 [[case]]
 name = "nwell_spread_6nm_first"
 base = "diff_pair_n_w2_l0p5"
-edits = ["add:64/20:-5,6.53,18,8.53", "add:64/20:2.56,6.524,3.85,6.53"]
+edits = ["add:64/20:-5,7.08,18,9.08", "add:64/20:2.56,7.074,3.85,7.08"]
 fails = ["N-well pair"]
-says = { "N-well pair" = "least 1.994 um from the mos at (3.205, 3.530) um" }
+says = { "N-well pair" = "least 1.994 um from the mos at (3.205, 4.080) um" }
 
 [[case]]
 name = "nwell_spread_4nm_last"
 base = "diff_pair_n_w2_l0p5"
-edits = ["add:64/20:-5,6.53,18,8.53", "add:64/20:9.37,6.526,10.66,6.53"]
+edits = ["add:64/20:-5,7.08,18,9.08", "add:64/20:9.37,7.076,10.66,7.08"]
 fails = []
-says = { "N-well pair" = "least 1.996 um from the mos at (10.015, 3.530) um" }
+says = { "N-well pair" = "least 1.996 um from the mos at (10.015, 4.080) um" }
 
 [[case]]
 name = "nwell_spread_6nm_last"
 base = "diff_pair_n_w2_l0p5"
-edits = ["add:64/20:-5,6.53,18,8.53", "add:64/20:9.37,6.524,10.66,6.53"]
+edits = ["add:64/20:-5,7.08,18,9.08", "add:64/20:9.37,7.074,10.66,7.08"]
 fails = ["N-well pair"]
-says = { "N-well pair" = "least 1.994 um from the mos at (10.015, 3.530) um" }
+says = { "N-well pair" = "least 1.994 um from the mos at (10.015, 4.080) um" }
 
 # the strip with a notch up, 0.2 um wider than the unit each side, over one end unit: that
 # unit 6 nm farther than the others, the greatest
 [[case]]
 name = "nwell_greatest_first"
 base = "diff_pair_n_w2_l0p5"
-edits = ["add:64/20:-5,6.53,18,8.53", "cut:64/20:2.36,6.5,4.05,6.536"]
+edits = ["add:64/20:-5,7.08,18,9.08", "cut:64/20:2.36,7.05,4.05,7.086"]
 fails = ["N-well pair"]
-says = { "N-well pair" = "greatest 2.006 um from the mos at (3.205, 3.530) um" }
+says = { "N-well pair" = "greatest 2.006 um from the mos at (3.205, 4.080) um" }
 
 [[case]]
 name = "nwell_greatest_last"
 base = "diff_pair_n_w2_l0p5"
-edits = ["add:64/20:-5,6.53,18,8.53", "cut:64/20:9.17,6.5,10.86,6.536"]
+edits = ["add:64/20:-5,7.08,18,9.08", "cut:64/20:9.17,7.05,10.86,7.086"]
 fails = ["N-well pair"]
-says = { "N-well pair" = "greatest 2.006 um from the mos at (10.015, 3.530) um" }
+says = { "N-well pair" = "greatest 2.006 um from the mos at (10.015, 4.080) um" }
 
 # --- dummies --------------------------------------------------------------------------------------
 
 [[case]]
 name = "pair_left_dummy_left_out"
 base = "diff_pair_n_w2_l0p5"
-edits = ["delete:0.9,3.5"]
+edits = ["delete:0.9,4.05"]
 fails = ["dummies pair row 1"]
-says = { "dummies pair row 1" = "no device left of the leftmost matched mos at (3.205, 3.530) um" }
+says = { "dummies pair row 1" = "no device left of the leftmost matched mos at (3.205, 4.080) um" }
 
 [[case]]
 name = "pair_right_dummy_left_out"
 base = "diff_pair_n_w2_l0p5"
-edits = ["delete:12.3,3.5"]
+edits = ["delete:12.3,4.05"]
 fails = ["dummies pair row 1"]
 [case.says]
-"dummies pair row 1" = "no device right of the rightmost matched mos at (10.015, 3.530) um"
+"dummies pair row 1" = "no device right of the rightmost matched mos at (10.015, 4.080) um"
 
 [[case]]
 name = "pair_dummies_not_off"
