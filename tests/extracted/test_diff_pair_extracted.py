@@ -18,10 +18,23 @@ def test_extraction_holds_the_pairs_devices(extracted):
     assert sides == {"A": 4, "B": 4}   # 2 units of 2 fingers a side
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the drain straps lie at different distances "
-                   "from the source and body straps, so DA and DB see unequal wiring capacitance")
-def test_drain_wiring_is_equal_side_for_side(extracted):
-    net = extracted("diff_pair_n_w2_l0p5")
+PAIRS = ["diff_pair_n_w2_l0p5", "diff_pair_p_w4_l1"]
+
+
+def assert_sides_alike(net, first: str, second: str) -> None:
     for other in ("B", "S"):
-        a, b = net.wiring_between("DA", other), net.wiring_between("DB", other)
-        assert abs(a - b) <= 0.2 * max(a, b), f"D-{other}: DA {a:.3g} F, DB {b:.3g} F"
+        a, b = net.wiring_between(first, other), net.wiring_between(second, other)
+        print(f"{first}-{other} {a * 1e15:.3f} fF, {second}-{other} {b * 1e15:.3f} fF")
+        assert a > 0 and b > 0, f"no wiring from {first} or {second} to {other}"
+        assert abs(a - b) <= 0.2 * max(a, b), \
+            f"{first[0]}-{other}: {first} {a:.3g} F, {second} {b:.3g} F"
+
+
+@pytest.mark.parametrize("cell", PAIRS)
+def test_drain_wiring_is_equal_side_for_side(extracted, cell):
+    assert_sides_alike(extracted(cell), "DA", "DB")
+
+
+@pytest.mark.parametrize("cell", PAIRS)
+def test_gate_wiring_is_equal_side_for_side(extracted, cell):
+    assert_sides_alike(extracted(cell), "GA", "GB")
