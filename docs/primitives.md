@@ -4,6 +4,9 @@ The primitives signed off so far, their test layouts and what the sign-off measu
 Unless a line names another run, figures come from `signoff run signoff/primitives.toml -j 8`
 of 2026-12-20 (signoff 1.6c, SIGNOFF PASS; build/signoff/primitives/
 report.json and spec/values.csv of that run), on the tree of the commit that adds this text.
+The DiffPair rows, the pairs' strap figures and their offsets come from a later run of the same
+day, `signoff run signoff/primitives.toml -j 3` at commit f504715 (SIGNOFF PASS, four faults
+caught), made after the pair's straps were redrawn.
 
 ## Test layouts
 
@@ -13,10 +16,10 @@ with pins and sizes, and extraction in that run. Area and wiring capacitance are
 
 | cell | primitive | devices | area (um2) | wiring (fF) |
 |---|---|---|---|---|
-| diff_pair_n_w2_l0p5 | DiffPair | nfet_01v8, 2 units a side of 2 x 2/0.5 um, ABBA, 1 dummy an end | 145.3 | 15.9 |
-| diff_pair_n_w1_l0p15_abab | DiffPair | nfet_01v8, 3 units a side of 4 x 1/0.15 um, ABAB, 1 dummy an end | 205.7 | 31.3 |
-| diff_pair_p_w4_l1 | DiffPair | pfet_01v8, 4 units a side of 2 x 4/1 um, ABBA, 2 dummies an end | 531.3 | 121.8 |
-| diff_pair_p_w1_l0p3 | DiffPair | pfet_01v8, 2 units a side of 1 x 1/0.3 um, ABBA, 1 dummy an end | 103.4 | 25.7 |
+| diff_pair_n_w2_l0p5 | DiffPair | nfet_01v8, 2 units a side of 2 x 2/0.5 um, ABBA, 1 dummy an end | 162.5 | 20.8 |
+| diff_pair_n_w1_l0p15_abab | DiffPair | nfet_01v8, 3 units a side of 4 x 1/0.15 um, ABAB, 1 dummy an end | 232.1 | 41.0 |
+| diff_pair_p_w4_l1 | DiffPair | pfet_01v8, 4 units a side of 2 x 4/1 um, ABBA, 2 dummies an end | 581.6 | 140.3 |
+| diff_pair_p_w1_l0p3 | DiffPair | pfet_01v8, 2 units a side of 1 x 1/0.3 um, ABBA, 1 dummy an end | 116.6 | 31.0 |
 | cascode_mirror_n_1to1 | CascodeMirror | nfet_01v8, mirror 2 x 2/1, cascode 2 x 2/0.5 um, 2 reference units | 374.0 | 41.3 |
 | cascode_mirror_n_1to4 | CascodeMirror | nfet_01v8, mirror 2 x 1/0.5, cascode 2 x 1/0.3 um, 1 reference unit | 275.4 | 34.1 |
 | cascode_mirror_p_1to1 | CascodeMirror | pfet_01v8, mirror 2 x 3/1, cascode 2 x 3/0.5 um, 2 reference units | 477.5 | 111.0 |
@@ -40,8 +43,10 @@ with pins and sizes, and extraction in that run. Area and wiring capacitance are
 
 ![diff_pair_n_w2_l0p5](pictures/diff_pair_n_w2_l0p5.png)
 
-diff_pair_n_w2_l0p5: dummies at both ends, A B B A between them; gate straps GA and GB above,
-source S and drains DA and DB below, the body strap on the p-tap ring at both sides.
+diff_pair_n_w2_l0p5: dummies at both ends and A B B A between them. Above the row the gate
+straps GA and GB lie between two body straps, and below it the drain straps DA and DB lie between
+two source straps, with the body strap at the bottom. The body straps land on the p-tap ring at
+both sides.
 
 ![cascode_mirror_n_1to4](pictures/cascode_mirror_n_1to4.png)
 
@@ -58,8 +63,47 @@ the generator's shapes: it asks Magic to draw each unit once and reads the colum
 contacts from the cell Magic wrote (daelith.primitives.mos.probe). Each source and drain column
 drops in metal 1 to its net's metal 2 strap under the row; each unit's gate contacts are joined
 in li1 (bottom ones too, where the generator staggers short gates) and rise to a strap above.
-Straps span the whole row, so the two sides of a pair see the same wiring. Nets with straps in
-two channels are joined by metal 3 jumpers beside the rows; the body strap lands on the ring.
+Straps span the whole row. Nets with straps in two channels are joined by metal 3 jumpers beside
+the rows, and the body strap lands on the ring.
+
+## The pair's straps
+
+The drains of DiffPair are the integrator's folding nodes, so both sides must see the same
+wiring. The row drawing can be given twin nets, which it draws side by side between two straps of
+a shield net, and DiffPair names its drains (shielded by S) and its gates (shielded by the body).
+The straps, nearest the row first, are:
+
+| channel | straps |
+|---|---|
+| under the row | S, DA, DB, S, B |
+| above the row | B, GA, GB, B |
+
+Each drain strap then has the other drain on one side and a source strap on the other, both
+0.22 um away, and each gate strap has the other gate and a body strap. Every source drop runs down
+to the second source strap with a via1 on both, which joins them. The drops of both drains run
+down as far as DB's strap and the risers of both gates up as far as GB's, so that every drop of
+either side crosses the same straps and has the same length (tests/unit/test_pair_straps.py).
+The two extra straps make every pair 1.1 um taller. CascodeMirror, the GuardRing test cells and
+ShieldedRoute name no twins and are drawn exactly as before.
+
+The wiring capacitance of each side to S and to B, from `signoff extract` of 2026-12-20 at commit
+7bf985c (before, straps S, DA, DB, B under the row and GA, GB, B above it) and at commit 52cbe07
+(after):
+
+| cell | between | A side before (fF) | B side before (fF) | A side after (fF) | B side after (fF) | difference after |
+|---|---|---|---|---|---|---|
+| diff_pair_n_w2_l0p5 | drain and S | 2.370 | 1.059 | 2.928 | 2.928 | 0.0% |
+| diff_pair_n_w2_l0p5 | drain and B | 0.555 | 1.924 | 0.494 | 0.501 | 1.4% |
+| diff_pair_n_w2_l0p5 | gate and S | 0.585 | 0.347 | 0.348 | 0.346 | 0.6% |
+| diff_pair_n_w2_l0p5 | gate and B | 1.240 | 2.416 | 2.702 | 2.604 | 3.6% |
+| diff_pair_p_w4_l1 | drain and S | 6.572 | 2.361 | 7.582 | 7.583 | 0.0% |
+| diff_pair_p_w4_l1 | drain and B | 1.743 | 6.136 | 1.678 | 1.704 | 1.5% |
+| diff_pair_p_w4_l1 | gate and S | 2.461 | 1.984 | 1.988 | 1.984 | 0.2% |
+| diff_pair_p_w4_l1 | gate and B | 3.916 | 7.658 | 8.247 | 8.211 | 0.4% |
+
+The A side is DA or GA, the B side DB or GB, and the difference is taken over the larger of the
+two. tests/extracted/test_diff_pair_extracted.py holds each pair of figures within 20% on both
+cells. Note that in the p pair B is the n-well, so the substrate's coupling is not counted in B.
 
 Magic writes the GDS creation date as asked (`gds datestamp 0`) but takes the modification date
 from the clock, so two builds differ in those bytes; the build sets them to 1970-01-01, and the
@@ -106,15 +150,19 @@ sqrt(2) vth0_slope / sqrt(n W L) (daelith.primitives.matching).
 
 | pair | fingers a side | estimate (mV) | simulated sigma, 30 samples, tt (mV) | row limit (mV) |
 |---|---|---|---|---|
-| diff_pair_n_w2_l0p5 | 4 of 2/0.5 um | 2.37 | 3.49 | 4.7 |
-| diff_pair_p_w4_l1 | 8 of 4/1 um | 1.46 | 1.47 | 2.9 |
+| diff_pair_n_w2_l0p5 | 4 of 2/0.5 um | 2.37 | 3.46 | 4.7 |
+| diff_pair_p_w4_l1 | 8 of 4/1 um | 1.46 | 1.76 | 2.9 |
 
 The rows (pair_n_offset_sigma, pair_p_offset_sigma) hold the simulated sigma to twice the
 estimate: a layout that broke the pair's matching (a unit left unconnected, the sides unequal)
-would land far above it. The p pair lands on its estimate. The n pair lands 1.47 times above:
-at 10 uA a side it runs in moderate inversion, where the kit's other mismatch terms (voff,
-0.007 V um, and mobility) add to the threshold term, which the estimate leaves out. With 30
+would land far above it. The p pair lands 1.20 times above its estimate. The n pair lands 1.46
+times above: at 10 uA a side it runs in moderate inversion, where the kit's other mismatch terms
+(voff, 0.007 V um, and mobility) add to the threshold term, which the estimate leaves out. With 30
 samples the sigma itself is known to about 13% (one standard error).
+
+Before the pair's straps were redrawn the two sigmas were 3.49 and 1.47 mV. The devices and their
+sizes did not change, but the extracted netlist lists them in another order, and the p pair's
+move of 20% is about 1.5 times the sampling error.
 
 The bench finds the offset with an ideal high-gain loop that drives the two gates apart until
 both drains sit at the same voltage over ideal 20 kohm loads (benches/primitives/pair_n.sp,
