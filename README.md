@@ -44,12 +44,10 @@ docs/ota.md and docs/ota_sizing.md;
 the design review, each finding with its failing case, severity, fix and the test that covers
 it: doc/design_review.rst.
 
-Cost: `bash .ci/run` on a clean clone took 217 s on this 8-core machine (venv set-up, 453 unit
-tests in 43 s, 19 ngspice tests in 22 s, 22 layouts built, extracted-netlist tests, 71 layout-check
-case tests, the layout check, both sign-offs, the loop bench's schematic run), of which
-`signoff run signoff/primitives.toml -j 8` took 48.6 s with its four faults and
-`signoff run signoff/integrator.toml -j 8` 2.5 s (runs of 2026-12-20 at commit 5657796, signoff
-1.6c).
+Cost: `bash .ci/run` on a clean clone took 170 s on this 8-core machine (venv set-up, 489 unit
+tests in 40 s, 19 ngspice tests in 18 s, 22 layouts built, 13 extracted-netlist tests, 84
+layout-check case tests, the layout check, both sign-offs with the primitives' five faults, the
+loop bench's schematic run; run of 2026-12-20 at commit abe2bc3, signoff 1.6c).
 
 ## Where things are
 
