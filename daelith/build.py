@@ -4,7 +4,8 @@
 
 writes build/tcl/NAME.tcl, build/mag/NAME/, build/gds/NAME.gds and build/netlist/NAME.spice.
 Parameters are checked before anything is written; a cell whose parameters are refused, or whose
-Magic run fails, leaves none of its files behind.
+Magic run fails, leaves none of its files behind. A cell with `schematic = "X.sch"` takes its
+schematic from that xschem drawing, netlisted as a cell, instead of the primitive's own.
 """
 from __future__ import annotations
 
@@ -18,10 +19,11 @@ from pathlib import Path
 
 from daelith import tech
 from daelith.magic import MagicError, Tcl, render
-from daelith.netlist import NetlistError
+from daelith.netlist import NetlistError, read_subckt
 from daelith.primitives import KINDS
 from daelith.primitives.kitcell import Kit
 from daelith.primitives.mos import ParameterError, probe
+from daelith.xschem import XschemError, netlist
 
 
 def load_cases(path: Path) -> list:
@@ -38,6 +40,7 @@ def load_cases(path: Path) -> list:
         raise ParameterError(f"cases file {path} lists no [[cell]]")
     out = []
     names = set()
+    SCHEMATICS.clear()
     for entry in cells:
         entry = dict(entry)
         kind = entry.pop("kind", None)
@@ -47,6 +50,7 @@ def load_cases(path: Path) -> list:
         cls = KINDS[kind]
         fields = {f.name for f in dataclasses.fields(cls)}
         name = entry.pop("name", None)
+        drawn = entry.pop("schematic", None)
         entry.setdefault("kit", kit)
         unknown = sorted(set(entry) - fields)
         if unknown:
@@ -54,8 +58,33 @@ def load_cases(path: Path) -> list:
         if not name or name in names:
             raise ParameterError(f"cell name {name!r} is missing or repeated")
         names.add(name)
-        out.append(cls(cell=name, **entry))
+        prim = cls(cell=name, **entry)
+        if drawn is not None:
+            sch = path.parent / str(drawn)
+            if not sch.is_file() or sch.stem != name:
+                raise ParameterError(f"cell {name!r}: schematic = {drawn!r} must be an xschem "
+                                     f"file {name}.sch, relative to {path.parent}")
+            SCHEMATICS[name] = sch
+        out.append(prim)
     return out
+
+
+# cells whose schematic is an xschem drawing, by name
+SCHEMATICS: dict[str, Path] = {}
+
+
+def schematic_of(prim, work: Path) -> Path:
+    """The cell's netlist in `work`: its xschem drawing netlisted, or the primitive's own."""
+    sch = SCHEMATICS.get(prim.cell)
+    if sch is None:
+        spice = work / f"{prim.cell}.spice"
+        spice.write_text(prim.spice())
+        return spice
+    spice = netlist(sch, work / "xschem", cell=True)
+    ports = read_subckt(spice, prim.cell).ports
+    if ports != prim.ports:
+        raise NetlistError(f"{sch}: pins {ports}, the layout has {prim.ports}")
+    return spice
 
 
 def build_cell(prim, out: Path) -> dict[str, Path]:
@@ -74,13 +103,12 @@ def build_cell(prim, out: Path) -> dict[str, Path]:
     prim.layout(tcl, shapes)
     if tcl.ports != prim.ports:
         raise MagicError(f"{name}: the layout labels {tcl.ports}, the schematic has {prim.ports}")
-    spice = prim.spice()
     out.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix=f".{name}-", dir=out) as tmp:
         work = Path(tmp)
         script, gds = render(tcl, work)
-        (work / f"{name}.spice").write_text(spice)
-        for key, src in (("tcl", script), ("gds", gds), ("spice", work / f"{name}.spice"),
+        spice = schematic_of(prim, work)
+        for key, src in (("tcl", script), ("gds", gds), ("spice", spice),
                          ("mag", work / "mag")):
             final[key].parent.mkdir(parents=True, exist_ok=True)
             shutil.move(str(src), final[key])
@@ -104,7 +132,7 @@ def main(argv: list[str] | None = None) -> int:
                 continue
             build_cell(prim, args.out)
             print(f"built {prim.cell}")
-    except (ParameterError, MagicError, NetlistError) as exc:
+    except (ParameterError, MagicError, NetlistError, XschemError) as exc:
         print(f"daelith.build: {exc}", file=sys.stderr)
         return 1
     return 0

@@ -157,9 +157,13 @@ when that file, test or target is missing.
        virtual grounds.
      - high
      - Cells are netlisted with ``set top_is_subckt 1``, which keeps the normal device format
-       and its junction areas, once LVS with those properties is shown to pass.
-     - The integrator's schematic step. The OTA is still netlisted with lvs_netlist.
-     - open
+       and its junction areas. LVS with those properties passes on a one-device test layout
+       whose schematic is drawn in xschem.
+     - tests/unit/test_xschem_cell.py::test_the_drawing_keeps_junction_areas,
+       tests/unit/test_netlist.py::test_quoted_junction_expressions_stay_one_parameter,
+       tests/unit/test_netlist.py::test_commented_subckt_fails, LVS of guard_ring_p_8x6 in
+       `make signoff`; the OTA's loop figures before and after are in docs/ota.md
+     - answered
    * - R15
      - The sized OTA in one integrating phase at ss 125 C reaches 0.1% at 13.6 ns with ideal
        200 ohm switches, but with 500 ohm switches and 200 fF at each virtual ground it reads

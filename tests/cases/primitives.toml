@@ -93,6 +93,7 @@ cascode_l_um = 0.5
 [[cell]]
 name = "guard_ring_p_8x6"
 kind = "GuardRing"
+schematic = "xschem/guard_ring_p_8x6.sch"   # drawn in xschem: LVS with junction areas
 ring = "ptap"
 w_um = 8.0
 h_um = 6.0

@@ -1,4 +1,4 @@
-"""The OTA's schematic, netlisted by xschem with lvs_netlist and read back with read_subckt.
+"""The OTA's schematic, netlisted by xschem with top_is_subckt and read back with read_subckt.
 
 The ports come in the cell's order, and every device of the fixed topology (the folded
 cascode of the integrator's OTA) is there by instance name, with its connections; every
@@ -103,7 +103,7 @@ def test_bias_network_from_ibias_makes_the_four_bias_nets(ota):
 
 
 def test_plain_netlist_has_no_cell(tmp_path):
-    """Without lvs_netlist, xschem comments the .subckt out (design review R3)."""
+    """Without top_is_subckt, xschem comments the .subckt out (design review R3)."""
     path = netlist(OTA_SCH, tmp_path, cell=False)
     with pytest.raises(NetlistError, match="no .subckt ota"):
         read_subckt(path, "ota")

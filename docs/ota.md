@@ -8,7 +8,7 @@ CMFB through VCMFB, and a bias network fed by a current into IBIAS.
 |---|---|---|
 | schematic | blocks/integrator/ota.sch (xschem, the kit's nfet_01v8 and pfet_01v8) | drawn with the sizing's sizes (docs/ota_sizing.md) |
 | symbol | blocks/integrator/ota.sym | pins in the cell's port order |
-| netlist | build/netlist/ota.spice, `make netlists` (xschem with lvs_netlist) | read by `daelith.netlist.read_subckt` (tests/unit/test_ota_schematic.py) |
+| netlist | build/netlist/ota.spice, `make netlists` (xschem with top_is_subckt, junction areas kept) | read by `daelith.netlist.read_subckt` (tests/unit/test_ota_schematic.py) |
 | loop bench | benches/integrator/loop.sch, deck build/benches/integrator/loop.spice | met on the schematic at tt, ss_hot, ff_cold |
 | layout | (blocks/integrator/layout.py) | not built: layout = "" in signoff/integrator.toml |
 
@@ -96,6 +96,24 @@ of the same tree. All on the schematic: no cell has a layout yet.
 | ota_dc_gain (loop.ota_gain_db) | >= 55 dB | 64.74 dB | 63.80 dB | 64.16 dB | ota_dc_gain/schematic met; the row itself open (no layout) |
 | loop_phase_margin (stretch) | >= 60 deg | 78.7 deg | 79.4 deg | 78.6 deg | met on the schematic |
 | loop_ugf_mhz (no row) | | 144.2 MHz | 120.1 MHz | 162.1 MHz | |
+
+### With junction areas
+
+Cells are now netlisted with xschem's top_is_subckt, which keeps each device's ad, as, pd and ps
+(lvs_netlist dropped them, so the schematic had no junction capacitance: design review R14). The
+loop bench on the schematic before and after, from `signoff sim signoff/integrator.toml loop
+--schematic --samples 0` of 2026-12-20 on commit b095d25 (before, netlisted with lvs_netlist) and on
+the commit that adds this text (after):
+
+| figure | tt before | tt after | ss 125 C before | ss 125 C after | ff -40 C before | ff -40 C after |
+|---|---|---|---|---|---|---|
+| ota_gain_db (dB) | 64.74 | 64.89 | 63.80 | 63.89 | 64.16 | 64.37 |
+| loop_ugf_mhz | 144.2 | 140.3 | 120.1 | 116.3 | 162.1 | 158.4 |
+| phase_margin_deg | 78.7 | 77.5 | 79.4 | 78.1 | 78.6 | 77.6 |
+
+The junctions load the folding nodes and the outputs, so the loop's unity-gain frequency falls by
+about 3% and the margin by about 1.2 deg; the gain moves by 0.1 to 0.2 dB. The table above keeps
+the figures of the run it names.
 
 The sizing predicted 64.5, 63.9 and 64.1 dB of gain (outputs at 0.9 V) and 81 to 82 deg of
 margin; its own ngspice comparison is in docs/ota_sizing.md. The bench's capacitors are ideal,

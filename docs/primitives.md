@@ -41,6 +41,14 @@ with pins and sizes, and extraction in that run. Area and wiring capacitance are
 
 "n x w/l" is n fingers of w by l in one call of the kit's generator (a unit).
 
+Every test layout's schematic comes from its primitive's own code, except guard_ring_p_8x6: its
+schematic is drawn in xschem (tests/cases/xschem/guard_ring_p_8x6.sch) and netlisted as a cell
+with top_is_subckt, as the blocks are, so that its device keeps ad, as, pd and ps. LVS of that cell
+in `signoff run signoff/primitives.toml` passes with those properties (1 device and 4 ports
+match, run of 2026-12-20), which shows that the kit's netgen setup leaves the junction areas out of
+the comparison (design review R14). tests/unit/test_xschem_cell.py holds the drawing to the
+primitive's own device.
+
 ![diff_pair_n_w2_l0p5](pictures/diff_pair_n_w2_l0p5.png)
 
 diff_pair_n_w2_l0p5: dummies at both ends and A B B A between them. Above the row the gate
