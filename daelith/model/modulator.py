@@ -13,7 +13,9 @@ the first DAC differs:
   the opamp each phase and are never reset, so the charge of phase n is (C1 + C2)/2 (v(n) +
   v(n-1)): the transfer (Cs/Cf)(1 + z^-1)/(1 - z^-1) of the thesis's equation 5.4.
 
-The second integrator and its DAC are ideal: this project builds the first integrator only.
+simulate_ff runs the thesis's low-distortion feed-forward loop instead, with the same first
+integrator and DACs. The second integrator and its DAC are ideal: this project builds the first
+integrator only.
 Signals are in full-scale units: the DAC levels are +-1 and a 0 dBFS sine has amplitude 1.
 Reference: "Low-Power Double-Sampled Delta-Sigma Modulator for Broadband Applications", 5.3.1.
 """
@@ -70,6 +72,35 @@ LOOPS = {
     # with the (1 + z^-1), kq d = 2 puts a pole on z = -1; kq d = 0.64 and kq g c = 0.1 (c =
     # 0.25) keep every pole inside 0.83 and max |NTF| at 1.47 (at fs/2), under Lee's 1.5
     "floating": Loop(g=0.1, d=0.16, kq=4.0),
+}
+FLOATING_NINE = Loop(g=0.4, d=0.33, kq=4.0)
+"""Fully floating coefficients for the 9-level quantizer only: kq d = 1.32 and kq g c = 0.4 put
+max |NTF| at 2.94 (at fs/2) with every pole inside 0.87, far over the 1.5 a 2-level loop keeps."""
+
+N_STF = 2 ** 14
+"""Samples a transfer run of the feed-forward loop, after SETTLE samples that are dropped."""
+SETTLE = 1024
+
+
+@dataclass(frozen=True)
+class FeedForward:
+    """The low-distortion loop's gains after the first integrator: y2 += g y1, quantizer input
+    u + c1 y1 + c2 y2. With b = Cs/Cf, a1 = c1 b and a2 = c2 g b."""
+
+    g: float
+    c1: float
+    c2: float
+
+
+FF_NOMINAL = FeedForward(g=8.0, c1=4.0, c2=0.25)
+FF_LOOPS = {
+    # a1 = 2, a2 = 1: STF = 1, NTF = (1 - z^-1)^2, and y2 holds -4 e(n - 2)
+    "none": FF_NOMINAL,
+    "two_cap": FF_NOMINAL,
+    "reset": FF_NOMINAL,
+    # a1 = 0.9, a2 = 0.25: with the (1 + z^-1) the nominal gains put two poles at 1.12; these
+    # keep every pole inside 0.76 and max |NTF| at 2.85
+    "floating": FeedForward(g=8.0, c1=1.8, c2=0.0625),
 }
 
 
@@ -182,28 +213,58 @@ def sine(n: int, p_dbfs: float = P_IN_DBFS, f_in_fs: float = F_IN_FS) -> tuple[n
     return 10 ** (p_dbfs / 20) * np.sin(2 * np.pi * k * t / n), k
 
 
+def _record(name: str, x) -> np.ndarray:
+    try:
+        x = np.asarray(x, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is no record of numbers") from None
+    if x.ndim != 1 or x.size < 1024:
+        raise ModelError(f"{name} of shape {x.shape}: one row of at least 1024 samples is needed")
+    if not np.all(np.isfinite(x)):
+        raise ModelError(f"{name} holds a value that is not a finite number")
+    return x
+
+
+def quantizer_gain(v, w) -> float:
+    """Least-squares gain K of the output v on the quantizer's input w, so that the error
+    v - K w is uncorrelated with w: the describing-function gain measured on a run."""
+    v, w = _record("the output v", v), _record("the quantizer input w", w)
+    if v.shape != w.shape:
+        raise ModelError(f"the output has {v.size} samples and the quantizer input {w.size}")
+    power = float(np.dot(w, w))
+    if not power > 0.0:
+        raise ModelError("the quantizer input is all zero, so it has no gain")
+    return float(np.dot(v, w)) / power
+
+
 @dataclass
 class Run:
-    """A simulation: the output codes v, the quantizer's input w, the input's bin, and the
-    first integrator's peak in full scales."""
+    """A simulation: the output codes v, the quantizer's input w, the input's bin, the first
+    integrator's peak in full scales, and the input u where a transfer is measured."""
 
     v: np.ndarray
     w: np.ndarray
     sig_bin: int
     y1_peak: float
+    u: np.ndarray | None = None
 
     def quantizer_gain(self) -> float:
-        """Least-squares gain K of v on w: the 2-level quantizer's effective gain."""
-        return float(np.dot(self.v, self.w) / np.dot(self.w, self.w))
+        return quantizer_gain(self.v, self.w)
+
+    def error_variance(self) -> float:
+        """Variance of v - K w with the fitted K."""
+        return float(np.var(self.v - self.quantizer_gain() * self.w))
 
 
 def simulate(kind: str, levels: int, n: int = N_STUDY, mismatch: float = MISMATCH,
-             seed: int = SEED, p_dbfs: float = P_IN_DBFS, reset_alternation: float = 0.0) -> Run:
-    """Run the closed loop on a -6 dBFS sine for `n` samples."""
+             seed: int = SEED, p_dbfs: float = P_IN_DBFS, reset_alternation: float = 0.0,
+             loop: Loop | None = None) -> Run:
+    """Run the closed loop on a -6 dBFS sine for `n` samples; `loop` replaces the kind's
+    gains."""
     check_levels(levels)
     caps = capacitors(kind, mismatch, seed, reset_alternation)
     u, sig_bin = sine(n, p_dbfs)
-    v, w, y1_peak = _loop(kind, caps, levels, u.tolist(), None)
+    v, w, y1_peak = _loop(kind, caps, levels, u.tolist(), None, loop)
     return Run(np.asarray(v), np.asarray(w), sig_bin, y1_peak)
 
 
@@ -221,11 +282,12 @@ def impulse(kind: str, n_taps: int = 64, mismatch: float = MISMATCH,
 
 
 def _loop(kind: str, caps: Capacitors, levels: int, u: list[float],
-          v_open: list[float] | None) -> tuple[list[float], list[float], float]:
+          v_open: list[float] | None,
+          loop: Loop | None = None) -> tuple[list[float], list[float], float]:
     """One sample a phase: v(n) from w(n) = kq y2(n); y1(n+1) = y1(n) + (Cs_k u(n) -
     Qdac(n))/Cf; y2(n+1) = y2(n) + g y1(n) - d v(n). With v_open the loop is open: v is given.
     Returns v, w and the first integrator's peak."""
-    loop = LOOPS[kind]
+    loop = loop or LOOPS[kind]
     dac = make_dac(kind, caps)
     phase_c = dac.c_pf if isinstance(dac, PhaseDac) else None
     cs = (caps.cs_a_pf, caps.cs_b_pf)
@@ -252,6 +314,63 @@ def _loop(kind: str, caps: Capacitors, levels: int, u: list[float],
         if not (-STATE_MAX < y1 < STATE_MAX and -STATE_MAX < y2 < STATE_MAX):
             raise ModelError(f"kind {kind}, {levels} levels: the loop went unstable at "
                              f"sample {n} (y1 = {y1:.3g}, y2 = {y2:.3g} full scales)")
+        if y1 > peak or -y1 > peak:
+            peak = abs(y1)
+    return v_out, w_out, peak
+
+
+def simulate_ff(kind: str, levels: int, f_in_fs: float, n: int = N_STF,
+                mismatch: float = MISMATCH, seed: int = SEED, p_dbfs: float = P_IN_DBFS,
+                floating_input: bool = False) -> Run:
+    """Run the low-distortion feed-forward loop on a coherent sine near f_in_fs. The first
+    SETTLE samples are run and dropped; the sine is periodic in n, so the record kept still
+    holds a whole number of its periods. floating_input makes the input branch fully floating
+    as well (two capacitors of Cs/2 that swap sides), for the floating kind only."""
+    check_levels(levels)
+    if floating_input and kind != "floating":
+        raise ModelError(f"floating_input is for the floating kind, not kind = {kind!r}")
+    if not (isinstance(f_in_fs, (int, float)) and 0.0 < f_in_fs < 0.5):
+        raise ModelError(f"f_in_fs = {f_in_fs!r} must lie between 0 and 0.5 (fs/2)")
+    caps = capacitors(kind, mismatch, seed)
+    u, sig_bin = sine(n, p_dbfs, f_in_fs)
+    u_all = np.concatenate([u[-SETTLE:], u])
+    v, w, y1_peak = _loop_ff(kind, caps, levels, u_all.tolist(), floating_input)
+    return Run(np.asarray(v[SETTLE:]), np.asarray(w[SETTLE:]), sig_bin, y1_peak, u)
+
+
+def _quantize(w: float, half: int) -> float:
+    if half == 0:
+        return 1.0 if w >= 0.0 else -1.0
+    k = math.floor(w * half + 0.5)
+    return (half if k > half else -half if k < -half else k) / half
+
+
+def _loop_ff(kind: str, caps: Capacitors, levels: int, u: list[float],
+             floating_input: bool) -> tuple[list[float], list[float], float]:
+    """One sample a phase: w(n) = u(n) + c1 y1(n) + c2 y2(n); y1(n+1) = y1(n) + (Qin(n) -
+    Qdac(n))/Cf; y2(n+1) = y2(n) + g y1(n). Qin is Cs_k u(n), or with floating_input the
+    charge of two floating capacitors of Cs/2."""
+    gains = FF_LOOPS[kind]
+    dac = make_dac(kind, caps)
+    branch = FloatingDac(Capacitors(caps.cs_a_pf / 2, caps.cs_b_pf / 2, caps.cs_a_pf / 2,
+                                    caps.cs_b_pf / 2)) if floating_input else None
+    cs = (caps.cs_a_pf, caps.cs_b_pf)
+    cf, g, c1, c2 = caps.cf_pf, gains.g, gains.c1, gains.c2
+    half = (levels - 1) // 2 if levels > 2 else 0
+    y1 = y2 = 0.0
+    peak = 0.0
+    v_out, w_out = [], []
+    for n, un in enumerate(u):
+        w = un + c1 * y1 + c2 * y2
+        vn = _quantize(w, half)
+        v_out.append(vn)
+        w_out.append(w)
+        q_in = branch.charge(n, un) if branch is not None else cs[n & 1] * un
+        y2 += g * y1
+        y1 += (q_in - dac.charge(n, vn)) / cf
+        if not (-STATE_MAX < y1 < STATE_MAX and -STATE_MAX < y2 < STATE_MAX):
+            raise ModelError(f"feed-forward, kind {kind}, {levels} levels: the loop went "
+                             f"unstable at sample {n} (y1 = {y1:.3g}, y2 = {y2:.3g} full scales)")
         if y1 > peak or -y1 > peak:
             peak = abs(y1)
     return v_out, w_out, peak

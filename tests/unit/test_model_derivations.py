@@ -8,8 +8,8 @@ import pytest
 from scipy.integrate import quad
 
 from daelith.model import derivations as hand
-from daelith.model.modulator import MISMATCH, ModelError
-from daelith.model.study import Comparison
+from daelith.model.modulator import FF_NOMINAL, FLOATING_NINE, LOOPS, MISMATCH, ModelError
+from daelith.model.study import Comparison, worst
 
 
 def test_sqnr_formula_at_osr_8_by_hand():
@@ -104,3 +104,191 @@ def test_comparison_just_past_its_bound(got, ok):
 def test_garbled_comparison_fails(got, bound):
     with pytest.raises(ModelError):
         Comparison("case", got, 0.0, bound)
+
+
+# ---------------------------------------------------------------- the quantizer as a gain K
+
+A2_HALF = 10 ** (-6 / 10) / 2
+F_IN = 683 / 2 ** 19
+
+
+def test_k_model_at_gain_1_is_derivation_1():
+    num, den = hand.ntf_gain(1.0)
+    assert np.allclose(num, [1, -2, 1]) and np.allclose(den, [1, 0, 0])
+    assert hand.band_power(num, den, 0.0, math.pi) == pytest.approx(6.0, rel=1e-9)
+    assert hand.band_power(num, den, 0.0, math.pi / 32) == pytest.approx(hand.ntf_band(32),
+                                                                         rel=1e-9)
+    assert hand.error_variance_gain(1.0, -6.0, F_IN) == pytest.approx(
+        hand.error_variance(2, -6.0), rel=1e-9)
+    for osr in (32, 128):
+        assert hand.folded_noise_gain(osr, 1.0, -6.0, F_IN, MISMATCH) == pytest.approx(
+            hand.folded_noise(osr, 2, -6.0, MISMATCH), rel=1e-6)
+        assert hand.shaped_noise_gain(osr, 1.0, -6.0, F_IN) == pytest.approx(
+            hand.shaped_noise(osr, 2, -6.0), rel=1e-6)
+
+
+def test_k_model_ntf_at_half_fs_and_stf_at_dc():
+    for k in (0.5, 0.626, 1.2):
+        assert abs(hand.response(*hand.ntf_gain(k), math.pi)) == pytest.approx(4 / (4 - 3 * k))
+        assert abs(hand.response(*hand.stf_gain(k), 0.0)) == pytest.approx(1.0)
+
+
+def test_output_power_of_the_gain_1_model_by_hand():
+    # A^2/2 + 6 x 1/3: what equation 5.1's model gives a +-1 quantizer
+    assert hand.output_power(1.0, 1 / 3, -6.0, F_IN) == pytest.approx(A2_HALF + 2, rel=1e-9)
+    k = 0.626
+    s2 = hand.error_variance_gain(k, -6.0, F_IN)
+    assert hand.output_power(k, s2, -6.0, F_IN) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_k_model_sqnr_in_a_narrow_band_by_hand():
+    # in band |NTF_K|^2 ~ |1 - z^-1|^4 / K^2 ~ w^4 / K^2, so the shaped noise is
+    # s_e^2 pi^4 / (5 OSR^5 K^2)
+    k, osr = 0.626, 128
+    s2 = hand.error_variance_gain(k, -6.0, F_IN)
+    want = 10 * math.log10(A2_HALF / (s2 * math.pi ** 4 / (5 * osr ** 5 * k ** 2)))
+    assert hand.sqnr_gain_db(osr, k, -6.0, F_IN) == pytest.approx(want, abs=0.02)
+
+
+@pytest.mark.parametrize("k,ok", [(4 / 3 - 1e-6, True), (4 / 3, False), (1e-6, True), (0.0, False),
+                                  (-0.5, False), (math.nan, False), (True, False), ("0.6", False)])
+def test_k_just_past_its_stable_range_fails(k, ok):
+    if ok:
+        hand.ntf_gain(k)
+    else:
+        with pytest.raises(ModelError, match="unstable"):
+            hand.ntf_gain(k)
+
+
+def test_gaussian_gain_by_hand():
+    assert hand.gaussian_gain(1.0) == pytest.approx(math.sqrt(2 / math.pi))
+    assert hand.gaussian_gain(2.0) == pytest.approx(math.sqrt(2 / math.pi) / 2)
+
+
+@pytest.mark.parametrize("rms", [0.0, -1.0, math.nan, math.inf, True, None])
+def test_garbled_rms_has_no_gaussian_gain(rms):
+    with pytest.raises(ModelError, match="rms"):
+        hand.gaussian_gain(rms)
+
+
+def test_describing_function_gain_is_its_own_fixed_point():
+    k = hand.describing_function_gain(-6.0, F_IN)
+    assert k == pytest.approx(hand.gaussian_gain(hand.input_rms_gain(k, -6.0, F_IN)), abs=1e-6)
+    assert 0.45 < k < 0.55
+
+
+def test_describing_function_without_a_solution_fails():
+    with pytest.raises(ModelError, match="no solution"):
+        hand.describing_function_gain(-6.0, F_IN, k_low=0.8, k_high=1.3)
+
+
+def test_k_model_with_garbled_input_fails():
+    with pytest.raises(ModelError, match="p_dbfs"):
+        hand.sqnr_gain_db(32, 0.6, 3.0, F_IN)
+    with pytest.raises(ModelError, match="f_in_fs"):
+        hand.sqnr_gain_db(32, 0.6, -6.0, 0.5)
+    with pytest.raises(ModelError, match="osr"):
+        hand.shaped_noise_gain(1, 0.6, -6.0, F_IN)
+    with pytest.raises(ModelError, match="mismatch"):
+        hand.folded_noise_gain(32, 0.6, -6.0, F_IN, -0.01)
+    with pytest.raises(ModelError, match="variance"):
+        hand.output_power(0.6, -0.1, -6.0, F_IN)
+
+
+# ---------------------------------------------------------------- transfers and poles
+
+@pytest.mark.parametrize("poles", [(0.5, 0.9), (0.9, 0.5), (-0.9, 0.5), (0.5, -0.9)])
+def test_pole_radius_is_the_largest_in_either_order(poles):
+    assert hand.pole_radius(np.poly(poles)) == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("den", [[], [0.0, 1.0], [1.0, math.nan]])
+def test_garbled_denominator_fails(den):
+    with pytest.raises(ModelError, match="denominator"):
+        hand.pole_radius(np.array(den))
+
+
+@pytest.mark.parametrize("lo,hi", [(0.5, 0.5), (0.5, 0.1), (-0.1, 1.0), (0.0, 4.0)])
+def test_garbled_band_fails(lo, hi):
+    with pytest.raises(ModelError, match="band"):
+        hand.band_power(np.array([1.0]), np.array([1.0]), lo, hi)
+
+
+def test_band_power_of_an_unstable_transfer_fails():
+    with pytest.raises(ModelError, match="unstable"):
+        hand.band_power(np.array([1.0]), np.array([1.0, -1.01]), 0.0, 1.0)
+
+
+# ---------------------------------------------------------------- fully floating coefficient sets
+
+@pytest.mark.parametrize("loop,peak,poles", [(LOOPS["floating"], 1.47, 0.83),
+                                             (FLOATING_NINE, 2.94, 0.87)])
+def test_floating_sets(loop, peak, poles):
+    num, den = hand.ntf("floating", loop)
+    assert hand.ntf_max(num, den) == pytest.approx(peak, abs=0.005)
+    assert hand.pole_radius(den) < poles
+    # in a narrow band the loss is the ideal loop's NTF over D(1) = 2y
+    y = loop.kq * loop.g * 0.25
+    assert hand.floating_loss_db(128, loop) == pytest.approx(-20 * math.log10(2 * y), abs=0.1)
+
+
+# ---------------------------------------------------------------- the feed-forward loop
+
+def test_feed_forward_phase_dacs_have_unity_stf():
+    for kind in ("none", "two_cap", "reset"):
+        stf_num, ntf_num, den = hand.ff_transfers(kind)
+        assert np.allclose(stf_num, [1, 0, 0]) and np.allclose(den, [1, 0, 0])
+        assert np.allclose(ntf_num, [1, -2, 1])
+        assert hand.ff_stf(kind, 0.1) == pytest.approx(1.0)
+
+
+def test_feed_forward_floating_dac_by_hand():
+    # a1 = 0.9, a2 = 0.25: D = 1 + (a1/2 - 2) z^-1 + (1 + a2/2) z^-2 + (a2 - a1)/2 z^-3
+    assert hand.ff_coefficients("floating") == pytest.approx((0.9, 0.25))
+    stf_num, ntf_num, den = hand.ff_transfers("floating")
+    assert np.allclose(den, [1, -1.55, 1.125, -0.325])
+    assert np.allclose(stf_num, [1, -1.1, 0.35])
+    assert abs(hand.response(ntf_num, den, math.pi)) == pytest.approx(1.0)    # D(-1) = 4
+    assert hand.pole_radius(den) < 0.76
+    assert hand.ntf_max(ntf_num, den) == pytest.approx(2.85, abs=0.01)
+    assert abs(hand.ff_stf("floating", 1e-4)) == pytest.approx(1.0, abs=1e-4)
+    assert abs(hand.ff_stf("floating", 1 / 16)) > 1.1
+
+
+def test_feed_forward_floating_integrator_has_unity_stf():
+    stf_num, _, den = hand.ff_transfers("floating", floating_input=True)
+    assert np.allclose(stf_num, den)
+    assert hand.ff_stf("floating", 1 / 16, floating_input=True) == pytest.approx(1.0)
+
+
+def test_feed_forward_nominal_gains_with_the_floating_dac_are_unstable():
+    _, _, den = hand.ff_transfers("floating", gains=FF_NOMINAL)
+    assert np.allclose(den, [1, -1, 1.5, -0.5])
+    assert hand.pole_radius(den) > 1.1
+
+
+@pytest.mark.parametrize("f_fs", [0.0, 0.5, -0.1, True, "0.1"])
+def test_garbled_stf_frequency_fails(f_fs):
+    with pytest.raises(ModelError, match="f_fs"):
+        hand.ff_stf("reset", f_fs)
+
+
+def test_floating_input_on_a_phase_dac_fails():
+    with pytest.raises(ModelError, match="floating_input"):
+        hand.ff_transfers("reset", floating_input=True)
+
+
+# ---------------------------------------------------------------- picking the worst
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_is_the_least_margin_in_either_order(order):
+    cs = [Comparison("near", 0.9, 0.0, 1.0), Comparison("far", -0.2, 0.0, 1.0)]
+    picked = worst([cs[i] for i in order])
+    assert picked.name == "near"
+    cs = [Comparison("past", -1.5, 0.0, 1.0), Comparison("inside", 0.5, 0.0, 1.0)]
+    assert worst([cs[i] for i in order]).name == "past"
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ModelError, match="no comparisons"):
+        worst([])

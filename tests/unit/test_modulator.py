@@ -7,6 +7,7 @@ Each run is made once a session and shared.
 from __future__ import annotations
 
 import functools
+import math
 
 import numpy as np
 import pytest
@@ -16,15 +17,17 @@ from daelith.model import modulator as mod
 from daelith.model import study
 from daelith.model.modulator import ModelError
 
-MISS_2LEVEL_FOLD = ("listed miss: the 2-level quantizer's gain is 0.63, not 1, so |NTF| at fs/2 "
-                    "is 1.9, not 4; the hand-folded power lies 3.2 to 3.4 dB over the model")
-MISS_2LEVEL_SQNR = ("listed miss: the 2-level quantizer's gain is 0.63, not the formula's 1; the "
-                    "ideal loop sits 2.8 to 3.8 dB under equation 5.1")
+MISS_2LEVEL_FOLD = ("listed miss: derivation 1 takes the quantizer as a gain of 1, so |NTF| at "
+                    "fs/2 is 4, not 1.9; the hand-folded power lies 3.2 to 3.5 dB over the model")
+MISS_2LEVEL_SQNR = ("listed miss: equation 5.1 takes the quantizer as a gain of 1, which a 1-bit "
+                    "loop is not expected to meet; the ideal loop sits 3.0 to 3.5 dB under it")
 
 
 @functools.lru_cache(maxsize=None)
-def measured(kind: str, levels: int, reset_alternation: float = 0.0) -> study.Measured:
-    return study.measure(kind, levels, mod.N_STUDY, reset_alternation)
+def measured(kind: str, levels: int, reset_alternation: float = 0.0,
+             loop: mod.Loop | None = None) -> study.Measured:
+    print(f"run: {kind}, {levels} levels, alternation {reset_alternation}, loop {loop}")
+    return study.measure(kind, levels, mod.N_STUDY, reset_alternation, loop)
 
 
 def _xfail(cases: set, reason: str, levels: int, osr: int):
@@ -40,6 +43,56 @@ def _xfail(cases: set, reason: str, levels: int, osr: int):
 def test_two_cap_noise_is_the_folded_power_plus_the_shaped_noise(levels, osr):
     c = study.fold_comparison(measured("two_cap", levels), measured("none", levels), levels, osr)
     assert c.ok, f"{c.name}: {c.got:.2f} dBFS against {c.want:.2f} by hand"
+
+
+@pytest.mark.parametrize("osr", study.FOLD_OSRS)
+def test_two_cap_noise_is_the_k_model_folded_power_plus_the_shaped_noise(osr):
+    c = study.fold_gain_comparison(measured("two_cap", 2), measured("none", 2), osr)
+    print(f"{c.name}: {c.got:.2f} dBFS against {c.want:.2f} with K, margin {c.margin:.2f} dB")
+    assert c.ok
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_k_model_folding_just_past_its_bound_fails(sign):
+    # scaling the two-capacitor PSD moves only the model's figure
+    two_cap, ideal = measured("two_cap", 2), measured("none", 2)
+    k = two_cap.run.quantizer_gain()
+    c = study.fold_gain_comparison(two_cap, ideal, 128, k)
+    for past, ok in ((0.01, False), (-0.01, True)):
+        shift = c.want - c.got + sign * (study.FOLD_GAIN_DB + past)
+        moved = study.Measured(two_cap.run, two_cap.p * 10 ** (shift / 10))
+        assert study.fold_gain_comparison(moved, ideal, 128, k).ok is ok
+
+
+@pytest.mark.parametrize("osr", mod.OSRS)
+def test_ideal_sqnr_is_the_k_model(osr):
+    c = study.formula_gain_comparison(measured("none", 2), osr)
+    print(f"{c.name}: {c.got:.2f} dB against {c.want:.2f} with K, margin {c.margin:.2f} dB")
+    assert c.ok
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_k_model_sqnr_just_past_its_bound_fails(sign):
+    # scaling every bin but the signal's moves only the model's SQNR
+    ideal = measured("none", 2)
+    k = ideal.run.quantizer_gain()
+    c = study.formula_gain_comparison(ideal, 8, k)
+    sig = ideal.run.sig_bin
+    for past, ok in ((0.01, False), (-0.01, True)):
+        shift = c.got - c.want - sign * (study.FORMULA_GAIN_DB + past)
+        p = ideal.p * 10 ** (shift / 10)
+        p[sig - 2: sig + 3] = ideal.p[sig - 2: sig + 3]
+        assert study.formula_gain_comparison(study.Measured(ideal.run, p), 8, k).ok is ok
+
+
+def test_k_fit_and_error_variance_of_the_2_level_loop():
+    run = measured("none", 2).run
+    k = run.quantizer_gain()
+    assert 0.6 < k < 0.65
+    assert run.error_variance() == pytest.approx(float(np.var(run.v - k * run.w)))
+    # the fit's error is uncorrelated with the quantizer's input
+    assert abs(np.dot(run.v - k * run.w, run.w)) < 1e-9 * np.dot(run.w, run.w)
+    assert measured("none", 9).run.quantizer_gain() == pytest.approx(1.0, abs=0.01)
 
 
 @pytest.mark.parametrize("levels,osr", [
@@ -76,11 +129,103 @@ def test_floating_impulse_response_without_1_plus_z_fails():
     assert not c.ok and c.got > 0.1
 
 
+def test_floating_set_for_9_levels_is_stable_and_costs_less():
+    gentle, steep = measured("floating", 9), measured("floating", 9, loop=mod.FLOATING_NINE)
+    # the quantizer's input stays inside its range (9 levels: +-1.125) with the steeper NTF
+    assert np.max(np.abs(steep.run.w)) < 1.125 and steep.run.y1_peak < 1.0
+    for osr in mod.OSRS:
+        assert steep.noise_dbfs(osr) < gentle.noise_dbfs(osr) - 6.0
+
+
 def test_floating_dac_mismatch_leaves_no_trace_but_two_cap_does():
     # the floating DAC's charge depends on (C1 + C2)/2 only; the two-capacitor DAC alternates
     assert hand.impulse_error(mod.impulse("floating", 16), hand.impulse("floating", 16)) < 1e-12
     err = hand.impulse_error(mod.impulse("two_cap", 16), hand.impulse("two_cap", 16))
     assert 1e-3 < err < 5e-3
+
+
+# ---------------------------------------------------------------- the feed-forward loop
+
+@pytest.mark.parametrize("kind,floating_input,sig_bin", [
+    pytest.param(kind, fi, b, id=f"{kind}{'-input' if fi else ''}-bin{b}")
+    for kind, fi in study.FF_VARIANTS for b in study.STF_BINS])
+def test_feed_forward_stf_is_the_hand_stf(kind, floating_input, sig_bin):
+    c = study.stf_comparison(kind, floating_input, sig_bin)
+    print(f"{c.name}: {c.got:.3f} dB against {c.want:.3f} by hand")
+    assert c.ok
+
+
+@pytest.mark.parametrize("past,ok", [(0.001, False), (-0.001, True)])
+def test_stf_just_past_its_bound_fails(past, ok):
+    f_fs = study.STF_BINS[-1] / mod.N_STF
+    want = hand.ff_stf("floating", f_fs)
+    for sign in (1.0, -1.0):
+        got = want * 10 ** (sign * (study.STF_DB + past) / 20)
+        c = study.stf_comparison("floating", False, study.STF_BINS[-1], (got, f_fs))
+        assert c.ok is ok
+
+
+def test_feed_forward_loop_is_the_derivation():
+    # with no mismatch and the gain-1 error e = v - w, v - u is e through (1 - z^-1)^2 exactly
+    run = mod.simulate_ff("none", 9, 255 / mod.N_STF)
+    e = run.v - run.w
+    shaped = e[2:] - 2 * e[1:-1] + e[:-2]
+    assert np.max(np.abs((run.v - run.u)[2:] - shaped)) < 1e-9
+
+
+def test_feed_forward_floating_dac_with_nominal_gains_is_unstable(monkeypatch):
+    # the linear loop has a pole outside the unit circle; the 9-level quantizer clips it into a
+    # limit cycle that drives its input far past its range (+-1.125)
+    monkeypatch.setitem(mod.FF_LOOPS, "floating", mod.FF_NOMINAL)
+    with pytest.raises(ModelError, match="unstable"):
+        hand.ff_stf("floating", 0.01)
+    run = mod.simulate_ff("floating", 9, 255 / mod.N_STF)
+    assert np.max(np.abs(run.w)) > 3.0
+    assert np.max(np.abs(mod.simulate_ff("reset", 9, 255 / mod.N_STF).w)) < 1.125
+
+
+def test_floating_input_is_for_the_floating_kind_only():
+    with pytest.raises(ModelError, match="floating_input"):
+        mod.simulate_ff("reset", 9, 0.01, floating_input=True)
+
+
+@pytest.mark.parametrize("f_in_fs", [0.0, 0.5, -0.01, True, "0.01", None])
+def test_garbled_feed_forward_frequency_fails(f_in_fs):
+    with pytest.raises(ModelError, match="f_in_fs"):
+        mod.simulate_ff("reset", 9, f_in_fs)
+
+
+# ---------------------------------------------------------------- the quantizer's gain
+
+def test_quantizer_gain_of_a_known_linear_gain():
+    rng = np.random.default_rng(7)
+    w = rng.normal(0.0, 1.0, 2 ** 16)
+    v = 0.5 * w + rng.normal(0.0, 0.3, w.size)
+    assert mod.quantizer_gain(v, w) == pytest.approx(0.5, rel=0.01)
+
+
+@pytest.mark.parametrize("v,w,says", [
+    (np.ones(2048), np.ones(2047), "samples"),
+    (np.ones(512), np.ones(512), "at least 1024"),
+    (np.ones((2, 1024)), np.ones((2, 1024)), "shape"),
+    (np.r_[np.ones(1023), math.nan], np.ones(1024), "finite"),
+    (np.ones(1024), np.r_[np.ones(1023), math.inf], "finite"),
+    (np.ones(1024), np.zeros(1024), "all zero"),
+    (None, np.ones(1024), "shape"),
+    (["a"] * 1024, np.ones(1024), "no record"),
+])
+def test_garbled_records_have_no_quantizer_gain(v, w, says):
+    with pytest.raises(ModelError, match=says):
+        mod.quantizer_gain(v, w)
+
+
+def test_an_unstable_loop_has_no_k_model(monkeypatch):
+    # the run fails before a gain is fitted, and a gain past 4/3 has no stable linear loop
+    monkeypatch.setitem(mod.LOOPS, "none", mod.Loop(g=5.0, d=0.0, kq=4.0))
+    with pytest.raises(ModelError, match="unstable"):
+        mod.simulate("none", 2, n=4096)
+    with pytest.raises(ModelError, match="unstable"):
+        hand.sqnr_gain_db(32, 1.4, -6.0, 0.001)
 
 
 # ---------------------------------------------------------------- the loop
