@@ -72,9 +72,12 @@ when that file, test or target is missing.
        folding is compared at OSR 32 and above, and a reset DAC that alternates must fail.
      - tests/unit/test_modulator.py::test_alternating_reset_dac_fails_the_1db_bound,
        tests/unit/test_modulator.py::test_every_kind_has_the_same_cs_pair_half_a_percent_apart,
+       tests/unit/test_modulator.py::test_two_cap_noise_is_the_k_model_folded_power_plus_the_shaped_noise
+       (the 2-level quantizer as its fitted gain K, bound 1 dB), and
        tests/unit/test_modulator.py::test_two_cap_noise_is_the_folded_power_plus_the_shaped_noise
-       (2-level at OSR 64 and 128 are listed misses in docs/misses.md)
-     - partly
+       (gain 1; 2-level at OSR 64 and 128 are listed misses in docs/misses.md, since a 1-bit
+       loop is not expected to meet a gain-1 model)
+     - answered
    * - R6
      - "VREF within 1% of its final value" holds for a core that stays in its zero-current
        state, flat and fast, and every other bandgap row is a stretch row, so a dead bandgap

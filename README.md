@@ -33,7 +33,7 @@ extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signe
 | ShieldedRoute (3 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
 | ota (integrator's OTA) | xschem, sizes from daelith.sizing.ota | not built | | | loop bench on the schematic: 63.8 dB at ss 125 C (row >= 55 dB), 78.6 deg |
 | integrator, bandgap | not built | | | | |
-| modulator model (numpy) | daelith/model | | | | docs/model.md: the reset DAC folds no noise; 5 listed misses (2-level hand figures) |
+| modulator model (numpy) | daelith/model | | | | docs/model.md: the reset DAC folds no noise; the 2-level hand figures met with the quantizer's gain K; 5 listed misses (the gain-1 figures) |
 
 From `signoff run signoff/primitives.toml` of 2026-12-20 (signoff 1.6c): SIGNOFF PASS, 22 cells,
 and its five layout faults caught. `signoff run signoff/integrator.toml`: SIGNOFF OPEN, the OTA's
