@@ -27,11 +27,12 @@ RESET_DB = 1.0
 FORMULA_DB = 3.0
 IMPULSE_REL = 0.02
 FOLD_GAIN_DB = 1.0
-"""The folding comparison with the quantizer's gain K: tighter than FOLD_DB. Runs of 2^18 to
-2^20 samples and the seeds 1, 2, 3 and 5 stay within 0.4 dB of it."""
+"""The folding comparison with the quantizer's gain K, tighter than FOLD_DB. Set from exploratory
+runs of 2^18 to 2^20 samples with seeds 1, 2, 3 and 5 (not part of `make model`), which stayed
+within 0.4 dB of the hand figure."""
 FORMULA_GAIN_DB = 2.0
-"""The ideal SQNR with the gain K: tighter than FORMULA_DB. The same runs stay within 1.1 dB,
-a run of 2^16 samples within 1.5 dB."""
+"""The ideal SQNR with the gain K, tighter than FORMULA_DB. The same exploratory runs stayed
+within 1.1 dB, and one of 2^16 samples within 1.5 dB."""
 STF_DB = 0.2
 FOLD_OSRS = (32, 64, 128)
 IMPULSE_TAPS = 64
