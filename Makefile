@@ -18,7 +18,8 @@ JOBS ?= $(shell nproc)
 BUILD := build
 CASES := tests/cases/primitives.toml
 DAELITH := $(shell find daelith -name '*.py' -not -path 'daelith/check/*' \
-                  -not -path 'daelith/model/*' -not -path 'daelith/sizing/*')
+                  -not -path 'daelith/model/*' -not -path 'daelith/sizing/*' \
+                  -not -path 'daelith/measure/*')
 
 .PHONY: all layouts netlists signoff schematic test unit sim extracted checks check-layout \
 	pending lock clean gmid sizing model
