@@ -1,0 +1,135 @@
+# Measures of the settle and residue benches
+
+The integrator's settle and residue benches are ngspice decks that write their waveforms to a
+file. The figures are then computed by two post scripts in daelith/measure, which use the
+Python standard library only, so they run under the plain `python3` that signoff starts.
+
+## Running a measure
+
+Each deck must end its control block with these lines, naming the vectors of the tables below:
+
+    set wr_singlescale
+    set wr_vecnames
+    option numdgt=7
+    wrdata settle.txt v(p1) v(p2) v(outp) v(outn) ...
+
+The residue deck writes `residue.txt` in the same way. In the bench's entry of
+signoff/integrator.toml you name the script:
+
+    [[bench]]
+    name = "settle"
+    deck = "build/benches/integrator/settle.spice"
+    post = "python3 -m daelith.measure.settle"
+
+signoff runs ngspice inside the run's own folder, so `wrdata settle.txt` lands there. It then
+starts the post script in the project's root with `$SIGNOFF_DIR` naming that folder and
+`$SIGNOFF_VDD` holding the corner's supply. When you run a script by hand without
+`$SIGNOFF_DIR`, it reads the file from the current directory.
+
+| option | script | default | meaning |
+|---|---|---|---|
+| `--file NAME` | both | settle.txt, residue.txt | waveform file in the run folder |
+| `--vdd VOLTS` | both | `$SIGNOFF_VDD`, else 1.8 | DVDD, for the logic thresholds |
+| `--supply VECTOR` | settle | i(vavdd) i(vdvdd) i(vibias) | a supply current, repeated for each supply |
+
+Every figure is printed as `name = number`, which signoff reads as the bench's figure. The
+scripts also print their progress and the reading behind each figure, prefixed with the
+bench's name.
+
+## Vectors
+
+Gate nets are 1.8 V logic inside the cell, probed through the instance `xdut`. A gate's edge is
+where it crosses 50% of DVDD, with linear interpolation between the written time points.
+
+| vectors | used by | what they are |
+|---|---|---|
+| v(p1), v(p2) | settle | phase clocks at the pins |
+| v(outp), v(outn) | settle | outputs |
+| i(vavdd), i(vdvdd), i(vibias) | settle | supply currents (see supply_ma) |
+| v(xdut.p1e), v(xdut.p1d), v(xdut.p2e), v(xdut.p2d), v(xdut.dh), v(xdut.dl) | both | phase gates |
+| the same nets with a trailing b (v(xdut.p1eb) and so on) | settle | their complements |
+| v(xdut.rs) | both | reset gate |
+| v(xdut.rsb) | settle | its complement |
+| v(xdut.dacp_l), v(xdut.dacp_r), v(xdut.dacn_l), v(xdut.dacn_r) | residue | both plates of each Cdac |
+
+Names are compared without regard to case.
+
+## Figures
+
+| figure | bench | unit | row |
+|---|---|---|---|
+| settle_err_pct | settle | % | settling_error, max 0.1 |
+| supply_ma | settle | mA | supply_current, max 1.5 |
+| guard_ns | settle | ns | clock_guard, min 0.3 |
+| residue_pct | residue | % | reset_residue, max 0.1 |
+
+### settle_err_pct
+
+The settle run holds two phases for 200 ns each, one with a +0.8 V and one with a -0.8 V
+differential step. Any phase that stays high at its pin for longer than one 50 ns period is
+taken as a stretched phase, and the run must contain exactly two. For each of them the
+differential output OUTP - OUTN is read at the phase's rising 50% point at its pin (the start),
+20 ns later, and 0.5 ns before the falling 50% point at the pin (the final value). The error is
+|V(20 ns) - final| as a percentage of the step, final - start. The figure is the larger of the
+two errors, and each step must be 0.5 V or more.
+
+### supply_ma
+
+The average current into the cell over every whole ordinary period, in mA. An ordinary period
+runs from one rising 50% point of P1 at its pin to the next, and holds no part of a stretched
+phase. Each `--supply` vector is the branch current of a voltage source whose + terminal drives
+a pin of the cell. ngspice counts that current as negative while the source feeds the cell, so
+the script negates it and adds the supplies up. The deck must therefore feed the cell from
+VAVDD, VDVDD and, for the bias, a source VIBIAS with its + terminal on the IBIAS pin (a 0 V
+source in series with a current source will do). Otherwise you name the deck's own sources with
+`--supply`, quoted for the shell, for example `--supply 'i(vavdd)'`.
+
+### guard_ns
+
+The least time between a reset and a neighbouring phase, over all switch gates and both edges.
+A reset is on from the earlier of RS rising and RSB falling, and off at the later of RS falling
+and RSB rising. Each phase pair X and XB (P1E, P1D, P2E, P2D, DH and DL with their complements)
+is on from the earlier of X rising and XB falling, and off at the later of X falling and XB
+rising.
+
+For each reset, a pair's phase before it is its last on span that starts before the reset turns
+on and ends after the previous reset turned off. The guard on that side is the reset's on time
+minus the phase's off time. The phase after is the pair's first on span that ends after the
+reset turns off and starts before the next reset turns on, and its guard is the phase's on time
+minus the reset's off time. A pair without such a span on one side (DH when the code changes,
+for example) adds no guard on that side.
+
+An overlap gives a negative guard. It is printed as it is and the script exits 0, so that the
+clock_guard row fails with the overlap in view, and the line before the figure names the gate.
+
+### residue_pct
+
+For each reset the plates are read 0.2 ns after the falling 50% point of RS. The residue of a
+capacitor is |V(_l) - V(_r)| as a percentage of the 0.8 V full scale, and the figure is the
+largest over every reset and both capacitors. At each reading time every phase gate (P1E, P1D,
+P2E, P2D, DH, DL) must still be at or below 10% of DVDD, and the run must contain 8 or more
+resets.
+
+## When a run fails
+
+Nothing that can't be read is passed or read as zero. In each case below the script prints the
+file and the cause on stderr and exits 1, and signoff then reports the run as not measured.
+Figures of the same run that could be measured are still printed above the message.
+
+| case | figures affected |
+|---|---|
+| the file is missing or empty, or has a header but no rows | all of the script's |
+| the first line is not a header of names starting with time, or time appears twice (wr_vecnames or wr_singlescale not set) | all |
+| a vector the script needs is not in the header | all |
+| a row with the wrong number of fields, or a field that is not a number | all |
+| a nan or inf anywhere in the file, or time going backwards | all |
+| a reading outside the time the file covers (run too short) | the one that needs it |
+| other than two stretched phases, a step under 0.5 V, or a stretched phase cut by the run's start or end | settle_err_pct |
+| no whole ordinary period | supply_ma |
+| a gate or complement that never crosses 50% of DVDD | guard_ns |
+| a reset cut by the run's start or end, or a reset with no phase edge before or after it | guard_ns |
+| a phase gate above 10% of DVDD at a reading time | residue_pct |
+| RS still high at the end of the run, or fewer than 8 resets read | residue_pct |
+
+The settle run must therefore start inside a phase and end after the phase that follows its
+last reset has begun. The residue run must end at least 0.2 ns after RS last falls.
