@@ -49,10 +49,11 @@ CELL_NETLISTS := $(INTEGRATOR_CELLS:%=$(BUILD)/netlist/%.spice)
 BENCH_DECKS := $(INTEGRATOR_BENCHES:%=$(BUILD)/benches/integrator/%.spice)
 INTEGRATOR_VIEWS := $(foreach c,$(INTEGRATOR_CELLS),$(addprefix blocks/integrator/$(c),.sch .sym))
 
-# cells with lvs_netlist: a real .subckt CELL (plain -n comments it out: design review R3)
+# cells with top_is_subckt: a real .subckt CELL (plain -n comments it out: design review R3), each
+# device with its junction areas (lvs_netlist drops them: design review R14)
 $(CELL_NETLISTS): $(BUILD)/netlist/%.spice: blocks/integrator/%.sch blocks/integrator/%.sym
 	@mkdir -p $(@D) "$$HOME/.xschem"
-	$(XSCHEM) -o $(@D) --tcl '$(XSCHEM_TCL); set lvs_netlist 1' $<
+	$(XSCHEM) -o $(@D) --tcl '$(XSCHEM_TCL); set top_is_subckt 1' $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $* in it" >&2; exit 1; }
 	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing" >&2; exit 1; fi
 

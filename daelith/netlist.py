@@ -1,8 +1,9 @@
 """SPICE subcircuits: written for the primitives' schematics, read back from them and from xschem.
 
 `subckt` writes a cell's schematic from its device lines. `read_subckt` reads a `.subckt CELL`
-with its instances and their parameters, and fails on a file with no such subcircuit: xschem
-without lvs_netlist comments the top cell's .subckt out (design review R3).
+with its instances and their parameters (a quoted expression is one value), and fails on a file
+with no such subcircuit: xschem netlisting a bench comments the top cell's .subckt out (design
+review R3).
 """
 from __future__ import annotations
 
@@ -58,6 +59,9 @@ class NetlistError(ValueError):
     """A netlist lacks the subcircuit asked for, or has a line that can't be read."""
 
 
+_WORD = re.compile(r"""(?:'[^']*'|"[^"]*"|\S)+""")
+
+
 def _joined_lines(text: str) -> list[str]:
     lines: list[str] = []
     for raw in text.splitlines():
@@ -98,7 +102,7 @@ def read_subckt(path: Path, cell: str) -> Subckt:
             raise NetlistError(f"{path}: cannot read the line {line!r} in {cell}")
         params = {}
         rest = []
-        for w in re.sub(r"\s*=\s*", "=", line).split()[1:]:
+        for w in _WORD.findall(re.sub(r"\s*=\s*", "=", line))[1:]:
             if "=" in w:
                 k, v = w.split("=", 1)
                 params[k.lower()] = v
@@ -109,4 +113,4 @@ def read_subckt(path: Path, cell: str) -> Subckt:
         inside.instances.append(Instance(words[0], rest[:-1], rest[-1], params))
     if inside is not None:
         raise NetlistError(f"{path}: .subckt {cell} has no .ends")
-    raise NetlistError(f"{path} has no .subckt {cell} (was it netlisted without lvs_netlist?)")
+    raise NetlistError(f"{path} has no .subckt {cell} (was it netlisted as a bench?)")

@@ -1,7 +1,8 @@
 """Netlists from xschem schematics, as the Makefile writes them, for tests and layout scripts.
 
-A cell is netlisted with lvs_netlist, so that its `.subckt CELL` is real (plain `-n` comments it
-out: design review R3); a bench with plain `-n`, as an ngspice deck. The kit's xschemrc is used,
+A cell is netlisted with top_is_subckt, so that its `.subckt CELL` is real (plain `-n` comments
+it out: design review R3) and every device keeps its junction areas (lvs_netlist drops them:
+design review R14); a bench with plain `-n`, as an ngspice deck. The kit's xschemrc is used,
 with the project's root on the symbol path (benches name blocks/B/C.sym). HOME may be empty.
 xschem exits 0 when a symbol is missing and writes "IS MISSING" in the netlist, so that fails here.
 """
@@ -31,14 +32,14 @@ def rcfile() -> Path:
 
 
 def netlist(schematic: Path, out_dir: Path, cell: bool, root: Path = ROOT) -> Path:
-    """Netlist one schematic into out_dir; cell=True for a cell (lvs_netlist), False for a bench."""
+    """Netlist one schematic into out_dir; cell=True for a cell (top_is_subckt), False for a bench."""
     schematic = Path(schematic).resolve()
     if not schematic.is_file():
         raise XschemError(f"{schematic} does not exist")
     out_dir.mkdir(parents=True, exist_ok=True)
     tcl = f"append XSCHEM_LIBRARY_PATH :{root}; set undo_type memory"
     if cell:
-        tcl += "; set lvs_netlist 1"
+        tcl += "; set top_is_subckt 1"
     out = out_dir / f"{schematic.stem}.spice"
     out.unlink(missing_ok=True)
     with tempfile.TemporaryDirectory() as home:

@@ -1,4 +1,4 @@
-"""Reading subcircuits: a cell netlisted without lvs_netlist, or a garbled line, fails."""
+"""Reading subcircuits: a cell netlisted as a bench, or a garbled line, fails."""
 from __future__ import annotations
 
 import pytest
@@ -22,7 +22,7 @@ def test_reads_ports_instances_and_continued_parameters(tmp_path):
 
 
 def test_commented_subckt_fails(tmp_path):
-    """xschem -n without lvs_netlist writes **.subckt: no cell exists (design review R3)."""
+    """xschem -n on a bench writes **.subckt: no cell exists (design review R3)."""
     path = tmp_path / "amp.spice"
     path.write_text(GOOD.replace(".subckt", "**.subckt").replace(".ends", "**.ends"))
     with pytest.raises(NetlistError, match="no .subckt amp"):
@@ -46,3 +46,13 @@ def test_unterminated_subckt_fails(tmp_path):
     path.write_text(GOOD.replace(".ends\n", ""))
     with pytest.raises(NetlistError, match="no .ends"):
         read_subckt(path, "amp")
+
+
+def test_quoted_expressions_are_one_value(tmp_path):
+    """xschem with top_is_subckt writes the kit's junction areas as quoted expressions."""
+    path = tmp_path / "amp.spice"
+    path.write_text(GOOD.replace("nf=2 m=1", "nf=2 ad='int((nf+1)/2) * W/nf * 0.29' m=1"))
+    inst = read_subckt(path, "amp").instances[0]
+    assert inst.nodes == ["OUT", "IN", "VSS", "VSS"]
+    assert inst.model == "sky130_fd_pr__nfet_01v8"
+    assert inst.params["ad"] == "'int((nf+1)/2) * W/nf * 0.29'"

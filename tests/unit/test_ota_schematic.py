@@ -1,4 +1,4 @@
-"""The OTA's schematic, netlisted by xschem with lvs_netlist and read back with read_subckt.
+"""The OTA's schematic, netlisted by xschem with top_is_subckt and read back with read_subckt.
 
 The ports come in the cell's order, and every device of the fixed topology (the folded
 cascode of the integrator's OTA) is there by instance name, with its connections; every
@@ -38,7 +38,7 @@ SIGNAL_NETS = {"INP", "INN", "OUTP", "OUTN", "FOLDN", "FOLDP", "TAIL", "SN", "SP
 
 @pytest.fixture(scope="module")
 def ota(tmp_path_factory):
-    """The cell as xschem netlists it for LVS."""
+    """The cell as xschem netlists it (top_is_subckt)."""
     path = netlist(OTA_SCH, tmp_path_factory.mktemp("ota"), cell=True)
     return read_subckt(path, "ota")
 
@@ -103,7 +103,7 @@ def test_bias_network_from_ibias_makes_the_four_bias_nets(ota):
 
 
 def test_plain_netlist_has_no_cell(tmp_path):
-    """Without lvs_netlist, xschem comments the .subckt out (design review R3)."""
+    """Netlisted as a bench, xschem comments the .subckt out (design review R3)."""
     path = netlist(OTA_SCH, tmp_path, cell=False)
     with pytest.raises(NetlistError, match="no .subckt ota"):
         read_subckt(path, "ota")

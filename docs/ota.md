@@ -8,7 +8,7 @@ CMFB through VCMFB, and a bias network fed by a current into IBIAS.
 |---|---|---|
 | schematic | blocks/integrator/ota.sch (xschem, the kit's nfet_01v8 and pfet_01v8) | drawn with the sizing's sizes (docs/ota_sizing.md) |
 | symbol | blocks/integrator/ota.sym | pins in the cell's port order |
-| netlist | build/netlist/ota.spice, `make netlists` (xschem with lvs_netlist) | read by `daelith.netlist.read_subckt` (tests/unit/test_ota_schematic.py) |
+| netlist | build/netlist/ota.spice, `make netlists` (xschem with top_is_subckt) | read by `daelith.netlist.read_subckt` (tests/unit/test_ota_schematic.py) |
 | loop bench | benches/integrator/loop.sch, deck build/benches/integrator/loop.spice | met on the schematic at tt, ss_hot, ff_cold |
 | layout | (blocks/integrator/layout.py) | not built: layout = "" in signoff/integrator.toml |
 
