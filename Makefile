@@ -5,6 +5,7 @@
 #   make gmid   gm/ID tables (data/gmid, committed); make sizing  the OTA (docs/ota_sizing.md)
 #   make sim    the ngspice tests (tests/sim), also part of make test
 #   make model  the modulator study: docs/model.md and its plots
+#   make smoke  the integrator's smoke transient; make switch-ron  its switches' on-resistance
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -21,7 +22,7 @@ DAELITH := $(shell find daelith -name '*.py' -not -path 'daelith/check/*' \
                   -not -path 'daelith/model/*' -not -path 'daelith/sizing/*')
 
 .PHONY: all layouts netlists signoff schematic test unit sim extracted checks check-layout \
-	pending lock clean gmid sizing model
+	pending lock clean gmid sizing model integrator-schematics smoke switch-ron
 
 all: signoff pending
 
@@ -43,7 +44,7 @@ layouts: $(BUILD)/primitives.stamp
 # by side keep apart. xschem exits 0 with a symbol missing, so the netlist is searched for it.
 XSCHEM := xschem -n -s -q --no_x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL := append XSCHEM_LIBRARY_PATH :$(CURDIR); set undo_type memory
-INTEGRATOR_CELLS := ota
+INTEGRATOR_CELLS := ota integrator clkgen clkbuf cmfb tgate tgate_cm inv nand2 nor2
 INTEGRATOR_BENCHES := loop
 CELL_NETLISTS := $(INTEGRATOR_CELLS:%=$(BUILD)/netlist/%.spice)
 BENCH_DECKS := $(INTEGRATOR_BENCHES:%=$(BUILD)/benches/integrator/%.spice)
@@ -56,6 +57,9 @@ $(CELL_NETLISTS): $(BUILD)/netlist/%.spice: blocks/integrator/%.sch blocks/integ
 	$(XSCHEM) -o $(@D) --tcl '$(XSCHEM_TCL); set top_is_subckt 1' $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $* in it" >&2; exit 1; }
 	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing" >&2; exit 1; fi
+
+# the integrator's netlist holds its subcells too
+$(BUILD)/netlist/integrator.spice: $(INTEGRATOR_VIEWS)
 
 # benches with plain -n: ngspice decks that signoff runs
 $(BENCH_DECKS): $(BUILD)/benches/integrator/%.spice: benches/integrator/%.sch $(INTEGRATOR_VIEWS)
@@ -110,6 +114,20 @@ sizing: $(VENV)/stamp
 # the modulator study (daelith/model): docs/model.md and its PSD plots in docs/model/
 model: $(VENV)/stamp
 	$(PY) -m daelith.model.study --out docs
+
+# the integrator's schematics and symbols from their generator (committed; the unit tests check
+# that the generator writes them byte for byte)
+integrator-schematics:
+	$(PYTHON_SYS) blocks/integrator/draw.py
+
+# the integrator's smoke transient at the three corners, one ngspice thread each, two at a time
+# (about 90 s a corner; not part of make test), and the switches' on-resistance
+smoke: $(VENV)/stamp
+	printf '%s\n' tt ss_hot ff_cold | OMP_NUM_THREADS=1 xargs -P 2 -I{} \
+	  $(PY) benches/integrator/smoke.py --corner {} --out $(BUILD)/smoke
+
+switch-ron: $(VENV)/stamp
+	$(PY) benches/integrator/switch_ron.py --out $(BUILD)/switch_ron
 
 pending:
 	@echo "--- signoff/pending: figures not met and items not built"
