@@ -121,7 +121,7 @@ integrator-schematics:
 	$(PYTHON_SYS) blocks/integrator/draw.py
 
 # the integrator's smoke transient at the three corners, one ngspice thread each, two at a time
-# (about 90 s a corner; not part of make test), and the switches' on-resistance
+# (about 90 s a corner for 300 ns; not part of make test), and the switches' on-resistance
 smoke: $(VENV)/stamp
 	printf '%s\n' tt ss_hot ff_cold | OMP_NUM_THREADS=1 xargs -P 2 -I{} \
 	  $(PY) benches/integrator/smoke.py --corner {} --out $(BUILD)/smoke

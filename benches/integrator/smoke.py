@@ -209,10 +209,10 @@ def figures(data: Path, stop: float) -> dict:
 def main() -> None:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
-    parser.add_argument("--stop", type=float, default=150.0, help="ns")
+    parser.add_argument("--stop", type=float, default=300.0, help="ns")
     parser.add_argument("--out", type=Path, default=ROOT / "build/smoke")
     args = parser.parse_args()
-    work = args.out / args.corner
+    work = args.out.resolve() / args.corner
     work.mkdir(parents=True, exist_ok=True)
 
     # netlist the cell, write the deck, run ngspice with one thread
