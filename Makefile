@@ -5,7 +5,7 @@
 #   make gmid   gm/ID tables (data/gmid, committed); make sizing  the OTA (docs/ota_sizing.md)
 #   make sim    the ngspice tests (tests/sim), also part of make test
 #   make model  the modulator study: docs/model.md and its plots
-#   make smoke  the integrator's smoke transient; make switch-ron  its switches' on-resistance
+#   make smoke  the integrator's smoke transient; make switch-ron  its switches and VB replica
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -121,13 +121,15 @@ integrator-schematics:
 	$(PYTHON_SYS) blocks/integrator/draw.py
 
 # the integrator's smoke transient at the three corners, one ngspice thread each, two at a time
-# (about 90 s a corner for 300 ns; not part of make test), and the switches' on-resistance
+# (about 90 s a corner for 300 ns; not part of make test); the switches' on-resistance and the VB
+# replica against the sinks' gate voltage
 smoke: $(VENV)/stamp
 	printf '%s\n' tt ss_hot ff_cold | OMP_NUM_THREADS=1 xargs -P 2 -I{} \
 	  $(PY) benches/integrator/smoke.py --corner {} --out $(BUILD)/smoke
 
 switch-ron: $(VENV)/stamp
 	$(PY) benches/integrator/switch_ron.py --out $(BUILD)/switch_ron
+	$(PY) benches/integrator/vb_replica.py --out $(BUILD)/vb_replica
 
 pending:
 	@echo "--- signoff/pending: figures not met and items not built"
