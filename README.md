@@ -32,7 +32,8 @@ extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signe
 | ResArray (3 test layouts) | from parameters | Python to Magic | pass | pass | R_B/R_A from the extracted netlist (no bench) |
 | ShieldedRoute (3 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
 | ota (integrator's OTA) | xschem, sizes from daelith.sizing.ota | not built | | | loop bench on the schematic: 63.8 dB at ss 125 C (row >= 55 dB), 78.6 deg |
-| integrator, bandgap | not built | | | | |
+| integrator | xschem, drawn by blocks/integrator/draw.py | not built | | | smoke transient on the schematic (docs/integrator.md): 0.1% of the step 18.3 ns after the pin edge at ss 125 C, RST guards 0.39 ns or more |
+| bandgap | not built | | | | |
 | modulator model (numpy) | daelith/model | | | | docs/model.md: the reset DAC folds no noise; 5 listed misses (2-level hand figures) |
 
 From `signoff run signoff/primitives.toml` of 2026-12-20 (signoff 1.6c): SIGNOFF PASS, 22 cells,
@@ -65,13 +66,17 @@ loop bench's schematic run; run of 2026-12-20 at commit abe2bc3, signoff 1.6c).
     doc/                   design_review.rst (the design review table)
     docs/                  primitives.md, misses.md, pictures/
 
-    blocks/integrator/     ota.sch and ota.sym (xschem)
-    benches/integrator/    loop.sch (xschem), netlisted to the deck signoff runs
+    blocks/integrator/     ota.sch and ota.sym (xschem); integrator.sch and its subcells, written
+                           by draw.py
+    benches/integrator/    loop.sch (xschem), netlisted to the deck signoff runs; smoke.py,
+                           switch_ron.py and vb_replica.py, the integrator's own checks
     daelith/sizing/        gmid.py (gm/ID tables from ngspice, data/gmid), ota.py (the sizing)
 
 Other commands: `make gmid` (the gm/ID tables, committed), `make sizing` (docs/ota_sizing.md),
 `make sim` (the ngspice tests, part of `make test`), `make netlists` (xschem netlists),
-`make model` (the modulator study: docs/model.md and its plots).
+`make model` (the modulator study: docs/model.md and its plots), `make integrator-schematics`
+(the integrator's schematics from draw.py), `make smoke` and `make switch-ron` (the integrator's
+smoke transient, its switches' on-resistance and its VB replica: docs/integrator.md).
 
 Built files go to build/ and are never committed.
 

@@ -97,6 +97,11 @@ of the same tree. All on the schematic: no cell has a layout yet.
 | loop_phase_margin (stretch) | >= 60 deg | 78.7 deg | 79.4 deg | 78.6 deg | met on the schematic |
 | loop_ugf_mhz (no row) | | 144.2 MHz | 120.1 MHz | 162.1 MHz | |
 
+The cells are now netlisted with top_is_subckt, so the schematic carries the devices' junction
+areas (design review R14). The same `signoff run signoff/integrator.toml -j 2` of 2026-12-20 at
+commit b35c0df reads ota_dc_gain 64.89, 63.89 and 64.37 dB, loop_phase_margin 77.5, 78.1 and
+77.6 deg, and loop_ugf_mhz 140.3, 116.3 and 158.4 MHz at tt, ss 125 C and ff -40 C.
+
 The sizing predicted 64.5, 63.9 and 64.1 dB of gain (outputs at 0.9 V) and 81 to 82 deg of
 margin; its own ngspice comparison is in docs/ota_sizing.md. The bench's capacitors are ideal,
 so the corners' cap = "high" and "low" do not reach them; the MiM array comes with the
@@ -108,9 +113,8 @@ the schematic run of the loop bench about 3 s.
 
 ## Open, skipped, not met
 
-- The integrator's schematic is not drawn: signoff/integrator.toml lists the cell integrator with
-  layout = "" and schematic build/netlist/integrator.spice, which does not exist yet. signoff
-  accepts that while no bench instantiates it ("cells that no bench measured: integrator").
+- The integrator's schematic is drawn (docs/integrator.md), but no bench of signoff instantiates
+  it yet, so signoff notes it as a cell that no bench measured.
 - Pending by item: integrator:spec:ota_dc_gain (no layout), and settling_error, supply_current,
   supply_rejection, supply_rejection_mc, reset_residue, reset_residue_mc, cm_error, cm_error_mc,
   clock_guard (their benches and the integrator are not built). The project row clock_guard is

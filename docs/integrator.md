@@ -1,0 +1,271 @@
+# Integrator (cell integrator): schematic
+
+The integrator is the modulator's double-sampled switched-capacitor integrator with a
+capacitor-reset feedback DAC. Each side has two sampling branches of Cs = 1 pF, A and B, that take
+turns: while one samples the input, the other integrates its charge into Cf = 2 pF. One Cdac of
+1 pF a side is used in both phases. It is reset to VCM in every gap between the phases and then
+connected between a reference and the virtual ground, so that the DAC leaves no charge of its own
+from one phase to the next. The fully differential folded-cascode OTA (docs/ota.md) is
+instantiated unchanged. A switched-capacitor CMFB sets its output common mode, and a clock
+generator makes every switch gate from the four logic inputs P1, P2, RST and D.
+
+Side P integrates into VGP, the OTA's INN, with Cf from VGP to OUTP. Side N integrates into VGN,
+the OTA's INP, with Cf from VGN to OUTN. A sampled INP above VCM therefore moves OUTP up by
+(Cs/Cf)(INP - VCM) in the next phase, and D = 1 puts VREFP on side P's Cdac, which moves OUTP down
+by (Cdac/Cf)(VREFP - VCM) = 0.2 V. With the input at +FS (INP = 1.3 V, INN = 0.5 V) and D = 0,
+the differential output steps up by 0.8 V in one phase.
+
+![integrator schematic](pictures/integrator.svg)
+
+| view | where | state |
+|---|---|---|
+| schematic | blocks/integrator/integrator.sch and its subcells (below) | drawn |
+| symbol | blocks/integrator/integrator.sym | pins fixed, in port order |
+| netlist | build/netlist/integrator.spice, `make netlists` (xschem with top_is_subckt, junction areas kept) | read by tests/unit/test_integrator_schematic.py |
+| generator | blocks/integrator/draw.py, `make integrator-schematics` | writes every .sch and .sym below |
+| smoke run | benches/integrator/smoke.py, `make smoke` | ngspice transient at the three corners |
+| layout | | not built |
+
+## Pins
+
+| signal | direction | domain | description |
+|---|---|---|---|
+| INP | in | analog, AVDD | positive input, 0.5 to 1.3 V, sampled by side P |
+| INN | in | analog, AVDD | negative input, sampled by side N |
+| OUTP | out | analog, AVDD | positive output, common mode VCM, 0.5 to 1.3 V |
+| OUTN | out | analog, AVDD | negative output |
+| VCM | in | analog, AVDD | 0.9 V, the sampling reference, the Cdac reset level and the CMFB's target |
+| VREFP | in | analog, AVDD | 1.3 V DAC reference |
+| VREFN | in | analog, AVDD | 0.5 V DAC reference (FS = VREFP - VREFN = 0.8 V) |
+| IBIAS | in | analog, AVDD | 20 uA into the pin, shared by the OTA's bias and the VB replica |
+| P1 | in | logic, DVDD | phase 1, high from 0 to 21.2 ns of each 50 ns period |
+| P2 | in | logic, DVDD | phase 2, high from 25.0 to 46.2 ns |
+| RST | in | logic, DVDD | Cdac reset, high from 21.6 to 24.6 ns and from 46.6 to 49.6 ns |
+| D | in | logic, DVDD | DAC code of the next phase, changed in the middle of a gap |
+| AVDD | supply | AVDD | 1.8 V, the OTA, the switches' n-wells and the replica |
+| AVSS | ground | AVSS | 0 V, the analog p-substrate taps |
+| DVDD | supply | DVDD | 1.8 V, the clock generator and the dummy gate loads |
+| DVSS | ground | DVSS | 0 V, joined to AVSS only outside the cell |
+
+Every net that a testbench probes is a net of the top cell under this name, so that the same
+probes reach the layout later: VGP, VGN, VCMFB, VB, both plates of each Cdac (DACP_L, DACP_R,
+DACN_L, DACN_R), the sampling plates (CSPA_L, CSPA_R and likewise CSPB, CSNA, CSNB) and every gate
+net (P1E, P1EB, P1D, P1DB, P2E, P2EB, P2D, P2DB, RS, RSB, DH, DHB, DL, DLB). A testbench reads
+them as v(xdut.vgp), v(xdut.rs) and so on.
+
+The virtual grounds, VCMFB and the capacitor plates have no DC path, so a testbench must give
+them an initial value with `.ic` (benches/integrator/smoke.py sets them to VCM and VCMFB to
+0.72 V). The CMFB then takes about ten phases to bring the output common mode to its final value
+(below).
+
+## Operation
+
+Branch A samples in phase 2 (CSPA_L to INP on P2D, CSPA_R to VCM on P2E) and integrates in phase 1
+(CSPA_L to VCM on P1D, CSPA_R to VGP on P1E). Branch B does the same the other way round. The
+early phases (P1E, P2E) open the virtual-ground side first, so that the sampling instant is set by
+a switch at VCM (bottom-plate sampling). The early phases fall about 0.2 ns before the delayed
+ones and rise together with them.
+
+Cdac's reference plate (DACP_L) joins VREFP while DH is high and VREFN while DL is high. Side N
+takes VREFN on DH and VREFP on DL. DH = (P1D or P2D) and D, DL = (P1D or P2D) and not D. Its other
+plate (DACP_R) joins VGP through one switch on P1E and one on P2E. In each gap, RS ties both plates
+to VCM for 3 ns. The two plates' reset switches are drawn alike, and each plate carries the same
+switch junctions: the drain of its reset switch and the sources of two more (the references'
+switches on DACP_L, the virtual ground's on DACP_R). The reset switches' charge then moves both
+plates alike when they open and leaves no difference across the capacitor.
+
+## Switches and capacitors
+
+Every switch is a transmission gate at L = 0.15 um. The cell tgate is one unit, an nfet of 6 um
+in 2 fingers and a pfet of 12 um in 2 fingers, and each switch is m units of it. The CMFB uses the
+smaller cell tgate_cm (nfet 1 um, pfet 2 um). On-resistance is the resistance across the switch
+with its gates fully on and both terminals at the voltage given, from `make switch-ron`
+(benches/integrator/switch_ron.py) of 2026-12-20 at commit b35c0df. At VCM an n-channel switch
+has little drive and the p-channel one has a threshold of 0.83 to 1.02 V (body on AVDD), so the
+0.9 V column is the one to watch.
+
+Side P is listed. Side N has the same switches with INN, VGN, CSNA, CSNB, DACN and the two
+references swapped (XSND1 joins VREFN on DH, XSND2 VREFP on DL).
+
+| switch | joins | gate | units | nfet W/L (um) | pfet W/L (um) | at (V) | ss 125 C (ohm) | tt 27 C (ohm) | ff -40 C (ohm) |
+|---|---|---|---|---|---|---|---|---|---|
+| XSPA1, XSPB1 | CSPA_L, CSPB_L to INP | P2D, P1D | 3 | 18/0.15 | 36/0.15 | 0.5 to 1.3, worst | 401 | 630 | 1124 |
+| XSPA2, XSPB2 | CSPA_R, CSPB_R to VCM | P2E, P1E | 4 | 24/0.15 | 48/0.15 | 0.9 | 270 | 325 | 293 |
+| XSPA3, XSPB3 | CSPA_L, CSPB_L to VCM | P1D, P2D | 4 | 24/0.15 | 48/0.15 | 0.9 | 270 | 325 | 293 |
+| XSPA4, XSPB4 | VGP to CSPA_R, CSPB_R | P1E, P2E | 4 | 24/0.15 | 48/0.15 | 0.9 | 270 | 325 | 293 |
+| XSPD1 | VREFP to DACP_L | DH | 4 | 24/0.15 | 48/0.15 | 1.3 | 149 | 147 | 143 |
+| XSPD2 | VREFN to DACP_L | DL | 4 | 24/0.15 | 48/0.15 | 0.5 | 85 | 61 | 45 |
+| XSPD3, XSPD4 | VGP to DACP_R | P1E, P2E | 4 | 24/0.15 | 48/0.15 | 0.9 | 270 | 325 | 293 |
+| XSPR1, XSPR2 | DACP_L, DACP_R to VCM | RS | 7 | 42/0.15 | 84/0.15 | 0.9 | 154 | 186 | 167 |
+| XSPR1, XSPR2, from a plate at VREFP | | | 7 | | | 1.3 | 85 | 84 | 82 |
+| XCM.XS1P1 and 15 more | CMFB plates to OUTP, OUTN, VCMFB, VCM, VB | P1D, P2D | tgate_cm | 1/0.15 | 2/0.15 | 0.9 | 7559 | 10103 | 9453 |
+| the same | | | | | | 0.7 (VCMFB, VB) | 3834 | 2782 | 1900 |
+| the same | | | | | | 0.5 to 1.3, worst | 7943 | 12466 | 19461 |
+
+Switches in the integrating path (virtual ground, VCM and the references) are held at about
+300 ohm at ss 125 C: an OTA-only preview with ideal 200 ohm switches settled to 0.1% in 13.6 ns
+there, and with 500 ohm and 200 fF at each virtual ground it missed (design review R15). At VCM
+they read 270 ohm at ss 125 C and 325 ohm at tt. The reset switches are sized for ln(500) time
+constants within the 3 ns of RST at ss 125 C: two of 154 ohm in series with Cdac (1.145 pF with
+cap high) give 0.35 ns, 8.5 time constants in 3 ns (design review R19). The input switches work
+across the whole input range and sit outside the integrating path. Their worst 1.1 kohm at
+ff -40 C with Cs gives a sampling time constant under 1.5 ns in a 21 ns phase.
+
+Every capacitor is a sky130_fd_pr__cap_mim_m3_1, drawn as square units in parallel, so that the
+layout can take them from one MiM array. The top plate (c0) faces the virtual ground or VCMFB's
+switches, as listed.
+
+| capacitor | value | units | unit side (um) | c0 (top) | c1 (bottom) |
+|---|---|---|---|---|---|
+| XCSPA, XCSPB, XCSNA, XCSNB (Cs) | 1 pF | 10 | 6.92 | CSxx_R | CSxx_L |
+| XCDACP, XCDACN (Cdac) | 1 pF | 10 | 6.92 | DACx_R | DACx_L |
+| XCFP, XCFN (Cf) | 2 pF | 20 | 6.92 | VGP, VGN | OUTP, OUTN |
+| XCM.XCHP, XCM.XCHN (CMFB held) | 150 fF | 3 | 4.85 | OUTP, OUTN | VCMFB |
+| XCM.XC1P, XC2P, XC1N, XC2N (CMFB switched) | 50 fF | 1 | 4.85 | output side (C1P_T) | VCMFB side (C1P_B) |
+
+A 6.92 um unit is 99.97 fF and a 4.85 um unit 50.0 fF with the kit's nominal MiM figures
+(2 fF/um2 over W + 0.15 um by L + 0.15 um). With cap high a 6.92 um unit is 114.5 fF. The kit's
+MiM model has no plate parasitics, so the schematic carries none.
+
+## CMFB and VB
+
+The CMFB (cell cmfb) holds 150 fF from each output to VCMFB, the gates of the OTA's sinks. Two
+sets of 50 fF a side take turns: in phase 1, set 1 sits across the output and VCMFB while set 2 is
+charged across VCM and VB, and in phase 2 the other way round, so that VCMFB is refreshed in both
+phases, as the OTA integrates in both. The switches run on P1D and P2D. In steady state the held
+capacitors carry VCM - VB, so the output common mode settles at VCM plus the difference between
+the sinks' gate voltage that the OTA needs and VB.
+
+VB comes from a replica inside the cell, fed from the IBIAS pin. MV1, one unit of the OTA's IBIAS
+diode (4.005/1 um, its gate on IBIAS), sinks 10 uA from the p-channel diode MV2 (4/1 um). MV3, two
+of MV2, mirrors 20 uA into the nfet diode MV4 at the sinks' L (6.45/0.5 um, one finger). MV4 is 7%
+narrower than a sink finger (6.91 um) at the sinks' current density, because it sits at 0.7 V of
+VDS against the sinks' 0.3 V. The replica draws 30 uA from AVDD.
+
+From `make switch-ron` (benches/integrator/vb_replica.py: the OTA with both inputs at VCM and an
+ideal loop on VCMFB, beside the replica) of 2026-12-20 at commit b35c0df:
+
+| corner | VCMFB for outputs at VCM (V) | VB (V) | VCMFB - VB (mV) |
+|---|---|---|---|
+| tt 27 C | 0.7120 | 0.7109 | +1.0 |
+| ss 125 C | 0.6870 | 0.6900 | -3.0 |
+| ff -40 C | 0.7310 | 0.7267 | +4.3 |
+
+The sizing's own estimates of VCMFB (0.736, 0.722 and 0.745 V, docs/ota_sizing.md) are 14 to 35 mV
+above what ngspice finds for the drawn OTA. The replica follows the drawn OTA.
+
+## Clock generator
+
+The clock generator (cell clkgen) runs on DVDD and DVSS and uses the team's own gates: inv, nand2
+and nor2 (its two pull-up stacks in opposite order, so that both inputs see the same gate), and
+clkbuf. No kit standard cell is used.
+
+| output | made as |
+|---|---|
+| P1D, P1DB | clkbuf(nand2(P1 late, DVDD)) |
+| P1E, P1EB | clkbuf(nand2(P1 late, P1)): rises with P1D, falls one delay line earlier |
+| P2D, P2DB, P2E, P2EB | the same from P2 |
+| RS, RSB | clkbuf(nand2(RST late, DVDD)) |
+| DH, DHB | clkbuf(nand2(P1 or P2 late, D)) |
+| DL, DLB | clkbuf(nand2(P1 or P2 late, not D)) |
+
+Each late signal comes from its own delay line: a nor2 with its other input on DVSS (for P1 or P2
+both inputs are used), a 7/0.5 um nfet as gate load, and an inverter. RS therefore passes through
+exactly the stages that the delayed phases pass through, and RST's guard to the phases at the
+gates equals its guard at the pins (design review R13, R18, S2). A second nand2 (XNX) loads RST's
+late net as two gates load each of the other late nets.
+
+clkbuf makes OUT through three inverters (2, 4 and 14 units of 1/2 um) and OUTB through an
+always-on pass gate and two inverters of twice the width (8 and 28 units), because the complement
+nets drive the pfets, twice as wide as the nfets. The pass gate takes the place of an inverter's
+delay, so that OUT and OUTB cross within about 30 ps (32 ps at most in the smoke run). Every
+true gate net carries 168 um of nfet gate (the reset switches' load): where a net's switches add up to less, a dummy nfet on DVSS (and a
+pfet of twice the width on DVDD for the complement) makes up the rest (MDNP1E to MDNDL,
+MDPP1E to MDPDL in the top, and tests/unit/test_integrator_schematic.py checks the sum).
+
+### Timing at the gates
+
+From `make smoke` (benches/integrator/smoke.py, 300 ns at each corner, the pins' timing as in the
+table of pins with 0.2 ns edges) of 2026-12-20 at commit 6a3a834. Times are 50% points of the
+second period (pin time 50 to 100 ns). RST's guards are the least over every gate net, the same
+in every gap of the run.
+
+| figure | tt 27 C | ss 125 C, res and cap high | ff -40 C, res and cap low |
+|---|---|---|---|
+| P1 rising at the pin to P1D rising, P1E and DL within 5 ps (ns) | 0.500 | 0.599 | 0.431 |
+| P1 falling at the pin to P1D falling (ns) | 0.475 | 0.549 | 0.416 |
+| RST rising at the pin to RS rising (ns) | 0.501 | 0.599 | 0.432 |
+| RST falling at the pin to RS falling (ns) | 0.468 | 0.541 | 0.410 |
+| guard, RS rising after the last phase gate falls (ns) | 0.426 | 0.450 | 0.416 |
+| guard, first phase gate rising after RS falls (ns) | 0.429 | 0.454 | 0.417 |
+| the same on the complements, RSB against P1DB to DLB (ns) | 0.403, 0.409 | 0.440, 0.448 | 0.390, 0.392 |
+| early phases fall ahead of the delayed ones (ns) | 0.174 | 0.206 | 0.149 |
+| rise time of the gate nets, 10 to 90% (ns) | 0.073 to 0.118 | 0.082 to 0.131 | 0.069 to 0.110 |
+
+Every guard is 0.39 ns or more against the 0.3 ns of the row clock_guard.
+
+## Current budget
+
+| part | current |
+|---|---|
+| OTA, its 20 uA into IBIAS included | about 0.86 mA (docs/ota_sizing.md) |
+| VB replica | 30 uA from AVDD |
+| clock generator and switch gates | about 0.25 mA from DVDD at 20 MHz |
+
+Measured in the smoke run (the mean over the last two periods of the current from AVDD and DVDD,
+plus the 20 uA into IBIAS):
+
+| corner | AVDD and IBIAS (mA) | AVDD, DVDD and IBIAS (mA) |
+|---|---|---|
+| tt 27 C | 0.908 | 1.153 |
+| ss 125 C | 0.920 | 1.175 |
+| ff -40 C | 0.898 | 1.139 |
+
+The row supply_current allows 1.5 mA.
+
+## The smoke run
+
+`make smoke` netlists the cell, runs ngspice at tt, ss 125 C with res and cap high and ff -40 C
+with res and cap low (one thread a run, two runs at a time), and prints the figures below. The
+deck opens on a phase 2 with the input at +FS and D = 1. Input and code then change in the middle
+of every gap, the input between +FS and -FS and D with it, so that every phase steps the output by
+0.8 V, alternately up and down, between -0.4 and +0.4 V differential. Cs, Cf and Cdac are the
+kit's MiM at each corner. A 0.5 pF load sits on each output. Figures of 2026-12-20 at commit
+6a3a834:
+
+| figure | tt 27 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| differential step a phase (V) | +-0.7993 | +-0.7988 | +-0.7990 |
+| time from the phase's pin edge to within 0.1% of the step of the phase's end value (ns) | 15.9 | 18.3 | 13.5 |
+| error 20 ns after the pin edge, against the value at the phase's end (% of the step) | 0.005 | 0.027 | 0.0007 |
+| output common mode at the end of the last phase (V) | 0.9015 | 0.8943 | 0.9079 |
+| change of the common mode over the last phase (mV) | +0.3 | +1.0 | -0.2 |
+| VCMFB, VB at 300 ns (V) | 0.7121, 0.7111 | 0.6871, 0.6902 | 0.7311, 0.7269 |
+| Cdac plates 0.15 ns before RS falls, L - R, largest (mV) | 0.37 | 0.27 | 0.08 |
+| Cdac plates 0.2 ns after RS falls, L - R, largest (% of FS) | 0.034 | 0.025 | 0.007 |
+| simulated time a wall second, one thread (ns/s) | 4.27 | 4.43 | 3.69 |
+
+The settling figures compare the output with its value at the phase's end (21.2 ns after the pin
+edge), not with the final value after a 200 ns phase that the row settling_error uses. The output
+common mode was still moving toward its final value when the run ended. The CMFB refreshes VCMFB
+through 50 fF against 150 fF and the sinks' 0.5 pF of gate, so the error of the deck's start
+(VCMFB set 33 mV above its final value at ss 125 C) closes by about a quarter each phase.
+
+At 4.3 ns a wall second the schematic takes about 230 s a simulated microsecond on one thread,
+against the 25 s that design review R9 allows the extracted integrator.
+
+## Figures
+
+The settle, residue, cmfb and tone benches, written separately, will fill this section with the
+rows settling_error, supply_current, reset_residue, cm_error, supply_rejection and clock_guard.
+
+## Open, not met
+
+- No testbench of signoff instantiates the cell yet, so every row of the integrator stays on
+  signoff/pending.
+- The integrating switches read 325 ohm at VCM at tt, above the 300 ohm held at ss 125 C. The
+  smoke run still settles to 0.1% in 15.9 ns at tt.
+- The schematic has no layout parasitics: no MiM plate parasitics, no wiring at the virtual
+  grounds and no clock wiring.
+- The simulation speed on the schematic (about 230 s a simulated microsecond) is nine times the
+  25 s that design review R9 allows the extracted integrator.
