@@ -22,6 +22,7 @@ VDD, VCM, FS = 1.8, 0.9, 0.8
 # sim time = pin time + OFFSET: the run opens on a phase 2 that begins at 0.1 ns
 OFFSET = 25.1
 PERIOD = 50.0
+HOLD = 200.0
 GATES = ["P1E", "P1D", "P2E", "P2D", "DH", "DL", "RS"]
 PROBES = (["OUTP", "OUTN", "VGP", "VGN", "VCMFB", "VB", "DACP_L", "DACP_R", "DACN_L", "DACN_R"]
           + [n + b for n in GATES for b in ("", "B")])
@@ -46,7 +47,31 @@ def header(corner: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def deck(corner: str, cell: Path, stop: float, data: Path) -> str:
+def sources(hold: str) -> str:
+    """Clocks, input and code: alternating steps, or one step up or down into a phase 1 held for
+    200 ns (hold)."""
+    if not hold:
+        return f"""VP1 p1 0 PULSE(0 {VDD} 25.0n 0.2n 0.2n 21.0n 50n)
+VP2 p2 0 PULSE(0 {VDD} 0 0.2n 0.2n 21.0n 50n)
+VRST rst 0 PULSE(0 {VDD} 21.6n 0.2n 0.2n 2.8n 25n)
+* input and code change mid-gap: +FS with D = 1, then -FS with D = 0
+VINP inp 0 PULSE(1.3 0.5 23.1n 0.2n 0.2n 24.8n 50n)
+VINN inn 0 PULSE(0.5 1.3 23.1n 0.2n 0.2n 24.8n 50n)
+VD d 0 PULSE({VDD} 0 23.1n 0.2n 0.2n 24.8n 50n)
+"""
+    high, low = (1.3, 0.5) if hold == "up" else (0.5, 1.3)
+    first, then = (VDD, 0) if hold == "up" else (0, VDD)
+    return f"""VP1 p1 0 PULSE(0 {VDD} 25.0n 0.2n 0.2n {HOLD - 0.2:g}n 1u)
+VP2 p2 0 PULSE(0 {VDD} 0 0.2n 0.2n 21.0n 1u)
+VRST rst 0 PULSE(0 {VDD} 21.6n 0.2n 0.2n 2.8n 1u)
+* the output goes to -0.4 V (up) or +0.4 V (down), then steps by 0.8 V in a held phase 1
+VINP inp 0 {high}
+VINN inn 0 {low}
+VD d 0 PULSE({first} {then} 23.1n 0.2n 0.2n 1u 2u)
+"""
+
+
+def deck(corner: str, cell: Path, stop: float, data: Path, hold: str = "") -> str:
     cmfb_ic = " ".join(f"v(xdut.xcm.c{g}{s}_t)={VCM} v(xdut.xcm.c{g}{s}_b)=0.72"
                        for g in "12" for s in "pn")
     probes = " ".join(f"v(xdut.{n.lower()})" if n not in ("OUTP", "OUTN") else f"v({n.lower()})"
@@ -62,14 +87,7 @@ VVCM vcm 0 {VCM}
 VREFP vrefp 0 1.3
 VREFN vrefn 0 0.5
 IBIAS avdd ibias 20u
-VP1 p1 0 PULSE(0 {VDD} 25.0n 0.2n 0.2n 21.0n 50n)
-VP2 p2 0 PULSE(0 {VDD} 0 0.2n 0.2n 21.0n 50n)
-VRST rst 0 PULSE(0 {VDD} 21.6n 0.2n 0.2n 2.8n 25n)
-* input and code change mid-gap: +FS with D = 1, then -FS with D = 0
-VINP inp 0 PULSE(1.3 0.5 23.1n 0.2n 0.2n 24.8n 50n)
-VINN inn 0 PULSE(0.5 1.3 23.1n 0.2n 0.2n 24.8n 50n)
-VD d 0 PULSE({VDD} 0 23.1n 0.2n 0.2n 24.8n 50n)
-XDUT inp inn outp outn vcm vrefp vrefn ibias p1 p2 rst d avdd avss dvdd dvss integrator
+{sources(hold)}XDUT inp inn outp outn vcm vrefp vrefn ibias p1 p2 rst d avdd avss dvdd dvss integrator
 CLP outp 0 0.5p
 CLN outn 0 0.5p
 * nodes with no DC path start at VCM (VCMFB and VB at the replica's own level)
@@ -206,13 +224,30 @@ def figures(data: Path, stop: float) -> dict:
     return out
 
 
+def held(data: Path) -> dict:
+    """Error of the held phase 1 after 15, 18 and 20 ns against its value 200 ns in."""
+    raw = np.loadtxt(data)
+    t = raw[:, 0] * 1e9
+    diff = raw[:, 1] - raw[:, 3]
+    start, final = OFFSET, at(t, diff, OFFSET + HOLD - 0.5)
+    step = final - at(t, diff, start - 0.5)
+    out = {"step_v": step, "final_v": final}
+    for after in (15.0, 18.0, 20.0):
+        out[f"err_{after:g}ns_pct"] = abs(at(t, diff, start + after) - final) / abs(step) * 100
+    return out
+
+
 def main() -> None:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--stop", type=float, default=300.0, help="ns")
     parser.add_argument("--out", type=Path, default=ROOT / "build/smoke")
+    parser.add_argument("--hold", choices=["up", "down"],
+                        help="one 0.8 V step into a phase 1 held for 200 ns, for the final value")
     args = parser.parse_args()
-    work = args.out.resolve() / args.corner
+    if args.hold:
+        args.stop = OFFSET + HOLD
+    work = args.out.resolve() / (args.corner + (f"_{args.hold}" if args.hold else ""))
     work.mkdir(parents=True, exist_ok=True)
 
     # netlist the cell, write the deck, run ngspice with one thread
@@ -221,7 +256,7 @@ def main() -> None:
     data = work / "smoke.dat"
     # the kit's W is the width of all fingers only in ngspice's HSPICE mode, as signoff runs it
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (work / "smoke.sp").write_text(deck(args.corner, cell, args.stop, data))
+    (work / "smoke.sp").write_text(deck(args.corner, cell, args.stop, data, args.hold or ""))
     print(f"smoke {args.corner}: ngspice, {args.stop:g} ns", flush=True)
     begun = time.monotonic()
     done = subprocess.run(["ngspice", "-b", "smoke.sp"], cwd=work, capture_output=True,
@@ -232,8 +267,11 @@ def main() -> None:
         sys.exit(f"smoke {args.corner}: ngspice failed, see {work / 'smoke.log'}")
 
     # print the figures
-    found = figures(data, args.stop)
     print(f"smoke {args.corner}: {wall:.1f} s wall, {args.stop / wall:.2f} ns simulated a second")
+    if args.hold:
+        print("held phase", {k: round(v, 4) for k, v in held(data).items()})
+        return
+    found = figures(data, args.stop)
     for row in found["phases"]:
         print("phase", {k: (round(v, 4) if isinstance(v, float) else v) for k, v in row.items()})
     for row in found["guards"]:
