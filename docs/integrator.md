@@ -156,6 +156,8 @@ above what ngspice finds for the drawn OTA. The replica follows the drawn OTA.
 
 ## Clock generator
 
+![clock generator](pictures/clkgen.svg)
+
 The clock generator (cell clkgen) runs on DVDD and DVSS and uses the team's own gates: inv, nand2
 and nor2 (its two pull-up stacks in opposite order, so that both inputs see the same gate), and
 clkbuf. No kit standard cell is used.
@@ -245,8 +247,19 @@ kit's MiM at each corner. A 0.5 pF load sits on each output. Figures of 2026-12-
 | Cdac plates 0.2 ns after RS falls, L - R, largest (% of FS) | 0.034 | 0.025 | 0.007 |
 | simulated time a wall second, one thread (ns/s) | 4.27 | 4.43 | 3.69 |
 
-The settling figures compare the output with its value at the phase's end (21.2 ns after the pin
-edge), not with the final value after a 200 ns phase that the row settling_error uses. The output
+The settling figures above compare the output with its value at the phase's end (21.2 ns after
+the pin edge). To read the error against the final value, as the row settling_error does, run
+`.venv/bin/python benches/integrator/smoke.py --corner CORNER --hold up` (and `--hold down`): the
+deck steps the output by 0.8 V into a phase 1 held for 200 ns, from -0.4 V up or from +0.4 V down.
+Figures of 2026-12-20 at commit 44525b6, the same for both signs:
+
+| error against the value 200 ns in (% of the step) | tt 27 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| 15 ns after the pin edge | 0.176 | 0.639 | 0.039 |
+| 18 ns after the pin edge | 0.032 | 0.152 | 0.006 |
+| 20 ns after the pin edge | 0.011 | 0.059 | 0.0024 |
+
+At ss 125 C the error at 20 ns is 0.059%, against the 0.1% of settling_error. The output
 common mode was still moving toward its final value when the run ended. The CMFB refreshes VCMFB
 through 50 fF against 150 fF and the sinks' 0.5 pF of gate, so the error of the deck's start
 (VCMFB set 33 mV above its final value at ss 125 C) closes by about a quarter each phase.
@@ -265,6 +278,8 @@ rows settling_error, supply_current, reset_residue, cm_error, supply_rejection a
   signoff/pending.
 - The integrating switches read 325 ohm at VCM at tt, above the 300 ohm held at ss 125 C. The
   smoke run still settles to 0.1% in 15.9 ns at tt.
+- At ss 125 C the held-phase run leaves 0.059% at 20 ns, a margin of 1.7 against settling_error
+  before any layout parasitic is added.
 - The schematic has no layout parasitics: no MiM plate parasitics, no wiring at the virtual
   grounds and no clock wiring.
 - The simulation speed on the schematic (about 230 s a simulated microsecond) is nine times the
