@@ -214,8 +214,9 @@ Every guard is 0.39 ns or more against the 0.3 ns of the row clock_guard.
 | VB replica | 30 uA from AVDD |
 | clock generator and switch gates | about 0.25 mA from DVDD at 20 MHz |
 
-Measured in the smoke run (the mean over the last two periods of the current from AVDD and DVDD,
-plus the 20 uA into IBIAS):
+Measured by `make smoke` of 2026-12-20 at commit 6a3a834 (the mean over the last two periods of
+the current from AVDD and DVDD, plus the 20 uA into IBIAS); the clock generator's share is the
+difference of the two columns:
 
 | corner | AVDD and IBIAS (mA) | AVDD, DVDD and IBIAS (mA) |
 |---|---|---|
