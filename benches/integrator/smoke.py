@@ -126,7 +126,7 @@ def figures(data: Path, stop: float) -> dict:
     common = (cols["OUTP"] + cols["OUTN"]) / 2
     out: dict = {}
 
-    # phase starts at the pins, in sim time
+    # find each phase's start at the pins, in sim time
     starts = [s for s in np.arange(0.1, stop, 25.0) if s + 22 < stop]
     ends = [s + 21.2 for s in starts]
     rows = []
@@ -148,7 +148,7 @@ def figures(data: Path, stop: float) -> dict:
                      "cm_end_v": at(t, common, end)})
     out["phases"] = rows
 
-    # gate edges at 50%: guards against RS and early-to-delayed offsets
+    # measure the gate edges at 50% and RST's guards
     edges = {n: (crossings(t, cols[n], VDD / 2, True), crossings(t, cols[n], VDD / 2, False))
              for n in cols if n in [g + b for g in GATES for b in ("", "B")]}
     guards = []
@@ -176,7 +176,7 @@ def figures(data: Path, stop: float) -> dict:
                        "guard_start_bar_ns": min(bar_on) - rsb_rise})
     out["guards"] = guards
 
-    # delays from the pins and edge times at the gates, one period in
+    # list the edge times at the gates, one period in
     p1_rise, p1_fall = 50.0 + OFFSET, 71.2 + OFFSET
     delays = {}
     for n in [g + b for g in GATES for b in ("", "B")]:
@@ -188,7 +188,7 @@ def figures(data: Path, stop: float) -> dict:
                             for n in ("P1E", "P2E") if delays[n]["fall"]}
     out["p1_edge_ref"] = (p1_rise - OFFSET, p1_fall - OFFSET)
 
-    # slope of each gate net, 10 to 90%
+    # measure each gate net's rise time, 10 to 90%
     slopes = {}
     for n in GATES + [g + "B" for g in GATES]:
         r10 = crossings(t, cols[n], 0.1 * VDD, True)
@@ -198,7 +198,7 @@ def figures(data: Path, stop: float) -> dict:
             slopes[n] = float(r90[0] - r10[-1]) if r90[0] > r10[-1] else None
     out["rise_10_90_ns"] = slopes
 
-    # Cdac plates at the end of each reset
+    # read the Cdac plates around the end of each reset
     resets = []
     for rs_fall in edges["RS"][1]:
         before, after = rs_fall - 0.15, rs_fall + 0.2
@@ -213,7 +213,7 @@ def figures(data: Path, stop: float) -> dict:
                            abs(at(t, cols["DACN_L"], after) - at(t, cols["DACN_R"], after)))})
     out["resets"] = resets
 
-    # supply current over whole periods at the end, the 20 uA into IBIAS included
+    # average the supply current over the last two periods, with the 20 uA into IBIAS
     last = t >= t[-1] - 2 * PERIOD
     out["supply_ma"] = (float(np.trapezoid(cols["IALL"][last], t[last]) / (t[last][-1] - t[last][0]))
                         * 1e3 + 0.020)

@@ -69,7 +69,7 @@ def main() -> None:
     path = netlist(ROOT / "blocks/integrator/integrator.sch", work, cell=True)
     cells = subckts(path, ["tgate", "tgate_cm"])
 
-    # one run a corner
+    # run each corner
     results = {}
     for corner in CORNERS:
         print(f"switch_ron: {corner}", flush=True)

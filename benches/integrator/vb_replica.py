@@ -35,7 +35,7 @@ def main() -> None:
     subckts = cells(netlist(ROOT / "blocks/integrator/integrator.sch", work, cell=True))
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
 
-    # the OTA with both inputs at VCM and an ideal CM loop on VCMFB; the replica beside it
+    # run the OTA with both inputs at VCM and an ideal CM loop on VCMFB, the replica beside it
     print("| corner | VCMFB for outputs at VCM (V) | VB (V) | VCMFB - VB (mV) |")
     print("|---|---|---|---|")
     for corner in CORNERS:

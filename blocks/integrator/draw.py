@@ -14,14 +14,14 @@ HEADER = ("v {{xschem version=3.4.7 file_version=1.2\n"
 
 NFET, PFET, MIM = "nfet_01v8", "pfet_01v8", "cap_mim_m3_1"
 
-# switches, W in um at L = 0.15 um; each tgate instance is `m` units of TGATE
+# switch sizes in um at L = 0.15 um, each tgate instance m units of TGATE
 TGATE = {"wn": 6, "nfn": 2, "wp": 12, "nfp": 2}
 TGATE_CM = {"wn": 1, "nfn": 1, "wp": 2, "nfp": 1}
 M_INTEGRATE = 4
 M_INPUT = 3
 M_RESET = 7
 
-# MiM units: 100 fF (6.92 um square) for Cs, Cf, Cdac; 50 fF (4.85 um) for the CMFB
+# MiM units of 100 fF (6.92 um square) for Cs, Cf and Cdac, of 50 fF (4.85 um) for the CMFB
 UNIT_MAIN = 6.92
 UNIT_CM = 4.85
 CS_UNITS, CF_UNITS, CDAC_UNITS = 10, 20, 10
@@ -37,7 +37,7 @@ DELAY_LOAD = {"w": 7, "l": 0.5}
 
 # VB replica: a unit of the OTA's IBIAS diode, a 1:2 p mirror and an nfet diode at the sinks' L.
 # The diode is 7% narrower than a sink finger at 20 uA, since it sits at 0.7 V of VDS against the
-# sinks' 0.3 V; that puts VB within 4 mV of the sinks' gate at every corner.
+# sinks' 0.3 V, which puts VB within 4 mV of the sinks' gate at every corner.
 REPLICA_N = {"w": 4.005, "l": 1, "nf": 1}
 REPLICA_P = {"w": 4, "l": 1, "nf": 1}
 REPLICA_DIODE = {"w": 6.45, "l": 0.5, "nf": 1}
@@ -304,7 +304,7 @@ def draw_clkgen() -> Sheet:
     sheet.note("Early phases: NAND of the pin and its late copy, so they rise with the delayed "
                "ones and fall one delay line earlier.", -700, -1360, 0.4)
 
-    # delay lines: a NOR with one input tied low, an inverter, a gate load
+    # build each delay line from a NOR with one input low, a gate load and an inverter
     sheet.note("delay lines", -700, -1250)
     lines = [("XL1", "P1", "DVSS", "L1N", "P1L"), ("XL2", "DVSS", "P2", "L2N", "P2L"),
              ("XLR", "RST", "DVSS", "LRN", "RSTL"), ("XLH", "P1", "P2", "LHN", "PHL")]
@@ -315,12 +315,13 @@ def draw_clkgen() -> Sheet:
                   DELAY_LOAD["w"], DELAY_LOAD["l"])
         sheet.inst(SYM_INV, f"{name}B", {"A": mid, "Y": late, **supply}, 100, y, mult=1)
 
-    # the code, buffered and inverted
+    # buffer and invert the code
     sheet.note("code", -700, -20)
     sheet.inst(SYM_INV, "XD1", {"A": "D", "Y": "DN", **supply}, -500, 100, mult=1)
     sheet.inst(SYM_INV, "XD2", {"A": "DN", "Y": "DI", **supply}, -200, 100, mult=1)
 
-    # gates and buffers; XNX loads RSTL as the other late nets are loaded
+    # drive each gate net through a NAND and a clkbuf. XNX loads RSTL as two gates load each
+    # of the other late nets.
     sheet.note("gates and buffers", 500, -1250)
     chains = [("1D", "P1L", "DVDD", "P1D"), ("1E", "P1L", "P1", "P1E"),
               ("2D", "P2L", "DVDD", "P2D"), ("2E", "P2L", "P2", "P2E"),
@@ -407,7 +408,7 @@ def draw_integrator() -> Sheet:
                "integrator.md", -1800, -1910, 0.4)
     analog = {"AVDD": "AVDD", "AVSS": "AVSS"}
 
-    # OTA, feedback capacitors, CMFB
+    # place the OTA, the feedback capacitors and the CMFB
     sheet.note("OTA, Cf, CMFB", -1800, -1750)
     sheet.parts.append("C {blocks/integrator/ota.sym} -1300 -1500 0 0 {name=XOTA}\n")
     ota_pins = {"INP": (-100, -40, "VGN"), "INN": (-100, 40, "VGP"), "OUTP": (100, -10, "OUTP"),
@@ -432,7 +433,7 @@ def draw_integrator() -> Sheet:
                                  "VCM": "VCM", "VB": "VB", "P1": "P1D", "P1B": "P1DB",
                                  "P2": "P2D", "P2B": "P2DB", **analog}, -250, -1500)
 
-    # VB replica of the sinks
+    # make VB in a replica of the sinks
     sheet.note("VB: 10 uA from a unit of the OTA's IBIAS diode, 1:2 p mirror, an nfet diode at "
                "the sinks' L (30 uA in all)", 300, -1750, 0.35)
     sheet.mos("MV1", NFET, "NV1", "IBIAS", "AVSS", "AVSS", 400, -1450, REPLICA_N["w"],
@@ -444,7 +445,7 @@ def draw_integrator() -> Sheet:
     sheet.mos("MV4", NFET, "VB", "VB", "AVSS", "AVSS", 700, -1450, REPLICA_DIODE["w"],
               REPLICA_DIODE["l"], REPLICA_DIODE["nf"])
 
-    # sampling capacitors, Cdac and their switches, a row each
+    # place each capacitor in a row with its switches
     sheet.note("Cs, Cdac and their switches (tgate: A on the first net)", -1800, -1250)
     rows = switches()
     caps = [(f"CS{side}{branch}", f"CS{side}{branch}_R", f"CS{side}{branch}_L", CS_UNITS)
@@ -460,7 +461,7 @@ def draw_integrator() -> Sheet:
                                          **analog}, -1250 + 380 * k, y, mult=mult)
         y += 300
 
-    # clock generator and the gate nets' dummy loads
+    # add the clock generator and the gate nets' dummy loads
     sheet.note("clock generator; dummy gate loads bring each gate net to RS's load", 1000, -1250)
     sheet.inst(SYM_CLKGEN, "XCLK", {**{p: p for p in SYM_CLKGEN.inputs + SYM_CLKGEN.outputs},
                                     "DVDD": "DVDD", "DVSS": "DVSS"}, 1300, -800)
