@@ -32,7 +32,8 @@ def rcfile() -> Path:
 
 
 def netlist(schematic: Path, out_dir: Path, cell: bool, root: Path = ROOT) -> Path:
-    """Netlist one schematic into out_dir; cell=True for a cell (top_is_subckt), False for a bench."""
+    """Netlist one schematic into out_dir: cell=True for a cell (top_is_subckt), False for a
+    bench."""
     schematic = Path(schematic).resolve()
     if not schematic.is_file():
         raise XschemError(f"{schematic} does not exist")

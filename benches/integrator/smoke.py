@@ -87,7 +87,8 @@ VVCM vcm 0 {VCM}
 VREFP vrefp 0 1.3
 VREFN vrefn 0 0.5
 IBIAS avdd ibias 20u
-{sources(hold)}XDUT inp inn outp outn vcm vrefp vrefn ibias p1 p2 rst d avdd avss dvdd dvss integrator
+{sources(hold)}XDUT inp inn outp outn vcm vrefp vrefn ibias p1 p2 rst d avdd avss dvdd dvss
++ integrator
 CLP outp 0 0.5p
 CLN outn 0 0.5p
 * nodes with no DC path start at VCM (VCMFB and VB at the replica's own level)
@@ -215,10 +216,9 @@ def figures(data: Path, stop: float) -> dict:
 
     # average the supply current over the last two periods, with the 20 uA into IBIAS
     last = t >= t[-1] - 2 * PERIOD
-    out["supply_ma"] = (float(np.trapezoid(cols["IALL"][last], t[last]) / (t[last][-1] - t[last][0]))
-                        * 1e3 + 0.020)
-    out["analog_ma"] = (float(np.trapezoid(cols["IANA"][last], t[last]) / (t[last][-1] - t[last][0]))
-                        * 1e3 + 0.020)
+    span = t[last][-1] - t[last][0]
+    out["supply_ma"] = float(np.trapezoid(cols["IALL"][last], t[last])) / span * 1e3 + 0.020
+    out["analog_ma"] = float(np.trapezoid(cols["IANA"][last], t[last])) / span * 1e3 + 0.020
     out["vcmfb_v"] = at(t, cols["VCMFB"], t[-1])
     out["vb_v"] = at(t, cols["VB"], t[-1])
     return out
