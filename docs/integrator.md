@@ -248,6 +248,11 @@ kit's MiM at each corner. A 0.5 pF load sits on each output. Figures of 2026-12-
 | Cdac plates 0.2 ns after RS falls, L - R, largest (% of FS) | 0.034 | 0.025 | 0.007 |
 | simulated time a wall second, one thread (ns/s) | 4.27 | 4.43 | 3.69 |
 
+The output common mode was still moving toward its final value when the run ended. The CMFB
+refreshes VCMFB through 50 fF against 150 fF and the sinks' 0.5 pF of gate, so the error of the
+deck's start (VCMFB set 33 mV above its final value at ss 125 C) closes by about a quarter each
+phase.
+
 The settling figures above compare the output with its value at the phase's end (21.2 ns after
 the pin edge). To read the error against the final value, as the row settling_error does, run
 `.venv/bin/python benches/integrator/smoke.py --corner CORNER --hold up` (and `--hold down`): the
@@ -260,10 +265,7 @@ Figures of 2026-12-20 at commit 44525b6, the same for both signs:
 | 18 ns after the pin edge | 0.032 | 0.152 | 0.006 |
 | 20 ns after the pin edge | 0.011 | 0.059 | 0.0024 |
 
-At ss 125 C the error at 20 ns is 0.059%, against the 0.1% of settling_error. The output
-common mode was still moving toward its final value when the run ended. The CMFB refreshes VCMFB
-through 50 fF against 150 fF and the sinks' 0.5 pF of gate, so the error of the deck's start
-(VCMFB set 33 mV above its final value at ss 125 C) closes by about a quarter each phase.
+At ss 125 C the error at 20 ns is 0.059%, against the 0.1% of settling_error.
 
 At 4.3 ns a wall second the schematic takes about 230 s a simulated microsecond on one thread,
 against the 25 s that design review R9 allows the extracted integrator.
