@@ -1,7 +1,8 @@
 """Netlists from xschem schematics, as the Makefile writes them, for tests and layout scripts.
 
-A cell is netlisted with top_is_subckt, so that its `.subckt CELL` is real (plain `-n` comments it
-out: design review R3) and its devices keep their junction areas (design review R14); a bench with plain `-n`, as an ngspice deck. The kit's xschemrc is used,
+A cell is netlisted with top_is_subckt, so that its `.subckt CELL` is real (plain `-n` comments
+it out: design review R3) and every device keeps its junction areas (lvs_netlist drops them:
+design review R14); a bench with plain `-n`, as an ngspice deck. The kit's xschemrc is used,
 with the project's root on the symbol path (benches name blocks/B/C.sym). HOME may be empty.
 xschem exits 0 when a symbol is missing and writes "IS MISSING" in the netlist, so that fails here.
 """

@@ -38,7 +38,7 @@ SIGNAL_NETS = {"INP", "INN", "OUTP", "OUTN", "FOLDN", "FOLDP", "TAIL", "SN", "SP
 
 @pytest.fixture(scope="module")
 def ota(tmp_path_factory):
-    """The cell as xschem netlists it for LVS."""
+    """The cell as xschem netlists it (top_is_subckt)."""
     path = netlist(OTA_SCH, tmp_path_factory.mktemp("ota"), cell=True)
     return read_subckt(path, "ota")
 

@@ -126,9 +126,8 @@ the schematic run of the loop bench about 3 s.
 
 ## Open, skipped, not met
 
-- The integrator's schematic is not drawn: signoff/integrator.toml lists the cell integrator with
-  layout = "" and schematic build/netlist/integrator.spice, which does not exist yet. signoff
-  accepts that while no bench instantiates it ("cells that no bench measured: integrator").
+- The integrator's schematic is drawn (docs/integrator.md), but no bench of signoff instantiates
+  it yet, so signoff notes it as a cell that no bench measured.
 - Pending by item: integrator:spec:ota_dc_gain (no layout), and settling_error, supply_current,
   supply_rejection, supply_rejection_mc, reset_residue, reset_residue_mc, cm_error, cm_error_mc,
   clock_guard (their benches and the integrator are not built). The project row clock_guard is
