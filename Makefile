@@ -46,7 +46,7 @@ layouts: $(BUILD)/primitives.stamp
 XSCHEM := xschem -n -s -q --no_x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL := append XSCHEM_LIBRARY_PATH :$(CURDIR); set undo_type memory
 INTEGRATOR_CELLS := ota integrator clkgen clkbuf cmfb tgate tgate_cm inv nand2 nor2
-INTEGRATOR_BENCHES := loop
+INTEGRATOR_BENCHES := loop settle residue
 CELL_NETLISTS := $(INTEGRATOR_CELLS:%=$(BUILD)/netlist/%.spice)
 BENCH_DECKS := $(INTEGRATOR_BENCHES:%=$(BUILD)/benches/integrator/%.spice)
 INTEGRATOR_VIEWS := $(foreach c,$(INTEGRATOR_CELLS),$(addprefix blocks/integrator/$(c),.sch .sym))
@@ -62,11 +62,14 @@ $(CELL_NETLISTS): $(BUILD)/netlist/%.spice: blocks/integrator/%.sch blocks/integ
 # the integrator's netlist holds its subcells too
 $(BUILD)/netlist/integrator.spice: $(INTEGRATOR_VIEWS)
 
-# benches with plain -n: ngspice decks that signoff runs
+# benches with plain -n: ngspice decks that signoff runs. Strip every .subckt from a deck:
+# signoff supplies the cells from build/netlist but drops only the library cells' own copies, and
+# a second definition of a subcell (inv, tgate) makes ngspice take its m=N as a parameter.
 $(BENCH_DECKS): $(BUILD)/benches/integrator/%.spice: benches/integrator/%.sch $(INTEGRATOR_VIEWS)
 	@mkdir -p $(@D) "$$HOME/.xschem"
 	$(XSCHEM) -o $(@D) --tcl '$(XSCHEM_TCL)' $<
 	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing" >&2; exit 1; fi
+	@awk '/^\.subckt /{skip = 1} !skip {print} /^\.ends/{skip = 0}' $@ > $@.cells && mv $@.cells $@
 
 netlists: $(CELL_NETLISTS) $(BENCH_DECKS)
 
@@ -78,8 +81,10 @@ signoff: layouts netlists
 # each bench whose rows are met, on the schematic at every corner; exits 1 on a miss. Each --out
 # is its own folder, since signoff empties it first (design review R4)
 schematic: netlists
-	signoff sim signoff/integrator.toml loop --schematic --samples 0 \
-	  --out $(BUILD)/signoff/integrator-schematic/loop -j $(JOBS)
+	for bench in $(INTEGRATOR_BENCHES); do \
+	  signoff sim signoff/integrator.toml $$bench --schematic --samples 0 \
+	    --out $(BUILD)/signoff/integrator-schematic/$$bench -j $(JOBS); \
+	done
 
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q

@@ -1,0 +1,174 @@
+v {xschem version=3.4.7 file_version=1.2
+* Daelith: settle bench of the integrator (benches/integrator/settle.sch)
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {settle: clocked at 20 MHz, steps of 0.8 V differential both ways; phases 6 (P1) and 9 (P2) held 200 ns for the final value} -1400 -1180 0 0 0.45 0.45 {}
+T {clock pins P1, P2, RST, D: unit PWL scaled by vdd (50% points: P1 0-21.2 ns, RST 21.6-24.6, P2 25.0-46.2, RST 46.6-49.6 ns)} -1400 -1140 0 0 0.35 0.35 {}
+T {prints settle_err_pct, supply_ma, guard_ns (python3 -m daelith.measure.settle on settle.txt)} -1400 -1100 0 0 0.35 0.35 {}
+C {devices/code_shown.sym} -1400 -1040 0 0 {name=INCLUDE only_toplevel=true place=header format="tcleval(
+@value
+)"
+value="* --- include: models for a run by hand; signoff supplies its own
+.lib $::SKYWATER_MODELS/sky130.lib.spice tt"}
+C {devices/code_shown.sym} -1400 -960 0 0 {name=OPTIONS only_toplevel=true place=header
+value="* --- options
+.option reltol=1e-4 method=gear"}
+C {devices/code_shown.sym} -1400 -890 0 0 {name=PARAMETERS only_toplevel=true place=header
+value="* --- parameters
+* input at full scale against the opposite DAC reference: every phase steps the output 0.8 V
+* differential, alternately up and down (the first phase -0.4 V, from the DAC alone)
+.param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5 ibias=20u cload=0.5p"}
+C {devices/code_shown.sym} -1400 -800 0 0 {name=INITIAL only_toplevel=true place=header
+value="* --- initial conditions: nets with no DC path start at VCM, VCMFB near the sinks' gate voltage
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.vgp)=0.9 v(xdut.vgn)=0.9 v(xdut.vcmfb)=0.72
++ v(xdut.cspa_l)=0.9 v(xdut.cspa_r)=0.9 v(xdut.cspb_l)=0.9 v(xdut.cspb_r)=0.9
++ v(xdut.csna_l)=0.9 v(xdut.csna_r)=0.9 v(xdut.csnb_l)=0.9 v(xdut.csnb_r)=0.9
++ v(xdut.dacp_l)=0.9 v(xdut.dacp_r)=0.9 v(xdut.dacn_l)=0.9 v(xdut.dacn_r)=0.9"}
+N -1400 -430 -1400 -460 {}
+N -1400 -370 -1400 -340 {}
+C {devices/vsource.sym} -1400 -400 0 0 {name=VAVDD value=\{vdd\} format="* --- sources
+@name @pinlist @value"}
+C {devices/lab_pin.sym} -1400 -460 3 1 {name=l1 sig_type=std_logic lab=avdd}
+C {devices/gnd.sym} -1400 -340 0 0 {name=g1 lab=GND}
+N -1280 -430 -1280 -460 {}
+N -1280 -370 -1280 -340 {}
+C {devices/vsource.sym} -1280 -400 0 0 {name=VDVDD value=\{vdd\}}
+C {devices/lab_pin.sym} -1280 -460 3 1 {name=l2 sig_type=std_logic lab=dvdd}
+C {devices/gnd.sym} -1280 -340 0 0 {name=g2 lab=GND}
+N -1160 -430 -1160 -460 {}
+N -1160 -370 -1160 -340 {}
+C {devices/vsource.sym} -1160 -400 0 0 {name=VCM value=\{vcm\}}
+C {devices/lab_pin.sym} -1160 -460 3 1 {name=l3 sig_type=std_logic lab=vcm}
+C {devices/gnd.sym} -1160 -340 0 0 {name=g3 lab=GND}
+N -1040 -430 -1040 -460 {}
+N -1040 -370 -1040 -340 {}
+C {devices/vsource.sym} -1040 -400 0 0 {name=VREFP value=\{vrefp\}}
+C {devices/lab_pin.sym} -1040 -460 3 1 {name=l4 sig_type=std_logic lab=vrefp}
+C {devices/gnd.sym} -1040 -340 0 0 {name=g4 lab=GND}
+N -920 -430 -920 -460 {}
+N -920 -370 -920 -340 {}
+C {devices/vsource.sym} -920 -400 0 0 {name=VREFN value=\{vrefn\}}
+C {devices/lab_pin.sym} -920 -460 3 1 {name=l5 sig_type=std_logic lab=vrefn}
+C {devices/gnd.sym} -920 -340 0 0 {name=g5 lab=GND}
+N -800 -430 -800 -460 {}
+N -800 -370 -800 -340 {}
+C {devices/isource.sym} -800 -400 0 0 {name=IBIAS value=\{ibias\}}
+C {devices/lab_pin.sym} -800 -460 3 1 {name=l6 sig_type=std_logic lab=vbsup}
+C {devices/lab_pin.sym} -800 -340 3 0 {name=l7 sig_type=std_logic lab=ib_src}
+N -1400 -180 -1400 -210 {}
+N -1400 -120 -1400 -90 {}
+C {devices/vsource.sym} -1400 -150 0 0 {name=VP1U value="pwl(0n 1 21.1n 1 21.3n 0 49.9n 0 50.1n 1 71.1n 1 71.3n 0 99.9n 0 100.1n 1 121.1n 1 121.3n 0 149.9n 0 150.1n 1 349.9n 1 350.1n 0 378.7n 0 378.9n 1 399.9n 1 400.1n 0 607.5n 0 607.7n 1 628.7n 1 628.9n 0)"}
+C {devices/lab_pin.sym} -1400 -210 3 1 {name=l8 sig_type=std_logic lab=p1_unit}
+C {devices/gnd.sym} -1400 -90 0 0 {name=g6 lab=GND}
+N -1280 -180 -1280 -210 {}
+N -1280 -120 -1280 -90 {}
+C {devices/vsource.sym} -1280 -150 0 0 {name=VP2U value="pwl(0n 0 24.9n 0 25.1n 1 46.1n 1 46.3n 0 74.9n 0 75.1n 1 96.1n 1 96.3n 0 124.9n 0 125.1n 1 146.1n 1 146.3n 0 353.7n 0 353.9n 1 374.9n 1 375.1n 0 403.7n 0 403.9n 1 603.7n 1 603.9n 0)"}
+C {devices/lab_pin.sym} -1280 -210 3 1 {name=l9 sig_type=std_logic lab=p2_unit}
+C {devices/gnd.sym} -1280 -90 0 0 {name=g7 lab=GND}
+N -1160 -180 -1160 -210 {}
+N -1160 -120 -1160 -90 {}
+C {devices/vsource.sym} -1160 -150 0 0 {name=VRSTU value="pwl(0n 0 21.5n 0 21.7n 1 24.5n 1 24.7n 0 46.5n 0 46.7n 1 49.5n 1 49.7n 0 71.5n 0 71.7n 1 74.5n 1 74.7n 0 96.5n 0 96.7n 1 99.5n 1 99.7n 0 121.5n 0 121.7n 1 124.5n 1 124.7n 0 146.5n 0 146.7n 1 149.5n 1 149.7n 0 350.3n 0 350.5n 1 353.3n 1 353.5n 0 375.3n 0 375.5n 1 378.3n 1 378.5n 0 400.3n 0 400.5n 1 403.3n 1 403.5n 0 604.1n 0 604.3n 1 607.1n 1 607.3n 0 629.1n 0 629.3n 1 632.1n 1 632.3n 0)"}
+C {devices/lab_pin.sym} -1160 -210 3 1 {name=l10 sig_type=std_logic lab=rst_unit}
+C {devices/gnd.sym} -1160 -90 0 0 {name=g8 lab=GND}
+N -1040 -180 -1040 -210 {}
+N -1040 -120 -1040 -90 {}
+C {devices/vsource.sym} -1040 -150 0 0 {name=VDU value="pwl(0n 1 48n 1 48.2n 0 73n 0 73.2n 1 98n 1 98.2n 0 123n 0 123.2n 1 148n 1 148.2n 0 351.8n 0 352n 1 376.8n 1 377n 0 401.8n 0 402n 1 605.6n 1 605.8n 0 630.6n 0 630.8n 1)"}
+C {devices/lab_pin.sym} -1040 -210 3 1 {name=l11 sig_type=std_logic lab=d_unit}
+C {devices/gnd.sym} -1040 -90 0 0 {name=g9 lab=GND}
+N -920 -180 -920 -210 {}
+N -920 -120 -920 -90 {}
+C {devices/bsource.sym} -920 -150 0 0 {name=BP1 VAR=V FUNC="'vdd*v(p1_unit)'"}
+C {devices/lab_pin.sym} -920 -210 3 1 {name=l12 sig_type=std_logic lab=p1}
+C {devices/gnd.sym} -920 -90 0 0 {name=g10 lab=GND}
+N -800 -180 -800 -210 {}
+N -800 -120 -800 -90 {}
+C {devices/bsource.sym} -800 -150 0 0 {name=BP2 VAR=V FUNC="'vdd*v(p2_unit)'"}
+C {devices/lab_pin.sym} -800 -210 3 1 {name=l13 sig_type=std_logic lab=p2}
+C {devices/gnd.sym} -800 -90 0 0 {name=g11 lab=GND}
+N -680 -180 -680 -210 {}
+N -680 -120 -680 -90 {}
+C {devices/bsource.sym} -680 -150 0 0 {name=BRST VAR=V FUNC="'vdd*v(rst_unit)'"}
+C {devices/lab_pin.sym} -680 -210 3 1 {name=l14 sig_type=std_logic lab=rst}
+C {devices/gnd.sym} -680 -90 0 0 {name=g12 lab=GND}
+N -560 -180 -560 -210 {}
+N -560 -120 -560 -90 {}
+C {devices/bsource.sym} -560 -150 0 0 {name=BD VAR=V FUNC="'vdd*v(d_unit)'"}
+C {devices/lab_pin.sym} -560 -210 3 1 {name=l15 sig_type=std_logic lab=d}
+C {devices/gnd.sym} -560 -90 0 0 {name=g13 lab=GND}
+N -1400 70 -1400 40 {}
+N -1400 130 -1400 160 {}
+C {devices/vsource.sym} -1400 100 0 0 {name=VINP value="pwl(0n 0.9 22.9n 0.9 23.1n 1.3 47.9n 1.3 48.1n 0.5 72.9n 0.5 73.1n 1.3 97.9n 1.3 98.1n 0.5 122.9n 0.5 123.1n 1.3 147.9n 1.3 148.1n 0.5 351.7n 0.5 351.9n 1.3 376.7n 1.3 376.9n 0.5 401.7n 0.5 401.9n 1.3 605.5n 1.3 605.7n 0.5)"}
+C {devices/lab_pin.sym} -1400 40 3 1 {name=l16 sig_type=std_logic lab=inp}
+C {devices/gnd.sym} -1400 160 0 0 {name=g14 lab=GND}
+N -1280 70 -1280 40 {}
+N -1280 130 -1280 160 {}
+C {devices/vsource.sym} -1280 100 0 0 {name=VINN value="pwl(0n 0.9 22.9n 0.9 23.1n 0.5 47.9n 0.5 48.1n 1.3 72.9n 1.3 73.1n 0.5 97.9n 0.5 98.1n 1.3 122.9n 1.3 123.1n 0.5 147.9n 0.5 148.1n 1.3 351.7n 1.3 351.9n 0.5 376.7n 0.5 376.9n 1.3 401.7n 1.3 401.9n 0.5 605.5n 0.5 605.7n 1.3)"}
+C {devices/lab_pin.sym} -1280 40 3 1 {name=l17 sig_type=std_logic lab=inn}
+C {devices/gnd.sym} -1280 160 0 0 {name=g15 lab=GND}
+N -680 -430 -680 -460 {}
+N -680 -370 -680 -340 {}
+C {devices/vsource.sym} -680 -400 0 0 {name=VBSUP value=\{vdd\}}
+C {devices/lab_pin.sym} -680 -460 3 1 {name=l90 sig_type=std_logic lab=vbsup}
+C {devices/gnd.sym} -680 -340 0 0 {name=g90 lab=GND}
+N -560 -430 -560 -460 {}
+N -560 -370 -560 -340 {}
+C {devices/vsource.sym} -560 -400 0 0 {name=VIBIAS value=0}
+C {devices/lab_pin.sym} -560 -460 3 1 {name=l91 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -560 -340 3 0 {name=l92 sig_type=std_logic lab=ib_src}
+C {blocks/integrator/integrator.sym} 200 -200 0 0 {name=XDUT format="* --- device under test
+@name @pinlist @symname"}
+N 60 -300 20 -300 {}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=l18 sig_type=std_logic lab=inp}
+N 60 -260 20 -260 {}
+C {devices/lab_pin.sym} 20 -260 0 0 {name=l19 sig_type=std_logic lab=inn}
+N 60 -220 20 -220 {}
+C {devices/lab_pin.sym} 20 -220 0 0 {name=l20 sig_type=std_logic lab=vcm}
+N 60 -180 20 -180 {}
+C {devices/lab_pin.sym} 20 -180 0 0 {name=l21 sig_type=std_logic lab=vrefp}
+N 60 -140 20 -140 {}
+C {devices/lab_pin.sym} 20 -140 0 0 {name=l22 sig_type=std_logic lab=vrefn}
+N 60 -100 20 -100 {}
+C {devices/lab_pin.sym} 20 -100 0 0 {name=l23 sig_type=std_logic lab=ibias}
+N 340 -220 380 -220 {}
+C {devices/lab_pin.sym} 380 -220 0 1 {name=l24 sig_type=std_logic lab=outp}
+N 340 -180 380 -180 {}
+C {devices/lab_pin.sym} 380 -180 0 1 {name=l25 sig_type=std_logic lab=outn}
+N 160 -360 160 -400 {}
+C {devices/lab_pin.sym} 160 -400 3 1 {name=l26 sig_type=std_logic lab=avdd}
+N 240 -360 240 -400 {}
+C {devices/lab_pin.sym} 240 -400 3 1 {name=l27 sig_type=std_logic lab=dvdd}
+N 100 -40 100 0 {}
+C {devices/lab_pin.sym} 100 0 3 0 {name=l28 sig_type=std_logic lab=p1}
+N 140 -40 140 0 {}
+C {devices/lab_pin.sym} 140 0 3 0 {name=l29 sig_type=std_logic lab=p2}
+N 180 -40 180 0 {}
+C {devices/lab_pin.sym} 180 0 3 0 {name=l30 sig_type=std_logic lab=rst}
+N 220 -40 220 0 {}
+C {devices/lab_pin.sym} 220 0 3 0 {name=l31 sig_type=std_logic lab=d}
+N 260 -40 260 0 {}
+C {devices/gnd.sym} 260 0 0 0 {name=g16 lab=GND}
+N 300 -40 300 0 {}
+C {devices/gnd.sym} 300 0 0 0 {name=g17 lab=GND}
+N 500 -230 500 -260 {}
+N 500 -170 500 -140 {}
+C {devices/capa.sym} 500 -200 0 0 {name=CL1 value=\{cload\} m=1}
+C {devices/lab_pin.sym} 500 -260 3 1 {name=l32 sig_type=std_logic lab=outp}
+C {devices/gnd.sym} 500 -140 0 0 {name=g18 lab=GND}
+N 620 -230 620 -260 {}
+N 620 -170 620 -140 {}
+C {devices/capa.sym} 620 -200 0 0 {name=CL2 value=\{cload\} m=1}
+C {devices/lab_pin.sym} 620 -260 3 1 {name=l33 sig_type=std_logic lab=outn}
+C {devices/gnd.sym} 620 -140 0 0 {name=g19 lab=GND}
+C {devices/code_shown.sym} 200 -1040 0 0 {name=CONTROL only_toplevel=true
+value="* --- measures: waveforms for the post script, one row a time point
+.control
+tran 0.05n 627n 0 0.05n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata settle.txt v(p1) v(p2) v(rst) v(dvdd) v(outp) v(outn) i(vavdd) i(vdvdd) i(vibias) v(xdut.p1e) v(xdut.p1eb) v(xdut.p1d) v(xdut.p1db) v(xdut.p2e) v(xdut.p2eb) v(xdut.p2d) v(xdut.p2db) v(xdut.rs) v(xdut.rsb) v(xdut.dh) v(xdut.dhb) v(xdut.dl) v(xdut.dlb)
+.endc"}
