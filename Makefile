@@ -23,7 +23,7 @@ DAELITH := $(shell find daelith -name '*.py' -not -path 'daelith/check/*' \
                   -not -path 'daelith/measure/*')
 
 .PHONY: all layouts netlists signoff schematic test unit sim extracted checks check-layout \
-	pending lock clean gmid sizing model integrator-schematics smoke switch-ron
+	crosscheck pending lock clean gmid sizing model integrator-schematics smoke switch-ron
 
 all: signoff pending
 
@@ -86,6 +86,10 @@ schematic: netlists
 	    --out $(BUILD)/signoff/integrator-schematic/$$bench -j $(JOBS); \
 	done
 
+# the schematic runs' tt figures read a second way from their waveforms, against hand estimates
+crosscheck: schematic
+	$(PY) -m pytest -q tests/crosscheck -p no:cacheprovider
+
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q
 
@@ -106,7 +110,7 @@ checks: layouts
 check-layout: layouts
 	$(PY) -m daelith.check.layout signoff/primitives.toml --intent tests/cases/intent
 
-test: unit sim extracted checks check-layout signoff schematic pending
+test: unit sim extracted checks check-layout signoff schematic crosscheck pending
 
 # gm/ID tables from ngspice sweeps (one thread a run, two runs at a time); committed, so not in
 # `make test`

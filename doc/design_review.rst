@@ -60,8 +60,8 @@ when that file, test or target is missing.
      - high
      - Every sim gets its own --out folder (B-schematic/BENCH, B-mc300). The datasheet reads
        extracted figures only from the run's folder and fails on a row that lacks a column.
-     - `make schematic` (build/signoff/integrator-schematic/loop). mc300 and the datasheet are
-       not built yet.
+     - `make schematic` runs every bench into its own folder
+       (build/signoff/integrator-schematic/BENCH); mc300 and the datasheet are not built yet.
      - partly
    * - R5
      - Only the two-capacitor DAC had mismatch, so the reset DAC was compared with itself. At
@@ -103,8 +103,11 @@ when that file, test or target is missing.
      - Every fault has a build step, and every probed internal net is labelled on metal in the
        top cell and listed in the intent file.
      - The primitives' five faults (tests/faults/dummy_left_out.patch and the others) with
-       build = "make layouts", caught in `make signoff`. The integrator's faults and labelled
-       probe nets come with its layout.
+       build = "make layouts", caught in `make signoff`; the integrator's schematic faults
+       (tests/faults/ota_tail_half.patch, tests/faults/reset_switch_quarter.patch) with their
+       build steps, caught in `make signoff`. Every probed net is a labelled net of the
+       integrator's top cell (tests/unit/test_integrator_schematic.py); the layout's labels come
+       with it.
      - partly
    * - R9
      - At 50 s a simulated microsecond, the tone, cmfb, residue and settle rows with 30 samples
@@ -133,9 +136,10 @@ when that file, test or target is missing.
      - medium
      - The sizing budgets slewing, linear settling from that starting error and 1.5 ns of
        buffer delay and switch RC within 20 ns at ss 125 C with cap high (17.7 ns, 0.86 mA).
-     - tests/unit/test_ota.py::test_settling_is_met_at_every_corner_and_the_ota_is_near_0p8_ma.
-       The settle bench, which measures it, is not built yet.
-     - partly
+     - tests/unit/test_ota.py::test_settling_is_met_at_every_corner_and_the_ota_is_near_0p8_ma;
+       the settle bench in `make signoff` holds settling_error on the schematic (0.0745% at ss_hot);
+       tests/crosscheck/test_integrator_schematic_runs.py::test_settling_error_lies_between_the_hand_estimates
+     - answered
    * - R12
      - An NMOS reset switch of about 45 um (200 ohm at ss 125 C) puts about 25 fC on each plate.
        With plate parasitics of 60 and 75 fF it leaves about 3 mV, 0.37% of FS, against the
@@ -143,16 +147,21 @@ when that file, test or target is missing.
      - medium
      - Transmission-gate reset switches driven by RST and its complement from matched buffers,
        and the two plates' extracted parasitics equal within 3%.
-     - The residue bench and the integrator's layout, not built yet.
-     - open
+     - The residue bench in `make signoff` holds reset_residue on the schematic (0.035% at tt, 0.068% worst
+       of 30 samples), and the fault tests/faults/reset_switch_quarter.patch fails it;
+       tests/crosscheck/test_integrator_schematic_runs.py::test_reset_time_constant_against_the_switches.
+       The plates' extracted parasitics within 3% come with the layout.
+     - partly
    * - R13
      - Phase 1 delayed falls at 21.3 ns and RST rose at 21.5 ns, a guard of 0.2 ns. With
        0.2 ns edges and a heavier RST chain one corner overlaps them and shorts VREF to VCM.
      - high
      - RST at 21.6 to 24.6 ns (and 46.6 to 49.6 ns), the RST chain matched in stages and load
        to the delayed chains, and guard_ns printed by the settle bench at every corner.
-     - The clock buffers and the settle bench, not built yet.
-     - open
+     - The clock generator's matched chains in blocks/integrator/draw.py; the settle bench's
+       guard_ns in `make signoff` (clock_guard on the schematic, 0.390 ns at ff_cold);
+       tests/crosscheck/test_integrator_schematic_runs.py::test_guard_at_one_gate_from_the_pins_and_the_gate_delays
+     - answered
    * - R14
      - With ``set lvs_netlist 1`` xschem writes the kit symbols' lvs_format without ad, as, pd
        and ps, and signoff simulates that netlist as the schematic. Every schematic figure then
@@ -174,16 +183,20 @@ when that file, test or target is missing.
      - medium
      - Switches in the integrating path stay at or below about 300 ohm at ss 125 C, and the
        clock buffers' delay is budgeted inside the 20 ns.
-     - The integrator's schematic and the settle bench, not built yet.
-     - open
+     - The integrating switches read 270 ohm at VCM at ss 125 C (docs/integrator.md, `make
+       switch-ron`); the settle bench in `make signoff` meets settling_error at 20 ns after the
+       pin edge with the clock's delay inside it.
+     - answered
    * - R16
      - The loop bench's tanh B-source CMFB (gain 1000, no bandwidth limit), reused in a
        transient bench, rings at about 20 GHz with VCMFB swinging rail to rail.
      - high
      - Transient benches use the cell's own switched-capacitor CMFB. The ideal source stays in
        the ac loop bench only.
-     - The integrator's SC CMFB and its transient benches, not built yet.
-     - open
+     - The settle and residue benches use the cell's own SC CMFB
+       (tests/unit/test_integrator_schematic.py::test_no_ideal_element_in_any_cell); the ideal
+       source stays in benches/integrator/loop.sch. The cmfb bench is not built yet.
+     - partly
    * - R17
      - A cut through every layer of the outermost tap ring of pnp_array_1to8_dummies passes the
        layout check, because each kit PNP unit has its own closed collector ring and the guard
@@ -205,8 +218,9 @@ when that file, test or target is missing.
      - high
      - Early phases fall 0.2 ns before the delayed ones. With RST at 21.6 to 24.6 ns both
        guards sit near 0.4 ns.
-     - The clock buffers and the settle bench (guard_ns), not built yet.
-     - open
+     - blocks/integrator/draw.py (early phases 0.15 to 0.21 ns ahead); clock_guard on the
+       schematic in `make signoff` (0.397, 0.425, 0.390 ns at tt, ss_hot, ff_cold)
+     - answered
    * - R19
      - The plate that held VREFP enters the reset at 1.3 V, where an nfet has about 0.5 V of
        drive. A 42 um nfet with half-size dummies leaves 0.215% of FS at ss 125 C, and a 42/42
@@ -216,8 +230,11 @@ when that file, test or target is missing.
      - Reset switches sized for ln(500) time constants from a 1.3 V plate at ss 125 C (a
        transmission gate of nfet 42 um and pfet 84 um leaves 0.008 to 0.017%), the residue read
        after the switches open and before the next phase.
-     - The integrator's schematic and the residue bench, not built yet.
-     - open
+     - The reset transmission gates of 42/84 um (8.5 time constants in 3 ns at ss 125 C,
+       docs/integrator.md); the residue bench in `make signoff`, read 0.2 ns after RS falls and
+       failing when the next phase has begun
+       (tests/unit/test_measure_residue.py); the quarter-width fault is caught (6.0 to 7.3%).
+     - answered
    * - R20
      - Printing the lesser of an AVDD and a DVDD tone as tone.rejection_db changes the locked
        row's definition (AVDD only) and doubles CI's largest item, about 200 us of extracted
@@ -252,5 +269,7 @@ when that file, test or target is missing.
      - Early phases fall early and rise together with the delayed ones, and a project row holds
        guard_ns, the least over all switch gates and both edges, at 0.3 ns or more (pending row
        integrator:spec:clock_guard).
-     - The clock buffers and the settle bench, not built yet.
-     - open
+     - blocks/integrator/draw.py; the row clock_guard in signoff/integrator.toml, met on the
+       schematic in `make signoff`; tests/unit/test_measure_settle.py holds guard_ns to the least
+       over every gate pair and both edges.
+     - answered

@@ -32,16 +32,18 @@ extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signe
 | ResArray (3 test layouts) | from parameters | Python to Magic | pass | pass | R_B/R_A from the extracted netlist (no bench) |
 | ShieldedRoute (3 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
 | ota (integrator's OTA) | xschem, sizes from daelith.sizing.ota | not built | | | loop bench on the schematic: 63.8 dB at ss 125 C (row >= 55 dB), 78.6 deg |
-| integrator | xschem, drawn by blocks/integrator/draw.py | not built | | | smoke transient on the schematic (docs/integrator.md): 0.1% of the step 18.3 ns after the pin edge at ss 125 C, RST guards 0.39 ns or more |
+| integrator | xschem, drawn by blocks/integrator/draw.py | not built | | | settle and residue benches on the schematic (docs/integrator.md): settling 0.0745% at ss 125 C (row <= 0.1%), 1.155 mA, residue 0.068% worst of 30 samples, clock guard 0.390 ns; two faults caught |
 | bandgap | not built | | | | |
 | modulator model (numpy) | daelith/model | | | | docs/model.md: the reset DAC folds no noise; the 2-level hand figures met with the quantizer's gain K; 5 listed misses (the gain-1 figures) |
 
 From `signoff run signoff/primitives.toml` of 2026-12-20 (signoff 1.6c): SIGNOFF PASS, 22 cells,
-and its five layout faults caught. `signoff run signoff/integrator.toml`: SIGNOFF OPEN, the OTA's
-schematic meeting ota_dc_gain at all three corners, every other item on signoff/pending. The project's layout check (`make check-layout`,
-daelith/check/layout.py) passes all 140 items on the 22 test layouts.
+and its five layout faults caught. `signoff run signoff/integrator.toml`: SIGNOFF OPEN, the
+schematics meeting ota_dc_gain, settling_error, supply_current, reset_residue (and its 30
+samples) and clock_guard at all three corners, both of its faults caught, every open item on
+signoff/pending. The project's layout check (`make check-layout`, daelith/check/layout.py)
+passes all 140 items on the 22 test layouts.
 What is not built or not met is in signoff/pending, which CI prints. Details: docs/primitives.md,
-docs/ota.md and docs/ota_sizing.md;
+docs/ota.md, docs/ota_sizing.md, docs/integrator.md and docs/measures.md;
 the design review, each finding with its failing case, severity, fix and the test that covers
 it: doc/design_review.rst.
 
@@ -61,6 +63,7 @@ loop bench's schematic run; run of 2026-12-20 at commit abe2bc3, signoff 1.6c).
     tests/extracted/       pytest on `signoff extract` netlists of the built layouts
     tests/checks/          pytest of the layout check on its cases
     tests/faults/          deliberate test bugs, planted by signoff in a copy
+    tests/crosscheck/      the integrator's schematic runs read a second way (make crosscheck)
     benches/primitives/    the primitives' matching benches (ngspice decks)
     signoff/               primitives.toml, the locked limits, pending
     doc/                   design_review.rst (the design review table)
@@ -68,7 +71,8 @@ loop bench's schematic run; run of 2026-12-20 at commit abe2bc3, signoff 1.6c).
 
     blocks/integrator/     ota.sch and ota.sym (xschem); integrator.sch and its subcells, written
                            by draw.py
-    benches/integrator/    loop.sch (xschem), netlisted to the deck signoff runs; smoke.py,
+    benches/integrator/    loop.sch, settle.sch, residue.sch (xschem), netlisted to the decks
+                           signoff runs; smoke.py,
                            switch_ron.py and vb_replica.py, the integrator's own checks
     daelith/sizing/        gmid.py (gm/ID tables from ngspice, data/gmid), ota.py (the sizing)
     daelith/measure/       post scripts of the settle and residue benches (docs/measures.md)
