@@ -148,3 +148,17 @@ def test_reset_time_constant_against_the_switches(residue):
     hand = 2 * R_RESET * CDAC_F
     print(f"read {min(taus) * 1e9:.3f} to {max(taus) * 1e9:.3f} ns; hand {hand * 1e9:.3f} ns")
     assert all(0.7 * hand < tau < 1.3 * hand for tau in taus)
+
+
+def test_simulation_speed_of_the_settle_run_at_tt(settle):
+    """Simulated time a wall second, from the run's deck to its last waveform row (the files'
+    times: ngspice's start-up and the model load are inside it). Printed for the README's cost
+    line; the bound only catches a run that did not happen."""
+    wave, _ = settle
+    folder = RUNS / "settle" / "spec" / "settle" / "tt"
+    wall_s = (folder / "settle.txt").stat().st_mtime - (folder / "run.sp").stat().st_mtime
+    simulated_ns = float(wave["time"][-1]) * 1e9
+    print(f"settle at tt: {simulated_ns:.0f} ns in {wall_s:.1f} s, "
+          f"{simulated_ns / wall_s:.1f} ns a wall second, {wall_s / simulated_ns * 1e3:.0f} s a "
+          f"simulated us")
+    assert wall_s > 0
