@@ -5,6 +5,7 @@
 #   make gmid   gm/ID tables (data/gmid, committed); make sizing  the OTA (docs/ota_sizing.md)
 #   make sim    the ngspice tests (tests/sim), also part of make test
 #   make model  the modulator study: docs/model.md and its plots
+#   make mc300  300 mismatch samples of the integrator's residue, cmfb and tone benches
 #   make smoke  the integrator's smoke transient; make switch-ron  its switches and VB replica
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -23,7 +24,7 @@ DAELITH := $(shell find daelith -name '*.py' -not -path 'daelith/check/*' \
                   -not -path 'daelith/measure/*')
 
 .PHONY: all layouts netlists signoff schematic test unit sim extracted checks check-layout \
-	crosscheck pending lock clean gmid sizing model integrator-schematics smoke switch-ron
+	crosscheck mc300 pending lock clean gmid sizing model integrator-schematics smoke switch-ron
 
 all: signoff pending
 
@@ -140,6 +141,21 @@ smoke: $(VENV)/stamp
 switch-ron: $(VENV)/stamp
 	$(PY) benches/integrator/switch_ron.py --out $(BUILD)/switch_ron
 	$(PY) benches/integrator/vb_replica.py --out $(BUILD)/vb_replica
+
+# 300 mismatch samples at tt of each mismatch row's bench, each into its own folder (design review
+# R4), then docs/integrator_mc.md; hours of simulation, so not part of make test
+MC300_BENCHES ?= residue=reset_residue_mc cmfb=cm_error_mc tone=supply_rejection_mc
+MC300_RUNS := $(BUILD)/signoff/integrator-mc300
+MC300_ABOUT := of $(shell date -u +%Y-%m-%d) at commit $(shell git rev-parse --short HEAD), \
+  $(shell signoff --version 2>&1 | head -1)
+mc300: netlists
+	for pair in $(MC300_BENCHES); do \
+	  signoff sim signoff/integrator.toml $${pair%%=*} --samples 300 --corner tt \
+	    --out $(MC300_RUNS)/$${pair%%=*} -j $(JOBS); \
+	done
+	$(PY) -m daelith.views.mc_report --runs $(MC300_RUNS) --samples 300 --out docs/integrator_mc.md \
+	  --about "$(MC300_ABOUT)" \
+	  $(addprefix --bench ,$(MC300_BENCHES))
 
 pending:
 	@echo "--- signoff/pending: figures not met and items not built"
