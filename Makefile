@@ -6,6 +6,7 @@
 #   make sim    the ngspice tests (tests/sim), also part of make test
 #   make model  the modulator study: docs/model.md and its plots
 #   make smoke  the integrator's smoke transient; make switch-ron  its switches and VB replica
+#   make tone-fft  the fit of make schematic's tone run at tt against an FFT (also in make test)
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -23,7 +24,7 @@ DAELITH := $(shell find daelith -name '*.py' -not -path 'daelith/check/*' \
                   -not -path 'daelith/measure/*')
 
 .PHONY: all layouts netlists signoff schematic test unit sim extracted checks check-layout \
-	pending lock clean gmid sizing model integrator-schematics smoke switch-ron
+	pending lock clean gmid sizing model integrator-schematics smoke switch-ron tone-fft
 
 all: signoff pending
 
@@ -46,9 +47,12 @@ layouts: $(BUILD)/primitives.stamp
 XSCHEM := xschem -n -s -q --no_x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL := append XSCHEM_LIBRARY_PATH :$(CURDIR); set undo_type memory
 INTEGRATOR_CELLS := ota integrator clkgen clkbuf cmfb tgate tgate_cm inv nand2 nor2
-INTEGRATOR_BENCHES := loop settle residue
+# every bench that make schematic runs; tone_dvdd has no drawing of its own (below)
+INTEGRATOR_BENCHES := loop settle residue tone tone_dvdd
+DRAWN_BENCHES := $(filter-out tone_dvdd,$(INTEGRATOR_BENCHES))
 CELL_NETLISTS := $(INTEGRATOR_CELLS:%=$(BUILD)/netlist/%.spice)
-BENCH_DECKS := $(INTEGRATOR_BENCHES:%=$(BUILD)/benches/integrator/%.spice)
+BENCH_DECKS := $(DRAWN_BENCHES:%=$(BUILD)/benches/integrator/%.spice)
+TONE_DVDD_DECK := $(BUILD)/benches/integrator/tone_dvdd.spice
 INTEGRATOR_VIEWS := $(foreach c,$(INTEGRATOR_CELLS),$(addprefix blocks/integrator/$(c),.sch .sym))
 
 # cells with top_is_subckt: a real .subckt CELL (plain -n comments it out: design review R3) in the
@@ -71,7 +75,15 @@ $(BENCH_DECKS): $(BUILD)/benches/integrator/%.spice: benches/integrator/%.sch $(
 	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing" >&2; exit 1; fi
 	@awk '/^\.subckt /{skip = 1} !skip {print} /^\.ends/{skip = 0}' $@ > $@.cells && mv $@.cells $@
 
-netlists: $(CELL_NETLISTS) $(BENCH_DECKS)
+# The DVDD tone's deck is tone.spice with its one switch turned, tone_on_dvdd=1: a bench entry of
+# its own, so that the 30 samples of supply_rejection_mc run the AVDD tone alone (design review
+# R20), and written from the same drawing, so that the two benches can't drift apart
+$(TONE_DVDD_DECK): $(BUILD)/benches/integrator/tone.spice
+	@test "$$(grep -cx '\.param tone_on_dvdd=0' $<)" = 1 || \
+	  { echo "$<: no single line .param tone_on_dvdd=0 to turn" >&2; exit 1; }
+	sed 's/^\.param tone_on_dvdd=0$$/.param tone_on_dvdd=1/' $< > $@
+
+netlists: $(CELL_NETLISTS) $(BENCH_DECKS) $(TONE_DVDD_DECK)
 
 # the primitives' sign-off, then the integrator's (its cells have layout = "" until layout.py lands)
 signoff: layouts netlists
@@ -85,6 +97,14 @@ schematic: netlists
 	  signoff sim signoff/integrator.toml $$bench --schematic --samples 0 \
 	    --out $(BUILD)/signoff/integrator-schematic/$$bench -j $(JOBS); \
 	done
+
+# the second computation of supply_rejection at tt: an FFT of the difference's change a reading
+# in make schematic's tt runs of both tones against the post script's fit, within 2 dB; it reads
+# those runs and runs none
+TONE_RUNS := $(BUILD)/signoff/integrator-schematic
+tone-fft: $(VENV)/stamp
+	$(PY) benches/integrator/tone_fft.py $(TONE_RUNS)/tone/spec/tone/tt
+	$(PY) benches/integrator/tone_fft.py --supply dvdd $(TONE_RUNS)/tone_dvdd/spec/tone_dvdd/tt
 
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q
@@ -106,7 +126,7 @@ checks: layouts
 check-layout: layouts
 	$(PY) -m daelith.check.layout signoff/primitives.toml --intent tests/cases/intent
 
-test: unit sim extracted checks check-layout signoff schematic pending
+test: unit sim extracted checks check-layout signoff schematic tone-fft pending
 
 # gm/ID tables from ngspice sweeps (one thread a run, two runs at a time); committed, so not in
 # `make test`

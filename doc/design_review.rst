@@ -26,13 +26,17 @@ when that file, test or target is missing.
    * - R1
      - The DAC code alternates, so the sampled differential output carries 0.2 V (-1)^n. A fit
        of sine, cosine, offset and line to that output reads 1.14 mV at 1 MHz (32.8 dB) on an
-       ideal block, against 158 uV for the 50 dB of supply_rejection.
+       ideal block over three tone periods, and 24.5 mV (6.2 dB) over the one period of the
+       row, against 158 uV for the 50 dB of supply_rejection.
      - high
      - The tone bench runs each sample twice in one deck, with the tone and, after alterparam
        and reset, without it, and fits the difference over one tone period after 0.5 us.
-     - The tone bench and its fit tests (0.2 V (-1)^n plus a 158 uV tone reads 50.0 dB, 2 dB
-       more fails), not built yet.
-     - open
+     - tests/unit/test_measure_tone.py::test_a_158_uv_tone_in_the_difference_reads_50_db,
+       tests/unit/test_measure_tone.py::test_a_tone_2_db_larger_reads_48_db_and_fails_the_row,
+       tests/unit/test_measure_tone.py::test_one_run_alone_reads_the_alternating_dac,
+       tests/unit/test_integrator_benches.py::test_the_tone_deck_runs_twice_with_the_tone_then_without,
+       `make schematic` (the tone bench at three corners)
+     - answered
    * - R2
      - The p-tap rings on AVSS and on DVSS share one p-substrate, so Magic extracts one node and
        LVS of the integrator fails on every run, while a shape-only supply check still passes.
@@ -225,8 +229,11 @@ when that file, test or target is missing.
      - high
      - The locked rows keep the AVDD tone, and a project row holds the DVDD tone at the three
        corners without Monte Carlo.
-     - The tone bench, not built yet.
-     - open
+     - The bench tone_dvdd (tone.sch with tone_on_dvdd=1, its deck written by `make netlists`)
+       and the row supply_rejection_dvdd in signoff/integrator.toml, run by `make schematic`;
+       tests/unit/test_measure_tone.py::test_the_dvdd_tone_prints_its_own_figure,
+       tests/unit/test_integrator_benches.py::test_the_tone_sits_on_avdd_or_on_dvdd_by_one_switch
+     - answered
    * - R21
      - On a 0 to 1.8 V ramp in 1 us, displacement currents through the core's capacitances can
        pull it into the on-state with no start-up branch, so the fault that cuts the branch

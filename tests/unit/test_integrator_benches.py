@@ -1,5 +1,6 @@
-"""The integrator's settle and residue decks: sections in order, the sources the post scripts
-count, and every vector the post scripts read written by the deck."""
+"""The integrator's settle, residue and tone decks: sections in order, the sources the post
+scripts count, and every vector the post scripts read written by the deck; the tone deck's two
+runs and the switch that make turns for the DVDD tone."""
 from __future__ import annotations
 
 import re
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from daelith.measure import gates, residue, settle
+from daelith.measure import gates, residue, settle, tone
 from daelith.xschem import netlist
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -16,10 +17,12 @@ SECTIONS = ["include", "options", "parameters", "initial conditions", "sources",
 WANTED = {
     "settle": [*settle.PINS, *settle.OUTPUTS, *settle.SUPPLIES, *gates.gate_vectors()],
     "residue": [*gates.gate_vectors(), *(v for pair in residue.PLATES.values() for v in pair)],
+    "tone": [*tone.PINS, *tone.OUTPUTS, *tone.SUPPLIES.values()],
 }
+FILES = {"settle": ["settle.txt"], "residue": ["residue.txt"], "tone": list(tone.FILES)}
 
 
-@pytest.fixture(scope="module", params=["settle", "residue"])
+@pytest.fixture(scope="module", params=["settle", "residue", "tone"])
 def bench(request, tmp_path_factory):
     name = request.param
     sch = ROOT / "benches" / "integrator" / f"{name}.sch"
@@ -35,17 +38,19 @@ def test_sections_in_order(bench):
 
 def test_every_vector_the_post_script_reads_is_written(bench):
     name, deck = bench
-    line = re.search(rf"^wrdata {name}\.txt (.*)$", deck, re.M)
-    assert line, f"{name}: no wrdata {name}.txt"
-    written = {v.lower() for v in line.group(1).split()}
-    missing = [v for v in WANTED[name] if v.lower() not in written]
-    assert not missing, f"{name}: the deck does not write {missing}"
+    for file in FILES[name]:
+        line = re.search(rf"^wrdata {re.escape(file)} (.*)$", deck, re.M)
+        assert line, f"{name}: no wrdata {file}"
+        written = {v.lower() for v in line.group(1).split()}
+        missing = [v for v in WANTED[name] if v.lower() not in written]
+        assert not missing, f"{name}: the deck does not write {missing} into {file}"
 
 
 def test_supplies_are_fed_from_vdd_and_metered_at_the_pins(bench):
     _, deck = bench
-    assert re.search(r"^VAVDD avdd GND \{vdd\}", deck, re.M)
-    assert re.search(r"^VDVDD dvdd GND \{vdd\}", deck, re.M)
+    # the tone bench's supplies are sines about vdd (below)
+    assert re.search(r"^VAVDD avdd GND (sin\()?\{vdd\}", deck, re.M)
+    assert re.search(r"^VDVDD dvdd GND (sin\()?\{vdd\}", deck, re.M)
     # the IBIAS current from its own vdd source, through a 0 V meter whose + side is the pin
     assert re.search(r"^VBSUP vbsup GND \{vdd\}", deck, re.M)
     assert re.search(r"^IBIAS vbsup ib_src \{ibias\}", deck, re.M)
@@ -56,3 +61,40 @@ def test_clock_levels_follow_vdd(bench):
     _, deck = bench
     for pin in ("p1", "p2", "rst", "d"):
         assert re.search(rf"^B{pin.upper()} {pin} GND V = 'vdd\*v\({pin}_unit\)'", deck, re.M), pin
+
+
+@pytest.fixture(scope="module")
+def tone_deck(tmp_path_factory):
+    sch = ROOT / "benches" / "integrator" / "tone.sch"
+    return netlist(sch, tmp_path_factory.mktemp("tone"), cell=False).read_text()
+
+
+def test_the_tone_sits_on_avdd_or_on_dvdd_by_one_switch(tone_deck):
+    assert re.search(r"^VAVDD avdd GND sin\(\{vdd\} \{tone\*\(1-tone_on_dvdd\)\} \{ftone\}\)$",
+                     tone_deck, re.M)
+    assert re.search(r"^VDVDD dvdd GND sin\(\{vdd\} \{tone\*tone_on_dvdd\} \{ftone\}\)$",
+                     tone_deck, re.M)
+    assert re.search(r"^\.param .*\btone=50m ftone=1meg\b", tone_deck, re.M)
+    # make writes tone_dvdd.spice by turning this one line
+    assert len(re.findall(r"^\.param tone_on_dvdd=0$", tone_deck, re.M)) == 1
+
+
+def test_the_tone_deck_runs_twice_with_the_tone_then_without(tone_deck):
+    control = tone_deck[tone_deck.index(".control"):tone_deck.index(".endc")]
+    steps = [line.split()[0] if not line.startswith("alterparam") else line
+             for line in control.splitlines()[1:] if line.strip()]
+    print(steps)
+    assert [step for step in steps if step in ("tran", "wrdata", "reset")
+            or step.startswith("alterparam")] == [
+        "tran", "wrdata", "alterparam tone=0", "reset", "tran", "wrdata"]
+    assert re.findall(r"^wrdata (\S+)", control, re.M) == list(tone.FILES)
+    # both runs alike, 1.5 us: one tone period after 0.5 us
+    runs = re.findall(r"^tran (.*)$", control, re.M)
+    assert runs == ["0.1n 1.5u 0 0.2n"] * 2
+
+
+def test_the_tone_benchs_inputs_sit_at_vcm_and_d_alternates_each_phase(tone_deck):
+    assert re.search(r"^VINP inp GND \{vcm\}$", tone_deck, re.M)
+    assert re.search(r"^VINN inn GND \{vcm\}$", tone_deck, re.M)
+    # D: high 23.1 to 48.1 ns of every 50 ns, so it changes in the middle of every gap
+    assert re.search(r"^VDU d_unit GND pulse\(0 1 23n 0.2n 0.2n 24.8n 50n\)$", tone_deck, re.M)

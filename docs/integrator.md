@@ -270,6 +270,152 @@ At ss 125 C the error at 20 ns is 0.059%, against the 0.1% of settling_error.
 At 4.3 ns a wall second the schematic takes about 230 s a simulated microsecond on one thread,
 against the 25 s that design review R9 allows the extracted integrator.
 
+## Supply tone
+
+The rows supply_rejection (tt, ss_hot, ff_cold) and supply_rejection_mc (30 fixed-seed samples at
+tt) hold the block to at least 50 dB against a 50 mV, 1 MHz sine on AVDD. The project's row
+supply_rejection_dvdd holds it to the same against the sine on DVDD, at the three corners and
+without Monte Carlo (design review R20).
+
+### The bench
+
+benches/integrator/tone.sch clocks the integrator at 20 MHz with the pins' timing of the table of
+pins (pulse sources scaled by vdd), both inputs at VCM and D alternating each phase (it changes in
+the middle of every gap, at 23.1 and 48.1 ns), with the 0.5 pF loads and the `.ic` of the other
+benches. VAVDD is `sin({vdd} {tone*(1-tone_on_dvdd)} {ftone})` and VDVDD the same with
+`tone*tone_on_dvdd`, tone = 50 mV, ftone = 1 MHz. The control section runs 1.5 us with the tone,
+writes tone.txt, then `alterparam tone=0`, `reset` and the same 1.5 us again into tone_off.txt.
+signoff keeps a run's mismatch sample across alterparam and reset: a sample's deck with the
+second run's tone left at 50 mV wrote two files that agree in every digit (sample 1, 200 ns).
+
+Each run's own differential output carries 0.2 V (-1)^n from the alternating DAC (it steps
+between about 0 and +0.39 V), and a fit of sine, cosine, offset and line does not take that out,
+because the line is not orthogonal to (-1)^n: on an ideal block it reads 24.5 mV (6.2 dB) over
+the row's one tone period of 40 readings, and 1.14 mV (32.8 dB) over three periods (design review
+R1; tests/unit/test_measure_tone.py::test_one_run_alone_reads_the_alternating_dac). The
+difference of the two runs cancels it and everything else the tone does not cause, mismatch
+included. The post logs print the one-run figure too: 24.49 mV at every corner.
+
+The DVDD tone is the bench tone_dvdd: `make netlists` writes build/benches/integrator/
+tone_dvdd.spice from tone.spice by turning its one line `.param tone_on_dvdd=0` to 1, and fails
+when that line is not there exactly once. A bench entry of its own rather than a third run in the
+tone deck, so that supply_rejection_mc's 30 samples run the AVDD tone alone, and the same drawing,
+so that the two benches can't drift apart.
+
+### The fit
+
+`python3 -m daelith.measure.tone` (daelith/measure/tone.py, standard library only; `--supply dvdd`
+prints rejection_dvdd_db) reads both files from the run folder. It reads the differential output
+20 ns after each rising 50% point of P1 or P2 at the pin, keeps the readings from 0.5 us to 1.5 us
+(40, from 520 to 1495 ns), and fits sin(2 pi f t), cos(2 pi f t), an offset and a line to the
+difference of the two runs by least squares (normal equations, Gaussian elimination with pivoting).
+rejection_db = 20 log10(50 mV / sqrt(sine^2 + cosine^2)). It fails, and prints no figure, on a
+missing file, a line that is not numbers, a nan or inf, a run that ends before 1.5 us, fewer than
+8 readings in the period, two runs clocked differently, two runs equal at every reading, and
+supplies that are not as the bench sets them: the tone's supply must carry 50 mV at 1 MHz within
+0.5 mV in the tone run, and every other supply and run less than 0.5 mV (a second run that still
+carries the tone would read an infinite rejection). tests/unit/test_measure_tone.py: 0.2 V (-1)^n
+plus 158 uV reads 50.0 dB (50.006), 2 dB more reads 48.0 dB and fails the row, the tone's phase
+and an added offset and line change nothing, and each failure above.
+
+### Tolerances and cost
+
+The deck runs with `reltol=1e-3 method=gear` and a longest step of 0.2 ns, against 1e-4 in the
+settle and residue benches. At tt, against reltol 1e-4 and 0.05 ns (runs of 2026-12-20, the same
+deck by hand; "marker" is a pulse source with corners at every reading, dropped since it changed
+nothing beyond the spread):
+
+| reltol | longest step | marker | time points of both runs | amplitude (uV) | rejection (dB) |
+|---|---|---|---|---|---|
+| 1e-4 | 0.05 ns | | 86789 | 30.3 | 64.35 |
+| 1e-4 | 0.05 ns | yes | 86802 | 31.5 | 64.01 |
+| 1e-4 | 0.1 ns | | 60567 | 30.6 | 64.26 |
+| 1e-4 | 0.2 ns | yes | 48308 | 28.5 | 64.90 |
+| 1e-4 | 0.5 ns | | 41449 | 50.7 | 59.88 |
+| **1e-3** | **0.2 ns** | | **28172** | **32.6** | **63.71** |
+| 1e-3 | 0.2 ns | yes | 28181 | 27.7 | 65.14 |
+| 1e-3 | 0.25 ns | yes | 25829 | 23.0 | 66.76 |
+| 1e-3 | 0.5 ns | | 21082 | 41.7 | 61.58 |
+| 1e-3 | 1 ns | | 18869 | 75.4 | 56.44 |
+
+Steps of 0.5 ns and more move the figure by 2.4 to 7.6 dB; reltol matters less. With 0.2 ns the
+figure sits within 4 uV of the tight runs: 1.2 dB at 64 dB, 0.2 dB at the row's 158 uV.
+The chosen deck takes a third of the tight one's time points. It costs 44 to 46 s of ngspice a
+simulated microsecond, one thread a run: the tt deck alone took 130.6 s of CPU (132 s wall) for
+its two runs, and the Monte Carlo below 137 s a sample. That is 2.3 minutes a sample, or about
+96 core-minutes in `make test` (36 runs in `make signoff`, 6 more in `make schematic`): 12 minutes
+of 8 free cores. Wall times below are on this 8-core machine while other sessions' simulations
+kept its load at 5 to 10, 65 to 163 s for one 1.5 us run. The smoke run's 230 s a microsecond was
+at reltol 1e-4 and 10 ps.
+
+### Figures
+
+`signoff sim signoff/integrator.toml tone --schematic --samples 0 -j 3` (3 min 23 s for the three
+corners) and the same for tone_dvdd (2 min 22 s), 2026-12-20, the deck as committed with this
+section; --out build/signoff/integrator-schematic/BENCH as `make schematic` uses. Offset and line
+are those of the fitted difference; the residual is its rms after the fit.
+
+| corner | AVDD tone (dB) | amplitude (uV) | offset (uV) | line (uV/us) | residual (uV) | DVDD tone (dB) | amplitude (uV) | residual (uV) |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 C | 63.71 | 32.6 | -9.1 | -50.6 | 12.8 | 73.83 | 10.2 | 724 |
+| ss 125 C, res and cap high | 61.31 | 43.0 | -35.8 | -108.3 | 16.2 | 71.71 | 13.0 | 157 |
+| ff -40 C, res and cap low | 64.63 | 29.3 | +48.8 | +48.9 | 10.0 | 65.29 | 27.2 | 811 |
+
+`signoff sim signoff/integrator.toml tone --schematic --samples 30 --corner tt -j 3`,
+2026-12-20, --out build/signoff/integrator-schematic/tone-mc: the 30 fixed-seed samples (and tt
+without mismatch) in 33 min 32 s, 70 min 43 s of ngspice in all, 137 s a sample. Every sample
+meets supply_rejection_mc: mean 64.89 dB, worst 58.13 dB (sample 9, 62.0 uV), best 73.74 dB
+(sample 19), standard deviation 4.37 dB. Both runs share the sample, so the difference's offset
+stays within 113 uV and its line within 119 uV/us, as without mismatch.
+
+| samples | rejection (dB) |
+|---|---|
+| 1 to 10 | 63.63, 70.07, 65.27, 61.38, 69.24, 62.90, 59.98, 69.59, 58.13, 66.89 |
+| 11 to 20 | 65.33, 64.22, 64.67, 60.71, 64.75, 72.21, 65.08, 68.86, 73.74, 72.14 |
+| 21 to 30 | 60.29, 59.31, 63.81, 58.70, 60.62, 67.28, 66.10, 60.48, 61.27, 69.94 |
+
+### Second computation
+
+benches/integrator/tone_fft.py takes the same two files and fits nothing: it takes the change of
+the difference from each reading to the next over the same 40 readings (the first from the
+reading at 495 ns), and reads the 1 MHz bin of its FFT divided by 2 sin(pi f T), T = 25 ns. A line
+becomes a constant there (bin 0), and a tone that the alternating DAC carries up to 19 to 21 MHz
+stays in its own bins. `make tone-fft` runs it on `make schematic`'s tt runs of both tones (it
+fails beyond 2 dB, see below); `make test` runs it after `make schematic`.
+
+| corner | AVDD: fit (dB) | FFT of the change (dB) | apart | DVDD: fit (dB) | FFT of the change (dB) | apart |
+|---|---|---|---|---|---|---|
+| tt | 63.71 | 63.85 | +0.14 | 73.83 | 73.99 | +0.16 |
+| ss_hot | 61.31 | 61.74 | +0.43 | 71.71 | 72.81 | +1.10 |
+| ff_cold | 64.63 | 64.52 | -0.11 | 65.29 | 66.23 | +0.93 |
+
+On the 30 samples of the Monte Carlo the two agree within 1.2 dB wherever the fit reads 20 uV or
+more (sample 9, the worst: 58.13 and 58.14 dB). Samples 16 and 30 read 12.3 and 15.9 uV by the
+fit and 15.9 and 10.6 uV by the FFT, 2.2 and 3.5 dB apart but only 3.6 and 5.3 uV: both
+computations sit on the deck's numerical spread there. The script therefore fails only where the
+two differ by more than 2 dB and by more than 10 uV (the spread of the tolerance table); near the
+row's 158 uV, 2 dB is 41 uV and governs.
+
+Two other FFTs were tried and are not the check. The FFT of the 40 readings' difference itself
+takes the difference's line into bin 1: 64.36, 62.75 and 61.96 dB for the AVDD tone, 72.05,
+64.07 and 59.04 dB for the DVDD tone (2.7 and 7.6 dB off at worst). The FFT of the whole
+difference waveform (0.1 ns grid, every time point) reads 64.01 dB at tt, 0.3 dB from the fit,
+but 61.04 dB at ff_cold and 58.24 to 71.55 dB for the DVDD tone, up to 9 dB off: between the
+readings the waveform carries the tone's effect on the transitions and their timing, which the
+next stage never samples. An ac analysis with the switches frozen in an integrating phase was not
+made: the tone's effect is charge that each phase moves into Cf and the next keeps, which a frozen
+network does not integrate, and at tt the frozen circuit is symmetric but for the references on
+the two Cdacs, where the switched one reads 32.6 uV.
+
+The DVDD tone's difference carries 0.76 mV (tt, ff_cold) and 0.18 mV (ss_hot) at 19 to 21 MHz,
+mostly (-1)^n times the tone: from one phase to the next the difference alternates by up to
++-1.7 mV while DVDD is below 1.8 V and by about +-0.1 mV while it is above, so it is not linear in
+the tone. It is out of band, but the
+row's fit takes up to 12% of such a component into its 1 MHz figure, depending on its phase
+(tests/unit/test_measure_tone.py::test_the_fft_script_fails_when_the_two_computations_part), that
+is up to about 90 uV here. The FFT of the change does not, and the two agree within 1.1 dB at
+every corner, so the DVDD figures stand, but a DVDD figure near 50 dB should be read with both.
+
 ## Figures
 
 The settle, residue, cmfb and tone benches, written separately, will fill this section with the
