@@ -46,7 +46,7 @@ layouts: $(BUILD)/primitives.stamp
 XSCHEM := xschem -n -s -q --no_x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL := append XSCHEM_LIBRARY_PATH :$(CURDIR); set undo_type memory
 INTEGRATOR_CELLS := ota integrator clkgen clkbuf cmfb tgate tgate_cm inv nand2 nor2
-INTEGRATOR_BENCHES := loop settle residue
+INTEGRATOR_BENCHES := loop settle residue cmfb
 CELL_NETLISTS := $(INTEGRATOR_CELLS:%=$(BUILD)/netlist/%.spice)
 BENCH_DECKS := $(INTEGRATOR_BENCHES:%=$(BUILD)/benches/integrator/%.spice)
 INTEGRATOR_VIEWS := $(foreach c,$(INTEGRATOR_CELLS),$(addprefix blocks/integrator/$(c),.sch .sym))

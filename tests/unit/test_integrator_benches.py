@@ -1,4 +1,4 @@
-"""The integrator's settle and residue decks: sections in order, the sources the post scripts
+"""The integrator's settle, residue and cmfb decks: sections in order, the sources the post scripts
 count, and every vector the post scripts read written by the deck."""
 from __future__ import annotations
 
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from daelith.measure import gates, residue, settle
+from daelith.measure import cmfb, gates, residue, settle
 from daelith.xschem import netlist
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -16,10 +16,11 @@ SECTIONS = ["include", "options", "parameters", "initial conditions", "sources",
 WANTED = {
     "settle": [*settle.PINS, *settle.OUTPUTS, *settle.SUPPLIES, *gates.gate_vectors()],
     "residue": [*gates.gate_vectors(), *(v for pair in residue.PLATES.values() for v in pair)],
+    "cmfb": [*cmfb.PINS, *cmfb.INPUTS, *cmfb.OUTPUTS, cmfb.VCM],
 }
 
 
-@pytest.fixture(scope="module", params=["settle", "residue"])
+@pytest.fixture(scope="module", params=["settle", "residue", "cmfb"])
 def bench(request, tmp_path_factory):
     name = request.param
     sch = ROOT / "benches" / "integrator" / f"{name}.sch"
