@@ -21,7 +21,10 @@ COUNT_FROM = 400e-9
 # because the 0.2 ns edge already starts 0.1 ns before it.
 READ_LEAD = 0.5e-9
 LEAST_CM_STEP = 0.09
-LEAST_SWING = 0.35
+# The bench steps the output by 0.8 V differential each phase. Ask for a span of 0.7 V and no
+# level of either sign, because the open-loop integrator also integrates its own offset, which
+# moves the middle of the swing by tens of mV in a mismatch sample.
+LEAST_SWING = 0.7
 SETTLE_BAND = 1e-3
 
 
@@ -97,10 +100,10 @@ def counted(wave: Waveform, level: float) -> list[Reading]:
                         f"{ns(COUNT_FROM)} from which the common mode is read")
     highest = max(reading.differential for reading in found)
     lowest = min(reading.differential for reading in found)
-    if highest < LEAST_SWING or lowest > -LEAST_SWING:
+    if highest - lowest < LEAST_SWING:
         raise wave.fail(f"the differential output at the phase ends spans {lowest:+.4f} to "
-                        f"{highest:+.4f} V, where the bench needs {LEAST_SWING} V or more "
-                        "of either sign")
+                        f"{highest:+.4f} V, {highest - lowest:.4f} V, where the bench needs "
+                        f"{LEAST_SWING} V or more")
     return found
 
 

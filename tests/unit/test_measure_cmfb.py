@@ -129,19 +129,30 @@ def test_run_ending_inside_the_first_phase_after_0p4_us_fails(tmp_path, capsys, 
 
 
 @pytest.mark.parametrize("swing,passes", [(0.3499, False), (0.35, True)])
-def test_output_swing_under_0p35_v_fails(tmp_path, capsys, monkeypatch, swing, passes):
+def test_output_swing_under_0p7_v_fails(tmp_path, capsys, monkeypatch, swing, passes):
     code, figures, text = measure(bench(swing=swing), tmp_path, capsys, monkeypatch)
     assert ("cm_error_mv" in figures) is passes, text
     if not passes:
         assert code == 1
-        assert "spans -0.3499 to +0.3499 V, where the bench needs 0.35 V or more" in text
+        assert "spans -0.3499 to +0.3499 V, 0.6998 V, where the bench needs 0.7 V or more" in text
+
+
+@pytest.mark.parametrize("shift", [0.06, -0.06])
+def test_swing_off_centre_passes(tmp_path, capsys, monkeypatch, shift):
+    """An integrated offset moves the middle of the swing: -0.46 and +0.34 V, or the reverse."""
+    made = bench({16: 3.0, 17: 4.0})
+    for name, sign in (("v(outp)", 1), ("v(outn)", -1)):
+        made.extra[name] = [(time, volts + sign * shift / 2) for time, volts in made.extra[name]]
+    code, figures, text = measure(made, tmp_path, capsys, monkeypatch)
+    assert code == 0, text
+    assert figures["cm_error_mv"] == pytest.approx(4.0, abs=1e-6)
 
 
 def test_run_with_one_phase_end_after_0p4_us_lacks_the_swing(tmp_path, capsys, monkeypatch):
     code, figures, text = measure(bench(phases=17), tmp_path, capsys, monkeypatch)
     assert code == 1
     assert "cm_error_mv" not in figures
-    assert "spans -0.4000 to -0.4000 V" in text
+    assert "spans -0.4000 to -0.4000 V, 0.0000 V" in text
 
 
 @pytest.mark.parametrize("steps,message", [
