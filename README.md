@@ -71,7 +71,7 @@ loop bench's schematic run; run of 2026-12-20 at commit abe2bc3, signoff 1.6c).
     benches/integrator/    loop.sch (xschem), netlisted to the deck signoff runs; smoke.py,
                            switch_ron.py and vb_replica.py, the integrator's own checks
     daelith/sizing/        gmid.py (gm/ID tables from ngspice, data/gmid), ota.py (the sizing)
-    daelith/measure/       post scripts of the settle and residue benches (docs/measures.md)
+    daelith/measure/       post scripts of the settle, residue and cmfb benches (docs/measures.md)
 
 Other commands: `make gmid` (the gm/ID tables, committed), `make sizing` (docs/ota_sizing.md),
 `make sim` (the ngspice tests, part of `make test`), `make netlists` (xschem netlists),

@@ -270,6 +270,120 @@ At ss 125 C the error at 20 ns is 0.059%, against the 0.1% of settling_error.
 At 4.3 ns a wall second the schematic takes about 230 s a simulated microsecond on one thread,
 against the 25 s that design review R9 allows the extracted integrator.
 
+## Common-mode step
+
+The testbench benches/integrator/cmfb.sch checks the CMFB while the output swings at full scale
+and the input common mode steps. It drives the pins with the timing of the pin table, feeds the
+cell as the settle and residue benches do (IBIAS through the 0 V meter VIBIAS, 0.5 pF on each
+output) and starts the nets with no DC path at VCM, with VCMFB at 0.72 V. `make netlists` writes
+its deck, build/benches/integrator/cmfb.spice, and signoff runs it as the bench cmfb with the post
+script `python3 -m daelith.measure.cmfb` (docs/measures.md).
+
+| source | net | waveform |
+|---|---|---|
+| VICM | icm | 0.9 V, then 1.0 V from 200 ns (edge 199.9 to 200.1 ns, at the start of a phase 1) |
+| VIDP, VIDN | inp, inn, each from icm | +0.4 V and -0.4 V to 23.0 ns, then both swapped in the middle of every gap |
+| VDU, scaled by BD | d | 1 to 23.1 ns, then toggled in the middle of every gap |
+| VP1U, VP2U, VRSTU, scaled by BP1, BP2, BRST | p1, p2, rst | the pin table's timing, P1 from 0 ns, last edge P2 falling at 446.2 ns |
+
+Every phase 1 samples +FS and every phase 2 samples -FS, with D = 1 in phase 1 and D = 0 in
+phase 2. The first phase takes the output to -0.4 V differential from the DAC alone, and every
+phase after it steps the output by 0.8 V, to +0.4 V at the end of each phase 2 and to -0.4 V at
+the end of each phase 1. The input switches sample the new common mode from 200.5 ns, so the
+first phase that integrates it is the phase 2 that ends at 246.2 ns. The run stops at 447 ns,
+right after the first P2 end that follows 0.4 us, because the row needs phase ends from 0.4 us
+on and the check of the swing needs one of each phase.
+
+The post script prints two figures:
+
+| figure | meaning | row |
+|---|---|---|
+| cm_error_mv | largest \|(OUTP + OUTN)/2 - VCM\| read 0.5 ns before each phase end at the pins, from 0.4 us on (the P1 end at 421.2 ns and the P2 end at 446.2 ns) | cm_error, cm_error_mc: at most 30 mV |
+| cm_settle_ns | time from the input step to the first phase end from which on the common mode stays within 1 mV of the last reading of the same phase | none |
+
+### Figures at the corners
+
+From `signoff sim signoff/integrator.toml cmfb --schematic --samples 0 --out
+build/signoff/integrator-schematic/cmfb -j 3` of 2026-12-20 at commit c30aafa (signoff 1.6c),
+three runs side by side on a shared machine:
+
+| figure | tt 27 C | ss 125 C, res and cap high | ff -40 C, res and cap low |
+|---|---|---|---|
+| cm_error_mv | 3.66 | 2.07 | 8.63 |
+| common mode at the P1 end, 421.2 ns (mV from VCM) | +3.633 | -2.072 | +8.631 |
+| common mode at the P2 end, 446.2 ns (mV from VCM) | +3.659 | -1.922 | +8.531 |
+| differential output at 421.2 and 446.2 ns (V) | -0.3993, +0.3999 | -0.3991, +0.3995 | -0.3993, +0.3996 |
+| common mode at the last phase end before the step, 196.2 ns (mV from VCM) | -0.36 | -11.98 | +10.18 |
+| cm_settle_ns | 96.2 | 171.2 | 121.2 |
+| wall time of the run, ngspice and post script (s) | 54.5 | 55.9 | 57.9 |
+
+Every corner meets cm_error with a margin of 3.4 or more. What is left at 0.4 us is mostly the
+static offset of the loop: VCMFB - VB of the replica (+1.0, -3.0 and +4.3 mV, section CMFB and
+VB), the charge that the CMFB's switches leave on its capacitors, and about 1 mV from the step
+itself. At ss 125 C and ff -40 C the start from VCMFB = 0.72 V (against 0.687 and 0.731 V needed)
+has not died out when the input steps, so cm_settle_ns there mostly measures the tail of the
+start-up, which falls by 0.75 a phase like any other error of the loop.
+
+### Monte Carlo
+
+From `signoff sim signoff/integrator.toml cmfb --schematic --samples 30 --corner tt --out
+build/signoff/integrator-schematic/cmfb-mc -j 3` of 2026-12-20 at commit c30aafa (signoff 1.6c),
+30 fixed-seed mismatch samples at tt, 11 min 56 s in all:
+
+| figure | mean | sigma | worst |
+|---|---|---|---|
+| cm_error_mv (row cm_error_mc: at most 30 mV) | 4.94 | 4.34 | 15.67 (sample 24) |
+| cm_settle_ns | 91.2 | 13.8 | 121.2 (samples 28 and 30) |
+| wall time of a run, 31 with the nominal one, three at a time (s) | 65.8 | | 78.3 |
+
+Every sample meets cm_error_mc, the worst with a margin of 1.9. The spread is the mismatch
+between the VB replica and the OTA's sinks: over the 30 samples the error at 446.2 ns follows
+VCMFB - VB at the same time with a slope of 1.07 and an offset of +1.7 mV (correlation 0.999).
+Note that in a mismatch sample the open-loop integrator also integrates its own offset, so the
+middle of the differential swing drifts: at 0.4 us it lies between -66 mV (sample 30, -0.463 and
++0.331 V) and +51 mV (sample 11). The measure therefore checks the span of the swing, 0.7 V or
+more, and not its level. A first run of the Monte Carlo with a check of +-0.35 V at each sign
+failed samples 5 and 30 on it (commit a4f5842).
+
+### Hand check
+
+The CMFB refreshes VCMFB in every phase. A switched set of 50 fF a side, charged to VCM - VB,
+joins the held 150 fF a side, while the OTA's common-mode loop keeps VCMFB at the sinks' gate
+voltage. The error of the held charge, and with it the output common mode's distance from its
+final value, therefore falls to 150 / (150 + 50) = 0.75 of itself each phase, a time constant of
+25 ns / ln(4/3) = 87 ns.
+
+The input step reaches the output only through the OTA. Sampling at VCM on the bottom plates, it
+lowers the virtual grounds instead: each phase a sampling capacitor brings Cs x 100 mV, while
+Cdac and the previous Cs are reset to VCM, so their common mode settles at
+-Cs / (Cs + Cdac) x 100 mV = -50 mV, half of it in the first phase. With its inputs lower the OTA
+needs a little more gate voltage on its sinks. From the operating points at ss 125 C
+(docs/ota_sizing.md), the tail M0 has gds = 0.443 /V x 333 uA = 147 uS and a sink
+gm = 11.7 /V x 240 uA = 2.81 mS. A 45 mV fall at the inputs moves the tail by about 36 mV (a
+source follower's gain of about 0.8 with the body effect), so the tail loses 5.3 uA, each sink
+must take 2.65 uA more, and VCMFB rises by 2.65 uA / 2.81 mS = 0.94 mV.
+
+Between refreshes the charge on VCMFB is held. For VCMFB to rise by dV, the outputs must rise by
+dV (2 x 150 + 2 x 50 + 500 fF) / (2 x 150 + 2 x 50 fF) = 2.25 dV, with the sinks' 0.5 pF of gate
+in the numerator. The refreshes then bring the output back toward VCM + dV at 0.75 a phase.
+
+Against the tt run above, read from the same run's cmfb.txt (v(xdut.vgp), v(xdut.vgn),
+v(xdut.vcmfb) 0.5 ns before each phase end):
+
+| figure | hand | ngspice, tt |
+|---|---|---|
+| ratio of successive changes of the error before the step (phase ends 96.2 to 221.2 ns) | 0.75 | 0.751 to 0.755 |
+| virtual grounds' common mode, first phase after the step (246.2 ns) | -25 mV | -21.8 mV |
+| the same at the run's end (446.2 ns) | -50 mV | -45.2 mV |
+| rise of VCMFB at the run's end | 0.94 mV (from the ss 125 C operating points) | 0.77 mV (0.81 mV at ss 125 C) |
+| common-mode error right after the step: its rise from 221.2 to 246.2 ns, less the start-up's own 0.725 x 0.752 = 0.545 mV | 2.25 x 0.357 mV = 0.80 mV, with the rise of VCMFB at 246.2 ns | 0.85 mV |
+| shift of the settled common mode | 0.77 mV, the rise of VCMFB | about 1.16 mV (2.56 mV before the step and 3.71 to 3.74 mV after it, each continued from its last changes) |
+
+The error right after the step and the recovery a phase agree with the capacitor ratios within
+6%. The settled shift is about 0.4 mV larger than the model gives, and the model does not account
+for that part. The virtual grounds fall 10% less than the hand figure, which leaves out every
+capacitance but Cs, Cdac and Cf.
+
 ## Figures
 
 The settle, residue, cmfb and tone benches, written separately, will fill this section with the

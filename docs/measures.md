@@ -28,8 +28,8 @@ starts the post script in the project's root with `$SIGNOFF_DIR` naming that fol
 
 | option | script | default | meaning |
 |---|---|---|---|
-| `--file NAME` | both | settle.txt, residue.txt | waveform file in the run folder |
-| `--vdd VOLTS` | both | `$SIGNOFF_VDD`, else 1.8 | DVDD, for the logic thresholds |
+| `--file NAME` | all | settle.txt, residue.txt, cmfb.txt | waveform file in the run folder |
+| `--vdd VOLTS` | all | `$SIGNOFF_VDD`, else 1.8 | DVDD, for the logic thresholds |
 | `--supply VECTOR` | settle | i(vavdd) i(vdvdd) i(vibias) | a supply current, repeated for each supply |
 
 Every figure is printed as `name = number`, which signoff reads as the bench's figure. The
@@ -43,8 +43,10 @@ where it crosses 50% of DVDD, with linear interpolation between the written time
 
 | vectors | used by | what they are |
 |---|---|---|
-| v(p1), v(p2) | settle | phase clocks at the pins |
-| v(outp), v(outn) | settle | outputs |
+| v(p1), v(p2) | settle, cmfb | phase clocks at the pins |
+| v(outp), v(outn) | settle, cmfb | outputs |
+| v(inp), v(inn) | cmfb | inputs; their mean is the input common mode |
+| v(vcm) | cmfb | VCM at its pin |
 | i(vavdd), i(vdvdd), i(vibias) | settle | supply currents (see supply_ma) |
 | v(xdut.p1e), v(xdut.p1d), v(xdut.p2e), v(xdut.p2d), v(xdut.dh), v(xdut.dl) | both | phase gates |
 | the same nets with a trailing b (v(xdut.p1eb) and so on) | settle | their complements |
@@ -62,6 +64,8 @@ Names are compared without regard to case.
 | supply_ma | settle | mA | supply_current, max 1.5 |
 | guard_ns | settle | ns | clock_guard, min 0.3 |
 | residue_pct | residue | % | reset_residue, max 0.1 |
+| cm_error_mv | cmfb | mV | cm_error and cm_error_mc, max 30 |
+| cm_settle_ns | cmfb | ns | (none) |
 
 ### settle_err_pct
 
@@ -110,6 +114,33 @@ largest over every reset and both capacitors. At each reading time every phase g
 P2E, P2D, DH, DL) must still be at or below 10% of DVDD, and the run must contain 8 or more
 resets.
 
+### cm_error_mv
+
+Both phases integrate, so every falling 50% point of P1 or P2 at its pin ends an integrating
+phase. The output common mode is read 0.5 ns before each of them, as the settle script reads its
+final value, and its error is (V(outp) + V(outn))/2 - V(vcm) at that time. The figure is the
+largest magnitude of the error, in mV, over every reading at 400 ns or later.
+
+The readings must also show the conditions of the row. The input common mode, (V(inp) + V(inn))/2,
+must step once by 90 mV or more (either sign) before 400 ns. The step is found from the input's
+level at the run's start and end, and its time is where the input common mode crosses the middle
+of the two. The differential output at the counted phase ends must span 0.7 V or more. The
+bench steps it by 0.8 V each phase, between -0.4 and +0.4 V at the typical corner. No level of
+either sign is asked for, because in an open-loop run the integrator also integrates its own
+offset, which moves the middle of the swing in a mismatch sample (docs/integrator.md, section
+Common-mode step). A run that ends at 447 ns gives two counted phase ends, P1's at 421.2 ns and P2's
+at 446.2 ns.
+
+### cm_settle_ns
+
+The output common mode is read in the same way at every phase end after the input step. Each
+reading is compared with the last reading of the same phase (the run's last P1 end or last P2
+end), so that a steady difference between the two phases is not taken for settling. The figure
+is the time from the input step to the first phase end from which on every reading lies within
+1 mV of its phase's last reading. It is at least the time to the first phase end after the step,
+and a figure that reaches one of the last two phase ends shows a common mode that has not
+settled within the run.
+
 ## When a run fails
 
 Nothing that can't be read is passed or read as zero. In each case below the script prints the
@@ -130,6 +161,10 @@ Figures of the same run that could be measured are still printed above the messa
 | a reset cut by the run's start or end, or a reset with no phase edge before or after it | guard_ns |
 | a phase gate above 10% of DVDD at a reading time | residue_pct |
 | RS still high at the end of the run, or fewer than 8 resets read | residue_pct |
+| the run ends before 400 ns, or no phase end is read from 400 ns on | cm_error_mv |
+| the differential output at those phase ends spanning less than 0.7 V | cm_error_mv |
+| an input common-mode step under 90 mV, more than one crossing of its middle, or the step at 400 ns or later | cm_error_mv, and cm_settle_ns but for the last case |
+| no phase end after the input step | cm_settle_ns |
 
 The settle run must therefore start inside a phase and end after the phase that follows its
 last reset has begun. The residue run must end at least 0.2 ns after RS last falls.
