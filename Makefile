@@ -50,7 +50,7 @@ XSCHEM := xschem -n -s -q --no_x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/x
 XSCHEM_TCL := append XSCHEM_LIBRARY_PATH :$(CURDIR); set undo_type memory
 INTEGRATOR_CELLS := ota integrator clkgen clkbuf cmfb tgate tgate_cm inv nand2 nor2
 # every bench that make schematic runs; tone_dvdd has no drawing of its own (below)
-INTEGRATOR_BENCHES := loop settle residue tone tone_dvdd
+INTEGRATOR_BENCHES := loop settle residue cmfb tone tone_dvdd
 DRAWN_BENCHES := $(filter-out tone_dvdd,$(INTEGRATOR_BENCHES))
 CELL_NETLISTS := $(INTEGRATOR_CELLS:%=$(BUILD)/netlist/%.spice)
 BENCH_DECKS := $(DRAWN_BENCHES:%=$(BUILD)/benches/integrator/%.spice)

@@ -1,6 +1,6 @@
-"""The integrator's settle, residue and tone decks: sections in order, the sources the post
-scripts count, and every vector the post scripts read written by the deck; the tone deck's two
-runs and the switch that make turns for the DVDD tone."""
+"""The integrator's settle, residue, cmfb and tone decks: sections in order, the sources the
+post scripts count, and every vector the post scripts read written by the deck; the tone
+deck's two runs and the switch that make turns for the DVDD tone."""
 from __future__ import annotations
 
 import re
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from daelith.measure import gates, residue, settle, tone
+from daelith.measure import cmfb, gates, residue, settle, tone
 from daelith.xschem import netlist
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -17,12 +17,14 @@ SECTIONS = ["include", "options", "parameters", "initial conditions", "sources",
 WANTED = {
     "settle": [*settle.PINS, *settle.OUTPUTS, *settle.SUPPLIES, *gates.gate_vectors()],
     "residue": [*gates.gate_vectors(), *(v for pair in residue.PLATES.values() for v in pair)],
+    "cmfb": [*cmfb.PINS, *cmfb.INPUTS, *cmfb.OUTPUTS, cmfb.VCM],
     "tone": [*tone.PINS, *tone.OUTPUTS, *tone.SUPPLIES.values()],
 }
-FILES = {"settle": ["settle.txt"], "residue": ["residue.txt"], "tone": list(tone.FILES)}
+FILES = {"settle": ["settle.txt"], "residue": ["residue.txt"], "cmfb": ["cmfb.txt"],
+         "tone": list(tone.FILES)}
 
 
-@pytest.fixture(scope="module", params=["settle", "residue", "tone"])
+@pytest.fixture(scope="module", params=["settle", "residue", "cmfb", "tone"])
 def bench(request, tmp_path_factory):
     name = request.param
     sch = ROOT / "benches" / "integrator" / f"{name}.sch"
