@@ -270,6 +270,70 @@ At ss 125 C the error at 20 ns is 0.059%, against the 0.1% of settling_error.
 At 4.3 ns a wall second the schematic takes about 230 s a simulated microsecond on one thread,
 against the 25 s that design review R9 allows the extracted integrator.
 
+## Settling, supply current, residue and clock guard
+
+The settle and residue benches (benches/integrator/settle.sch and residue.sch) drive the pins with
+the timing of the pin table and 0.2 ns edges, scale the clock levels with vdd, and write their
+waveforms for the post scripts of daelith.measure (docs/measures.md). The settle bench steps the
+output by 0.8 V differential every phase, alternately up and down between -0.4 and +0.4 V, with
+the input at full scale against the opposite DAC reference. Phases 6 (P1, up) and 9 (P2, down)
+are held for 200 ns, so that each one's value at 20 ns can be read against its own final value.
+The residue bench runs eight resets, cycling through the four pairs of input sign (+-0.2 V a side)
+and code, so that each Cdac is reset from a plate at VREFP and from one at VREFN.
+
+From `signoff run signoff/integrator.toml -j 7` of 2026-12-20 at commit fbdf16e (signoff 1.6c), on
+the schematic (the cell has no layout yet):
+
+| row | limit | tt 27 C | ss 125 C | ff -40 C | state |
+|---|---|---|---|---|---|
+| settling_error | <= 0.1% | 0.0145% | 0.0745% | 0.0047% | met on the schematic |
+| supply_current | <= 1.5 mA | 1.133 mA | 1.155 mA | 1.119 mA | met on the schematic |
+| reset_residue | <= 0.1% of FS | 0.035% | 0.026% | 0.0066% | met on the schematic |
+| reset_residue_mc, 30 samples at tt | <= 0.1% of FS | 0.033 to 0.068% | | | met on the schematic |
+| clock_guard (project row) | >= 0.3 ns | 0.397 ns | 0.425 ns | 0.390 ns | met on the schematic |
+| settling_error_low_supply (stretch, 1.62 V) | <= 0.1% | 0.60% | 0.22% | 4.43% | missed |
+| supply_current_high_supply (stretch, 1.98 V) | <= 1.5 mA | 1.176 mA | 1.196 mA | 1.164 mA | met |
+
+Both faults of the schematic are caught in the same run. With the OTA's tail at half its
+multiplier (ota_tail_half) settling_error reads 0.68 to 5.35%, and with every reset switch at a
+quarter of its width (reset_switch_quarter) reset_residue reads 6.0 to 7.3%.
+
+With both supplies 10% low the transmission gates at VCM lose most of their drive. The nfet has
+0.72 V of gate drive against a threshold near 0.7 V with its body at AVSS, and the pfet 0.9 V
+against 0.83 to 1.02 V. The stretch row settling_error_low_supply is therefore missed at every
+corner, worst at ff -40 C, where the thresholds are highest. It gates nothing, but the switches at
+VCM are the first thing to change if the block must run at 1.62 V (larger gates, or a boosted gate
+drive for the switches at the virtual ground).
+
+### The figures read a second way
+
+`make crosscheck` (tests/crosscheck/test_integrator_schematic_runs.py) reads the tt runs of
+`make schematic` again with numpy, apart from daelith.measure, and sets them against hand
+estimates. Figures of 2026-12-20 at commit fbdf16e:
+
+| figure at tt | post script | read again | hand estimate |
+|---|---|---|---|
+| settle_err_pct | 0.01448% (the down step; the up step 0.0089%) | 0.01448% | 0.0022 to 0.045% |
+| guard_ns | 0.397 ns, the least over every gate pair | 0.426 ns at P1D against RS after the first held phase | 0.4 ns at the pins + 0.502 ns (RS delay) - 0.475 ns (P1D delay) = 0.426 ns |
+| residue_pct | 0.0349% | 0.0349% | reset time constant 0.400 ns read, 0.372 ns by hand |
+
+The settling estimate takes the sizing's OTA at tt (docs/ota_sizing.md: 0.114 V a side left when
+slewing ends, 6.26 ns of slewing, tau = 1.40 ns) and the 0.498 ns from P1's pin edge to P1E at
+the gates. The OTA alone would leave 0.0022% at 20 ns. With the integrating switches' RC (2 x 325
+ohm with Cs) added to its time constant it would leave 0.045%. The run lies between, nearer the
+first, because the switches' RC adds a pole to the loop rather than lengthening the OTA's own
+time constant.
+
+The residue is what the reset's RC leaves. Across each Cdac the two reset switches (186 ohm each
+at VCM at tt) and Cdac give 0.372 ns, and the run reads 0.400 ns, so the 0.4 V across the
+capacitor when the reset starts falls to about 0.3 mV in its 3 ns. Design review R12 estimates
+the charge that the opening switches leave across the capacitor as q (C_L - C_R) / (C (C + 2
+Cdac)). On the schematic both plates carry the same switch junctions, so C_L - C_R is near zero.
+The smoke run above reads 0.37 mV across the capacitor 0.15 ns before RS falls and 0.27 mV
+(0.034% of FS) after, so the opening moves it by about 0.1 mV. With the
+3% of plate mismatch that the layout is allowed (about 3 fF of 100 fF) and the nfet's channel
+charge at VCM (about 7 fC a plate for 42/0.15 um), the same estimate gives 0.1 mV, 0.013% of FS.
+
 ## Supply tone
 
 The rows supply_rejection (tt, ss_hot, ff_cold) and supply_rejection_mc (30 fixed-seed samples at
@@ -530,74 +594,10 @@ The error right after the step and the recovery a phase agree with the capacitor
 for that part. The virtual grounds fall 10% less than the hand figure, which leaves out every
 capacitance but Cs, Cdac and Cf.
 
-## Figures
-
-The settle and residue benches (benches/integrator/settle.sch and residue.sch) drive the pins with
-the timing of the pin table and 0.2 ns edges, scale the clock levels with vdd, and write their
-waveforms for the post scripts of daelith.measure (docs/measures.md). The settle bench steps the
-output by 0.8 V differential every phase, alternately up and down between -0.4 and +0.4 V, with
-the input at full scale against the opposite DAC reference. Phases 6 (P1, up) and 9 (P2, down)
-are held for 200 ns, so that each one's value at 20 ns can be read against its own final value.
-The residue bench runs eight resets, cycling through the four pairs of input sign (+-0.2 V a side)
-and code, so that each Cdac is reset from a plate at VREFP and from one at VREFN.
-
-From `signoff run signoff/integrator.toml -j 7` of 2026-12-20 at commit fbdf16e (signoff 1.6c), on
-the schematic (the cell has no layout yet):
-
-| row | limit | tt 27 C | ss 125 C | ff -40 C | state |
-|---|---|---|---|---|---|
-| settling_error | <= 0.1% | 0.0145% | 0.0745% | 0.0047% | met on the schematic |
-| supply_current | <= 1.5 mA | 1.133 mA | 1.155 mA | 1.119 mA | met on the schematic |
-| reset_residue | <= 0.1% of FS | 0.035% | 0.026% | 0.0066% | met on the schematic |
-| reset_residue_mc, 30 samples at tt | <= 0.1% of FS | 0.033 to 0.068% | | | met on the schematic |
-| clock_guard (project row) | >= 0.3 ns | 0.397 ns | 0.425 ns | 0.390 ns | met on the schematic |
-| settling_error_low_supply (stretch, 1.62 V) | <= 0.1% | 0.60% | 0.22% | 4.43% | missed |
-| supply_current_high_supply (stretch, 1.98 V) | <= 1.5 mA | 1.176 mA | 1.196 mA | 1.164 mA | met |
-
-Both faults of the schematic are caught in the same run. With the OTA's tail at half its
-multiplier (ota_tail_half) settling_error reads 0.68 to 5.35%, and with every reset switch at a
-quarter of its width (reset_switch_quarter) reset_residue reads 6.0 to 7.3%.
-
-With both supplies 10% low the transmission gates at VCM lose most of their drive. The nfet has
-0.72 V of gate drive against a threshold near 0.7 V with its body at AVSS, and the pfet 0.9 V
-against 0.83 to 1.02 V. The stretch row settling_error_low_supply is therefore missed at every
-corner, worst at ff -40 C, where the thresholds are highest. It gates nothing, but the switches at
-VCM are the first thing to change if the block must run at 1.62 V (larger gates, or a boosted gate
-drive for the switches at the virtual ground).
-
-### The figures read a second way
-
-`make crosscheck` (tests/crosscheck/test_integrator_schematic_runs.py) reads the tt runs of
-`make schematic` again with numpy, apart from daelith.measure, and sets them against hand
-estimates. Figures of 2026-12-20 at commit fbdf16e:
-
-| figure at tt | post script | read again | hand estimate |
-|---|---|---|---|
-| settle_err_pct | 0.01448% (the down step; the up step 0.0089%) | 0.01448% | 0.0022 to 0.045% |
-| guard_ns | 0.397 ns, the least over every gate pair | 0.426 ns at P1D against RS after the first held phase | 0.4 ns at the pins + 0.502 ns (RS delay) - 0.475 ns (P1D delay) = 0.426 ns |
-| residue_pct | 0.0349% | 0.0349% | reset time constant 0.400 ns read, 0.372 ns by hand |
-
-The settling estimate takes the sizing's OTA at tt (docs/ota_sizing.md: 0.114 V a side left when
-slewing ends, 6.26 ns of slewing, tau = 1.40 ns) and the 0.498 ns from P1's pin edge to P1E at
-the gates. The OTA alone would leave 0.0022% at 20 ns. With the integrating switches' RC (2 x 325
-ohm with Cs) added to its time constant it would leave 0.045%. The run lies between, nearer the
-first, because the switches' RC adds a pole to the loop rather than lengthening the OTA's own
-time constant.
-
-The residue is what the reset's RC leaves. Across each Cdac the two reset switches (186 ohm each
-at VCM at tt) and Cdac give 0.372 ns, and the run reads 0.400 ns, so the 0.4 V across the
-capacitor when the reset starts falls to about 0.3 mV in its 3 ns. Design review R12 estimates
-the charge that the opening switches leave across the capacitor as q (C_L - C_R) / (C (C + 2
-Cdac)). On the schematic both plates carry the same switch junctions, so C_L - C_R is near zero.
-The smoke run above reads 0.37 mV across the capacitor 0.15 ns before RS falls and 0.27 mV
-(0.034% of FS) after, so the opening moves it by about 0.1 mV. With the
-3% of plate mismatch that the layout is allowed (about 3 fF of 100 fF) and the nfet's channel
-charge at VCM (about 7 fC a plate for 42/0.15 um), the same estimate gives 0.1 mV, 0.013% of FS.
-
 ## Open, not met
 
 - The cell has no layout, so every row it meets on the schematic stays on signoff/pending for
-  the extracted netlist. The tone, cmfb and noise benches are not built yet.
+  the extracted netlist. The noise bench is not built yet.
 - settling_error_low_supply (a stretch row) is missed at 1.62 V at every corner (above).
 - The integrating switches read 325 ohm at VCM at tt, above the 300 ohm held at ss 125 C. The
   smoke run still settles to 0.1% in 15.9 ns at tt.
