@@ -49,8 +49,12 @@ layouts: $(BUILD)/primitives.stamp
 XSCHEM := xschem -n -s -q --no_x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL := append XSCHEM_LIBRARY_PATH :$(CURDIR); set undo_type memory
 INTEGRATOR_CELLS := ota integrator clkgen clkbuf cmfb tgate tgate_cm inv nand2 nor2
-# every bench that make schematic runs; tone_dvdd has no drawing of its own (below)
+# every bench of the integrator; tone_dvdd has no drawing of its own (below). make schematic runs
+# the loop, settle and residue benches again into their own folders; signoff run already holds
+# every bench's schematic to its rows while the cells have no layout, so the longer tone and cmfb
+# runs are not repeated there
 INTEGRATOR_BENCHES := loop settle residue cmfb tone tone_dvdd
+SCHEMATIC_BENCHES := loop settle residue
 DRAWN_BENCHES := $(filter-out tone_dvdd,$(INTEGRATOR_BENCHES))
 CELL_NETLISTS := $(INTEGRATOR_CELLS:%=$(BUILD)/netlist/%.spice)
 BENCH_DECKS := $(DRAWN_BENCHES:%=$(BUILD)/benches/integrator/%.spice)
@@ -95,7 +99,7 @@ signoff: layouts netlists
 # each bench whose rows are met, on the schematic at every corner; exits 1 on a miss. Each --out
 # is its own folder, since signoff empties it first (design review R4)
 schematic: netlists
-	for bench in $(INTEGRATOR_BENCHES); do \
+	for bench in $(SCHEMATIC_BENCHES); do \
 	  signoff sim signoff/integrator.toml $$bench --schematic --samples 0 \
 	    --out $(BUILD)/signoff/integrator-schematic/$$bench -j $(JOBS); \
 	done
@@ -105,12 +109,12 @@ crosscheck: schematic
 	$(PY) -m pytest -q tests/crosscheck -p no:cacheprovider
 
 # the second computation of supply_rejection at tt: an FFT of the difference's change a reading
-# in make schematic's tt runs of both tones against the post script's fit, within 2 dB; it reads
+# in the sign-off's tt runs of both tones against the post script's fit, within 2 dB; it reads
 # those runs and runs none
-TONE_RUNS := $(BUILD)/signoff/integrator-schematic
-tone-fft: schematic
-	$(PY) benches/integrator/tone_fft.py $(TONE_RUNS)/tone/spec/tone/tt
-	$(PY) benches/integrator/tone_fft.py --supply dvdd $(TONE_RUNS)/tone_dvdd/spec/tone_dvdd/tt
+TONE_RUNS := $(BUILD)/signoff/integrator/spec
+tone-fft: signoff
+	$(PY) benches/integrator/tone_fft.py $(TONE_RUNS)/tone/tt
+	$(PY) benches/integrator/tone_fft.py --supply dvdd $(TONE_RUNS)/tone_dvdd/tt
 
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q

@@ -35,7 +35,7 @@ when that file, test or target is missing.
        tests/unit/test_measure_tone.py::test_a_tone_2_db_larger_reads_48_db_and_fails_the_row,
        tests/unit/test_measure_tone.py::test_one_run_alone_reads_the_alternating_dac,
        tests/unit/test_integrator_benches.py::test_the_tone_deck_runs_twice_with_the_tone_then_without,
-       `make schematic` (the tone bench at three corners)
+       `make signoff` (the tone bench at three corners and 30 samples)
      - answered
    * - R2
      - The p-tap rings on AVSS and on DVSS share one p-substrate, so Magic extracts one node and
@@ -64,7 +64,7 @@ when that file, test or target is missing.
      - high
      - Every sim gets its own --out folder (B-schematic/BENCH, B-mc300). The datasheet reads
        extracted figures only from the run's folder and fails on a row that lacks a column.
-     - `make schematic` runs every bench into its own folder
+     - `make schematic` runs the loop, settle and residue benches into their own folders
        (build/signoff/integrator-schematic/BENCH); mc300 and the datasheet are not built yet.
      - partly
    * - R5
@@ -247,7 +247,7 @@ when that file, test or target is missing.
      - The locked rows keep the AVDD tone, and a project row holds the DVDD tone at the three
        corners without Monte Carlo.
      - The bench tone_dvdd (tone.sch with tone_on_dvdd=1, its deck written by `make netlists`)
-       and the row supply_rejection_dvdd in signoff/integrator.toml, run by `make schematic`;
+       and the row supply_rejection_dvdd in signoff/integrator.toml, run by `make signoff`;
        tests/unit/test_measure_tone.py::test_the_dvdd_tone_prints_its_own_figure,
        tests/unit/test_integrator_benches.py::test_the_tone_sits_on_avdd_or_on_dvdd_by_one_switch
      - answered

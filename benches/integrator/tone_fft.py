@@ -19,9 +19,8 @@ run. Near the row's 158 uV, 2 dB is 41 uV and governs.
 
     .venv/bin/python benches/integrator/tone_fft.py RUN_FOLDER [--supply avdd|dvdd]
 
-RUN_FOLDER holds tone.txt and tone_off.txt, as `make schematic` leaves them in
-build/signoff/integrator-schematic/tone/spec/tone/tt; `make tone-fft` runs it on the tt runs of
-both tones.
+RUN_FOLDER holds tone.txt and tone_off.txt, as the sign-off leaves them in
+build/signoff/integrator/spec/tone/tt; `make tone-fft` runs it on the tt runs of both tones.
 """
 from __future__ import annotations
 

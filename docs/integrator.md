@@ -407,8 +407,8 @@ figure sits within 4 uV of the tight runs: 1.2 dB at 64 dB, 0.2 dB at the row's 
 The chosen deck takes a third of the tight one's time points. It costs 44 to 46 s of ngspice a
 simulated microsecond, one thread a run: the tt deck alone took 130.6 s of CPU (132 s wall) for
 its two runs, and the Monte Carlo below 137 s a sample. That is 2.3 minutes a sample, or about
-96 core-minutes in `make test` (36 runs in `make signoff`, 6 more in `make schematic`): 12 minutes
-of 8 free cores. Wall times below are on this 8-core machine while other sessions' simulations
+96 core-minutes in `make test` when `make schematic` ran the tone benches too (36 runs in `make
+signoff`, 6 more there): 12 minutes of 8 free cores. `make schematic` no longer repeats them. Wall times below are on this 8-core machine while other sessions' simulations
 kept its load at 5 to 10, 65 to 163 s for one 1.5 us run. The smoke run's 230 s a microsecond was
 at reltol 1e-4 and 10 ps.
 
@@ -444,8 +444,8 @@ benches/integrator/tone_fft.py takes the same two files and fits nothing: it tak
 the difference from each reading to the next over the same 40 readings (the first from the
 reading at 495 ns), and reads the 1 MHz bin of its FFT divided by 2 sin(pi f T), T = 25 ns. A line
 becomes a constant there (bin 0), and a tone that the alternating DAC carries up to 19 to 21 MHz
-stays in its own bins. `make tone-fft` runs it on `make schematic`'s tt runs of both tones (it
-fails beyond 2 dB, see below); `make test` runs it after `make schematic`.
+stays in its own bins. `make tone-fft` runs it on the sign-off's tt runs of both tones (it fails
+beyond 2 dB, see below); `make test` runs it after `make signoff`.
 
 | corner | AVDD: fit (dB) | FFT of the change (dB) | apart | DVDD: fit (dB) | FFT of the change (dB) | apart |
 |---|---|---|---|---|---|---|
