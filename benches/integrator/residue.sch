@@ -23,11 +23,12 @@ value="* --- parameters
 * so each Cdac is reset from VREFP and from VREFN with the output within +-0.4 V
 .param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5 ibias=20u cload=0.5p"}
 C {devices/code_shown.sym} -1400 -800 0 0 {name=INITIAL only_toplevel=true place=header
-value="* --- initial conditions: nets with no DC path start at VCM, VCMFB near the sinks' gate voltage
+value="* --- initial conditions: nets with no DC path start at VCM, VCMFB near the sinks' gate voltage,
+* each Cdac's reference plate at the reference that D = 0 gives it in the first phase
 .ic v(outp)=0.9 v(outn)=0.9 v(xdut.vgp)=0.9 v(xdut.vgn)=0.9 v(xdut.vcmfb)=0.72
 + v(xdut.cspa_l)=0.9 v(xdut.cspa_r)=0.9 v(xdut.cspb_l)=0.9 v(xdut.cspb_r)=0.9
 + v(xdut.csna_l)=0.9 v(xdut.csna_r)=0.9 v(xdut.csnb_l)=0.9 v(xdut.csnb_r)=0.9
-+ v(xdut.dacp_l)=0.9 v(xdut.dacp_r)=0.9 v(xdut.dacn_l)=0.9 v(xdut.dacn_r)=0.9"}
++ v(xdut.dacp_l)=0.5 v(xdut.dacp_r)=0.9 v(xdut.dacn_l)=1.3 v(xdut.dacn_r)=0.9"}
 N -1400 -430 -1400 -460 {}
 N -1400 -370 -1400 -340 {}
 C {devices/vsource.sym} -1400 -400 0 0 {name=VAVDD value=\{vdd\} format="* --- sources
