@@ -168,7 +168,9 @@ switch-ron: $(VENV)/stamp
 	$(PY) benches/integrator/vb_replica.py --out $(BUILD)/vb_replica
 
 # 300 mismatch samples at tt of each mismatch row's bench, each into its own folder (design review
-# R4), then docs/integrator_mc.md; hours of simulation, so not part of make test
+# R4), then docs/integrator_mc.md; hours of simulation, so not part of make test. A sample past
+# its limit makes signoff sim exit 1; the report still follows, and a run that left no figures
+# fails it
 MC300_BENCHES ?= residue=reset_residue_mc cmfb=cm_error_mc tone=supply_rejection_mc
 MC300_RUNS := $(BUILD)/signoff/integrator-mc300
 MC300_ABOUT := of $(shell date -u +%Y-%m-%d) at commit $(shell git rev-parse --short HEAD), \
@@ -176,7 +178,8 @@ MC300_ABOUT := of $(shell date -u +%Y-%m-%d) at commit $(shell git rev-parse --s
 mc300: netlists
 	for pair in $(MC300_BENCHES); do \
 	  signoff sim signoff/integrator.toml $${pair%%=*} --samples 300 --corner tt \
-	    --out $(MC300_RUNS)/$${pair%%=*} -j $(JOBS); \
+	    --out $(MC300_RUNS)/$${pair%%=*} -j $(JOBS) \
+	  || echo "mc300: $${pair%%=*} exited 1: a row missed, or a run failed (the report tells which)"; \
 	done
 	$(PY) -m daelith.views.mc_report --runs $(MC300_RUNS) --samples 300 --out docs/integrator_mc.md \
 	  --about "$(MC300_ABOUT)" \

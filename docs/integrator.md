@@ -594,11 +594,30 @@ The error right after the step and the recovery a phase agree with the capacitor
 for that part. The virtual grounds fall 10% less than the hand figure, which leaves out every
 capacitance but Cs, Cdac and Cf.
 
+## Monte Carlo of 300 samples
+
+`make mc300` runs each mismatch row's bench on 300 fixed-seed samples at tt, each into its own
+folder under build/signoff/integrator-mc300, and writes docs/integrator_mc.md with each row's
+mean, sigma, worst sample and yield, and a histogram. Only the residue bench has been run so far
+(`make mc300 MC300_BENCHES="residue=reset_residue_mc" JOBS=3` of 2026-12-20 at commit 9851294,
+which took 78 minutes on 3 cores). signoff sim exited 1 on the missed sample, before the report
+step of that commit's Makefile, so the report was written from the finished run by the same
+command that make mc300 runs. The tone bench would take about 11 CPU hours for 300 samples and
+the cmfb bench about 4, so neither has been run.
+
+reset_residue_mc meets 0.1% on 299 of the 300 samples (mean 0.055%, sigma 0.012%). Sample 115
+reads 0.103%. Its first 30 samples, which the sign-off holds, reach 0.068%. The tail comes from
+mismatch between the two plates' reset switches, whose channel charge then no longer cancels
+across the capacitor. A larger reset switch or half-size dummies on each plate would narrow it,
+at the cost of more charge to cancel and more gate load on RS.
+
 ## Open, not met
 
 - The cell has no layout, so every row it meets on the schematic stays on signoff/pending for
   the extracted netlist. The noise bench is not built yet.
 - settling_error_low_supply (a stretch row) is missed at 1.62 V at every corner (above).
+- reset_residue_mc on 300 samples misses on one (0.103%), and the tone and cmfb benches have
+  not been run on 300 samples.
 - The integrating switches read 325 ohm at VCM at tt, above the 300 ohm held at ss 125 C. The
   smoke run still settles to 0.1% in 15.9 ns at tt.
 - At ss 125 C the held-phase run leaves 0.059% at 20 ns, a margin of 1.7 against settling_error
