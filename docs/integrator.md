@@ -606,10 +606,11 @@ command that make mc300 runs. The tone bench would take about 11 CPU hours for 3
 the cmfb bench about 4, so neither has been run.
 
 reset_residue_mc meets 0.1% on 299 of the 300 samples (mean 0.055%, sigma 0.012%). Sample 115
-reads 0.103%. Its first 30 samples, which the sign-off holds, reach 0.068%. The tail comes from
-mismatch between the two plates' reset switches, whose channel charge then no longer cancels
-across the capacitor. A larger reset switch or half-size dummies on each plate would narrow it,
-at the cost of more charge to cancel and more gate load on RS.
+reads 0.103%. Its first 30 samples, which the sign-off holds, reach 0.068%. Sample 115 has not
+been examined on its own. The likely cause of the tail is mismatch between the two plates' reset
+switches, whose channel charge then no longer cancels across the capacitor, and a larger reset
+switch or half-size dummies on each plate would narrow it, at the cost of more charge to cancel
+and more gate load on RS.
 
 ## Open, not met
 
