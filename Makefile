@@ -47,8 +47,12 @@ XSCHEM := xschem -n -s -q --no_x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/x
 XSCHEM_TCL := append XSCHEM_LIBRARY_PATH :$(CURDIR); set undo_type memory
 INTEGRATOR_CELLS := ota integrator clkgen clkbuf cmfb tgate tgate_cm inv nand2 nor2
 INTEGRATOR_BENCHES := loop settle residue
+# the noise bench is netlisted for signoff but left out of `make schematic`: its 2 us transient
+# with trnoise takes about 16 minutes of ngspice a corner (docs/integrator.md, Noise), and
+# `make signoff` already runs it once at each corner
+INTEGRATOR_DECKS := $(INTEGRATOR_BENCHES) noise
 CELL_NETLISTS := $(INTEGRATOR_CELLS:%=$(BUILD)/netlist/%.spice)
-BENCH_DECKS := $(INTEGRATOR_BENCHES:%=$(BUILD)/benches/integrator/%.spice)
+BENCH_DECKS := $(INTEGRATOR_DECKS:%=$(BUILD)/benches/integrator/%.spice)
 INTEGRATOR_VIEWS := $(foreach c,$(INTEGRATOR_CELLS),$(addprefix blocks/integrator/$(c),.sch .sym))
 
 # cells with top_is_subckt: a real .subckt CELL (plain -n comments it out: design review R3) in the

@@ -1,5 +1,5 @@
-"""The integrator's settle and residue decks: sections in order, the sources the post scripts
-count, and every vector the post scripts read written by the deck."""
+"""The integrator's settle, residue and noise decks: sections in order, the sources the post
+scripts count, and every vector the post scripts read written by the deck."""
 from __future__ import annotations
 
 import re
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from daelith.measure import gates, residue, settle
+from daelith.measure import gates, noise, residue, settle
 from daelith.xschem import netlist
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -16,10 +16,11 @@ SECTIONS = ["include", "options", "parameters", "initial conditions", "sources",
 WANTED = {
     "settle": [*settle.PINS, *settle.OUTPUTS, *settle.SUPPLIES, *gates.gate_vectors()],
     "residue": [*gates.gate_vectors(), *(v for pair in residue.PLATES.values() for v in pair)],
+    "noise": [*noise.PHASES, *noise.OUTPUTS],
 }
 
 
-@pytest.fixture(scope="module", params=["settle", "residue"])
+@pytest.fixture(scope="module", params=["settle", "residue", "noise"])
 def bench(request, tmp_path_factory):
     name = request.param
     sch = ROOT / "benches" / "integrator" / f"{name}.sch"
@@ -56,3 +57,28 @@ def test_clock_levels_follow_vdd(bench):
     _, deck = bench
     for pin in ("p1", "p2", "rst", "d"):
         assert re.search(rf"^B{pin.upper()} {pin} GND V = 'vdd\*v\({pin}_unit\)'", deck, re.M), pin
+
+
+def test_noise_deck_keeps_its_run_and_its_clocks_off_the_trnoise_grid(tmp_path):
+    sch = ROOT / "benches" / "integrator" / "noise.sch"
+    deck = netlist(sch, tmp_path, cell=False).read_text()
+    step = re.search(r"^\.param .*\bnt=(\d+)p", deck, re.M)
+    assert step and re.search(rf"^let nt = {step.group(1)}p$", deck, re.M)
+    period = int(step.group(1))
+    sources = re.findall(r"trnoise\(1 \{nt\} 0 0\)", deck)
+    assert len(sources) == 4
+    run = re.search(r"^tran (\S+)n (\S+)u 0 (\S+)n$", deck, re.M)
+    assert run and float(run.group(2)) <= 2.0
+    assert float(run.group(3)) * 1000 <= period
+
+    # every pulse edge starts half-way between trnoise samples
+    pulses = re.findall(
+        r"^(V\w+U) \w+ GND pulse\(\S+ \S+ (\S+)n (\S+)n (\S+)n (\S+)n (\S+)n\)", deck, re.M)
+    assert len(pulses) == 4
+    for name, delay, rise, fall, width, repeat in pulses:
+        edges = [float(delay), float(delay) + float(rise) + float(width)]
+        for edge in edges:
+            picoseconds = round(edge * 1000) % period
+            print(f"{name}: edge at {edge} ns, {picoseconds} ps past the grid")
+            assert picoseconds == period // 2, name
+        assert round(float(repeat) * 1000) % period == 0, name

@@ -1,0 +1,307 @@
+v {xschem version=3.4.7 file_version=1.2
+* Daelith: noise bench of the integrator (benches/integrator/noise.sch)
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {noise: clocked at 20 MHz, inputs at VCM, D alternating; white trnoise sources sized by .noise of the integrating phase} -1400 -1180 0 0 0.45 0.45 {}
+T {clock pins P1, P2, RST, D: unit pulses scaled by vdd (50% points: P1 0-21.225 ns, RST 21.625-24.625, P2 25.025-46.225, RST 46.625-49.625 ns)} -1400 -1140 0 0 0.35 0.35 {}
+T {prints inband_noise_uv (python3 -m daelith.measure.noise on noise.txt) and the .noise sizing} -1400 -1100 0 0 0.35 0.35 {}
+C {devices/code_shown.sym} -1400 -1040 0 0 {name=INCLUDE only_toplevel=true place=header format="tcleval(
+@value
+)"
+value="* --- include: models for a run by hand; signoff supplies its own
+.lib $::SKYWATER_MODELS/sky130.lib.spice tt"}
+C {devices/code_shown.sym} -1400 -960 0 0 {name=OPTIONS only_toplevel=true place=header
+value="* --- options
+.option reltol=1e-4 method=gear"}
+C {devices/code_shown.sym} -1400 -890 0 0 {name=PARAMETERS only_toplevel=true place=header
+value="* --- parameters
+* inputs at VCM, D high in P1 and low in P2: the output steps 0.4 V differential down, then up
+* nt: time between trnoise samples, the transient's largest step. Every clock edge sits 25 ps
+* after a multiple of 50 ps, half-way between trnoise samples: an edge on a trnoise breakpoint
+* stops ngspice with a time step too small.
+.param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5 ibias=20u cload=0.5p nt=50p"}
+C {devices/code_shown.sym} -1400 -800 0 0 {name=INITIAL only_toplevel=true place=header
+value="* --- initial conditions: nets with no DC path start at VCM, VCMFB near the sinks' gate voltage
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.vgp)=0.9 v(xdut.vgn)=0.9 v(xdut.vcmfb)=0.72
++ v(xdut.cspa_l)=0.9 v(xdut.cspa_r)=0.9 v(xdut.cspb_l)=0.9 v(xdut.cspb_r)=0.9
++ v(xdut.csna_l)=0.9 v(xdut.csna_r)=0.9 v(xdut.csnb_l)=0.9 v(xdut.csnb_r)=0.9
++ v(xdut.dacp_l)=0.9 v(xdut.dacp_r)=0.9 v(xdut.dacn_l)=0.9 v(xdut.dacn_r)=0.9"}
+N -1400 -430 -1400 -460 {}
+N -1400 -370 -1400 -340 {}
+C {devices/vsource.sym} -1400 -400 0 0 {name=VAVDD value=\{vdd\} format="* --- sources
+@name @pinlist @value"}
+C {devices/lab_pin.sym} -1400 -460 3 1 {name=l1 sig_type=std_logic lab=avdd}
+C {devices/gnd.sym} -1400 -340 0 0 {name=g1 lab=GND}
+N -1280 -430 -1280 -460 {}
+N -1280 -370 -1280 -340 {}
+C {devices/vsource.sym} -1280 -400 0 0 {name=VDVDD value=\{vdd\}}
+C {devices/lab_pin.sym} -1280 -460 3 1 {name=l2 sig_type=std_logic lab=dvdd}
+C {devices/gnd.sym} -1280 -340 0 0 {name=g2 lab=GND}
+N -1160 -430 -1160 -460 {}
+N -1160 -370 -1160 -340 {}
+C {devices/vsource.sym} -1160 -400 0 0 {name=VCM value=\{vcm\}}
+C {devices/lab_pin.sym} -1160 -460 3 1 {name=l3 sig_type=std_logic lab=vcm}
+C {devices/gnd.sym} -1160 -340 0 0 {name=g3 lab=GND}
+N -1040 -430 -1040 -460 {}
+N -1040 -370 -1040 -340 {}
+C {devices/vsource.sym} -1040 -400 0 0 {name=VREFP value=\{vrefp\}}
+C {devices/lab_pin.sym} -1040 -460 3 1 {name=l4 sig_type=std_logic lab=vrefp}
+C {devices/gnd.sym} -1040 -340 0 0 {name=g4 lab=GND}
+N -920 -430 -920 -460 {}
+N -920 -370 -920 -340 {}
+C {devices/vsource.sym} -920 -400 0 0 {name=VREFN value=\{vrefn\}}
+C {devices/lab_pin.sym} -920 -460 3 1 {name=l5 sig_type=std_logic lab=vrefn}
+C {devices/gnd.sym} -920 -340 0 0 {name=g5 lab=GND}
+N -800 -430 -800 -460 {}
+N -800 -370 -800 -340 {}
+C {devices/isource.sym} -800 -400 0 0 {name=IBIAS value=\{ibias\}}
+C {devices/lab_pin.sym} -800 -460 3 1 {name=l6 sig_type=std_logic lab=vbsup}
+C {devices/lab_pin.sym} -800 -340 3 0 {name=l7 sig_type=std_logic lab=ib_src}
+N -1400 -180 -1400 -210 {}
+N -1400 -120 -1400 -90 {}
+C {devices/vsource.sym} -1400 -150 0 0 {name=VP1U value="pulse(1 0 21.125n 0.2n 0.2n 28.6n 50n)"}
+C {devices/lab_pin.sym} -1400 -210 3 1 {name=l8 sig_type=std_logic lab=p1_unit}
+C {devices/gnd.sym} -1400 -90 0 0 {name=g6 lab=GND}
+N -1280 -180 -1280 -210 {}
+N -1280 -120 -1280 -90 {}
+C {devices/vsource.sym} -1280 -150 0 0 {name=VP2U value="pulse(0 1 24.925n 0.2n 0.2n 21n 50n)"}
+C {devices/lab_pin.sym} -1280 -210 3 1 {name=l9 sig_type=std_logic lab=p2_unit}
+C {devices/gnd.sym} -1280 -90 0 0 {name=g7 lab=GND}
+N -1160 -180 -1160 -210 {}
+N -1160 -120 -1160 -90 {}
+C {devices/vsource.sym} -1160 -150 0 0 {name=VRSTU value="pulse(0 1 21.525n 0.2n 0.2n 2.8n 25n)"}
+C {devices/lab_pin.sym} -1160 -210 3 1 {name=l10 sig_type=std_logic lab=rst_unit}
+C {devices/gnd.sym} -1160 -90 0 0 {name=g8 lab=GND}
+N -1040 -180 -1040 -210 {}
+N -1040 -120 -1040 -90 {}
+C {devices/vsource.sym} -1040 -150 0 0 {name=VDU value="pulse(1 0 23.025n 0.2n 0.2n 24.8n 50n)"}
+C {devices/lab_pin.sym} -1040 -210 3 1 {name=l11 sig_type=std_logic lab=d_unit}
+C {devices/gnd.sym} -1040 -90 0 0 {name=g9 lab=GND}
+N -920 -180 -920 -210 {}
+N -920 -120 -920 -90 {}
+C {devices/bsource.sym} -920 -150 0 0 {name=BP1 VAR=V FUNC="'vdd*v(p1_unit)'"}
+C {devices/lab_pin.sym} -920 -210 3 1 {name=l12 sig_type=std_logic lab=p1}
+C {devices/gnd.sym} -920 -90 0 0 {name=g10 lab=GND}
+N -800 -180 -800 -210 {}
+N -800 -120 -800 -90 {}
+C {devices/bsource.sym} -800 -150 0 0 {name=BP2 VAR=V FUNC="'vdd*v(p2_unit)'"}
+C {devices/lab_pin.sym} -800 -210 3 1 {name=l13 sig_type=std_logic lab=p2}
+C {devices/gnd.sym} -800 -90 0 0 {name=g11 lab=GND}
+N -680 -180 -680 -210 {}
+N -680 -120 -680 -90 {}
+C {devices/bsource.sym} -680 -150 0 0 {name=BRST VAR=V FUNC="'vdd*v(rst_unit)'"}
+C {devices/lab_pin.sym} -680 -210 3 1 {name=l14 sig_type=std_logic lab=rst}
+C {devices/gnd.sym} -680 -90 0 0 {name=g12 lab=GND}
+N -560 -180 -560 -210 {}
+N -560 -120 -560 -90 {}
+C {devices/bsource.sym} -560 -150 0 0 {name=BD VAR=V FUNC="'vdd*v(d_unit)'"}
+C {devices/lab_pin.sym} -560 -210 3 1 {name=l15 sig_type=std_logic lab=d}
+C {devices/gnd.sym} -560 -90 0 0 {name=g13 lab=GND}
+N -1400 70 -1400 40 {}
+N -1400 130 -1400 160 {}
+C {devices/vsource.sym} -1400 100 0 0 {name=VINP value=0}
+C {devices/lab_pin.sym} -1400 40 3 1 {name=l16 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -1400 160 3 0 {name=l93 sig_type=std_logic lab=noise_inp}
+N -1280 70 -1280 40 {}
+N -1280 130 -1280 160 {}
+C {devices/vsource.sym} -1280 100 0 0 {name=VINN value=0}
+C {devices/lab_pin.sym} -1280 40 3 1 {name=l17 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} -1280 160 3 0 {name=l94 sig_type=std_logic lab=noise_inn}
+N -680 -430 -680 -460 {}
+N -680 -370 -680 -340 {}
+C {devices/vsource.sym} -680 -400 0 0 {name=VBSUP value=\{vdd\}}
+C {devices/lab_pin.sym} -680 -460 3 1 {name=l90 sig_type=std_logic lab=vbsup}
+C {devices/gnd.sym} -680 -340 0 0 {name=g90 lab=GND}
+N -560 -430 -560 -460 {}
+N -560 -370 -560 -340 {}
+C {devices/vsource.sym} -560 -400 0 0 {name=VIBIAS value=0}
+C {devices/lab_pin.sym} -560 -460 3 1 {name=l91 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -560 -340 3 0 {name=l92 sig_type=std_logic lab=ib_src}
+C {blocks/integrator/integrator.sym} 200 -200 0 0 {name=XDUT format="* --- device under test
+@name @pinlist @symname"}
+N 60 -300 20 -300 {}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=l18 sig_type=std_logic lab=inp}
+N 60 -260 20 -260 {}
+C {devices/lab_pin.sym} 20 -260 0 0 {name=l19 sig_type=std_logic lab=inn}
+N 60 -220 20 -220 {}
+C {devices/lab_pin.sym} 20 -220 0 0 {name=l20 sig_type=std_logic lab=vcm}
+N 60 -180 20 -180 {}
+C {devices/lab_pin.sym} 20 -180 0 0 {name=l21 sig_type=std_logic lab=vrefp}
+N 60 -140 20 -140 {}
+C {devices/lab_pin.sym} 20 -140 0 0 {name=l22 sig_type=std_logic lab=vrefn}
+N 60 -100 20 -100 {}
+C {devices/lab_pin.sym} 20 -100 0 0 {name=l23 sig_type=std_logic lab=ibias}
+N 340 -220 380 -220 {}
+C {devices/lab_pin.sym} 380 -220 0 1 {name=l24 sig_type=std_logic lab=outp}
+N 340 -180 380 -180 {}
+C {devices/lab_pin.sym} 380 -180 0 1 {name=l25 sig_type=std_logic lab=outn}
+N 160 -360 160 -400 {}
+C {devices/lab_pin.sym} 160 -400 3 1 {name=l26 sig_type=std_logic lab=avdd}
+N 240 -360 240 -400 {}
+C {devices/lab_pin.sym} 240 -400 3 1 {name=l27 sig_type=std_logic lab=dvdd}
+N 100 -40 100 0 {}
+C {devices/lab_pin.sym} 100 0 3 0 {name=l28 sig_type=std_logic lab=p1}
+N 140 -40 140 0 {}
+C {devices/lab_pin.sym} 140 0 3 0 {name=l29 sig_type=std_logic lab=p2}
+N 180 -40 180 0 {}
+C {devices/lab_pin.sym} 180 0 3 0 {name=l30 sig_type=std_logic lab=rst}
+N 220 -40 220 0 {}
+C {devices/lab_pin.sym} 220 0 3 0 {name=l31 sig_type=std_logic lab=d}
+N 260 -40 260 0 {}
+C {devices/gnd.sym} 260 0 0 0 {name=g16 lab=GND}
+N 300 -40 300 0 {}
+C {devices/gnd.sym} 300 0 0 0 {name=g17 lab=GND}
+N 500 -230 500 -260 {}
+N 500 -170 500 -140 {}
+C {devices/capa.sym} 500 -200 0 0 {name=CL1 value=\{cload\} m=1}
+C {devices/lab_pin.sym} 500 -260 3 1 {name=l32 sig_type=std_logic lab=outp}
+C {devices/gnd.sym} 500 -140 0 0 {name=g18 lab=GND}
+N 620 -230 620 -260 {}
+N 620 -170 620 -140 {}
+C {devices/capa.sym} 620 -200 0 0 {name=CL2 value=\{cload\} m=1}
+C {devices/lab_pin.sym} 620 -260 3 1 {name=l33 sig_type=std_logic lab=outn}
+C {devices/gnd.sym} 620 -140 0 0 {name=g19 lab=GND}
+C {devices/code_shown.sym} 200 -1500 0 0 {name=NOISE_SOURCES only_toplevel=true
+value="* --- noise sources: unit white trnoise, scaled by the sizes that the control block sets
+* the inputs sit at VCM through VINP and VINN; every gain starts at zero and the control block
+* sets it from .noise
+EINP noise_inp vcm unp GND 0
+EINN noise_inn vcm unn GND 0
+VUNP unp GND dc 0 trnoise(1 \{nt\} 0 0)
+VUNN unn GND dc 0 trnoise(1 \{nt\} 0 0)
+VUOP uop GND dc 0 trnoise(1 \{nt\} 0 0)
+VUON uon GND dc 0 trnoise(1 \{nt\} 0 0)
+GNOP outp GND uop GND 0
+GNON outn GND uon GND 0"}
+C {devices/code_shown.sym} 1200 -1500 0 0 {name=NOISE_NETWORK only_toplevel=true
+value="* --- noise network: the cell's phase 1 frozen, switches on, for .noise and ac only
+VNZON nz_on GND \{vdd\}
+IBNZ avdd nz_ibias \{ibias\}
+* sampling: input switch, Cs, VCM switch (branch B in phase 1)
+VNZIN nz_in vcm dc 0 ac 1
+XNZS1 nz_in nz_on GND nz_sl avdd GND tgate m=3
+XNZCS nz_sr nz_sl sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=10 m=10
+XNZS2 nz_sr nz_on GND vcm avdd GND tgate m=4
+* reset: Cdac with both plates to VCM
+XNZR1 nz_rl nz_on GND vcm avdd GND tgate m=7
+XNZCR nz_rr nz_rl sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=10 m=10
+XNZR2 nz_rr nz_on GND vcm avdd GND tgate m=7
+* integrating: the OTA, Cs of branch A and Cdac (D high) into each virtual ground, Cf, the load
+XNZOTA nz_vgn nz_vgp nz_outp nz_outn nz_vcmfb nz_ibias avdd GND ota
+BNZCM nz_vcmfb GND V = 'vdd/2*(1 + tanh(1000*((v(nz_outp) + v(nz_outn))/2 - vcm)))'
+XNZA3P nz_apl nz_on GND vcm avdd GND tgate m=4
+XNZCAP nz_apr nz_apl sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=10 m=10
+XNZA4P nz_vgp nz_on GND nz_apr avdd GND tgate m=4
+XNZD1P vrefp nz_on GND nz_dpl avdd GND tgate m=4
+XNZCDP nz_dpr nz_dpl sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=10 m=10
+XNZD3P nz_vgp nz_on GND nz_dpr avdd GND tgate m=4
+XNZCFP nz_vgp nz_outp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=20 m=20
+CNZLP nz_outp GND \{cload\}
+RNZBP nz_vgp vcm 1T
+XNZA3N nz_anl nz_on GND vcm avdd GND tgate m=4
+XNZCAN nz_anr nz_anl sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=10 m=10
+XNZA4N nz_vgn nz_on GND nz_anr avdd GND tgate m=4
+XNZD1N vrefn nz_on GND nz_dnl avdd GND tgate m=4
+XNZCDN nz_dnr nz_dnl sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=10 m=10
+XNZD3N nz_vgn nz_on GND nz_dnr avdd GND tgate m=4
+XNZCFN nz_vgn nz_outn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=20 m=20
+CNZLN nz_outn GND \{cload\}
+RNZBN nz_vgn vcm 1T
+* ac only: a unit current into one output, for the output sources' transfer
+INZO GND nz_outp dc 0 ac 1"}
+C {devices/code_shown.sym} 200 -1040 0 0 {name=CONTROL only_toplevel=true
+value="* --- measures: .noise sizes the trnoise sources, then the transient writes the outputs
+.control
+* nt as in the parameters; the check is made at index 20 of each sweep, 10 MHz
+let nt = 50p
+let index = 20
+
+* sample: the switches' noise across Cs, 1 MHz to 100 GHz, alone and through trnoise's shape;
+* each figure is kept in a variable, because the plots' names shift from run to run
+op
+noise v(nz_sl,nz_sr) vnzin dec 20 1meg 100G
+setplot previous
+let x = pi*frequency*nt
+let shape = (sin(x)/x)^4
+let density = onoise_spectrum^2
+let total = integ(density)
+let carried = integ(density*shape)
+let last = length(total) - 1
+let samp_var = total[last]
+let samp_share = carried[last]/total[last]
+let samp_white = density[0]
+set samp_var = $&samp_var
+set samp_share = $&samp_share
+set samp_white = $&samp_white
+
+* reset: Cdac through both switches
+noise v(nz_rl,nz_rr) vnzin dec 20 1meg 100G
+setplot previous
+let total = integ(onoise_spectrum^2)
+let reset_var = total[length(total) - 1]
+set reset_var = $&reset_var
+
+* integrate: the OTA and the phase's switches at the differential output
+noise v(nz_outp,nz_outn) vnzin dec 20 1meg 100G
+setplot previous
+let density = onoise_spectrum^2
+let total = integ(density)
+let out_var = total[length(total) - 1]
+let out_check = density[index]
+let check_freq_mhz = frequency[index]/1e6
+set out_var = $&out_var
+set out_check = $&out_check
+
+* transfer from one output's current to the differential output, through trnoise's shape
+* (trapezoids by hand: integ refuses the complex scale of an ac plot)
+ac dec 20 1meg 100G
+let frequencies = real(frequency)
+let x = pi*frequencies*nt
+let shape = (sin(x)/x)^4
+let product = real(mag(v(nz_outp) - v(nz_outn))^2)*shape
+let last = length(frequencies) - 1
+let steps = frequencies[1,last] - frequencies[0,last-1]
+let out_path = mean(steps*(product[1,last] + product[0,last-1])/2)*last
+
+* size both pairs: the inputs carry the sampled variance of sampling and reset, the outputs the
+* integrating phase's; a unit trnoise is 2 nt V^2/Hz one-sided
+let in_density = ($samp_var + $reset_var)/($samp_var*$samp_share)*$samp_white
+let out_density = $out_var/(2*out_path)
+let kin = sqrt(in_density/(2*nt))
+let kout = sqrt(out_density/(2*nt))
+let check = 2*out_density*product[index]/$out_check
+let noise_samp_uv = 1e6*sqrt($samp_var)
+let noise_reset_uv = 1e6*sqrt($reset_var)
+let noise_out_uv = 1e6*sqrt($out_var)
+let trnoise_in_nv = 1e9*sqrt(in_density)
+let trnoise_out_pa = 1e12*sqrt(out_density)
+let check_freq_mhz = frequencies[index]/1e6
+echo noise_samp_uv = $&noise_samp_uv
+echo noise_reset_uv = $&noise_reset_uv
+echo noise_out_uv = $&noise_out_uv
+echo trnoise_in_nv = $&trnoise_in_nv
+echo trnoise_out_pa = $&trnoise_out_pa
+echo check_freq_mhz = $&check_freq_mhz
+echo sizing_check_ratio = $&check
+alter einp gain = $&kin
+alter einn gain = $&kin
+alter gnop gain = $&kout
+alter gnon gain = $&kout
+
+* switch the noise network off: with its OTA biased it slows the transient about thirtyfold
+alter ibnz dc = 0
+alter vnzon dc = 0
+rusage time
+
+* run the clocked integrator with the sized sources
+tran 0.05n 2u 0 0.05n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata noise.txt v(p1) v(p2) v(outp) v(outn)
+rusage time
+.endc"}

@@ -133,3 +133,34 @@ Figures of the same run that could be measured are still printed above the messa
 
 The settle run must therefore start inside a phase and end after the phase that follows its
 last reset has begun. The residue run must end at least 0.2 ns after RS last falls.
+
+## inband_noise_uv (noise bench)
+
+The noise bench writes `noise.txt` with v(p1), v(p2), v(outp) and v(outn), and its post script is
+`python3 -m daelith.measure.noise`. It takes `--file` and `--vdd` as above, and two more options:
+
+| option | default | meaning |
+|---|---|---|
+| `--settle SECONDS` | 3e-7 | start of the readings, after the CMFB has settled |
+| `--gain RATIO` | 0.5 | Cs/Cf, the integrator's gain a phase |
+
+The differential output is read at every falling 50% point of P1 and P2 at the pins from
+`--settle` on, the end of each integrating phase. The phase ends must alternate between P1 and
+P2 and lie 25 ns apart (within 1 ns). The differences of successive readings undo the
+integrator's accumulation, and dividing them by Cs/Cf refers them to the input. The DAC's
++-0.4 V, alternating at 20 MHz, and the mean of the differences are fitted (a + b (-1)^k, least
+squares) and removed, and the rest is weighted by a periodic Hann window. The figure, in uV, is the
+square root of the mean one-sided density over the periodogram's bins from the first above DC to
+the last at or below 2.5 MHz, times 2.5 MHz.
+
+A tone inside the band is counted in full. A tone 1 MHz or more beyond the band's edge reaches
+the figure only through the window's side lobes: the unit tests read a white sequence with a
+tone ten times its rms in amplitude at 3.5, 10 or 20 MHz within 5% of the sequence alone. A white
+sequence of 4096 samples reads within 5% of its in-band rms, which is the tolerance of the tests.
+With the 67 differences of the bench's 2 us run, four bins lie in band, so one run's figure
+scatters by about 25% (one sigma) about the expected value.
+
+The script prints the mean of the differences and their alternating part, and the rms over 0 to
+20 MHz, before the figure. It fails, as in the table above, on a missing or garbled file, a nan,
+fewer than 32 differences, phase ends that do not alternate, or an alternating part outside
+0.4 +- 0.1 V (the integrator not stepping).
