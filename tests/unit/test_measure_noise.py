@@ -169,3 +169,14 @@ def test_missing_phase_fails(tmp_path, capsys, monkeypatch):
     code, figures, text = measure(path, capsys, monkeypatch)
     assert code == 1
     assert "are not two phases 25 ns apart" in text
+
+
+def test_bench_length_record_reads_8_percent_low_and_scatters_30_percent():
+    generator = random.Random(5)
+    readings = [noise.inband_rms([generator.gauss(0.0, 1.0) for _ in range(67)]) / math.sqrt(1 / 8)
+                for _ in range(1000)]
+    mean = sum(readings) / len(readings)
+    spread = math.sqrt(sum((reading - mean) ** 2 for reading in readings) / (len(readings) - 1))
+    print(f"67 samples: mean {mean:.3f}, sigma {spread:.3f} of the in-band rms")
+    assert 0.88 <= mean <= 0.96
+    assert 0.27 <= spread <= 0.35

@@ -334,10 +334,141 @@ The smoke run above reads 0.37 mV across the capacitor 0.15 ns before RS falls a
 3% of plate mismatch that the layout is allowed (about 3 fF of 100 fF) and the nfet's channel
 charge at VCM (about 7 fC a plate for 42/0.15 um), the same estimate gives 0.1 mV, 0.013% of FS.
 
+## Noise
+
+The noise bench (benches/integrator/noise.sch) gives the integrator's input-referred rms noise in
+0 to 2.5 MHz, the modulator's band at OSR 8 and 40 MS/s, for the stretch row inband_noise
+(100 uV at most). An ngspice transient carries no device noise, so the deck first runs .noise on
+a copy of the integrating phase, sizes white trnoise sources from it, and then runs the clocked
+cell for 2 us with those sources.
+
+### Sizing the sources with .noise
+
+Beside the cell, the deck holds a copy of phase 1 with every switch frozen on (D high). It is
+built from the cell's own devices at the corner: the OTA, branch A's Cs and the Cdac into each
+virtual ground through their m = 4 tgates, Cf, the 0.5 pF loads and an ideal CMFB. Two more
+pieces stand alone: the sampling branch (the m = 3 input switch at VCM, Cs and the m = 4 switch to
+VCM) and a Cdac between its two m = 7 reset switches. The switches are 1.8 V devices at zero VDS,
+so the trap of the kit's 5 V nfet does not arise. Across the sampling Cs, .noise reads a flat
+3.21 nV/rtHz at tt, which is 4kT times 620 ohm, the switches' resistance in series. Before
+the transient the deck turns the copy off (its bias current and switch gates at zero), because
+with its OTA biased it slows the transient about thirtyfold.
+
+Three .noise runs from 1 MHz to 100 GHz (20 points a decade) give the variances below, and
+the deck prints them. The sampled values are a little under kT/C (64.3 uV for 1 pF at 27 C),
+because the switches' junctions load both plates.
+
+| figure | what it is | tt 27 C | ss 125 C | ff -40 C |
+|---|---|---|---|---|
+| noise_samp_uv | rms across the sampling Cs | 57.64 uV | 62.87 uV | 54.02 uV |
+| noise_reset_uv | rms across Cdac after reset | 57.09 uV | 62.32 uV | 53.50 uV |
+| noise_out_uv | rms at the integrating copy's differential output (the OTA and the phase's switches) | 269.5 uV | 285.4 uV | 246.9 uV |
+| trnoise_in_nv | density of each input source | 4.583 nV/rtHz | 4.883 nV/rtHz | 3.811 nV/rtHz |
+| trnoise_out_pa | density of each output source | 17.45 pA/rtHz | 18.90 pA/rtHz | 16.19 pA/rtHz |
+| sizing_check_ratio | output sources against .noise at 10 MHz | 0.772 | 0.862 | 0.681 |
+
+The transient carries two pairs of independent sources:
+
+| sources | where | stand for |
+|---|---|---|
+| EINP, EINN | in series with INP and INN, both at VCM | the sampling switches' kT/C on Cs and the reset switches' kT/C on Cdac |
+| GNOP, GNON | currents into OUTP and OUTN | the OTA's noise and that of the integrating phase's switches |
+
+The input sources have the sampling branch's white density, scaled up so that the variance they
+leave on Cs through the cell's own switches equals the sampled variance plus the reset's. Each
+phase integrates one sampled Cs and one reset Cdac with the same gain (Cdac = Cs), so the reset's
+noise can ride on the sampled charge. A current into the output of the single-stage OTA acts as
+a voltage at its input, filtered by the same loop, so the output sources are sized to give the
+.noise variance at the differential output. They are white, and the control block integrates
+the ac transfer from one output current to the differential output for it.
+
+Each trnoise source draws a new value every 50 ps (nt, also the transient's largest step) and
+joins the values with straight lines, so that its one-sided density is 2 NA^2 nt
+sinc^4(f nt). The sampled noise is the circuit's noise over its whole bandwidth (about 250 MHz
+for the sampling RC, more than 100 MHz for the closed loop), folded into 0 to 20 MHz by the
+40 MS/s sampling. The sources must therefore stay flat far beyond 20 MHz, and at 50 ps they are
+within 2% up to 1 GHz. The rest of the sinc^4 loss over the circuit's band is put back in the
+sizing, since the control block weights .noise's spectrum by sinc^4. The density is checked on
+an RC by tests/sim/test_trnoise_density.py.
+
+As the second computation, the deck compares the density that the output sources put on the
+differential output at 10 MHz with .noise's own there (sizing_check_ratio). The ratio is under 1
+because .noise at 10 MHz still holds the OTA's flicker noise, which the white sources leave out
+while keeping the total variance.
+
+Not carried: the OTA's flicker noise in band, the CMFB's switches (common mode), the clock
+generator, and the references and VCM, which are ideal sources. At the differential output of
+the integrating copy, .noise reads 34.8 nV/rtHz at 1 MHz and 19.9 nV/rtHz at 10 MHz at tt: a
+white floor of 17.5 nV/rtHz and flicker of 9.1e-10 V^2/f, fitted to the two points. Over the
+periodogram's bins in band (0.6 to 2.5 MHz) that flicker would add about 1.3e-9 V^2, raising the
+tt figure from 108 to about 114 uV. These densities come from ngspice on the tt run's deck (below)
+with its control block cut to op and the third .noise run.
+
+### The transient and the figure
+
+The clock pins follow the settle bench with 0.2 ns edges, every edge 25 ps late, so that no edge
+falls on a trnoise sample: an edge on a trnoise breakpoint stops ngspice with a time step too
+small. The inputs sit at VCM and D is high in P1 and low in P2, so the output steps 0.4 V
+differential down and back up in turn. The run lasts 2 us, 80 phases.
+
+The post script (`python3 -m daelith.measure.noise`, docs/measures.md) reads the differential
+output at the end of each integrating phase, the falling 50% point of P1 or P2 at its pin, from
+0.3 us on, after the CMFB has settled: 68 readings. The difference of two successive readings is
+one phase's step, (Cs/Cf) times the input sampled in the phase before, plus the DAC's 0.4 V,
+plus the noise, so dividing it by Cs/Cf = 0.5 undoes the accumulation and refers the step to the
+input. The mean and the alternating 0.4 V are removed, and the figure is the rms in 0 to
+2.5 MHz of a Hann-windowed periodogram. The OTA's noise reaches the steps as 2 v(k) - v(k-1) in
+input terms, v(k) being its output noise at the end of phase k, because the charge that it
+leaves on the Cs and Cdac of phase k goes with them when they leave the virtual ground.
+
+With four periodogram bins in band, one run's figure scatters by 30% (one sigma) and reads 9%
+low on average (docs/measures.md). trnoise draws new values in every run, even with signoff's
+fixed seed, which repeats them only within one run, so two runs of the same corner differ.
+signoff's mismatch samples are not asked of this row.
+
+### Figures
+
+From `signoff sim signoff/integrator.toml noise --schematic --samples 0 --out
+build/signoff/integrator-schematic/noise -j 2` of 2026-12-20 at commit e470954 (signoff 1.6c), on
+the schematic:
+
+| figure | limit | tt 27 C | ss 125 C | ff -40 C |
+|---|---|---|---|---|
+| inband_noise_uv (stretch row inband_noise) | <= 100 uV | 108.0 uV | 105.9 uV | 58.7 uV |
+| rms over 0 to 20 MHz, input-referred | | 582.7 uV | 707.8 uV | 552.5 uV |
+| mean step, removed | | 108 uV | 138 uV | 122 uV |
+| ngspice time for the 2 us transient, one thread | | 982 s | 884 s | 849 s |
+
+A hand estimate from the .noise figures checks each run. At tt the inputs' sources give
+2 (57.64^2 + 57.09^2) uV^2 a sample, white, of which an eighth lies in band: 40.6 uV. The OTA's
+part is 269.5 uV at the output, shaped by |2 - exp(-jw)|^2, whose mean over the band is about
+1.1 (and over 0 to 20 MHz 5), so an eighth of 1.1 times 269.5^2 uV^2: 100 uV. Together they make
+108 uV in band and 613 uV over 0 to 20 MHz.
+
+| corner | hand estimate in band | run in band | hand estimate, 0 to 20 MHz | run, 0 to 20 MHz |
+|---|---|---|---|---|
+| tt 27 C | 108 uV | 108.0 uV | 613 uV | 582.7 uV |
+| ss 125 C | 115 uV | 105.9 uV | 650 uV | 707.8 uV |
+| ff -40 C | 99 uV | 58.7 uV | 562 uV | 552.5 uV |
+
+Over 0 to 20 MHz, where 67 differences make a steady estimate, every run lies within 9% of the
+hand estimate. In band, the ff -40 C run reads 41% under it, a low draw of a four-bin estimate
+rather than a quieter corner: its .noise figures are within 10% of the tt ones.
+
+The row is missed at tt and ss 125 C, and the ff -40 C run meets it only by its low draw. It is
+a stretch row and gates nothing. The OTA's noise carries 86% of the in-band power at tt, so a
+lower figure must come from the OTA.
+
+The transient runs at 425 to 491 s of ngspice a simulated microsecond, because the trnoise
+breakpoints hold every step to 50 ps or less. A corner takes about 16 minutes, so the bench is
+left out of `make schematic` (Makefile). `make signoff` still runs it once at each corner, in
+parallel, which should add about 16 minutes to `make test` on 8 cores; the whole of `make test`
+has not been timed with it.
+
 ## Open, not met
 
 - The cell has no layout, so every row it meets on the schematic stays on signoff/pending for
-  the extracted netlist. The tone, cmfb and noise benches are not built yet.
+  the extracted netlist. The tone and cmfb benches are not built yet.
 - settling_error_low_supply (a stretch row) is missed at 1.62 V at every corner (above).
 - The integrating switches read 325 ohm at VCM at tt, above the 300 ohm held at ss 125 C. The
   smoke run still settles to 0.1% in 15.9 ns at tt.

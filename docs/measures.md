@@ -157,8 +157,9 @@ A tone inside the band is counted in full. A tone 1 MHz or more beyond the band'
 the figure only through the window's side lobes: the unit tests read a white sequence with a
 tone ten times its rms in amplitude at 3.5, 10 or 20 MHz within 5% of the sequence alone. A white
 sequence of 4096 samples reads within 5% of its in-band rms, which is the tolerance of the tests.
-With the 67 differences of the bench's 2 us run, four bins lie in band, so one run's figure
-scatters by about 25% (one sigma) about the expected value.
+With the 67 differences of the bench's 2 us run, four bins lie in band. On 1000 white sequences
+of that length the figure reads 9% under the true in-band rms on average and scatters by 30% of
+it (one sigma), as a unit test checks.
 
 The script prints the mean of the differences and their alternating part, and the rms over 0 to
 20 MHz, before the figure. It fails, as in the table above, on a missing or garbled file, a nan,
