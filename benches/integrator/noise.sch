@@ -256,7 +256,7 @@ let check_freq_mhz = frequency[index]/1e6
 set out_var = $&out_var
 set out_check = $&out_check
 
-* transfer from one output's current to the differential output, through trnoise's shape
+* weigh the transfer from one output's current to the differential output by trnoise's shape
 * (trapezoids by hand: integ refuses the complex scale of an ac plot)
 ac dec 20 1meg 100G
 let frequencies = real(frequency)

@@ -60,7 +60,7 @@ def inband_rms(values: list[float], rate: float = SAMPLE_RATE, band: float = BAN
         raise MeasureError(f"{len(bins)} bins in 0 to {band / 1e6:g} MHz with {count} samples; "
                            "the periodogram needs two or more")
 
-    # one-sided density of each bin
+    # take the one-sided density of each bin
     densities = []
     for k in bins:
         real = imaginary = 0.0

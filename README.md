@@ -32,7 +32,7 @@ extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signe
 | ResArray (3 test layouts) | from parameters | Python to Magic | pass | pass | R_B/R_A from the extracted netlist (no bench) |
 | ShieldedRoute (3 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
 | ota (integrator's OTA) | xschem, sizes from daelith.sizing.ota | not built | | | loop bench on the schematic: 63.8 dB at ss 125 C (row >= 55 dB), 78.6 deg |
-| integrator | xschem, drawn by blocks/integrator/draw.py | not built | | | settle and residue benches on the schematic (docs/integrator.md): settling 0.0745% at ss 125 C (row <= 0.1%), 1.155 mA, residue 0.068% worst of 30 samples, clock guard 0.390 ns; two faults caught; noise bench: 108 uV in band at tt (stretch row <= 100 uV, missed) |
+| integrator | xschem, drawn by blocks/integrator/draw.py | not built | | | settle and residue benches on the schematic (docs/integrator.md): settling 0.0745% at ss 125 C (row <= 0.1%), 1.155 mA, residue 0.068% worst of 30 samples, clock guard 0.390 ns; two faults caught; noise bench: 58.7 to 108 uV in band over single runs, about 108 uV by hand at tt (stretch row <= 100 uV) |
 | bandgap | not built | | | | |
 | modulator model (numpy) | daelith/model | | | | docs/model.md: the reset DAC folds no noise; the 2-level hand figures met with the quantizer's gain K; 5 listed misses (the gain-1 figures) |
 

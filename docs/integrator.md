@@ -451,15 +451,22 @@ part is 269.5 uV at the output, shaped by |2 - exp(-jw)|^2, whose mean over the 
 | ss 125 C | 115 uV | 105.9 uV | 650 uV | 707.8 uV |
 | ff -40 C | 99 uV | 58.7 uV | 562 uV | 552.5 uV |
 
-Over 0 to 20 MHz, where 67 differences make a steady estimate, every run lies within 9% of the
-hand estimate. In band, the ff -40 C run reads 41% under it, a low draw of a four-bin estimate
-rather than a quieter corner: its .noise figures are within 10% of the tt ones.
+A second run at tt (`signoff sim signoff/integrator.toml noise --schematic --samples 0 --corner
+tt --out build/signoff/noise-tt-again -j 1` of 2026-12-20 at commit eb7a655) read 67.7 uV in band
+and 503.7 uV over 0 to 20 MHz, with a transient of 773 s.
 
-The row is missed at tt and ss 125 C, and the ff -40 C run meets it only by its low draw. It is
-a stretch row and gates nothing. The OTA's noise carries 86% of the in-band power at tt, so a
-lower figure must come from the OTA.
+Over 0 to 20 MHz, where 67 differences make a steadier estimate, the four runs lie within 18% of
+the hand estimate. In band they scatter as the four-bin periodogram lets them: the ff -40 C run
+and the second tt run read 41% and 37% under the estimate, although the .noise figures at
+ff -40 C are within 10% of the tt ones.
 
-The transient runs at 425 to 491 s of ngspice a simulated microsecond, because the trnoise
+One run at each corner missed the row at tt and ss 125 C and met it at ff -40 C, and the second
+tt run met it. With a 30% scatter one run cannot settle the row: the hand estimate, 99 to 115 uV
+over the corners, puts the schematic just over the 100 uV at every corner. The row is a stretch
+row and gates nothing. The OTA's noise carries 86% of the in-band power at tt, so a lower figure
+must come from the OTA.
+
+The transient runs at 386 to 491 s of ngspice a simulated microsecond, because the trnoise
 breakpoints hold every step to 50 ps or less. A corner takes about 16 minutes, so the bench is
 left out of `make schematic` (Makefile). `make signoff` still runs it once at each corner, in
 parallel, which should add about 16 minutes to `make test` on 8 cores; the whole of `make test`
