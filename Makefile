@@ -51,9 +51,10 @@ XSCHEM_TCL := append XSCHEM_LIBRARY_PATH :$(CURDIR); set undo_type memory
 INTEGRATOR_CELLS := ota integrator clkgen clkbuf cmfb tgate tgate_cm inv nand2 nor2
 # every bench of the integrator; tone_dvdd has no drawing of its own (below). make schematic runs
 # the loop, settle and residue benches again into their own folders; signoff run already holds
-# every bench's schematic to its rows while the cells have no layout, so the longer tone and cmfb
-# runs are not repeated there
-INTEGRATOR_BENCHES := loop settle residue cmfb tone tone_dvdd
+# every bench's schematic to its rows while the cells have no layout, so the longer tone, cmfb and
+# noise runs are not repeated there (the noise bench's 2 us with trnoise takes about 16 minutes of
+# ngspice a corner)
+INTEGRATOR_BENCHES := loop settle residue cmfb tone tone_dvdd noise
 SCHEMATIC_BENCHES := loop settle residue
 DRAWN_BENCHES := $(filter-out tone_dvdd,$(INTEGRATOR_BENCHES))
 CELL_NETLISTS := $(INTEGRATOR_CELLS:%=$(BUILD)/netlist/%.spice)

@@ -1,6 +1,6 @@
-"""The integrator's settle, residue, cmfb and tone decks: sections in order, the sources the
-post scripts count, and every vector the post scripts read written by the deck; the tone
-deck's two runs and the switch that make turns for the DVDD tone."""
+"""The integrator's settle, residue, cmfb, tone and noise decks: sections in order, the
+sources the post scripts count, and every vector the post scripts read written by the deck;
+the tone deck's two runs and the switch that make turns for the DVDD tone."""
 from __future__ import annotations
 
 import re
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from daelith.measure import cmfb, gates, residue, settle, tone
+from daelith.measure import cmfb, gates, noise, residue, settle, tone
 from daelith.xschem import netlist
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -19,12 +19,13 @@ WANTED = {
     "residue": [*gates.gate_vectors(), *(v for pair in residue.PLATES.values() for v in pair)],
     "cmfb": [*cmfb.PINS, *cmfb.INPUTS, *cmfb.OUTPUTS, cmfb.VCM],
     "tone": [*tone.PINS, *tone.OUTPUTS, *tone.SUPPLIES.values()],
+    "noise": [*noise.PHASES, *noise.OUTPUTS],
 }
 FILES = {"settle": ["settle.txt"], "residue": ["residue.txt"], "cmfb": ["cmfb.txt"],
-         "tone": list(tone.FILES)}
+         "tone": list(tone.FILES), "noise": ["noise.txt"]}
 
 
-@pytest.fixture(scope="module", params=["settle", "residue", "cmfb", "tone"])
+@pytest.fixture(scope="module", params=["settle", "residue", "cmfb", "tone", "noise"])
 def bench(request, tmp_path_factory):
     name = request.param
     sch = ROOT / "benches" / "integrator" / f"{name}.sch"
@@ -100,3 +101,28 @@ def test_the_tone_benchs_inputs_sit_at_vcm_and_d_alternates_each_phase(tone_deck
     assert re.search(r"^VINN inn GND \{vcm\}$", tone_deck, re.M)
     # D: high 23.1 to 48.1 ns of every 50 ns, so it changes in the middle of every gap
     assert re.search(r"^VDU d_unit GND pulse\(0 1 23n 0.2n 0.2n 24.8n 50n\)$", tone_deck, re.M)
+
+
+def test_noise_deck_keeps_its_run_and_its_clocks_off_the_trnoise_grid(tmp_path):
+    sch = ROOT / "benches" / "integrator" / "noise.sch"
+    deck = netlist(sch, tmp_path, cell=False).read_text()
+    step = re.search(r"^\.param .*\bnt=(\d+)p", deck, re.M)
+    assert step and re.search(rf"^let nt = {step.group(1)}p$", deck, re.M)
+    period = int(step.group(1))
+    sources = re.findall(r"trnoise\(1 \{nt\} 0 0\)", deck)
+    assert len(sources) == 4
+    run = re.search(r"^tran (\S+)n (\S+)u 0 (\S+)n$", deck, re.M)
+    assert run and float(run.group(2)) <= 2.0
+    assert float(run.group(3)) * 1000 <= period
+
+    # every pulse edge starts half-way between trnoise samples
+    pulses = re.findall(
+        r"^(V\w+U) \w+ GND pulse\(\S+ \S+ (\S+)n (\S+)n (\S+)n (\S+)n (\S+)n\)", deck, re.M)
+    assert len(pulses) == 4
+    for name, delay, rise, fall, width, repeat in pulses:
+        edges = [float(delay), float(delay) + float(rise) + float(width)]
+        for edge in edges:
+            picoseconds = round(edge * 1000) % period
+            print(f"{name}: edge at {edge} ns, {picoseconds} ps past the grid")
+            assert picoseconds == period // 2, name
+        assert round(float(repeat) * 1000) % period == 0, name
