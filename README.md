@@ -32,7 +32,7 @@ extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signe
 | ResArray (3 test layouts) | from parameters | Python to Magic | pass | pass | R_B/R_A from the extracted netlist (no bench) |
 | ShieldedRoute (3 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
 | ota (integrator's OTA) | xschem, sizes from daelith.sizing.ota | not built | | | loop bench on the schematic: 63.8 dB at ss 125 C (row >= 55 dB), 78.6 deg |
-| integrator | xschem, drawn by blocks/integrator/draw.py | not built | | | settle and residue benches on the schematic (docs/integrator.md): settling 0.0745% at ss 125 C (row <= 0.1%), 1.155 mA, residue 0.068% worst of 30 samples, clock guard 0.390 ns; two faults caught; noise bench: 58.7 to 108 uV in band over single runs, about 108 uV by hand at tt (stretch row <= 100 uV) |
+| integrator | xschem, drawn by blocks/integrator/draw.py | not built | | | every binding row met on the schematic at three corners (docs/integrator.md): settling 0.0621% at ss 125 C (row <= 0.1%), 1.155 mA, supply rejection 61.3 dB (58.1 dB worst of 30 samples), residue 0.068% worst of 30 samples, common mode 15.7 mV worst of 30 samples, clock guard 0.390 ns; two faults caught; in-band noise 59 to 108 uV (stretch row <= 100 uV) |
 | bandgap | not built | | | | |
 | modulator model (numpy) | daelith/model | | | | docs/model.md: the reset DAC folds no noise; the 2-level hand figures met with the quantizer's gain K; 5 listed misses (the gain-1 figures) |
 
@@ -71,9 +71,9 @@ loop bench's schematic run; run of 2026-12-20 at commit abe2bc3, signoff 1.6c).
 
     blocks/integrator/     ota.sch and ota.sym (xschem); integrator.sch and its subcells, written
                            by draw.py
-    benches/integrator/    loop.sch, settle.sch, residue.sch, noise.sch (xschem), netlisted to the decks
-                           signoff runs; smoke.py,
-                           switch_ron.py and vb_replica.py, the integrator's own checks
+    benches/integrator/    loop.sch, settle.sch, residue.sch, cmfb.sch, tone.sch, noise.sch (xschem),
+                           netlisted to the decks signoff runs; smoke.py, switch_ron.py,
+                           vb_replica.py and tone_fft.py, the integrator's own checks
     daelith/sizing/        gmid.py (gm/ID tables from ngspice, data/gmid), ota.py (the sizing)
     daelith/measure/       post scripts of the settle, residue, cmfb, tone and noise benches
                            (docs/measures.md)

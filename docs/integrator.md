@@ -281,21 +281,21 @@ are held for 200 ns, so that each one's value at 20 ns can be read against its o
 The residue bench runs eight resets, cycling through the four pairs of input sign (+-0.2 V a side)
 and code, so that each Cdac is reset from a plate at VREFP and from one at VREFN.
 
-From `signoff run signoff/integrator.toml -j 7` of 2026-12-20 at commit fbdf16e (signoff 1.6c), on
-the schematic (the cell has no layout yet):
+From `make test JOBS=5` (its `signoff run signoff/integrator.toml -j 5`) of 2026-12-20 at commit
+b949cf9 (signoff 1.6c), on the schematic (the cell has no layout yet):
 
 | row | limit | tt 27 C | ss 125 C | ff -40 C | state |
 |---|---|---|---|---|---|
-| settling_error | <= 0.1% | 0.0145% | 0.0745% | 0.0047% | met on the schematic |
+| settling_error | <= 0.1% | 0.0109% | 0.0621% | 0.0023% | met on the schematic |
 | supply_current | <= 1.5 mA | 1.133 mA | 1.155 mA | 1.119 mA | met on the schematic |
 | reset_residue | <= 0.1% of FS | 0.035% | 0.026% | 0.0066% | met on the schematic |
 | reset_residue_mc, 30 samples at tt | <= 0.1% of FS | 0.033 to 0.068% | | | met on the schematic |
 | clock_guard (project row) | >= 0.3 ns | 0.397 ns | 0.425 ns | 0.390 ns | met on the schematic |
-| settling_error_low_supply (stretch, 1.62 V) | <= 0.1% | 0.60% | 0.22% | 4.43% | missed |
+| settling_error_low_supply (stretch, 1.62 V) | <= 0.1% | 0.58% | 0.21% | 4.42% | missed |
 | supply_current_high_supply (stretch, 1.98 V) | <= 1.5 mA | 1.176 mA | 1.196 mA | 1.164 mA | met |
 
 Both faults of the schematic are caught in the same run. With the OTA's tail at half its
-multiplier (ota_tail_half) settling_error reads 0.68 to 5.35%, and with every reset switch at a
+multiplier (ota_tail_half) settling_error reads 0.61 to 5.01%, and with every reset switch at a
 quarter of its width (reset_switch_quarter) reset_residue reads 6.0 to 7.3%.
 
 With both supplies 10% low the transmission gates at VCM lose most of their drive. The nfet has
@@ -309,11 +309,11 @@ drive for the switches at the virtual ground).
 
 `make crosscheck` (tests/crosscheck/test_integrator_schematic_runs.py) reads the tt runs of
 `make schematic` again with numpy, apart from daelith.measure, and sets them against hand
-estimates. Figures of 2026-12-20 at commit fbdf16e:
+estimates. Figures of 2026-12-20 at commit b949cf9:
 
 | figure at tt | post script | read again | hand estimate |
 |---|---|---|---|
-| settle_err_pct | 0.01448% (the down step; the up step 0.0089%) | 0.01448% | 0.0022 to 0.045% |
+| settle_err_pct | 0.01089% (the up step; the down step 0.01082%) | 0.01089% | 0.0022 to 0.045% |
 | guard_ns | 0.397 ns, the least over every gate pair | 0.426 ns at P1D against RS after the first held phase | 0.4 ns at the pins + 0.502 ns (RS delay) - 0.475 ns (P1D delay) = 0.426 ns |
 | residue_pct | 0.0349% | 0.0349% | reset time constant 0.400 ns read, 0.372 ns by hand |
 
@@ -762,8 +762,8 @@ and more gate load on RS.
   bins in band, so a single figure scatters by about 30% (a second tt run read 67.7 uV).
 - The integrating switches read 325 ohm at VCM at tt, above the 300 ohm held at ss 125 C. The
   smoke run still settles to 0.1% in 15.9 ns at tt.
-- At ss 125 C the held-phase run leaves 0.059% at 20 ns, a margin of 1.7 against settling_error
-  before any layout parasitic is added.
+- At ss 125 C the settle bench leaves 0.062% at 20 ns (the smoke run's held phase 0.059%), a
+  margin of 1.6 against settling_error before any layout parasitic is added.
 - The schematic has no layout parasitics: no MiM plate parasitics, no wiring at the virtual
   grounds and no clock wiring.
 - The simulation speed on the schematic (about 230 s a simulated microsecond) is nine times the
