@@ -197,10 +197,11 @@ when that file, test or target is missing.
      - high
      - Transient benches use the cell's own switched-capacitor CMFB. The ideal source stays in
        the ac loop bench only.
-     - The settle and residue benches use the cell's own SC CMFB
+     - Every transient bench (settle, residue, cmfb, tone, noise) uses the cell's own SC CMFB
        (tests/unit/test_integrator_schematic.py::test_no_ideal_element_in_any_cell); the ideal
-       source stays in benches/integrator/loop.sch. The cmfb bench is not built yet.
-     - partly
+       source stays in the ac loop bench and the noise bench's frozen copy of phase 1. The cmfb
+       bench holds cm_error in `make signoff` (8.63 mV at ff_cold, 15.67 mV worst of 30 samples).
+     - answered
    * - R17
      - A cut through every layer of the outermost tap ring of pnp_array_1to8_dummies passes the
        layout check, because each kit PNP unit has its own closed collector ring and the guard

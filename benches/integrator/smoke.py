@@ -15,7 +15,10 @@ sys.path.insert(0, str(ROOT))
 
 from daelith.xschem import netlist  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+# the kit's models; PDK_ROOT must be set, as for every run of the project
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("smoke: PDK_ROOT is not set")
+KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
 CORNERS = {"tt": ("tt", 27, "typical", "typical"), "ss_hot": ("ss", 125, "high", "high"),
            "ff_cold": ("ff", -40, "low", "low")}
 VDD, VCM, FS = 1.8, 0.9, 0.8
