@@ -121,8 +121,11 @@ when that file, test or target is missing.
      - The tone runs one period after 0.5 us, cmfb is judged from 0.4 us, noise runs at most
        2 us, schematic runs use --samples 0, mc300 runs before a release only, and the extracted
        integrator is held to 25 s a simulated microsecond.
-     - The README's cost line, measured on each landing. The integrator's benches and
-       ``make simspeed`` are not built yet.
+     - The README's cost line, measured on a clean clone: 1778 s with every integrator bench on
+       the schematic, its Monte Carlo of 30 samples and the noise bench (2026-12-20). The
+       schematic's settle run reads 47 s a simulated microsecond at tt
+       (tests/crosscheck/test_integrator_schematic_runs.py::test_simulation_speed_of_the_settle_run_at_tt);
+       the extracted integrator and its budget of 25 s come with the layout.
      - partly
    * - R10
      - nfet_01v8 at L = 1 um and ss 125 C has gm/gds 185 at VDS 0.9 V but 49 at 0.3 V. Tables

@@ -47,10 +47,16 @@ docs/ota.md, docs/ota_sizing.md, docs/integrator.md and docs/measures.md;
 the design review, each finding with its failing case, severity, fix and the test that covers
 it: doc/design_review.rst.
 
-Cost: `bash .ci/run` on a clean clone took 170 s on this 8-core machine (venv set-up, 489 unit
-tests in 40 s, 19 ngspice tests in 18 s, 22 layouts built, 13 extracted-netlist tests, 84
-layout-check case tests, the layout check, both sign-offs with the primitives' five faults, the
-loop bench's schematic run; run of 2026-12-20 at commit abe2bc3, signoff 1.6c).
+Cost: `bash .ci/run` on a clean clone took 1778 s (29.6 minutes) on this 8-core machine (run of
+2026-12-20 at commit 0417e82, signoff 1.6c): venv set-up, 817 unit tests in 46 s, 25 ngspice
+tests in 25 s, 22 layouts built, 13 extracted-netlist tests, 84 layout-check case tests, the
+layout check, the primitives' sign-off with its five faults, then `signoff run
+signoff/integrator.toml -j 8`, whose spec check took 1426 s (every bench at three corners, the 30
+samples of reset_residue_mc, supply_rejection_mc and cm_error_mc, the noise bench's three runs of
+about 16 minutes) and its two faults 57 s, and last the schematic runs of the loop, settle and
+residue benches, make crosscheck and make tone-fft. The settle run at tt simulates 627 ns in
+29.2 s of wall time, 47 s a simulated microsecond (make crosscheck in `make test JOBS=5` at
+commit b949cf9), against the 25 s that design review R9 allows the extracted integrator.
 
 ## Where things are
 

@@ -759,7 +759,9 @@ and more gate load on RS.
   not been run on 300 samples.
 - inband_noise (a stretch row) reads 108 and 106 uV at tt and ss 125 C against 100 uV, and the
   hand estimate from .noise puts every corner at 99 to 115 uV. One 2 us run leaves only four
-  bins in band, so a single figure scatters by about 30% (a second tt run read 67.7 uV).
+  bins in band, so a single figure scatters by about 30% (a second tt run read 67.7 uV). The
+  trnoise sources do not repeat from run to run: the clean-clone CI run of 2026-12-20 at commit
+  0417e82 read 46.5 to 106.7 uV, its highest at ff -40 C.
 - The integrating switches read 325 ohm at VCM at tt, above the 300 ohm held at ss 125 C. The
   smoke run still settles to 0.1% in 15.9 ns at tt.
 - At ss 125 C the settle bench leaves 0.062% at 20 ns (the smoke run's held phase 0.059%), a
