@@ -10,6 +10,8 @@ from pathlib import Path
 import pytest
 
 NUMBER = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
+ROOT = Path(__file__).resolve().parents[2]
 
 
 def run_ngspice(deck: str, workdir: Path, name: str) -> dict[str, float]:
@@ -31,6 +33,16 @@ def run_ngspice(deck: str, workdir: Path, name: str) -> dict[str, float]:
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values
+
+
+def run_post(bench: str, folder: Path, vdd: float) -> tuple[int, dict[str, float], str]:
+    """Run a bench's post script as signoff does: plain python3 in the project's root."""
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": f"{vdd:g}"}
+    done = subprocess.run(["python3", "-m", f"daelith.measure.{bench}"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=300)
+    text = done.stdout + done.stderr
+    return done.returncode, {name: float(value) for name, value in FIGURE.findall(text)}, text
 
 
 @pytest.fixture(scope="session")

@@ -2,16 +2,12 @@
 from __future__ import annotations
 
 import math
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from .conftest import run_ngspice
+from .conftest import run_ngspice, run_post
 
-ROOT = Path(__file__).resolve().parents[2]
 VDD, VCM = 1.8, 0.9
 EDGE = 0.2
 PERIOD, HOLD = 50.0, 21.2
@@ -21,8 +17,6 @@ STEP_AT = 200.0
 # output common mode: VCM + OFFSET before the step, then up by RISE through an RC of TAU (mV, ns)
 OFFSET, RISE, TAU = 3.0, 20.0, 45.0
 BAND = 1.0
-
-FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 
 
 def pwl(points: list[tuple[float, float]]) -> str:
@@ -97,13 +91,7 @@ def phase_ends() -> list[tuple[str, float]]:
 
 
 def post(folder: Path) -> tuple[int, dict[str, float], str]:
-    """Run the post script as signoff does: plain python3 in the project's root."""
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": f"{VDD:g}"}
-    done = subprocess.run(["python3", "-m", "daelith.measure.cmfb"], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=300)
-    text = done.stdout + done.stderr
-    return done.returncode, {name: float(value) for name, value in FIGURE.findall(text)}, text
+    return run_post("cmfb", folder, VDD)
 
 
 @pytest.fixture(scope="module")

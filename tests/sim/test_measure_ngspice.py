@@ -2,16 +2,12 @@
 from __future__ import annotations
 
 import math
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from .conftest import run_ngspice
+from .conftest import run_ngspice, run_post
 
-ROOT = Path(__file__).resolve().parents[2]
 VDD = 1.8
 EDGE = 0.2
 DELAY = 0.5
@@ -26,8 +22,6 @@ COMPLEMENT_LATE = 0.07
 TAU_STEP = {4: 3.0, 9: 3.2}
 TAU_PLATE = {"dacp": 0.42, "dacn": 0.45}
 AVDD_MA, DVDD_MA, IBIAS_MA = 0.5, 1.0, 0.02
-
-FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 
 
 def schedule() -> tuple[list[tuple[str, float, float]], list[tuple[float, float]]]:
@@ -152,13 +146,7 @@ def hand_error_pct(tau: float, after: float) -> float:
 
 
 def post(bench: str, folder: Path) -> tuple[int, dict[str, float], str]:
-    """Run a post script as signoff does: plain python3 in the project's root."""
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": f"{VDD:g}"}
-    done = subprocess.run(["python3", "-m", f"daelith.measure.{bench}"], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=300)
-    text = done.stdout + done.stderr
-    return done.returncode, {name: float(value) for name, value in FIGURE.findall(text)}, text
+    return run_post(bench, folder, VDD)
 
 
 @pytest.fixture(scope="module")
