@@ -6,8 +6,8 @@ K {}
 V {}
 S {}
 E {}
-T {noise: clocked at 20 MHz, inputs at VCM, D alternating; white trnoise sources sized by .noise of the integrating phase} -1400 -1180 0 0 0.45 0.45 {}
-T {clock pins P1, P2, RST, D: unit pulses scaled by vdd (50% points: P1 0-21.225 ns, RST 21.625-24.625, P2 25.025-46.225, RST 46.625-49.625 ns)} -1400 -1140 0 0 0.35 0.35 {}
+T {noise: clocked at 20 MHz, inputs at VCM, D alternating; white random sources sized by .noise of the integrating phase} -1400 -1180 0 0 0.45 0.45 {}
+T {clock pins P1, P2, RST, D: unit pulses scaled by vdd (50% points: P1 0-21.25 ns, RST 21.65-24.65, P2 25.05-46.25, RST 46.65-49.65 ns)} -1400 -1140 0 0 0.35 0.35 {}
 T {prints inband_noise_uv (python3 -m daelith.measure.noise on noise.txt) and the .noise sizing} -1400 -1100 0 0 0.35 0.35 {}
 C {devices/code_shown.sym} -1400 -1040 0 0 {name=INCLUDE only_toplevel=true place=header format="tcleval(
 @value
@@ -20,10 +20,10 @@ value="* --- options
 C {devices/code_shown.sym} -1400 -890 0 0 {name=PARAMETERS only_toplevel=true place=header
 value="* --- parameters
 * inputs at VCM, D high in P1 and low in P2: the output steps 0.4 V differential down, then up
-* nt: time between trnoise samples, the transient's largest step. Every clock edge sits 25 ps
-* after a multiple of 50 ps, half-way between trnoise samples: an edge on a trnoise breakpoint
-* stops ngspice with a time step too small.
-.param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5 ibias=20u cload=0.5p nt=50p"}
+* nt: how long each random value is held, also the transient's largest step. Every clock edge
+* sits 50 ps after a multiple of 100 ps, half-way between the sources' steps: an edge on a
+* source's breakpoint stops ngspice with a time step too small.
+.param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5 ibias=20u cload=0.5p nt=100p"}
 C {devices/code_shown.sym} -1400 -800 0 0 {name=INITIAL only_toplevel=true place=header
 value="* --- initial conditions: nets with no DC path start at VCM, VCMFB near the sinks' gate voltage
 .ic v(outp)=0.9 v(outn)=0.9 v(xdut.vgp)=0.9 v(xdut.vgn)=0.9 v(xdut.vcmfb)=0.72
@@ -63,22 +63,22 @@ C {devices/lab_pin.sym} -800 -460 3 1 {name=l6 sig_type=std_logic lab=vbsup}
 C {devices/lab_pin.sym} -800 -340 3 0 {name=l7 sig_type=std_logic lab=ib_src}
 N -1400 -180 -1400 -210 {}
 N -1400 -120 -1400 -90 {}
-C {devices/vsource.sym} -1400 -150 0 0 {name=VP1U value="pulse(1 0 21.125n 0.2n 0.2n 28.6n 50n)"}
+C {devices/vsource.sym} -1400 -150 0 0 {name=VP1U value="pulse(1 0 21.15n 0.2n 0.2n 28.6n 50n)"}
 C {devices/lab_pin.sym} -1400 -210 3 1 {name=l8 sig_type=std_logic lab=p1_unit}
 C {devices/gnd.sym} -1400 -90 0 0 {name=g6 lab=GND}
 N -1280 -180 -1280 -210 {}
 N -1280 -120 -1280 -90 {}
-C {devices/vsource.sym} -1280 -150 0 0 {name=VP2U value="pulse(0 1 24.925n 0.2n 0.2n 21n 50n)"}
+C {devices/vsource.sym} -1280 -150 0 0 {name=VP2U value="pulse(0 1 24.95n 0.2n 0.2n 21n 50n)"}
 C {devices/lab_pin.sym} -1280 -210 3 1 {name=l9 sig_type=std_logic lab=p2_unit}
 C {devices/gnd.sym} -1280 -90 0 0 {name=g7 lab=GND}
 N -1160 -180 -1160 -210 {}
 N -1160 -120 -1160 -90 {}
-C {devices/vsource.sym} -1160 -150 0 0 {name=VRSTU value="pulse(0 1 21.525n 0.2n 0.2n 2.8n 25n)"}
+C {devices/vsource.sym} -1160 -150 0 0 {name=VRSTU value="pulse(0 1 21.55n 0.2n 0.2n 2.8n 25n)"}
 C {devices/lab_pin.sym} -1160 -210 3 1 {name=l10 sig_type=std_logic lab=rst_unit}
 C {devices/gnd.sym} -1160 -90 0 0 {name=g8 lab=GND}
 N -1040 -180 -1040 -210 {}
 N -1040 -120 -1040 -90 {}
-C {devices/vsource.sym} -1040 -150 0 0 {name=VDU value="pulse(1 0 23.025n 0.2n 0.2n 24.8n 50n)"}
+C {devices/vsource.sym} -1040 -150 0 0 {name=VDU value="pulse(1 0 23.05n 0.2n 0.2n 24.8n 50n)"}
 C {devices/lab_pin.sym} -1040 -210 3 1 {name=l11 sig_type=std_logic lab=d_unit}
 C {devices/gnd.sym} -1040 -90 0 0 {name=g9 lab=GND}
 N -920 -180 -920 -210 {}
@@ -166,15 +166,16 @@ C {devices/capa.sym} 620 -200 0 0 {name=CL2 value=\{cload\} m=1}
 C {devices/lab_pin.sym} 620 -260 3 1 {name=l33 sig_type=std_logic lab=outn}
 C {devices/gnd.sym} 620 -140 0 0 {name=g19 lab=GND}
 C {devices/code_shown.sym} 200 -1500 0 0 {name=NOISE_SOURCES only_toplevel=true
-value="* --- noise sources: unit white trnoise, scaled by the sizes that the control block sets
+value="* --- noise sources: unit gaussian values held for nt, scaled by the sizes that the control block
+* sets. trrandom repeats under the run's seed, where trnoise draws anew in every run.
 * the inputs sit at VCM through VINP and VINN; every gain starts at zero and the control block
 * sets it from .noise
 EINP noise_inp vcm unp GND 0
 EINN noise_inn vcm unn GND 0
-VUNP unp GND dc 0 trnoise(1 \{nt\} 0 0)
-VUNN unn GND dc 0 trnoise(1 \{nt\} 0 0)
-VUOP uop GND dc 0 trnoise(1 \{nt\} 0 0)
-VUON uon GND dc 0 trnoise(1 \{nt\} 0 0)
+VUNP unp GND dc 0 trrandom(2 \{nt\} 0 1 0)
+VUNN unn GND dc 0 trrandom(2 \{nt\} 0 1 0)
+VUOP uop GND dc 0 trrandom(2 \{nt\} 0 1 0)
+VUON uon GND dc 0 trrandom(2 \{nt\} 0 1 0)
 GNOP outp GND uop GND 0
 GNON outn GND uon GND 0"}
 C {devices/code_shown.sym} 1200 -1500 0 0 {name=NOISE_NETWORK only_toplevel=true
@@ -214,19 +215,19 @@ RNZBN nz_vgn vcm 1T
 * ac only: a unit current into one output, for the output sources' transfer
 INZO GND nz_outp dc 0 ac 1"}
 C {devices/code_shown.sym} 200 -1040 0 0 {name=CONTROL only_toplevel=true
-value="* --- measures: .noise sizes the trnoise sources, then the transient writes the outputs
+value="* --- measures: .noise sizes the random sources, then the transient writes the outputs
 .control
 * nt as in the parameters; the check is made at index 20 of each sweep, 10 MHz
-let nt = 50p
+let nt = 100p
 let index = 20
 
-* sample: the switches' noise across Cs, 1 MHz to 100 GHz, alone and through trnoise's shape;
+* sample: the switches' noise across Cs, 1 MHz to 100 GHz, alone and through the sources' shape;
 * each figure is kept in a variable, because the plots' names shift from run to run
 op
 noise v(nz_sl,nz_sr) vnzin dec 20 1meg 100G
 setplot previous
 let x = pi*frequency*nt
-let shape = (sin(x)/x)^4
+let shape = (sin(x)/x)^2
 let density = onoise_spectrum^2
 let total = integ(density)
 let carried = integ(density*shape)
@@ -256,19 +257,19 @@ let check_freq_mhz = frequency[index]/1e6
 set out_var = $&out_var
 set out_check = $&out_check
 
-* weigh the transfer from one output's current to the differential output by trnoise's shape
+* weigh the transfer from one output's current to the differential output by the sources' shape
 * (trapezoids by hand: integ refuses the complex scale of an ac plot)
 ac dec 20 1meg 100G
 let frequencies = real(frequency)
 let x = pi*frequencies*nt
-let shape = (sin(x)/x)^4
+let shape = (sin(x)/x)^2
 let product = real(mag(v(nz_outp) - v(nz_outn))^2)*shape
 let last = length(frequencies) - 1
 let steps = frequencies[1,last] - frequencies[0,last-1]
 let out_path = mean(steps*(product[1,last] + product[0,last-1])/2)*last
 
 * size both pairs: the inputs carry the sampled variance of sampling and reset, the outputs the
-* integrating phase's; a unit trnoise is 2 nt V^2/Hz one-sided
+* integrating phase's; a unit source is 2 nt V^2/Hz one-sided
 let in_density = ($samp_var + $reset_var)/($samp_var*$samp_share)*$samp_white
 let out_density = $out_var/(2*out_path)
 let kin = sqrt(in_density/(2*nt))
@@ -277,14 +278,14 @@ let check = 2*out_density*product[index]/$out_check
 let noise_samp_uv = 1e6*sqrt($samp_var)
 let noise_reset_uv = 1e6*sqrt($reset_var)
 let noise_out_uv = 1e6*sqrt($out_var)
-let trnoise_in_nv = 1e9*sqrt(in_density)
-let trnoise_out_pa = 1e12*sqrt(out_density)
+let source_in_nv = 1e9*sqrt(in_density)
+let source_out_pa = 1e12*sqrt(out_density)
 let check_freq_mhz = frequencies[index]/1e6
 echo noise_samp_uv = $&noise_samp_uv
 echo noise_reset_uv = $&noise_reset_uv
 echo noise_out_uv = $&noise_out_uv
-echo trnoise_in_nv = $&trnoise_in_nv
-echo trnoise_out_pa = $&trnoise_out_pa
+echo source_in_nv = $&source_in_nv
+echo source_out_pa = $&source_out_pa
 echo check_freq_mhz = $&check_freq_mhz
 echo sizing_check_ratio = $&check
 alter einp gain = $&kin
@@ -298,7 +299,7 @@ alter vnzon dc = 0
 rusage time
 
 * run the clocked integrator with the sized sources
-tran 0.05n 2u 0 0.05n
+tran 0.1n 2u 0 0.1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

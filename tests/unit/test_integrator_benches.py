@@ -103,19 +103,20 @@ def test_the_tone_benchs_inputs_sit_at_vcm_and_d_alternates_each_phase(tone_deck
     assert re.search(r"^VDU d_unit GND pulse\(0 1 23n 0.2n 0.2n 24.8n 50n\)$", tone_deck, re.M)
 
 
-def test_noise_deck_keeps_its_run_and_its_clocks_off_the_trnoise_grid(tmp_path):
+def test_noise_deck_keeps_its_run_and_its_clocks_off_the_sources_grid(tmp_path):
     sch = ROOT / "benches" / "integrator" / "noise.sch"
     deck = netlist(sch, tmp_path, cell=False).read_text()
     step = re.search(r"^\.param .*\bnt=(\d+)p", deck, re.M)
     assert step and re.search(rf"^let nt = {step.group(1)}p$", deck, re.M)
     period = int(step.group(1))
-    sources = re.findall(r"trnoise\(1 \{nt\} 0 0\)", deck)
+    sources = re.findall(r"trrandom\(2 \{nt\} 0 1 0\)", deck)
+    assert "trnoise(" not in deck
     assert len(sources) == 4
     run = re.search(r"^tran (\S+)n (\S+)u 0 (\S+)n$", deck, re.M)
     assert run and float(run.group(2)) <= 2.0
     assert float(run.group(3)) * 1000 <= period
 
-    # every pulse edge starts half-way between trnoise samples
+    # every pulse edge starts half-way between the sources' steps
     pulses = re.findall(
         r"^(V\w+U) \w+ GND pulse\(\S+ \S+ (\S+)n (\S+)n (\S+)n (\S+)n (\S+)n\)", deck, re.M)
     assert len(pulses) == 4
