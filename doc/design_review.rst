@@ -2,7 +2,8 @@ Design review
 =============
 
 This table answers every finding of the design review of the plan (R1 to R13), of the first
-review of the built work (R14 to R21) and of the second reading of the plan (S1, S2). Each row
+review of the built work (R14 to R21), of the second reading of the plan (S1, S2) and of the
+building since (R22). Each row
 gives the concrete case that breaks the plan, how much it matters, the fix, and the test or run
 that shows the fix holds.
 
@@ -65,7 +66,9 @@ when that file, test or target is missing.
      - Every sim gets its own --out folder (B-schematic/BENCH, B-mc300). The datasheet reads
        extracted figures only from the run's folder and fails on a row that lacks a column.
      - `make schematic` runs the loop, settle and residue benches into their own folders
-       (build/signoff/integrator-schematic/BENCH); mc300 and the datasheet are not built yet.
+       (build/signoff/integrator-schematic/BENCH), and `make mc300` runs each of its benches into
+       build/signoff/integrator-mc300/BENCH (tests/unit/test_mc_report.py reads those folders).
+       The datasheet is not built yet.
      - partly
    * - R5
      - Only the two-capacitor DAC had mismatch, so the reset DAC was compared with itself. At
@@ -264,6 +267,21 @@ when that file, test or target is missing.
        (uic), and a project row holds that at every corner.
      - The bandgap's startup bench and the fault bandgap_startup_cut, not built yet.
      - open
+   * - R22
+     - The stretch row inband_noise describes trnoise sources. ngspice draws trnoise values
+       anew in every run, even under a fixed seed: a plain deck with .option seed=1 (in two of
+       the runs also set rndseed=1) read 0.0228, 0.0247, 0.0253 and 0.0236 V^2 across an RC in
+       four runs, and the noise bench read 108 and 67.7 uV at tt in two runs of one deck
+       (commits e470954 and eb7a655, equal in the bench, its cells and its measure). A figure that moves by 40%
+       between equal runs cannot gate or be compared.
+     - low
+     - The noise bench draws its sources with trrandom (gaussian values held for 100 ps), which
+       repeats under the run's seed. Its density is the same 2 nt V^2/Hz at low frequency, with
+       a sinc^2 shape that the bench's sizing weighs in place of trnoise's sinc^4.
+     - tests/sim/test_noise_source_density.py::test_the_same_seed_draws_the_same_values_and_another_seed_others,
+       tests/sim/test_noise_source_density.py::test_unit_source_is_2_nt_volts_squared_a_hertz,
+       tests/unit/test_integrator_benches.py::test_noise_deck_keeps_its_run_and_its_clocks_off_the_sources_grid
+     - answered
    * - S1
      - A .nodeset is released, so the .op can land in the zero-current state and the ramp agrees
        with it. A dead core, or a wrong resistor ratio, then gives started = 1.

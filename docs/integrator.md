@@ -599,7 +599,7 @@ capacitance but Cs, Cdac and Cf.
 The noise bench (benches/integrator/noise.sch) gives the integrator's input-referred rms noise in
 0 to 2.5 MHz, the modulator's band at OSR 8 and 40 MS/s, for the stretch row inband_noise
 (100 uV at most). An ngspice transient carries no device noise, so the deck first runs .noise on
-a copy of the integrating phase, sizes white trnoise sources from it, and then runs the clocked
+a copy of the integrating phase, sizes white random sources from it, and then runs the clocked
 cell for 2 us with those sources.
 
 ### Sizing the sources with .noise
@@ -623,9 +623,9 @@ because the switches' junctions load both plates.
 | noise_samp_uv | rms across the sampling Cs | 57.64 uV | 62.87 uV | 54.02 uV |
 | noise_reset_uv | rms across Cdac after reset | 57.09 uV | 62.32 uV | 53.50 uV |
 | noise_out_uv | rms at the integrating copy's differential output (the OTA and the phase's switches) | 269.5 uV | 285.4 uV | 246.9 uV |
-| trnoise_in_nv | density of each input source | 4.583 nV/rtHz | 4.883 nV/rtHz | 3.811 nV/rtHz |
-| trnoise_out_pa | density of each output source | 17.45 pA/rtHz | 18.90 pA/rtHz | 16.19 pA/rtHz |
-| sizing_check_ratio | output sources against .noise at 10 MHz | 0.772 | 0.862 | 0.681 |
+| source_in_nv | density of each input source | 4.613 nV/rtHz | 4.916 nV/rtHz | 3.842 nV/rtHz |
+| source_out_pa | density of each output source | 17.62 pA/rtHz | 19.04 pA/rtHz | 16.37 pA/rtHz |
+| sizing_check_ratio | output sources against .noise at 10 MHz | 0.787 | 0.875 | 0.695 |
 
 The transient carries two pairs of independent sources:
 
@@ -642,14 +642,19 @@ a voltage at its input, filtered by the same loop, so the output sources are siz
 .noise variance at the differential output. They are white, and the control block integrates
 the ac transfer from one output current to the differential output for it.
 
-Each trnoise source draws a new value every 50 ps (nt, also the transient's largest step) and
-joins the values with straight lines, so that its one-sided density is 2 NA^2 nt
-sinc^4(f nt). The sampled noise is the circuit's noise over its whole bandwidth (about 250 MHz
+Each source is a trrandom source that draws a gaussian value every 100 ps (nt, also the
+transient's largest step) and holds it, so that its one-sided density is 2 sigma^2 nt
+sinc^2(f nt). The sampled noise is the circuit's noise over its whole bandwidth (about 250 MHz
 for the sampling RC, more than 100 MHz for the closed loop), folded into 0 to 20 MHz by the
-40 MS/s sampling. The sources must therefore stay flat far beyond 20 MHz, and at 50 ps they are
-within 2% up to 1 GHz. The rest of the sinc^4 loss over the circuit's band is put back in the
-sizing, since the control block weights .noise's spectrum by sinc^4. The density is checked on
-an RC by tests/sim/test_trnoise_density.py.
+40 MS/s sampling. The sources must therefore stay flat far beyond 20 MHz, and at 100 ps they are
+within 0.2% at 250 MHz and 3.3% at 1 GHz. The rest of the sinc^2 loss over the circuit's band is
+put back in the sizing, since the control block weights .noise's spectrum by sinc^2. The density
+is checked on an RC by tests/sim/test_noise_source_density.py.
+
+The specification's row speaks of trnoise sources. trnoise draws new values in every run, even
+under signoff's fixed seed, so two runs of one deck at tt read 108.0 and 67.7 uV (design review
+R22). trrandom repeats under the seed: the same test runs one seed twice and reads the same
+variance, and two tt runs of a trial deck with these sources read 110.36 uV both.
 
 As the second computation, the deck compares the density that the output sources put on the
 differential output at 10 MHz with .noise's own there (sizing_check_ratio). The ratio is under 1
@@ -666,9 +671,9 @@ with its control block cut to op and the third .noise run.
 
 ### The transient and the figure
 
-The clock pins follow the settle bench with 0.2 ns edges, every edge 25 ps late, so that no edge
-falls on a trnoise sample: an edge on a trnoise breakpoint stops ngspice with a time step too
-small. The inputs sit at VCM and D is high in P1 and low in P2, so the output steps 0.4 V
+The clock pins follow the settle bench with 0.2 ns edges, every edge 50 ps late, so that each
+edge starts half-way between two steps of the sources: an edge on a source's breakpoint stops
+ngspice with a time step too small. The inputs sit at VCM and D is high in P1 and low in P2, so the output steps 0.4 V
 differential down and back up in turn. The run lasts 2 us, 80 phases.
 
 The post script (`python3 -m daelith.measure.noise`, docs/measures.md) reads the differential
@@ -681,23 +686,23 @@ input. The mean and the alternating 0.4 V are removed, and the figure is the rms
 input terms, v(k) being its output noise at the end of phase k, because the charge that it
 leaves on the Cs and Cdac of phase k goes with them when they leave the virtual ground.
 
-With four periodogram bins in band, one run's figure scatters by 30% (one sigma) and reads 9%
-low on average (docs/measures.md). trnoise draws new values in every run, even with signoff's
-fixed seed, which repeats them only within one run, so two runs of the same corner differ.
-signoff's mismatch samples are not asked of this row.
+With four periodogram bins in band, the figure of one draw of the sources scatters by 30% (one
+sigma) about its expectation and reads 9% low on average (docs/measures.md). The seed fixes the
+draw, so a run repeats its figure, but a change to the deck that moves the sampling instants can
+move it within that scatter. signoff's mismatch samples are not asked of this row.
 
 ### Figures
 
 From `signoff sim signoff/integrator.toml noise --schematic --samples 0 --out
-build/signoff/integrator-schematic/noise -j 2` of 2026-12-20 at commit e470954 (signoff 1.6c), on
+build/signoff/integrator-schematic/noise -j 2` of 2026-12-20 at commit cb97071 (signoff 1.6c), on
 the schematic:
 
 | figure | limit | tt 27 C | ss 125 C | ff -40 C |
 |---|---|---|---|---|
-| inband_noise_uv (stretch row inband_noise) | <= 100 uV | 108.0 uV | 105.9 uV | 58.7 uV |
-| rms over 0 to 20 MHz, input-referred | | 582.7 uV | 707.8 uV | 552.5 uV |
-| mean step, removed | | 108 uV | 138 uV | 122 uV |
-| ngspice time for the 2 us transient, one thread | | 982 s | 884 s | 849 s |
+| inband_noise_uv (stretch row inband_noise) | <= 100 uV | 108.1 uV | 129.8 uV | 91.9 uV |
+| rms over 0 to 20 MHz, input-referred | | 616.1 uV | 681.7 uV | 571.4 uV |
+| mean step, removed | | 119 uV | 133 uV | 127 uV |
+| ngspice time for the 2 us transient, one thread | | 520 s | 512 s | 426 s |
 
 A hand estimate from the .noise figures checks each run. At tt the inputs' sources give
 2 (57.64^2 + 57.09^2) uV^2 a sample, white, of which an eighth lies in band: 40.6 uV. The OTA's
@@ -707,30 +712,23 @@ part is 269.5 uV at the output, shaped by |2 - exp(-jw)|^2, whose mean over the 
 
 | corner | hand estimate in band | run in band | hand estimate, 0 to 20 MHz | run, 0 to 20 MHz |
 |---|---|---|---|---|
-| tt 27 C | 108 uV | 108.0 uV | 613 uV | 582.7 uV |
-| ss 125 C | 115 uV | 105.9 uV | 650 uV | 707.8 uV |
-| ff -40 C | 99 uV | 58.7 uV | 562 uV | 552.5 uV |
+| tt 27 C | 108 uV | 108.1 uV | 613 uV | 616.1 uV |
+| ss 125 C | 115 uV | 129.8 uV | 650 uV | 681.7 uV |
+| ff -40 C | 99 uV | 91.9 uV | 562 uV | 571.4 uV |
 
-A second run at tt (`signoff sim signoff/integrator.toml noise --schematic --samples 0 --corner
-tt --out build/signoff/noise-tt-again -j 1` of 2026-12-20 at commit eb7a655) read 67.7 uV in band
-and 503.7 uV over 0 to 20 MHz, with a transient of 773 s.
+Over 0 to 20 MHz, where 67 differences make a steadier estimate, the three runs lie within 5% of
+the hand estimate. In band they lie within 13%, well inside the 30% that the four-bin periodogram
+scatters by.
 
-Over 0 to 20 MHz, where 67 differences make a steadier estimate, the four runs lie within 18% of
-the hand estimate. In band they scatter as the four-bin periodogram lets them: the ff -40 C run
-and the second tt run read 41% and 37% under the estimate, although the .noise figures at
-ff -40 C are within 10% of the tt ones.
+The runs miss the row at tt and ss 125 C and meet it at ff -40 C. The hand estimate, 99 to
+115 uV over the corners, puts the schematic just over the 100 uV at every corner, so the miss is
+the design's and not the draw's. The row is a stretch row and gates nothing. The OTA's noise
+carries 86% of the in-band power at tt, so a lower figure must come from the OTA.
 
-One run at each corner missed the row at tt and ss 125 C and met it at ff -40 C, and the second
-tt run met it. With a 30% scatter one run cannot settle the row: the hand estimate, 99 to 115 uV
-over the corners, puts the schematic just over the 100 uV at every corner. The row is a stretch
-row and gates nothing. The OTA's noise carries 86% of the in-band power at tt, so a lower figure
-must come from the OTA.
-
-The transient runs at 386 to 491 s of ngspice a simulated microsecond, because the trnoise
-breakpoints hold every step to 50 ps or less. A corner takes about 16 minutes, so the bench is
-left out of `make schematic` (Makefile). `make signoff` still runs it once at each corner, in
-parallel, which should add about 16 minutes to `make test` on 8 cores; the whole of `make test`
-has not been timed with it.
+The transient runs at 213 to 260 s of ngspice a simulated microsecond (on a machine busy with
+other runs), because the sources' breakpoints hold every step to 100 ps or less. The earlier
+trnoise sources at 50 ps took 386 to 491 s. A corner takes 7 to 9 minutes, so the bench is left
+out of `make schematic` (Makefile), and `make signoff` runs it once at each corner, in parallel.
 
 ## Monte Carlo of 300 samples
 
@@ -757,11 +755,9 @@ and more gate load on RS.
 - settling_error_low_supply (a stretch row) is missed at 1.62 V at every corner (above).
 - reset_residue_mc on 300 samples misses on one (0.103%), and the tone and cmfb benches have
   not been run on 300 samples.
-- inband_noise (a stretch row) reads 108 and 106 uV at tt and ss 125 C against 100 uV, and the
-  hand estimate from .noise puts every corner at 99 to 115 uV. One 2 us run leaves only four
-  bins in band, so a single figure scatters by about 30% (a second tt run read 67.7 uV). The
-  trnoise sources do not repeat from run to run: the clean-clone CI run of 2026-12-20 at commit
-  0417e82 read 46.5 to 106.7 uV, its highest at ff -40 C.
+- inband_noise (a stretch row) reads 108.1 and 129.8 uV at tt and ss 125 C against 100 uV, and
+  the hand estimate from .noise puts every corner at 99 to 115 uV. One 2 us run leaves only four
+  bins in band, so the figure of one draw scatters by about 30% about its expectation.
 - The integrating switches read 325 ohm at VCM at tt, above the 300 ohm held at ss 125 C. The
   smoke run still settles to 0.1% in 15.9 ns at tt.
 - At ss 125 C the settle bench leaves 0.062% at 20 ns (the smoke run's held phase 0.059%), a
