@@ -6,7 +6,12 @@ li1 and rise in metal 1 to a metal 2 strap of its gate net in the channel above 
 whose straps lie in more than one channel is joined by a metal 3 jumper beside the rows. The body
 net's straps land on the guard ring. Twin nets (a pair's two drains, its two gates) lie side by
 side between two straps of a shield net, and every drop or riser of either twin runs as far as
-the farther twin, so that both see the same wiring. DiffPair and CascodeMirror are built from this.
+the farther twin, so that both see the same wiring. DiffPair, CascodeMirror and CascodePair are
+built from this.
+
+Centred rows (`centred=True`) each keep their own unit pitch and are centred on one vertical
+axis; the jumpers of twin nets then stand at mirrored places on both sides, and the ring is
+symmetric about that axis.
 """
 from __future__ import annotations
 
@@ -64,6 +69,17 @@ class Drawn:
     ring: GuardRing | None = None
     diffs: list[Rect] = field(default_factory=list)
 
+    def moved(self, dx_nm: int, dy_nm: int) -> "Drawn":
+        """The same drawing `dx`, `dy` nm away (for a part placed in a block)."""
+        ring = None
+        if self.ring is not None:
+            ring = GuardRing(self.ring.kind, self.ring.inside.moved(dx_nm, dy_nm),
+                             self.ring.width_nm, self.ring.net)
+        return Drawn([(p, r.moved(dx_nm, dy_nm)) for p, r in self.units],
+                     {n: [r.moved(dx_nm, dy_nm) for r in rs] for n, rs in self.straps.items()},
+                     [(n, r.moved(dx_nm, dy_nm)) for n, r in self.drops], ring,
+                     [r.moved(dx_nm, dy_nm) for r in self.diffs])
+
 
 def _gate_connector_nm(shape: MosShape) -> int:
     """x of the left edge of the li1 bar that joins bottom gate contacts to top ones."""
@@ -108,15 +124,21 @@ def _twin_of(twins: tuple[Twins, ...], net: str) -> str | None:
     return None
 
 
+def _row_span_nm(row: Row, shape: MosShape, pitch_nm: int) -> int:
+    return (len(row.places) - 1) * pitch_nm + shape.bbox.width
+
+
 def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: str,
               ring_kind: str, ports: list[str], ring_width_nm: int = 500,
-              ring_box_nm: tuple[int, int] | None = None, twins: tuple[Twins, ...] = ()) -> Drawn:
+              ring_box_nm: tuple[int, int] | None = None, twins: tuple[Twins, ...] = (),
+              centred: bool = False) -> Drawn:
     """Draw rows bottom to top with their channels, jumpers and a guard ring on `body`.
 
     `ports` names the nets to label, in order; each is labelled on its first strap (the body on
     the ring's bottom side). `ring_box_nm`, if given, is the ring's inner width and height: the
     contents sit in its middle, and a box too small for them is refused. `twins` names the pairs
-    of nets to draw side for side alike in every channel that holds both.
+    of nets to draw side for side alike in every channel that holds both. With `centred`, each
+    row keeps its own pitch and all are centred on one axis (rows of unequal length or size).
     """
     drawn = Drawn()
     taps_below: list[tuple[str, int, int, int]] = []   # net, column x0, x1, column bottom y
@@ -126,9 +148,16 @@ def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: 
     content = None
     pitch = max(unit_pitch_nm(shapes[row.unit]) for row in rows)
     widest = max(shapes[row.unit].bbox.width for row in rows)
+    longest = max(_row_span_nm(row, shapes[row.unit], unit_pitch_nm(shapes[row.unit]))
+                  for row in rows)
     for r, row in enumerate(rows):
         shape = shapes[row.unit]
-        centring = (widest - shape.bbox.width) // 2
+        if centred:
+            row_pitch = unit_pitch_nm(shape)
+            centring = (longest - _row_span_nm(row, shape, row_pitch)) // 2
+        else:
+            row_pitch = pitch
+            centring = (widest - shape.bbox.width) // 2
         centring -= centring % tech.GRID_NM
         below = _channel_nets(row.places, body, "below", twins)
         above = _channel_nets(row.places, body, "above", twins)
@@ -136,7 +165,7 @@ def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: 
         channel_y.append((f"row{r}_below", below, y))
         y_row0 = y + len(below) * STRAP_PITCH_NM + CHANNEL_GAP_NM   # the units' bbox bottom
         for i, place in enumerate(row.places):
-            x_ll = i * pitch + centring
+            x_ll = i * row_pitch + centring
             ox, oy = x_ll - shape.bbox.x0, y_row0 - shape.bbox.y0
             box = shape.bbox.moved(ox, oy)
             drawn.units.append((place, box))
@@ -189,6 +218,11 @@ def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: 
             multi.setdefault(net, []).extend(rects)
             channels_of.setdefault(net, set()).add(name)
     jumpers = [(net, rects) for net, rects in multi.items() if len(channels_of[net]) > 1]
+    # twins first, a pair at a time, so that each pair's jumpers face each other across the rows
+    jumping = {net for net, _ in jumpers}
+    paired = [n for t in twins if t.first in jumping and t.second in jumping
+              for n in (t.first, t.second)]
+    jumpers.sort(key=lambda j: paired.index(j[0]) if j[0] in paired else len(paired))
     x_right = content.x1 + RING_GAP_NM
     x_left = content.x0 - RING_GAP_NM
     extent = {}
@@ -199,7 +233,7 @@ def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: 
         _jumper(tcl, xc, rects)
         extent[net] = xc + side * (tech.VIA2_TILE_NM // 2 + tech.VIA2_M2_ADJ_EXTRA_NM)
     n_right = (len(jumpers) + 1) // 2
-    n_left = len(jumpers) // 2
+    n_left = n_right if centred else len(jumpers) // 2
     inner = Rect(x_left - n_left * JUMPER_PITCH_NM, channel_y[0][2] - RING_GAP_NM,
                  x_right + n_right * JUMPER_PITCH_NM, y + RING_GAP_NM)
     if ring_box_nm is not None:

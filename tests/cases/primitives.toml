@@ -90,6 +90,38 @@ ratio = 4
 cascode_w_um = 1.5
 cascode_l_um = 0.5
 
+# sources and cascodes of one size: two rows of four sources, two rows of two cascodes
+[[cell]]
+name = "cascode_pair_p_w3_l0p5"
+kind = "CascodePair"
+device = "pfet_01v8"
+w_um = 3.0
+l_um = 0.5
+nf = 2
+units_a_side = 4
+rows = 2
+cascode_w_um = 3.0
+cascode_l_um = 0.5
+cascode_nf = 2
+cascode_units_a_side = 2
+cascode_rows = 2
+
+# rows of unequal length and pitch: two-finger sources, one-finger cascodes
+[[cell]]
+name = "cascode_pair_n_w2_l1"
+kind = "CascodePair"
+device = "nfet_01v8"
+w_um = 2.0
+l_um = 1.0
+nf = 2
+units_a_side = 2
+rows = 2
+cascode_w_um = 2.0
+cascode_l_um = 0.5
+cascode_nf = 1
+cascode_units_a_side = 4
+cascode_rows = 2
+
 [[cell]]
 name = "guard_ring_p_8x6"
 kind = "GuardRing"

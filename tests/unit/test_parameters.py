@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 from daelith.magic import Rect
-from daelith.primitives import (CascodeMirror, DiffPair, GuardRing, GuardRingCell, PnpArray,
-                                ResArray)
+from daelith.primitives import (CascodeMirror, CascodePair, DiffPair, GuardRing, GuardRingCell,
+                                PnpArray, ResArray)
 from daelith.primitives.mos import ParameterError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -62,6 +62,22 @@ BAD = [
     ("kit nokit for a resistor array", lambda: ResArray("c", kit="nokit"), ["kit", "nokit"]),
     ("resistor length under the kit's least", lambda: ResArray("c", unit_l_um=0.4),
      ["unit_l_um", "0.4"]),
+    ("cascode pair in one row", lambda: CascodePair("c", rows=1), ["rows", "1"]),
+    ("cascode pair in an odd count of rows", lambda: CascodePair("c", units_a_side=3, rows=3),
+     ["rows", "3"]),
+    ("cascode pair's units that don't fill the rows", lambda: CascodePair("c", units_a_side=3),
+     ["units_a_side", "3"]),
+    ("cascode pair's cascodes that don't fill their rows",
+     lambda: CascodePair("c", cascode_units_a_side=5), ["cascode_units_a_side", "5"]),
+    ("cascode pair's cascodes in one row", lambda: CascodePair("c", cascode_rows=1),
+     ["cascode_rows", "1"]),
+    ("cascode pair without dummy", lambda: CascodePair("c", dummies_a_side=0),
+     ["dummies_a_side", "0"]),
+    ("cascode pair's cascode length under 0.15 um", lambda: CascodePair("c", cascode_l_um=0.1),
+     ["cascode_l_um", "0.1"]),
+    ("cascode pair's cascode with zero fingers", lambda: CascodePair("c", cascode_nf=0),
+     ["cascode_nf", "0"]),
+    ("kit nokit for a cascode pair", lambda: CascodePair("c", kit="nokit"), ["kit", "nokit"]),
 ]
 
 
