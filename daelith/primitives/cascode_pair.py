@@ -4,7 +4,7 @@ Side A and side B each have `units_a_side` source units and `cascode_units_a_sid
 The sources fill `rows` rows and the cascodes `cascode_rows` rows above them. Rows alternate
 ABAB... and BABA..., so both sides share the centroid of their rows, and every row is the mirror
 image of itself with A and B exchanged. Each row has `dummies_a_side` gated-off units at both
-ends. The nets between source and cascode (XA, XB) and the drains (DA, DB) are drawn as twins
+ends, and a tap strip on B runs between every two rows. The nets between source and cascode (XA, XB) and the drains (DA, DB) are drawn as twins
 between body straps, so that both sides see the same wiring. Ports: DA DB XA XB G VC S B (G the
 source gates, VC the cascode gates, B the body: the guard ring, and every dummy's terminals).
 """
@@ -105,7 +105,8 @@ class CascodePair(Primitive):
         unit = {"source": self.source_unit, "cascode": self.cascode_unit}
         rows = [Row(unit[kind], places) for kind, places in self._rows()]
         twins = (Twins("XA", "XB", "B"), Twins("DA", "DB", "B"))
-        return draw_rows(tcl, rows, shapes, "B", ring, self.ports, twins=twins, centred=True)
+        return draw_rows(tcl, rows, shapes, "B", ring, self.ports, twins=twins, centred=True,
+                         taps=True)
 
     def spice(self) -> str:
         model = str(tech.DEVICES[self.device]["kit_name"])

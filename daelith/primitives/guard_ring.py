@@ -14,6 +14,7 @@ from daelith.primitives.mos import ParameterError
 KINDS = {"ptap": ("psubdiff", "psubdiffcont"), "ntap": ("nsubdiff", "nsubdiffcont")}
 WIDTH_MIN_NM = tech.LICON_NM + 2 * tech.TAP_ENC_LICON_NM  # licon.1 and licon.7 across the ring
 METAL_WIDTH_MIN_NM = tech.VIA1_TILE_NM                    # a via1 tile lands on the ring's metal 1
+STRIP_CONTACT_END_NM = 300   # a strip's contacts stop short of the ring's own (licon.2 inside)
 
 
 @dataclass(frozen=True)
@@ -83,6 +84,26 @@ class GuardRing:
             tcl.paint("viali", side)
         for side in self.metal_sides():
             tcl.paint("metal1", side)
+
+    def strip(self, tcl: Tcl, y_nm: int) -> None:
+        """A tap strip of the ring's width across its inside, centred on y, joined to both
+        sides. It has contacts and li1 but no metal 1, so that metal 1 may cross it."""
+        tap, contact = KINDS[self.kind]
+        half = self.width_nm // 2
+        y0 = y_nm - half
+        y0 -= y0 % tech.GRID_NM
+        band = Rect(self.inside.x0, y0, self.inside.x1, y0 + self.width_nm)
+        if not (self.inside.y0 < band.y0 and band.y1 < self.inside.y1):
+            raise ParameterError(f"a tap strip at y = {y_nm / 1000:g} um lies outside the ring")
+        tcl.paint(tap, band)
+        cont_inset = (self.width_nm - tech.LICON_NM) // 2
+        cont_inset -= cont_inset % tech.GRID_NM
+        li_inset = max(0, cont_inset - tech.LI_ENC_LICON_NM)
+        end = STRIP_CONTACT_END_NM
+        tcl.paint(contact, Rect(band.x0 + end, band.y0 + cont_inset, band.x1 - end,
+                                band.y1 - cont_inset))
+        tcl.paint("locali", Rect(band.x0 - cont_inset, band.y0 + li_inset,
+                                 band.x1 + cont_inset, band.y1 - li_inset))
 
     def spice_lines(self) -> list[str]:
         """A ring is a wire: it adds no device to the schematic."""

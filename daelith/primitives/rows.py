@@ -131,7 +131,7 @@ def _row_span_nm(row: Row, shape: MosShape, pitch_nm: int) -> int:
 def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: str,
               ring_kind: str, ports: list[str], ring_width_nm: int = 500,
               ring_box_nm: tuple[int, int] | None = None, twins: tuple[Twins, ...] = (),
-              centred: bool = False) -> Drawn:
+              centred: bool = False, taps: bool = False) -> Drawn:
     """Draw rows bottom to top with their channels, jumpers and a guard ring on `body`.
 
     `ports` names the nets to label, in order; each is labelled on its first strap (the body on
@@ -139,12 +139,16 @@ def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: 
     contents sit in its middle, and a box too small for them is refused. `twins` names the pairs
     of nets to draw side for side alike in every channel that holds both. With `centred`, each
     row keeps its own pitch and all are centred on one axis (rows of unequal length or size).
+    With `taps`, a tap strip on the body runs between every two rows from one side of the ring
+    to the other, so that no device stands far from a tap (the kit's latch-up rules, LU.2 and
+    LU.3, allow 15 um).
     """
     drawn = Drawn()
     taps_below: list[tuple[str, int, int, int]] = []   # net, column x0, x1, column bottom y
     taps_above: list[tuple[str, int, int, int]] = []   # net, riser x0, x1, riser bottom y
     channel_y: list[tuple[str, list[str], int]] = []   # channel, nets, top y of its first strap
     y = 0
+    boundaries: list[int] = []   # y between a row's gate channel and the next row's channel
     content = None
     pitch = max(unit_pitch_nm(shapes[row.unit]) for row in rows)
     widest = max(shapes[row.unit].bbox.width for row in rows)
@@ -181,6 +185,7 @@ def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: 
         y = y_row0 + shape.bbox.height + CHANNEL_GAP_NM
         channel_y.append((f"row{r}_above", above, y))
         y += len(above) * STRAP_PITCH_NM
+        boundaries.append(y)
     assert content is not None
     # straps: channel "below" stacks downward under its row, "above" stacks upward
     strap_of: dict[tuple[str, str], list[Rect]] = {}
@@ -257,6 +262,9 @@ def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: 
     ring = GuardRing(ring_kind, inner, ring_width_nm, body)
     drawn.ring = ring
     ring.layout(tcl)
+    if taps:
+        for yb in boundaries[:-1]:
+            ring.strip(tcl, yb)
     ring_left, ring_right = ring.metal_sides()[2], ring.metal_sides()[3]
     # straps: span the row, reach out to their jumper, and the body's to both sides of the ring
     for (name, net), rects in strap_of.items():
