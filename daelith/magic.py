@@ -196,6 +196,42 @@ class Tcl:
         return "\n".join(head + body + tail) + "\n"
 
 
+class Moved:
+    """A view of a Tcl that draws everything `dx`, `dy` nm away, for one part of a block.
+
+    Instance names take `prefix`, so that parts drawn by the same code can share a cell. Ports
+    are not passed on: a block labels its own pins in its top cell. Where the part asked for each
+    port is kept in `asked` (name to layer and moved rectangle), so that the block can find the
+    part's nets.
+    """
+
+    def __init__(self, tcl: Tcl, dx_nm: int, dy_nm: int, prefix: str) -> None:
+        if not (tech.on_grid(dx_nm) and tech.on_grid(dy_nm)):
+            raise ValueError(f"offset ({dx_nm}, {dy_nm}) nm is off the {tech.GRID_NM} nm grid")
+        self.tcl = tcl
+        self.prefix = prefix
+        self.dx_nm = dx_nm
+        self.dy_nm = dy_nm
+        self.asked: dict[str, tuple[str, Rect]] = {}
+
+    def comment(self, text: str) -> None:
+        self.tcl.comment(text)
+
+    def paint(self, layer: str, rect: Rect) -> None:
+        self.tcl.paint(layer, rect.moved(self.dx_nm, self.dy_nm))
+
+    def gencell(self, instance: str, kit_device: str, params: dict[str, object],
+                bbox: Rect) -> None:
+        self.tcl.gencell(self.prefix + instance, kit_device, params,
+                         bbox.moved(self.dx_nm, self.dy_nm))
+
+    def port(self, name: str, layer: str, rect: Rect) -> None:
+        self.asked[name] = (layer, rect.moved(self.dx_nm, self.dy_nm))
+
+    def label(self, name: str, layer: str, rect: Rect) -> None:
+        self.tcl.label(name, layer, rect.moved(self.dx_nm, self.dy_nm))
+
+
 _GDS_DATED = {0x01, 0x05}   # BGNLIB and BGNSTR carry creation and modification dates
 
 
