@@ -19,10 +19,13 @@ Items, for each table of the intent (the limits are the specification's and fixe
 
 - guard ring ([[matched]], [[guarded]]): one closed ring of tap (65/44) on the `ring` net around
   the group and its dummies, each device inside a hole of that one tap shape. A matched group's
-  dummies are every other device of its kind in the cell that its `off` nets hold off (the
-  dummy item's test, in any row or column). Rings inside an array therefore cannot stand in for
-  the outer one. With a gap in a PNP array's outer collector ring, every unit still sits in its
-  own closed ring, but the dummy behind the gap lies outside. A [[guarded]] group has no dummies.
+  dummies are every other device of its kind that its `off` nets hold off (the dummy item's
+  test, in any row or column) and that reaches into the ring's outer bounds or stands next
+  beyond an end of one of the group's rows. Rings inside an array therefore cannot stand in
+  for the outer one. With a gap in a PNP array's outer
+  collector ring, every unit still sits in its own closed ring, but the dummy behind the gap
+  lies outside. Dummies beyond the ring's bounds belong to other groups: in a block, each
+  group's own ring holds its own dummies. A [[guarded]] group has no dummies.
 - dummies ([[matched]]): the group's devices fall into rows (devices whose outlines overlap in
   y); in each row the device next beyond the group's first and last devices is a dummy: a
   device of the row outside the group whose control terminals all sit on `off` nets (mos: the
@@ -193,18 +196,25 @@ def ring_item(t, label: str, devs: list, net: str, off: tuple[str, ...] = ()) ->
     count = f"{len(devs)} devices" + (f" and {len(dummies)} dummies" if dummies else "")
     if taps.is_empty():
         return Item(False, name, f"no tap on {net}; the group's {count} lie in {where}")
+    ends = {id(d) for d in row_ends(t, devs)} if dummies else set()
     partial = None
     for poly in taps.each():
         if poly.holes() == 0:
             continue
         hull = db.Region(db.Polygon(list(poly.each_point_hull())))
         ring = db.Region(poly)
+        bounds = poly.bbox()
+        held = [(d, "") for d in devs] + [(d, "dummy ") for d in dummies
+                                          if d.outline.overlaps(bounds) or id(d) in ends]
         outside = [(d, what) for d, what in held if not (db.Region(d.outline) - hull).is_empty()
                    or not (db.Region(d.outline) & ring).is_empty()]
         if not outside:
+            inside = len(held) - len(devs)
             return Item(True, name, f"closed tap ring on {net}, {t.box(poly.bbox())}, around "
-                                    f"{count}")
-        if len(outside) < len(held) and partial is None:
+                                    f"{len(devs)} devices"
+                                    + (f" and {inside} dummies" if inside else ""))
+        out = {id(d) for d, _ in outside}
+        if partial is None and any(id(d) not in out for d in devs):
             partial = (poly, outside[0])
     if partial is not None:
         poly, (dev, what) = partial
@@ -228,18 +238,33 @@ def _rows(devs: list) -> list[tuple[int, int]]:
     return [(a, b) for a, b in bands]
 
 
-def dummy_items(t, label: str, devs: list, off: tuple[str, ...]) -> list[Item]:
-    """A dummy next beyond each end of each of the group's rows."""
+def _group_rows(t, devs: list):
+    """Each of the group's rows: its band in y, every device of the kind in it left to right,
+    and the places of the group's own among them."""
     kind = devs[0].kind
     mine = {id(d) for d in devs}
-    off_ids = set().union(*(t.clusters(n) for n in off))
-    control = CONTROL[kind]
-    items = []
-    for k, (y0, y1) in enumerate(_rows(devs)):
+    for y0, y1 in _rows(devs):
         row = sorted((d for d in t.devices if d.kind == kind
                       and d.outline.bottom < y1 and d.outline.top > y0),
                      key=lambda d: (d.outline.center().x, d.outline.center().y))
-        at = [i for i, d in enumerate(row) if id(d) in mine]
+        yield y0, y1, row, [i for i, d in enumerate(row) if id(d) in mine]
+
+
+def row_ends(t, devs: list) -> list:
+    """The devices next beyond the group's first and last in each of its rows."""
+    out = []
+    for _, _, row, at in _group_rows(t, devs):
+        out += [row[j] for j in (at[0] - 1, at[-1] + 1) if 0 <= j < len(row)]
+    return out
+
+
+def dummy_items(t, label: str, devs: list, off: tuple[str, ...]) -> list[Item]:
+    """A dummy next beyond each end of each of the group's rows."""
+    kind = devs[0].kind
+    off_ids = set().union(*(t.clusters(n) for n in off))
+    control = CONTROL[kind]
+    items = []
+    for k, (y0, y1, row, at) in enumerate(_group_rows(t, devs)):
         name = f"dummies {label} row {k + 1} (y {t.um(y0):.3f}..{t.um(y1):.3f} um)"
         found, faults = [], []
         for side, j, end in (("left", at[0] - 1, row[at[0]]), ("right", at[-1] + 1, row[at[-1]])):

@@ -76,3 +76,23 @@ def test_twins_jumpers_face_each_other(pair, a, b, shapes_of):
     # one twin's straps reach out right to its jumper, the other's as far out left
     assert abs((reach_a[0] - axis2 / 2) - (axis2 / 2 - reach_b[1])) <= 10
     assert abs((reach_b[0] - axis2 / 2) - (axis2 / 2 - reach_a[1])) <= 10
+
+
+@pytest.mark.parametrize("pair", PAIRS, ids=lambda p: p.cell)
+def test_a_tap_strip_between_every_two_rows(pair, shapes_of):
+    tcl = Tcl(pair.cell)
+    pair.layout(tcl, shapes_of(pair))
+    tap = "psubdiff" if pair.device.startswith("n") else "nsubdiff"
+    strips = [line for line in tcl.script("x.gds").splitlines() if line.endswith(f"paint {tap}")]
+    # four sides of the ring, and one strip between every two rows
+    assert len(strips) == 4 + pair.rows + pair.cascode_rows - 1
+
+
+def test_a_strip_outside_the_ring_is_refused():
+    from daelith.magic import Rect
+    from daelith.primitives.guard_ring import GuardRing
+    from daelith.primitives.mos import ParameterError
+    ring = GuardRing("ptap", Rect(0, 0, 10000, 8000))
+    with pytest.raises(ParameterError, match="outside the ring"):
+        ring.strip(Tcl("t"), 8000)
+    ring.strip(Tcl("t"), 4000)

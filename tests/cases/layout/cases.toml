@@ -368,6 +368,37 @@ fails = ["guard ring array"]
 [case.says]
 "guard ring array" = "the pnp at (3.350, 9.790) um lies outside the closed tap ring on C"
 
+# two_pairs (cells.py): two DiffPairs 30 um apart, each in its own p-tap ring on B, which holds
+# off the dummies of both. The right ring's tap spans x 28.9..41.35 um; its left dummy's
+# diffusion x 30.0..31.25 um and the first matched unit's x 31.8..33.05 um.
+[[case]]
+name = "two_pairs_each_ring_holds_its_own"
+base = "two_pairs"
+intent = "two_pairs.toml"
+fails = []
+[case.says]
+"guard ring left" = "around 4 devices and 2 dummies"
+"guard ring right" = "around 4 devices and 2 dummies"
+
+[[case]]
+name = "two_pairs_right_ring_cut"
+base = "two_pairs"
+intent = "two_pairs.toml"
+edits = ["cut:65/44:28.8,3.0,29.5,4.0"]
+fails = ["guard ring right"]
+says = { "guard ring right" = "close no ring around the group's 4 devices" }
+
+# the right ring redrawn between the left dummy and the first matched unit: the dummy lies
+# beyond the ring's bounds, and is still held to it as the row's end
+[[case]]
+name = "two_pairs_right_dummy_left_out_of_its_ring"
+base = "two_pairs"
+intent = "two_pairs.toml"
+edits = ["cut:65/44:28.8,-1.2,31.4,8.45", "add:65/44:31.4,-1.1,31.65,8.33",
+         "add:94/20:31.35,-1.1,31.7,8.33"]
+fails = ["guard ring right"]
+says = { "guard ring right" = "the dummy mos at (30.625, 3.890) um lies outside" }
+
 # --- shield: 95% -------------------------------------------------------------------------------
 # shielded_wire (cells.py): SIG on met2 x 0..20 um, y 0..0.3 um; VSS 0.5 um above (y 0.8..1.1)
 # and below (y -0.8..-0.5)

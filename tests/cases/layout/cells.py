@@ -6,6 +6,9 @@
                     so a cut leaves each piece on VSS unless it is cut off at both ends
     supplies        p-taps on AVSS (two) and DVSS (two), n-taps in their own n-wells on AVDD
                     and DVDD, and the substrate marker (isosub, 81/53) around the DVSS taps
+    two_pairs       two DiffPairs side by side, each in its own p-tap ring on B, the left one's
+                    nets labelled DAL, DBL, GAL, GBL, SL and the right one's DAR ... SR: every
+                    dummy of both is held off by B, and each ring must hold only its own
 
 Lengths in nm. Magic writes the GDS (daelith.magic.render); the edits of the cases are made
 on it afterwards by edit_gds.py.
@@ -15,7 +18,9 @@ from __future__ import annotations
 import tempfile
 from pathlib import Path
 
-from daelith.magic import Rect, Tcl, render
+from daelith.magic import Moved, Rect, Tcl, render
+from daelith.primitives import DiffPair
+from daelith.primitives.mos import probe
 
 WIRE_NM = 300         # met2 width of signal and shields
 GAP_NM = 500          # signal to shield, each side
@@ -79,12 +84,29 @@ def supplies() -> Tcl:
     return tcl
 
 
-CELLS = {"shielded_wire": shielded_wire, "supplies": supplies}
+PAIR_SPACING_NM = 30000   # left edge to left edge of the two pairs
+
+
+def two_pairs(probe_dir: Path) -> Tcl:
+    """Two DiffPairs of 2 units a side (1/0.15 um, nf 2), the right one 30 um right of the left."""
+    tcl = Tcl("two_pairs")
+    pair = DiffPair("pair", w_um=1, l_um=0.15, nf=2, units_a_side=2)
+    shapes = probe(pair.units(), probe_dir)
+    for side, dx in (("L", 0), ("R", PAIR_SPACING_NM)):
+        part = Moved(tcl, dx, 0, f"{side.lower()}_")
+        pair.layout(part, shapes)
+        for net, (layer, rect) in part.asked.items():
+            tcl.label("B" if net == "B" else f"{net}{side}", layer, rect)
+    return tcl
+
+
+CELLS = {"shielded_wire": shielded_wire, "supplies": supplies, "two_pairs": two_pairs}
 
 
 def build(name: str, out: Path) -> Path:
     """Draw one of the cells with Magic into out/NAME.gds."""
-    tcl = CELLS[name]()
+    make = CELLS[name]
+    tcl = make(out / "probe") if name == "two_pairs" else make()
     out.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix=f".{name}-", dir=out) as tmp:
         _, gds = render(tcl, Path(tmp))

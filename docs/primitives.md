@@ -315,9 +315,13 @@ moved 10 nm leaves E1 5.0 nm off (a pass), and moved 14 nm leaves E1 7.0 nm and 
 In pnp_array_1to8_dummies the E8 unit stands 10 nm from the dummy beside it, so the two are
 moved together. In mim_array_1to4 a CB unit moved 12 nm leaves CA 6.0 nm and CB 4.5 nm off.
 
-A matched group's dummies, for the guard-ring item, are every other device of its kind in the
-cell that the group's off nets hold off, in any row or column. The ring must close around
-them too, because the rings inside an array would otherwise stand in for the outer one. In
+A matched group's dummies, for the guard-ring item, are the other devices of its kind that the
+group's off nets hold off, in any row or column, within the outer bounds of the tap ring that
+is judged, and the devices next beyond the ends of the group's rows. The ring must close
+around them too, because the rings inside an array would otherwise stand in for the outer one.
+A dummy beyond the ring's bounds belongs to another group: in a block where several groups
+share an off net, each in its own ring (the OTA's AVSS), each ring holds its own dummies
+(tests/cases/layout, the cell two_pairs: the old rule failed both rings of it). In
 pnp_array_1to8_dummies each unit sits in its own collector ring, so a 1 um gap through every
 layer of the outer ring (tap, psdm, licon, li1, mcon, metal 1) left every E1 and E8 unit in a
 closed ring and passed (design review R17). The gap now leaves the dummy behind it outside the
@@ -347,9 +351,8 @@ shield item reads Manhattan wires only; the substrate is not traced (the marker 
 whether AVSS and DVSS taps share it); a cascode mirror's mirror row has no centroid item, since
 its XREF and XOUT nets carry no label; the intent states no device count, so a unit that loses
 its connection drops out of its set (the centroid item then catches it in a MiM array); a
-matched group's ring must hold every device of its kind that the group's off nets hold off
-anywhere in the cell, so in a block where two groups share an off net and each has its own ring,
-each ring would have to hold the other's dummies too.
+dummy that lies wholly beyond a ring's bounds and at no end of the group's rows is not held to
+that ring.
 
 ## Not yet
 
