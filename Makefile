@@ -26,7 +26,7 @@ DAELITH := $(shell find daelith -name '*.py' -not -path 'daelith/check/*' \
 
 .PHONY: all layouts netlists signoff schematic test unit sim extracted checks check-layout \
 	crosscheck mc300 pending lock clean gmid sizing model integrator-schematics smoke switch-ron \
-	tone-fft
+	tone-fft ota-layout
 
 all: signoff pending
 
@@ -42,6 +42,13 @@ $(BUILD)/primitives.stamp: $(VENV)/stamp $(CASES) $(DAELITH) $(wildcard tests/ca
 	touch $@
 
 layouts: $(BUILD)/primitives.stamp
+
+# the OTA's layout, its sizes read from the schematic's netlist by instance name
+OTA_GDS := $(BUILD)/gds/ota.gds
+$(OTA_GDS): $(VENV)/stamp $(BUILD)/netlist/ota.spice blocks/integrator/ota_layout.py $(DAELITH)
+	$(PY) blocks/integrator/ota_layout.py --netlist $(BUILD)/netlist/ota.spice --out $(BUILD)
+
+ota-layout: $(OTA_GDS)
 
 # xschem with the kit's rc and the project's root on the symbol path (benches name
 # blocks/B/C.sym); HOME may be empty once $HOME/.xschem exists; undo in memory, so that runs side
@@ -92,8 +99,8 @@ $(TONE_DVDD_DECK): $(BUILD)/benches/integrator/tone.spice
 
 netlists: $(CELL_NETLISTS) $(BENCH_DECKS) $(TONE_DVDD_DECK)
 
-# the primitives' sign-off, then the integrator's (its cells have layout = "" until layout.py lands)
-signoff: layouts netlists
+# the primitives' sign-off, then the integrator's (the OTA has its layout; the integrator keeps layout = "")
+signoff: layouts netlists ota-layout
 	signoff run signoff/primitives.toml -j $(JOBS)
 	signoff run signoff/integrator.toml -j $(JOBS)
 
@@ -126,7 +133,7 @@ sim: $(VENV)/stamp
 	OMP_NUM_THREADS=1 $(PY) -m pytest -q tests/sim -p no:cacheprovider
 
 # tests on `signoff extract` netlists of the built layouts
-extracted: layouts
+extracted: layouts ota-layout
 	$(PY) -m pytest -q tests/extracted
 
 # tests of the layout check on its cases (tests/cases/layout; their GDS go to build/cases)
@@ -134,8 +141,9 @@ checks: layouts
 	$(PY) -m pytest -q tests/checks
 
 # the project's layout check on every [library] cell, each against its intent file
-check-layout: layouts
+check-layout: layouts ota-layout
 	$(PY) -m daelith.check.layout signoff/primitives.toml --intent tests/cases/intent
+	$(PY) -m daelith.check.layout --gds $(OTA_GDS) --intent blocks/integrator/ota.intent.toml
 
 test: unit sim extracted checks check-layout signoff schematic crosscheck tone-fft pending
 

@@ -231,8 +231,9 @@ def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: 
     x_right = content.x1 + RING_GAP_NM
     x_left = content.x0 - RING_GAP_NM
     extent = {}
+    first_side = -1 if centred else 1   # centred: a twin pair's first net on the left
     for j, (net, rects) in enumerate(jumpers):
-        side, k = (1, j // 2) if j % 2 == 0 else (-1, j // 2)
+        side, k = (first_side, j // 2) if j % 2 == 0 else (-first_side, j // 2)
         xc = (x_right + k * JUMPER_PITCH_NM + JUMPER_PITCH_NM // 2 if side > 0
               else x_left - k * JUMPER_PITCH_NM - JUMPER_PITCH_NM // 2)
         _jumper(tcl, xc, rects)
