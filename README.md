@@ -26,22 +26,25 @@ extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signe
 |---|---|---|---|---|---|
 | DiffPair (4 test layouts) | from parameters | Python to Magic | pass | pass | offset sigma, 30 samples: met |
 | CascodeMirror (4 test layouts) | from parameters | Python to Magic | pass | pass | 1:4 ratio, 3 corners: met |
+| CascodePair (2 test layouts) | from parameters | Python to Magic | pass | pass | (no bench; the OTA's folded branches) |
 | GuardRing (4 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
 | MimArray (2 test layouts) | from parameters | Python to Magic | pass | pass | group ratios from the extracted netlist (no bench) |
 | PnpArray (2 test layouts) | from parameters | Python to Magic, the kit's fixed cell | pass | pass | E8/E1 from the extracted netlist (no bench) |
 | ResArray (3 test layouts) | from parameters | Python to Magic | pass | pass | R_B/R_A from the extracted netlist (no bench) |
 | ShieldedRoute (3 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
-| ota (integrator's OTA) | xschem, sizes from daelith.sizing.ota | not built | | | loop bench on the schematic: 63.8 dB at ss 125 C (row >= 55 dB), 78.6 deg |
+| ota (integrator's OTA) | xschem, sizes from daelith.sizing.ota | blocks/integrator/ota_layout.py, sizes read from the netlist; 13255 um2 | pass | pass | loop bench on the extracted netlist (docs/ota.md): 63.79 dB at ss 125 C (row >= 55 dB), 74.8 to 75.3 deg; FOLDN/FOLDP and OUTP/OUTN wiring within 0.42%; one layout fault caught by hand |
 | integrator | xschem, drawn by blocks/integrator/draw.py | not built | | | every binding row met on the schematic at three corners (docs/integrator.md): settling 0.0621% at ss 125 C (row <= 0.1%), 1.155 mA, supply rejection 61.3 dB (58.1 dB worst of 30 samples), residue 0.068% worst of 30 samples, common mode 15.7 mV worst of 30 samples, clock guard 0.390 ns; two faults caught; in-band noise 59 to 108 uV (stretch row <= 100 uV) |
 | bandgap | not built | | | | |
 | modulator model (numpy) | daelith/model | | | | docs/model.md: the reset DAC folds no noise; the 2-level hand figures met with the quantizer's gain K; 5 listed misses (the gain-1 figures) |
 
-From `signoff run signoff/primitives.toml` of 2026-12-20 (signoff 1.6c): SIGNOFF PASS, 22 cells,
-and its five layout faults caught. `signoff run signoff/integrator.toml`: SIGNOFF OPEN, the
+From `signoff run signoff/primitives.toml -j 2` of 2026-12-20 at commit af40844 (signoff 1.6c):
+SIGNOFF PASS, 24 cells, and its five layout faults caught. `signoff run signoff/integrator.toml`: SIGNOFF OPEN, the
 schematics meeting ota_dc_gain, settling_error, supply_current, reset_residue (and its 30
 samples) and clock_guard at all three corners, both of its faults caught, every open item on
-signoff/pending. The project's layout check (`make check-layout`, daelith/check/layout.py)
-passes all 140 items on the 22 test layouts.
+signoff/pending. Since then the OTA has its layout: `signoff run signoff/integrator.toml --only
+drc,lvs,pex -j 2` passes it, and its row ota_dc_gain is met after extraction (docs/ota.md). The
+project's layout check (`make check-layout`, daelith/check/layout.py) passes all 167 items on
+the 24 test layouts and 43 on the OTA.
 What is not built or not met is in signoff/pending, which CI prints. Details: docs/primitives.md,
 docs/ota.md, docs/ota_sizing.md, docs/integrator.md and docs/measures.md;
 the design review, each finding with its failing case, severity, fix and the test that covers
@@ -75,8 +78,9 @@ commit b949cf9), against the 25 s that design review R9 allows the extracted int
     doc/                   design_review.rst (the design review table)
     docs/                  primitives.md, misses.md, pictures/
 
-    blocks/integrator/     ota.sch and ota.sym (xschem); integrator.sch and its subcells, written
-                           by draw.py
+    blocks/integrator/     ota.sch and ota.sym (xschem); ota_layout.py (the OTA's layout,
+                           make ota-layout) and ota.intent.toml; integrator.sch and its subcells,
+                           written by draw.py
     benches/integrator/    loop.sch, settle.sch, residue.sch, cmfb.sch, tone.sch, noise.sch (xschem),
                            netlisted to the decks signoff runs; smoke.py, switch_ron.py,
                            vb_replica.py and tone_fft.py, the integrator's own checks
@@ -84,7 +88,8 @@ commit b949cf9), against the 25 s that design review R9 allows the extracted int
     daelith/measure/       post scripts of the settle, residue, cmfb, tone and noise benches
                            (docs/measures.md)
 
-Other commands: `make gmid` (the gm/ID tables, committed), `make sizing` (docs/ota_sizing.md),
+Other commands: `make ota-layout` (the OTA's layout, build/gds/ota.gds), `make gmid` (the gm/ID
+tables, committed), `make sizing` (docs/ota_sizing.md),
 `make sim` (the ngspice tests, part of `make test`), `make netlists` (xschem netlists),
 `make model` (the modulator study: docs/model.md and its plots), `make integrator-schematics`
 (the integrator's schematics from draw.py), `make smoke` and `make switch-ron` (the integrator's
@@ -98,6 +103,7 @@ Built files go to build/ and are never committed.
 |---|---|---|
 | DiffPair | device, w_um, l_um, nf (fingers a unit), units_a_side, dummies_a_side (>= 1), pattern ABBA or ABAB | DA DB GA GB S B |
 | CascodeMirror | device, w_um, l_um, nf, ratio (1:N), ref_units, cascode_w_um, cascode_l_um, dummies_a_side | IN OUT VC S B |
+| CascodePair | device, w_um, l_um, nf, units_a_side, rows (even), cascode_w_um, cascode_l_um, cascode_nf, cascode_units_a_side, cascode_rows (even), dummies_a_side | DA DB XA XB G VC S B |
 | GuardRing | kind (ptap, ntap), the box inside it, width | its net |
 | MimArray | unit_w_um, unit_l_um (2 to 30), groups {NAME: units}, columns | NAME_T NAME_B for each group, DUM, SUB |
 | PnpArray | device (pnp_05v5_W3p40L3p40), ratio (8), grid (3), dummy_ring | E1 E8 B C |

@@ -10,9 +10,11 @@ caught), made after the pair's straps were redrawn.
 
 ## Test layouts
 
-All twenty-two are cells of signoff/primitives.toml, built from tests/cases/primitives.toml by
+All twenty-four are cells of signoff/primitives.toml, built from tests/cases/primitives.toml by
 `python -m daelith.build`; each passed the kit's DRC (KLayout deck and Magic's full rules), LVS
 with pins and sizes, and extraction in that run. Area and wiring capacitance are signoff's figures.
+The two CascodePair rows come from `signoff run signoff/primitives.toml -j 2` of 2026-12-20 at
+commit af40844 (SIGNOFF PASS, 24 cells, five faults caught).
 
 | cell | primitive | devices | area (um2) | wiring (fF) |
 |---|---|---|---|---|
@@ -24,6 +26,8 @@ with pins and sizes, and extraction in that run. Area and wiring capacitance are
 | cascode_mirror_n_1to4 | CascodeMirror | nfet_01v8, mirror 2 x 1/0.5, cascode 2 x 1/0.3 um, 1 reference unit | 275.4 | 34.1 |
 | cascode_mirror_p_1to1 | CascodeMirror | pfet_01v8, mirror 2 x 3/1, cascode 2 x 3/0.5 um, 2 reference units | 477.5 | 111.0 |
 | cascode_mirror_p_1to4 | CascodeMirror | pfet_01v8, mirror 1 x 1.5/0.5, cascode 1 x 1.5/0.5 um, 1 reference unit | 263.9 | 64.9 |
+| cascode_pair_p_w3_l0p5 | CascodePair | pfet_01v8, sources 4 units a side of 2 x 3/0.5 um in 2 rows, cascodes 2 a side of 2 x 3/0.5 um in 2 rows | 927.4 | 216.3 |
+| cascode_pair_n_w2_l1 | CascodePair | nfet_01v8, sources 2 units a side of 2 x 2/1 um in 2 rows, cascodes 4 a side of 1 x 2/0.5 um in 2 rows | 711.1 | 81.6 |
 | guard_ring_p_8x6 | GuardRing | p-tap ring 0.5 um wide, inside 8 x 6 um, around nfet 2/0.5 | 67.1 | 1.6 |
 | guard_ring_p_20x8 | GuardRing | p-tap ring 0.41 um wide, inside 20 x 8 um, around nfet 1/0.15 | 191.1 | 1.2 |
 | guard_ring_n_8x8 | GuardRing | n-tap ring in an n-well, 0.5 um wide, inside 8 x 8 um, around pfet 2/0.5 | 87.6 | 14.8 |
@@ -116,6 +120,23 @@ cells. Note that in the p pair B is the n-well, so the substrate's coupling is n
 Magic writes the GDS creation date as asked (`gds datestamp 0`) but takes the modification date
 from the clock, so two builds differ in those bytes; the build sets them to 1970-01-01, and the
 same parameters then give byte-identical Tcl and GDS (tests/unit/test_build.py).
+
+## The cascode pair
+
+CascodePair draws two matched current sources, each with its cascode, as the folded branches of
+the integrator's OTA are built: sides A and B each have their source units and their cascode
+units, the sources in an even number of rows and the cascodes in as many rows above them. In
+each pair of rows the first runs ABAB... and the second BABA..., so both sides share the
+centroid of their rows, and each row mirrored about its middle is the other side's
+(tests/unit/test_cascode_pair.py). The nets between source and cascode (XA, XB) and the drains
+(DA, DB) are twins between body straps, as the pair's drains are. Rows of unequal length or
+unit size are drawn centred, each at its own pitch, so that one axis runs through every row, the
+twins' jumpers face each other across it and the ring is symmetric about it. A tap strip (tap,
+contacts and li1, no metal 1, so that the drops can cross it) runs between every two rows from
+one side of the ring to the other: in a wide block the kit's latch-up rules (LU.2, LU.3) allow
+no device more than 15 um from a tap, and the OTA's first layout failed them 259 times without
+the strips. The OTA (docs/ota.md) builds its p rows and n rows from CascodePair's rows, with its
+bias devices added at the rows' ends.
 
 ## The PNP array
 
@@ -300,8 +321,9 @@ group's net around each matched or guarded group and its dummies; a gated-off du
 ends of each matched row; the N-well distance (3 um, or equal within 5 nm); each centroid set
 within 5 nm of the centre; shields on both sides along 95% of a shielded net; supplies kept
 apart, and DVSS taps inside the substrate marker (81/53), no AVSS tap in it.
-`make check-layout` runs it on every cell of signoff/primitives.toml: 140 items pass on the 22
-test layouts (2026-12-20). Its cases (tests/cases/layout, 75 of them, built from the test
+`make check-layout` runs it on every cell of signoff/primitives.toml, and on the OTA against
+blocks/integrator/ota.intent.toml: 167 items pass on the 24 test layouts and 43 on the OTA
+(2026-12-20, commit af40844). Its cases (tests/cases/layout, 78 of them, built from the test
 layouts with one edit or a few: a unit moved 40, 50 and 60 nm, an outer unit moved outward just
 inside and past the limit, an N-well box 3.000 and 2.990 um away, a shield cut to 95 and 94%
 coverage, each in both orders where the check picks a worst, guard rings cut, and the missing
