@@ -5,6 +5,7 @@ import argparse
 import shutil
 import sys
 import tempfile
+from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,6 +23,8 @@ from daelith.primitives.rows import Drawn, Place, Row, Twins, draw_rows  # noqa:
 
 CELL = "ota"
 MODELS = {"sky130_fd_pr__nfet_01v8": "nfet_01v8", "sky130_fd_pr__pfet_01v8": "pfet_01v8"}
+PLACED = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "MB1", "MB2", "MB3",
+          "MB4", "MB5", "MB6", "MB7", "MB8", "MB9", "MB10", "MB11", "MB12", "MB13", "MB14")
 
 # layout choices, not sizes: how the schematic's devices are cut into units and rows
 PAIR_UNITS_A_SIDE = 2       # M1 and M2 each as two units of nf/2 fingers, ABBA
@@ -121,12 +124,13 @@ def _units(devices: dict[str, Device], name: str) -> list[Place]:
 
 def _pair_of(devices: dict[str, Device], a: str, b: str, split: int = 1) -> int:
     """Units a side of a matched pair: m each, or one device cut into `split` units."""
-    da, db = devices[a], devices[b]
-    if (da.m, da.nf, da.w_nm, da.l_nm) != (db.m, db.nf, db.w_nm, db.l_nm):
+    first, second = devices[a], devices[b]
+    if (first.m, first.nf, first.w_nm, first.l_nm) != (second.m, second.nf, second.w_nm,
+                                                        second.l_nm):
         raise LayoutError(f"{a} and {b} are placed as a matched pair but differ in size")
-    if split > 1 and da.m != 1:
-        raise LayoutError(f"{a}: m = {da.m}; only a single device is cut into units")
-    return da.m * split
+    if split > 1 and first.m != 1:
+        raise LayoutError(f"{a}: m = {first.m}; only a single device is cut into units")
+    return first.m * split
 
 
 @dataclass
@@ -134,7 +138,7 @@ class Group:
     """One guard-ringed part of the OTA: what draws it, and where it went."""
 
     name: str
-    draw: object             # draw(tcl) -> Drawn, at the origin
+    draw: Callable[[object], Drawn]     # draws into a Tcl (or a Moved), at the origin
     drawn: Drawn | None = None
 
     def size(self) -> Rect:
@@ -221,10 +225,9 @@ def pair_nets(devices: dict[str, Device]) -> dict[str, str]:
             "B": m1.body}
 
 
-
 def groups(devices: dict[str, Device], shapes: dict) -> dict[str, Group]:
     """The OTA's four guard-ringed groups, bottom to top: n rows, tail, input pair, p rows."""
-    nrows, trows, prows = n_rows(devices), tail_rows(devices), p_rows(devices)
+    low_rows, middle_rows, high_rows = n_rows(devices), tail_rows(devices), p_rows(devices)
     diff_pair = pair(devices)
     net = nets(devices)
     avss, avdd = net["avss"], net["avdd"]
@@ -232,12 +235,12 @@ def groups(devices: dict[str, Device], shapes: dict) -> dict[str, Group]:
     n_twins = (Twins(net["sn"], net["sp"], avss), Twins(net["out_n"], net["out_p"], avss))
     p_twins = (Twins(net["fold_n"], net["fold_p"], avdd), Twins(net["out_n"], net["out_p"], avdd))
     return {
-        "n": Group("n", lambda tcl: draw_rows(tcl, nrows, shapes, avss, "ptap", [],
+        "n": Group("n", lambda tcl: draw_rows(tcl, low_rows, shapes, avss, "ptap", [],
                                               twins=n_twins, centred=True, taps=True)),
-        "tail": Group("tail", lambda tcl: draw_rows(tcl, trows, shapes, avss, "ptap", [],
+        "tail": Group("tail", lambda tcl: draw_rows(tcl, middle_rows, shapes, avss, "ptap", [],
                                                     centred=True, taps=True)),
         "pair": Group("pair", lambda tcl: diff_pair.layout(tcl, shapes)),
-        "p": Group("p", lambda tcl: draw_rows(tcl, prows, shapes, avdd, "ntap", [],
+        "p": Group("p", lambda tcl: draw_rows(tcl, high_rows, shapes, avdd, "ntap", [],
                                               twins=p_twins, centred=True, taps=True)),
     }
 
@@ -246,6 +249,18 @@ def units_of(devices: dict[str, Device]) -> list[MosUnit]:
     """Every kit unit the layout draws (for the probe)."""
     rows = n_rows(devices) + tail_rows(devices) + p_rows(devices)
     return list(dict.fromkeys([row.unit for row in rows] + pair(devices).units()))
+
+
+def check_placed(devices: dict[str, Device]) -> None:
+    """Refuse a schematic that lacks a device the layout places, or has one it doesn't."""
+    missing = [n for n in PLACED if n not in devices]
+    if missing:
+        raise LayoutError(f"the schematic has no {missing[0]}, which the layout places")
+    rows = n_rows(devices) + tail_rows(devices) + p_rows(devices)
+    roles = {place.role for row in rows for place in row.places} | {"M1", "M2"}
+    unplaced = sorted(set(devices) - roles)
+    if unplaced:
+        raise LayoutError(f"{unplaced[0]} of the schematic has no place in the layout")
 
 
 def _snap(value_nm: int) -> int:
@@ -290,10 +305,12 @@ class Wires:
         self.tcl.paint("metal3", rect)
         return rect
 
-    def metal4(self, y: int, x_a: int, x_b: int) -> Rect:
-        """A metal 4 wire at y from a via at x_a to x_b (an edge of the cell: no via there)."""
+    def metal4(self, y: int, x_a: int, x_b: int, edge: bool = False) -> Rect:
+        """A metal 4 wire at y from a via at x_a to one at x_b, or to the cell's edge at x_b."""
         end = VIA3_NM // 2 + WIRE_END_NM
-        rect = Rect(min(x_a, x_b) - end, y - WIRE_NM // 2, max(x_a, x_b) + end, y + WIRE_NM // 2)
+        x0 = min(x_a, x_b) - (0 if edge and x_b < x_a else end)
+        x1 = max(x_a, x_b) + (0 if edge and x_b > x_a else end)
+        rect = Rect(x0, y - WIRE_NM // 2, x1, y + WIRE_NM // 2)
         self.tcl.paint("metal4", rect)
         return rect
 
@@ -333,22 +350,22 @@ X_BIAS_NM = 8000            # VBP left, VCP right
 X_BIAS2_NM = 11000          # VBN left, VCN right
 X_INPUT_NM = 14000          # INP left, INN right: stubs up to metal 4
 X_OUT_LOW_NM = 15000        # OUTN left, OUTP right, where they reach the n rows
-X_IBIAS_NM = -3000
+X_IBIAS_NM = 3000           # IBIAS left: a stub up to metal 4
 OUT_CLEARANCE_NM = 2000     # OUTN and OUTP outside the pair's and the tail's rings
 STUB_NM = 600               # via2 to via3 on a stub
 
 
 def nets(devices: dict[str, Device]) -> dict[str, str]:
     """The nets the routing joins, by their role, named as the schematic names them."""
-    d = devices
-    return {"fold_n": d["M1"].drain, "fold_p": d["M2"].drain, "out_n": d["M5"].drain,
-            "out_p": d["M6"].drain, "tail": d["M1"].source, "vbp": d["M3"].gate,
-            "vcp": d["M5"].gate, "vbn": d["M0"].gate, "vcn": d["M7"].gate,
-            "ibias": d["MB1"].gate, "vcmfb": d["M9"].gate, "inp": d["M1"].gate,
-            "inn": d["M2"].gate, "avdd": d["M3"].source, "avss": d["M0"].source,
-            "sn": d["M9"].drain, "sp": d["M10"].drain, "nb3": d["MB3"].drain,
-            "nb6": d["MB6"].drain, "nb8": d["MB8"].drain, "nb11": d["MB11"].drain,
-            "nb13": d["MB14"].drain}
+    dev = devices
+    return {"fold_n": dev["M1"].drain, "fold_p": dev["M2"].drain, "out_n": dev["M5"].drain,
+            "out_p": dev["M6"].drain, "tail": dev["M1"].source, "vbp": dev["M3"].gate,
+            "vcp": dev["M5"].gate, "vbn": dev["M0"].gate, "vcn": dev["M7"].gate,
+            "ibias": dev["MB1"].gate, "vcmfb": dev["M9"].gate, "inp": dev["M1"].gate,
+            "inn": dev["M2"].gate, "avdd": dev["M3"].source, "avss": dev["M0"].source,
+            "sn": dev["M9"].drain, "sp": dev["M10"].drain, "nb3": dev["MB3"].drain,
+            "nb6": dev["MB6"].drain, "nb8": dev["MB8"].drain, "nb11": dev["MB11"].drain,
+            "nb13": dev["MB14"].drain}
 
 
 def route(tcl: Tcl, parts: dict[str, Group], net: dict[str, str],
@@ -356,101 +373,99 @@ def route(tcl: Tcl, parts: dict[str, Group], net: dict[str, str],
     """Join the groups, label the inner nets and make the ports; return the cell's box and the
     metal 3 and 4 wires of the fold nodes and the outputs."""
     wires = Wires(tcl)
-    n, tail, pr, p = (parts[k].drawn for k in ("n", "tail", "pair", "p"))
-    well = p.ring.well
-    cell = Rect(well.x0, n.ring.outside.y0, well.x1, well.y1)
-    for part in (n, tail, pr):
+    low, middle, duo, high = (parts[k].drawn for k in ("n", "tail", "pair", "p"))
+    well = high.ring.well
+    cell = Rect(well.x0, low.ring.outside.y0, well.x1, well.y1)
+    for part in (low, middle, duo):
         cell = cell.union(part.ring.outside)
     seen: dict[str, Rect] = {}
 
-    # fold nodes: the pair's drains up to the p rows' lowest straps
+    # join the fold nodes
     tcl.comment("fold nodes")
     for side, drain, name in ((-1, "DA", "fold_n"), (1, "DB", "fold_p")):
         x = side * X_FOLD_NM
-        seen[name] = wires.riser(x, _strap(pr, drain), _strap_at(p, net[name], x))
+        seen[name] = wires.riser(x, _strap(duo, drain), _strap_at(high, net[name], x))
 
-    # tail: the pair's lower source strap down to the tail rows' upper drain strap
+    # join the tail
     tcl.comment("tail")
-    seen["tail"] = wires.riser(0, _strap(tail, net["tail"], lowest=False), _strap(pr, "S"))
+    seen["tail"] = wires.riser(0, _strap(middle, net["tail"], lowest=False), _strap(duo, "S"))
 
-    # outputs: past the pair and the tail, across on metal 4 above the n rows, down into them
+    # run the outputs past the pair and the tail, across above the n rows and down into them
     tcl.comment("outputs")
-    x_out = max(pr.ring.outside.x1, tail.ring.outside.x1, -pr.ring.outside.x0,
-                -tail.ring.outside.x0) + OUT_CLEARANCE_NM
+    x_out = max(duo.ring.outside.x1, middle.ring.outside.x1, -duo.ring.outside.x0,
+                -middle.ring.outside.x0) + OUT_CLEARANCE_NM
     x_out = _snap(x_out + 9) // 10 * 10
-    y_jog = _snap((n.ring.outside.y1 + tail.ring.outside.y0) // 2)
+    y_jog = _snap((low.ring.outside.y1 + middle.ring.outside.y0) // 2)
     routes: dict[str, list[Rect]] = {}
     for side, name in ((-1, "out_n"), (1, "out_p")):
-        top = _strap_at(p, net[name], side * x_out)
-        low = _strap_at(n, net[name], side * X_OUT_LOW_NM, lowest=False)
-        routes[name] = wires.jog(side * x_out, top, y_jog, side * X_OUT_LOW_NM, low)
+        upper = _strap_at(high, net[name], side * x_out)
+        lower = _strap_at(low, net[name], side * X_OUT_LOW_NM, lowest=False)
+        routes[name] = wires.jog(side * x_out, upper, y_jog, side * X_OUT_LOW_NM, lower)
         seen[name] = routes[name][0]
 
-    # bias lines: the bias row's drains up to the p rows, the p rows' drains down
+    # join the bias lines
     tcl.comment("bias lines")
-    seen["vbp"] = wires.riser(-X_BIAS_NM, _strap(tail, net["vbp"]), _strap(p, net["vbp"]))
-    seen["vcp"] = wires.riser(X_BIAS_NM, _strap(tail, net["vcp"]), _strap(p, net["vcp"]))
-    seen["vbn"] = wires.riser(-X_BIAS2_NM, _strap(tail, net["vbn"], lowest=False),
-                              _strap(p, net["vbn"]))
-    seen["vcn"] = wires.riser(X_BIAS2_NM, _strap(n, net["vcn"], lowest=False),
-                              _strap(p, net["vcn"]))
+    seen["vbp"] = wires.riser(-X_BIAS_NM, _strap(middle, net["vbp"]), _strap(high, net["vbp"]))
+    seen["vcp"] = wires.riser(X_BIAS_NM, _strap(middle, net["vcp"]), _strap(high, net["vcp"]))
+    seen["vbn"] = wires.riser(-X_BIAS2_NM, _strap(middle, net["vbn"], lowest=False),
+                              _strap(high, net["vbn"]))
+    seen["vcn"] = wires.riser(X_BIAS2_NM, _strap(low, net["vcn"], lowest=False),
+                              _strap(high, net["vcn"]))
 
-    # inputs and IBIAS: stubs up to metal 4, out to the cell's sides
+    # bring the inputs and IBIAS out to the sides
     tcl.comment("inputs and IBIAS")
     pins: dict[str, tuple[str, Rect]] = {}
-    for side, gate, name, edge in ((-1, "GA", "inp", cell.x0), (1, "GB", "inn", cell.x1)):
-        x = side * X_INPUT_NM
-        y = _mid(_strap(pr, gate))
+    stubs = ((-X_INPUT_NM, _strap(duo, "GA"), "inp", cell.x0),
+             (X_INPUT_NM, _strap(duo, "GB"), "inn", cell.x1),
+             (-X_IBIAS_NM, _strap(middle, net["ibias"]), "ibias", cell.x0))
+    for x, strap, name, edge in stubs:
+        y = _mid(strap)
         wires.via2(x, y)
         wires.via3(x, y + STUB_NM)
         wires.metal3(x, y, y + STUB_NM)
-        line = wires.metal4(y + STUB_NM, x, edge)
-        pins[name] = ("metal4", _end(line, side))
-    y = _mid(_strap(tail, net["ibias"]))
-    wires.via2(X_IBIAS_NM, y)
-    wires.via3(X_IBIAS_NM, y + STUB_NM)
-    wires.metal3(X_IBIAS_NM, y, y + STUB_NM)
-    pins["ibias"] = ("metal4", _end(wires.metal4(y + STUB_NM, X_IBIAS_NM, cell.x0), -1))
+        pins[name] = ("metal4", _end(wires.metal4(y + STUB_NM, x, edge, edge=True), edge))
 
-    # VCMFB: the sinks' gate strap down to the cell's bottom
-    y = _mid(_strap(n, net["vcmfb"]))
+    # bring VCMFB down to the bottom edge
+    y = _mid(_strap(low, net["vcmfb"]))
     wires.via2(0, y)
     down = Rect(-WIRE_NM // 2, cell.y0, WIRE_NM // 2, y + VIA2_NM // 2 + WIRE_END_NM)
     tcl.paint("metal3", down)
     pins["vcmfb"] = ("metal3", Rect(down.x0, down.y0, down.x1, down.y0 + WIRE_NM))
 
-    # AVSS: the n-channel groups' rings tied in metal 1
+    # tie the n-channel rings
     tcl.comment("AVSS ties")
-    for low, high in ((n, tail), (tail, pr)):
-        top, bottom = low.ring.metal_sides()[1], high.ring.metal_sides()[0]
+    for below, above in ((low, middle), (middle, duo)):
+        top, bottom = below.ring.metal_sides()[1], above.ring.metal_sides()[0]
         for xc in (-11000, -5000, 5000, 11000):
             tcl.paint("metal1", Rect(xc - TIE_NM // 2, top.y0, xc + TIE_NM // 2, bottom.y1))
-    pins["avdd"] = ("metal1", p.ring.metal_sides()[1])
-    pins["avss"] = ("metal1", n.ring.metal_sides()[0])
+    pins["avdd"] = ("metal1", high.ring.metal_sides()[1])
+    pins["avss"] = ("metal1", low.ring.metal_sides()[0])
     for name in ("out_n", "out_p"):
         wire = seen[name]
         pins[name] = ("metal3", Rect(wire.x0, wire.y0, wire.x1, wire.y0 + WIRE_NM))
 
-    # ports in the schematic's order, then the inner nets' labels
+    # make the ports in the schematic's order
     by_net = {net[k]: v for k, v in pins.items()}
     for port in ports:
         if port not in by_net:
             raise LayoutError(f"the schematic's port {port} has no pin in the layout")
         tcl.port(port, *by_net[port])
+
+    # label the inner nets
     for name in ("fold_n", "fold_p", "tail", "vbp", "vcp", "vbn", "vcn"):
         wire = seen[name]
         y = _snap((wire.y0 + wire.y1) // 2)
         tcl.label(net[name], "metal3", Rect(wire.x0, y, wire.x1, y + WIRE_NM))
-    for part, names in ((n, ("sn", "sp", "nb13")), (p, ("nb3", "nb6", "nb8", "nb11"))):
+    for part, names in ((low, ("sn", "sp", "nb13")), (high, ("nb3", "nb6", "nb8", "nb11"))):
         for name in names:
             tcl.label(net[name], "metal2", _strap(part, net[name]))
     routes.update({name: [seen[name]] for name in ("fold_n", "fold_p")})
     return cell, routes
 
 
-def _end(line: Rect, side: int) -> Rect:
-    """The last 0.4 um of a horizontal wire on one side, for a pin."""
-    if side < 0:
+def _end(line: Rect, edge: int) -> Rect:
+    """The last 0.4 um of a horizontal wire at the cell's edge, for a pin."""
+    if edge <= line.x0:
         return Rect(line.x0, line.y0, line.x0 + WIRE_NM, line.y1)
     return Rect(line.x1 - WIRE_NM, line.y0, line.x1, line.y1)
 
@@ -458,6 +473,7 @@ def _end(line: Rect, side: int) -> Rect:
 def draw(devices: dict[str, Device], ports: list[str],
          probe_dir: Path) -> tuple[Tcl, dict[str, Group], dict[str, list[Rect]]]:
     """The OTA's Tcl, its groups as placed, and the wires of its twin nets."""
+    check_placed(devices)
     net = nets(devices)
     wanted = {"DA": net["fold_n"], "DB": net["fold_p"], "GA": net["inp"], "GB": net["inn"],
               "S": net["tail"], "B": net["avss"]}
@@ -476,7 +492,9 @@ def build(netlist: Path, out: Path) -> dict[str, Path]:
     """Write build/tcl/ota.tcl, build/gds/ota.gds and build/mag/ota/ from the schematic's sizes;
     nothing is left behind when a step fails."""
     ports, devices = read_devices(netlist)
-    tcl, _, _ = draw(devices, ports, out / "probe")
+    print(f"ota_layout: {len(devices)} devices and {len(ports)} ports read from {netlist}")
+    tcl, parts, _ = draw(devices, ports, out / "probe")
+    print(f"ota_layout: {len(parts)} groups placed and routed; Magic draws the cell")
     if tcl.ports != ports:
         raise LayoutError(f"the layout's ports {tcl.ports} are not the schematic's {ports}")
     final = {"tcl": out / "tcl" / f"{CELL}.tcl", "gds": out / "gds" / f"{CELL}.gds",

@@ -1,13 +1,4 @@
-"""CascodePair: two matched current sources, each with its cascode, in rows with dummies.
-
-Side A and side B each have `units_a_side` source units and `cascode_units_a_side` cascode units.
-The sources fill `rows` rows and the cascodes `cascode_rows` rows above them. Rows alternate
-ABAB... and BABA..., so both sides share the centroid of their rows, and every row is the mirror
-image of itself with A and B exchanged. Each row has `dummies_a_side` gated-off units at both
-ends, and a tap strip on B runs between every two rows. The nets between source and cascode (XA, XB) and the drains (DA, DB) are drawn as twins
-between body straps, so that both sides see the same wiring. Ports: DA DB XA XB G VC S B (G the
-source gates, VC the cascode gates, B the body: the guard ring, and every dummy's terminals).
-"""
+"""CascodePair: two cascoded current sources matched in rows."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -45,7 +36,17 @@ def framed(core: list[Place], dummy: Place, dummies_a_side: int,
 
 @dataclass(frozen=True)
 class CascodePair(Primitive):
-    """Two cascoded current sources matched in rows; see the module's text for its drawing."""
+    """Two matched current sources, each with its cascode, in rows with dummies.
+
+    Side A and side B each have `units_a_side` source units and `cascode_units_a_side` cascode
+    units. The sources fill `rows` rows and the cascodes `cascode_rows` rows above them. Rows
+    alternate ABAB... and BABA..., so both sides share the centroid of their rows, and every row
+    is the mirror image of itself with A and B exchanged. Each row has `dummies_a_side`
+    gated-off units at both ends, and a tap strip on B runs between every two rows. The nets
+    between source and cascode (XA, XB) and the drains (DA, DB) are drawn as twins between body
+    straps, so that both sides see the same wiring. Ports: DA DB XA XB G VC S B (G the source
+    gates, VC the cascode gates, B the body: the guard ring, and every dummy's terminals).
+    """
 
     cell: str
     device: str = "nfet_01v8"

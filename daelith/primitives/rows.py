@@ -8,10 +8,6 @@ net's straps land on the guard ring. Twin nets (a pair's two drains, its two gat
 side between two straps of a shield net, and every drop or riser of either twin runs as far as
 the farther twin, so that both see the same wiring. DiffPair, CascodeMirror and CascodePair are
 built from this.
-
-Centred rows (`centred=True`) each keep their own unit pitch and are centred on one vertical
-axis; the jumpers of twin nets then stand at mirrored places on both sides, and the ring is
-symmetric about that axis.
 """
 from __future__ import annotations
 
@@ -138,7 +134,9 @@ def draw_rows(tcl: Tcl, rows: list[Row], shapes: dict[MosUnit, MosShape], body: 
     the ring's bottom side). `ring_box_nm`, if given, is the ring's inner width and height: the
     contents sit in its middle, and a box too small for them is refused. `twins` names the pairs
     of nets to draw side for side alike in every channel that holds both. With `centred`, each
-    row keeps its own pitch and all are centred on one axis (rows of unequal length or size).
+    row keeps its own pitch and all are centred on one axis (rows of unequal length or size),
+    the ring is symmetric about it, and each twin pair's jumpers stand at mirrored places, the
+    first net's on the left.
     With `taps`, a tap strip on the body runs between every two rows from one side of the ring
     to the other, so that no device stands far from a tap (the kit's latch-up rules, LU.2 and
     LU.3, allow 15 um).

@@ -142,3 +142,25 @@ def test_twin_nets_are_routed_as_mirror_images(drawn, a, b):
         assert abs(mine.y0 - its.y0) <= 550 and abs(mine.y1 - its.y1) <= 550
     length = [sum(r.width + r.height for r in side) for side in (left, right)]
     assert length[0] == length[1]
+
+
+def test_a_device_the_layout_places_missing_from_the_schematic_is_refused(ota_netlist, tmp_path,
+                                                                         probe_dir):
+    ports, devices = ota_layout.read_devices(edited(ota_netlist, tmp_path, "XMB14 ", "XMB15 "))
+    with pytest.raises(ota_layout.LayoutError, match="no MB14"):
+        ota_layout.draw(devices, ports, probe_dir)
+
+
+def test_a_schematic_device_without_a_place_is_refused(ota_netlist, tmp_path, probe_dir):
+    extra = "XMB99 VBP IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=4.005 nf=1 m=1\n.ends"
+    ports, devices = ota_layout.read_devices(edited(ota_netlist, tmp_path, ".ends", extra))
+    with pytest.raises(ota_layout.LayoutError, match="MB99 .* no place"):
+        ota_layout.draw(devices, ports, probe_dir)
+
+
+def test_the_pins_end_at_the_cells_edges(drawn):
+    _, tcl, parts, _ = drawn
+    well = parts["p"].drawn.ring.well
+    lines = [line for line in tcl.script("ota.gds").splitlines() if line.endswith("paint metal4")]
+    xs = [float(v.removesuffix("um")) * 1000 for line in lines for v in line.split()[1:5:2]]
+    assert round(min(xs)) == well.x0 and round(max(xs)) == well.x1
