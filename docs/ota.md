@@ -63,7 +63,10 @@ N-well. Picture: `klayout -zz -r daelith/views/picture.py -rd gds=build/gds/ota.
 png=docs/pictures/ota.png -rd size=460x1000`.
 
 The layout is drawn by blocks/integrator/ota_layout.py (`make ota-layout`, build/gds/ota.gds),
-78.96 by 167.88 um, 13255 um2 (signoff's figure ota.area_um2). The script reads W, L, nf and m of
+78.54 by 167.88 um, 13185 um2 (signoff's figure ota.area_um2). It passes DRC (the kit's KLayout
+deck and Magic's full rules), LVS with pins and sizes, and extraction (`signoff run
+signoff/integrator.toml --only drc,lvs,pex -j 2` of 2026-12-20 at commit 3a0cf46, SIGNOFF
+PARTIAL with those three checks passed). The script reads W, L, nf and m of
 every device from build/netlist/ota.spice by instance name and types no size: a unit is the
 kit's generator called with W/nf, L and nf, and a device is placed as its m units. M1, M2, M9
 and M10 have m = 1 and are each cut into two units of nf/2 fingers. A schematic that the
@@ -108,6 +111,12 @@ risers have the same total length (tests/unit/test_ota_layout.py):
 | VBN, VCN | x = -11 and +11 um, from the p-cascode row's straps down to the tail rows (VBN) and the n-cascode rows (VCN) |
 
 The three n-channel rings are tied by metal 1 bars across the gaps between them.
+
+The two halves are mirror images of each other except in three places. The input pair keeps
+the DiffPair's ABBA in one row, which mirrored maps each side onto itself; its drains and gates
+are twins instead (docs/primitives.md, The pair's straps). The bias lines take mirrored tracks
+but are different nets on the two sides, and IBIAS leaves on the left only. The bias devices at
+the rows' ends are not paired.
 
 | port | layer | place |
 |---|---|---|
@@ -207,7 +216,7 @@ the schematic run of the loop bench about 3 s.
 
 The loop bench on the extracted OTA (`signoff sim signoff/integrator.toml loop --samples 0 -j 2
 --out build/signoff/ota-loop-extracted`) and on the schematic (the same with `--schematic`, into
-build/signoff/ota-loop-schematic), both of 2026-12-20 at commit af40844 (signoff 1.6c). The
+build/signoff/ota-loop-schematic), both of 2026-12-20 at commit 3a0cf46 (signoff 1.6c). The
 extracted netlist is `signoff extract`'s, with Magic's wiring capacitance (parasitics "c").
 
 | figure | schematic, tt | extracted, tt | extracted, ss 125 C | extracted, ff -40 C |
@@ -230,7 +239,7 @@ folding nodes, whose capacitance sets the OTA's second pole:
 
 Each figure is the sum of every capacitor on the net in build/extracted/ota.spice
 (daelith.extracted). FOLDN and FOLDP differ by 0.01%, OUTP and OUTN by 0.42%, against 5%
-(tests/extracted/test_ota_extracted.py, `make extracted`, run of 2026-12-20 at commit af40844).
+(tests/extracted/test_ota_extracted.py, `make extracted`, run of 2026-12-20 at commit 3a0cf46).
 Note that the twins' straps lie side by side, so 67.8 fF join FOLDN to FOLDP and 29.3 fF OUTP to
 OUTN: for a differential signal such a capacitance counts twice.
 
@@ -244,7 +253,7 @@ OUTN: for a differential signal such a capacitance counts twice.
   is not known yet.
 - `signoff run signoff/integrator.toml --only faults` was not run for the fault
   ota_pair_unit_moved: its clean run simulates the whole specification first (about 25 minutes on
-  eight cores). The fault was planted by hand instead, in a copy of the tree of commit 8898a19
+  eight cores). The fault was planted by hand instead, in a copy of the tree of commit 3a0cf46
   (`git apply`, `make ota-layout`, `make check-layout`), where it printed the line above, and the
   same copy without it passed all 43 items.
 - Pending by item: settling_error, supply_current,

@@ -323,7 +323,7 @@ within 5 nm of the centre; shields on both sides along 95% of a shielded net; su
 apart, and DVSS taps inside the substrate marker (81/53), no AVSS tap in it.
 `make check-layout` runs it on every cell of signoff/primitives.toml, and on the OTA against
 blocks/integrator/ota.intent.toml: 167 items pass on the 24 test layouts and 43 on the OTA
-(2026-12-20, commit af40844). Its cases (tests/cases/layout, 78 of them, built from the test
+(2026-12-20, commit 3a0cf46). Its cases (tests/cases/layout, 78 of them, built from the test
 layouts with one edit or a few: a unit moved 40, 50 and 60 nm, an outer unit moved outward just
 inside and past the limit, an N-well box 3.000 and 2.990 um away, a shield cut to 95 and 94%
 coverage, each in both orders where the check picks a worst, guard rings cut, and the missing
