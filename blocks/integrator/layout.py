@@ -1,0 +1,290 @@
+"""Integrator layout: the cells below the top and the capacitor array."""
+from __future__ import annotations
+
+import argparse
+import shutil
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from daelith import tech
+from daelith.magic import MagicError, Rect, Tcl, render
+from daelith.netlist import NetlistError, read_subckt
+from daelith.primitives.cmos import Device, DrawnCell, RowSpec, draw_cell
+from daelith.primitives.guard_ring import GuardRing
+from daelith.primitives.kitcell import Kit
+from daelith.primitives.mim_array import MimArray
+from daelith.primitives.mos import MosUnit, ParameterError, probe
+from daelith.primitives.rows import _via1
+
+NETLISTS = Path("build/netlist")
+MODELS = {"sky130_fd_pr__nfet_01v8": "nfet_01v8", "sky130_fd_pr__pfet_01v8": "pfet_01v8"}
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+ISLAND_GAP_NM = 1500    # from the cell's outline to the island's ring
+ISLAND_MARGIN_NM = 500  # the substrate marker past the island's ring
+
+
+@dataclass(frozen=True)
+class Leaf:
+    """A transistor of a cell's netlist, flattened: its path, model, nets and its size."""
+
+    path: str
+    device: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    w_um: float
+    l_um: float
+    nf: int
+    m: int
+
+
+def _number(text: str, where: str) -> float:
+    try:
+        return float(text)
+    except ValueError as exc:
+        raise NetlistError(f"{where}: {text!r} is not a number") from exc
+
+
+def _multiplier(params: dict[str, str], where: str) -> int:
+    m = _number(params.get("m", "1"), where) * _number(params.get("mult", "1"), where)
+    if m != int(m) or m < 1:
+        raise NetlistError(f"{where}: m = {m:g} is not a whole count")
+    return int(m)
+
+
+def flatten(path: Path, cell: str, m: int = 1, prefix: str = "",
+            nets: dict[str, str] | None = None) -> list[Leaf]:
+    """The transistors of `cell` in the netlist at `path`, subcells expanded; an inner net is
+    named by its instance path (XB1D_N1). MiM capacitors are left out (capacitors())."""
+    sub = read_subckt(path, cell)
+    nets = nets if nets is not None else {p: p for p in sub.ports}
+
+    def net(name: str) -> str:
+        return nets.get(name, f"{prefix}{name}")
+
+    leaves: list[Leaf] = []
+    for inst in sub.instances:
+        where = f"{path}: {cell} {inst.name}"
+        count = m * _multiplier(inst.params, where)
+        if inst.model in MODELS:
+            if len(inst.nodes) != 4:
+                raise NetlistError(f"{where}: a transistor needs four nodes")
+            nf = int(_number(inst.params.get("nf", "1"), where))
+            leaves.append(Leaf(f"{prefix}{inst.name}", MODELS[inst.model],
+                               *(net(n) for n in inst.nodes),
+                               _number(inst.params["w"], where) / nf,
+                               _number(inst.params["l"], where), nf, count))
+        elif inst.model == MIM_MODEL:
+            continue
+        elif inst.name.lower().startswith("x"):
+            inner = read_subckt(path, inst.model)
+            if len(inner.ports) != len(inst.nodes):
+                raise NetlistError(f"{where}: {len(inst.nodes)} nodes for {inst.model}'s "
+                                   f"{len(inner.ports)} ports")
+            mapping = {p: net(n) for p, n in zip(inner.ports, inst.nodes)}
+            leaves += flatten(path, inst.model, count, f"{prefix}{inst.name}_", mapping)
+        else:
+            raise NetlistError(f"{where}: {inst.model} is no device this layout draws")
+    return leaves
+
+
+def capacitors(path: Path, cell: str) -> dict[str, tuple[str, str, float, float, int]]:
+    """The MiM capacitors of `cell` by instance name: top net, bottom net, w, l (um), units."""
+    out = {}
+    for inst in read_subckt(path, cell).instances:
+        if inst.model == MIM_MODEL:
+            where = f"{path}: {cell} {inst.name}"
+            units = int(_number(inst.params.get("mf", "1"), where))
+            if _multiplier(inst.params, where) != units:
+                raise NetlistError(f"{where}: MF and m differ")
+            out[inst.name] = (inst.nodes[0], inst.nodes[1], _number(inst.params["w"], where),
+                              _number(inst.params["l"], where), units)
+    return out
+
+
+def as_device(leaf: Leaf, name: str) -> Device:
+    """A leaf drawn as one generator unit; its m parallel copies become fingers."""
+    unit = MosUnit(leaf.device, tech.nm(leaf.w_um), tech.nm(leaf.l_um), leaf.nf * leaf.m)
+    return Device(name, unit, leaf.drain, leaf.gate, leaf.source)
+
+
+def _ident(path: str) -> str:
+    return "".join(ch if ch.isalnum() else "_" for ch in path)
+
+
+def rows_of(leaves: list[Leaf], n_body: str, p_body: str, matched: bool = False
+            ) -> tuple[RowSpec, RowSpec]:
+    """An n-channel row on n_body and a p-channel row on p_body, in the netlist's order;
+    matched rows get a gated-off dummy at each end, all its terminals on the body."""
+    rows = []
+    for device, body in (("nfet_01v8", n_body), ("pfet_01v8", p_body)):
+        mine = [leaf for leaf in leaves if leaf.device == device]
+        if not mine:
+            raise ParameterError(f"no {device} for a row on {body}")
+        for leaf in mine:
+            if leaf.body != body:
+                raise ParameterError(f"{leaf.path}: body on {leaf.body}, the row's ring is "
+                                     f"on {body}")
+        devices = [as_device(leaf, _ident(leaf.path)) for leaf in mine]
+        if matched:
+            first, last = devices[0].unit, devices[-1].unit
+            devices = ([Device("dummy", first, body, body, body)] + devices
+                       + [Device("dummy", last, body, body, body)])
+        rows.append(RowSpec(tuple(devices), body, matched))
+    return rows[0], rows[1]
+
+
+@dataclass(frozen=True)
+class CellPlan:
+    """How a cell is drawn: its supplies, whether its rows are matched, its blocks as groups
+    of top-level instances (None: one block), and whether it is a substrate island."""
+
+    n_body: str
+    p_body: str
+    matched: bool = False
+    groups: tuple[tuple[str, ...], ...] | None = None
+    island: bool = False
+
+
+# the clock generator: the latches, then each buffer with the gate that drives it
+CLKGEN_GROUPS = (
+    ("XL1A", "XMCL1", "XL1B", "XL2A", "XMCL2", "XL2B"),
+    ("XLRA", "XMCLR", "XLRB", "XLHA", "XMCLH", "XLHB"),
+    ("XD1", "XD2", "XNX"),
+    ("XN1D", "XB1D"), ("XN1E", "XB1E"), ("XN2D", "XB2D"), ("XN2E", "XB2E"),
+    ("XNRS", "XBRS"), ("XNDH", "XBDH"), ("XNDL", "XBDL"),
+)
+
+PLANS = {
+    "tgate": CellPlan("AVSS", "AVDD", matched=True),
+    "tgate_cm": CellPlan("AVSS", "AVDD", matched=True),
+    "inv": CellPlan("DVSS", "DVDD"),
+    "nand2": CellPlan("DVSS", "DVDD"),
+    "nor2": CellPlan("DVSS", "DVDD"),
+    "clkbuf": CellPlan("DVSS", "DVDD"),
+    "clkgen": CellPlan("DVSS", "DVDD", groups=CLKGEN_GROUPS, island=True),
+}
+"""The cells drawn from transistors, by their schematic's name."""
+
+
+def blocks_of(plan: CellPlan, leaves: list[Leaf]) -> list[tuple[RowSpec, RowSpec]]:
+    """The cell's blocks: each group's transistors in one block, every transistor once."""
+    if plan.groups is None:
+        return [rows_of(leaves, plan.n_body, plan.p_body, plan.matched)]
+    top = {leaf.path.split("_")[0] for leaf in leaves}
+    named = [name for group in plan.groups for name in group]
+    if sorted(named) != sorted(top) or len(set(named)) != len(named):
+        raise ParameterError(f"the groups name {sorted(set(named) ^ top)} wrongly: every "
+                             f"top-level instance must be in exactly one group")
+    blocks = []
+    for group in plan.groups:
+        mine = [leaf for leaf in leaves if leaf.path.split("_")[0] in group]
+        blocks.append(rows_of(mine, plan.n_body, plan.p_body, plan.matched))
+    return blocks
+
+
+def draw_island(tcl: Tcl, drawn: DrawnCell, net: str) -> GuardRing:
+    """A p-tap ring on `net` around the whole cell, tied to the net's track, and the substrate
+    marker (isosub, 81/53) over it all, so that every tap of the cell lies in one island."""
+    outline = drawn.outline
+    ring = GuardRing("ptap", outline.grown(ISLAND_GAP_NM), 500, net)
+    ring.layout(tcl)
+    strap = drawn.straps[net][0]
+    side = ring.metal_sides()[3]
+    tie = Rect(strap.x0, strap.y0, side.x1, strap.y1)
+    tcl.paint("metal2", tie)
+    xc = (side.x0 + side.x1) // 2
+    _via1(tcl, xc - xc % tech.GRID_NM, tie)
+    tcl.paint("isosub", ring.outside.grown(ISLAND_MARGIN_NM))
+    return ring
+
+
+def draw_transistor_cell(tcl: Tcl, cell: str, netlist: Path, shapes: Kit) -> DrawnCell:
+    """Draw one of PLANS' cells from its netlist."""
+    plan = PLANS[cell]
+    leaves = flatten(netlist, cell)
+    blocks = blocks_of(plan, leaves)
+    units = [d.unit for pair in blocks for row in pair for d in row.devices]
+    probe(units, shapes.cache_dir)
+    ports = read_subckt(netlist, cell).ports
+    drawn = draw_cell(tcl, blocks, shapes, ports)
+    if plan.island:
+        draw_island(tcl, drawn, plan.n_body)
+    return drawn
+
+
+def cap_array(cell: str, netlist: Path, columns: int = 10) -> MimArray:
+    """The integrator's Cs_a, Cs_b, Cf and Cdac of both sides in one common-centroid MimArray
+    (groups named by the capacitors' instances, units and their size from the netlist)."""
+    caps = capacitors(netlist, "integrator")
+    sizes = {(w, l) for _, _, w, l, _ in caps.values()}
+    if len(sizes) != 1:
+        raise ParameterError(f"the integrator's capacitors have units of several sizes: {sizes}")
+    (w_um, l_um), = sizes
+    groups = {name[1:]: units for name, (_, _, _, _, units) in caps.items()}
+    return MimArray(cell, unit_w_um=w_um, unit_l_um=l_um, groups=groups, columns=columns)
+
+
+def build(cell: str, out: Path, netlists: Path = NETLISTS) -> dict[str, Path]:
+    """Draw a cell into out/gds, out/mag/CELL and out/tcl; its schematic stays xschem's
+    (out/netlist/CELL.spice). The capacitor array takes the name caparray."""
+    final = {"tcl": out / "tcl" / f"{cell}.tcl", "gds": out / "gds" / f"{cell}.gds",
+             "mag": out / "mag" / cell}
+    for path in final.values():
+        if path.is_dir():
+            shutil.rmtree(path)
+        elif path.exists():
+            path.unlink()
+    shapes = Kit(out / "probe")
+    tcl = Tcl(cell)
+    if cell == "caparray":
+        array = cap_array(cell, netlists / "integrator.spice")
+        array.layout(tcl, shapes)
+        spice = array.spice()
+    else:
+        draw_transistor_cell(tcl, cell, netlists / f"{cell}.spice", shapes)
+        spice = None
+    out.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix=f".{cell}-", dir=out) as tmp:
+        work = Path(tmp)
+        script, gds = render(tcl, work)
+        for key, src in (("tcl", script), ("gds", gds), ("mag", work / "mag")):
+            final[key].parent.mkdir(parents=True, exist_ok=True)
+            shutil.move(str(src), final[key])
+    if spice is not None:
+        final["spice"] = out / "netlist" / f"{cell}.spice"
+        final["spice"].parent.mkdir(parents=True, exist_ok=True)
+        final["spice"].write_text(spice)
+    return final
+
+
+CELLS = (*PLANS, "caparray")
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", type=Path, default=Path("build"))
+    parser.add_argument("--netlists", type=Path, default=NETLISTS)
+    parser.add_argument("--cell", action="append", default=[], help="build only these cells")
+    args = parser.parse_args(argv)
+    unknown = sorted(set(args.cell) - set(CELLS))
+    if unknown:
+        print(f"layout.py: no cell {unknown[0]} (cells: {', '.join(CELLS)})", file=sys.stderr)
+        return 1
+    try:
+        for cell in CELLS:
+            if args.cell and cell not in args.cell:
+                continue
+            build(cell, args.out, args.netlists)
+            print(f"built {cell}")
+    except (ParameterError, MagicError, NetlistError) as exc:
+        print(f"layout.py: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
