@@ -140,13 +140,14 @@ def rows_of(leaves: list[Leaf], n_body: str, p_body: str, matched: bool = False
 @dataclass(frozen=True)
 class CellPlan:
     """How a cell is drawn: its supplies, whether its rows are matched, its blocks as groups
-    of top-level instances (None: one block), and whether it is a substrate island."""
+    of top-level instances (None: one block), and its substrate: "island" (a ring on the n
+    rows' supply around the cell and the marker over both), "marker" (the marker alone) or ""."""
 
     n_body: str
     p_body: str
     matched: bool = False
     groups: tuple[tuple[str, ...], ...] | None = None
-    island: bool = False
+    substrate: str = ""
 
 
 # the clock generator: the latches, then each buffer with the gate that drives it
@@ -161,11 +162,11 @@ CLKGEN_GROUPS = (
 PLANS = {
     "tgate": CellPlan("AVSS", "AVDD", matched=True),
     "tgate_cm": CellPlan("AVSS", "AVDD", matched=True),
-    "inv": CellPlan("DVSS", "DVDD"),
-    "nand2": CellPlan("DVSS", "DVDD"),
-    "nor2": CellPlan("DVSS", "DVDD"),
-    "clkbuf": CellPlan("DVSS", "DVDD"),
-    "clkgen": CellPlan("DVSS", "DVDD", groups=CLKGEN_GROUPS, island=True),
+    "inv": CellPlan("DVSS", "DVDD", substrate="marker"),
+    "nand2": CellPlan("DVSS", "DVDD", substrate="marker"),
+    "nor2": CellPlan("DVSS", "DVDD", substrate="marker"),
+    "clkbuf": CellPlan("DVSS", "DVDD", substrate="marker"),
+    "clkgen": CellPlan("DVSS", "DVDD", groups=CLKGEN_GROUPS, substrate="island"),
 }
 """The cells drawn from transistors, by their schematic's name."""
 
@@ -210,9 +211,14 @@ def draw_transistor_cell(tcl: Tcl, cell: str, netlist: Path, shapes: Kit) -> Dra
     units = [d.unit for pair in blocks for row in pair for d in row.devices]
     probe(units, shapes.cache_dir)
     ports = read_subckt(netlist, cell).ports
-    drawn = draw_cell(tcl, blocks, shapes, ports)
-    if plan.island:
+    inner = sorted({net for leaf in leaves for net in (leaf.drain, leaf.gate, leaf.source)}
+                   - set(ports))
+    drawn = draw_cell(tcl, blocks, shapes, ports, tuple(inner))
+    # the logic's DVSS taps must share no substrate with AVSS's (design review R2)
+    if plan.substrate == "island":
         draw_island(tcl, drawn, plan.n_body)
+    elif plan.substrate == "marker":
+        tcl.paint("isosub", drawn.outline.grown(ISLAND_MARGIN_NM))
     return drawn
 
 
