@@ -5,7 +5,9 @@ metal 4). Groups of units share a top net (G_T) and a bottom net (G_B). The core
 in pairs of cells that mirror each other through the array's centre, so every group's centroid
 is the centre; a group of odd count takes the centre cell, which exists only in a grid of odd
 rows and columns. A ring of dummy units surrounds the core, each with its plates joined in
-metal 4 and tied to DUM; a p-tap guard ring (SUB) surrounds the whole.
+metal 4 and tied to DUM; a p-tap guard ring (SUB) surrounds the whole. Where counts can't share
+a centroid (the CMFB's 3 + 1 + 1 units a side), `pattern` gives the core's rows instead, and the
+array is only as symmetric as that pattern.
 
 Routing: channels between rows alternate. In a "top" channel the units above and below send a
 metal 4 tab from their top plate across the whole channel, with a via3 onto their group's metal
@@ -118,6 +120,7 @@ class MimArray:
     groups: dict = field(default_factory=lambda: {"CA": 2, "CB": 8})
     columns: int = 5
     dummy_net: str = "DUM"
+    pattern: tuple = ()
     kit: str = tech.KIT
 
     def __post_init__(self) -> None:
@@ -139,7 +142,29 @@ class MimArray:
         total = sum(self.groups.values())
         if total % self.columns:
             raise ParameterError(f"columns = {self.columns} does not divide the {total} units")
-        assign(self.rows, self.columns, self.groups)
+        self.core()
+
+    def core(self) -> dict[tuple[int, int], str]:
+        """Core cells (row, column) to groups: the pattern's, or assign()'s common centroid."""
+        if not self.pattern:
+            return assign(self.rows, self.columns, self.groups)
+        if not isinstance(self.pattern, (list, tuple)) or not all(
+                isinstance(line, str) for line in self.pattern):
+            raise ParameterError(f"pattern = {self.pattern!r} must be a list of rows, each a "
+                                 f"string of group names")
+        rows = [line.split() for line in self.pattern]
+        if len(rows) != self.rows or any(len(row) != self.columns for row in rows):
+            raise ParameterError(f"pattern = {list(self.pattern)} must be {self.rows} rows of "
+                                 f"columns = {self.columns} names")
+        cells = {(r, c): name for r, row in enumerate(rows) for c, name in enumerate(row)}
+        for g, n in self.groups.items():
+            found = sum(1 for name in cells.values() if name == g)
+            if found != n:
+                raise ParameterError(f"pattern holds {found} units of {g}; groups asks {n}")
+        unknown = sorted(set(cells.values()) - set(self.groups))
+        if unknown:
+            raise ParameterError(f"pattern names {unknown[0]!r}, which is not a group")
+        return cells
 
     @property
     def rows(self) -> int:
@@ -158,7 +183,7 @@ class MimArray:
 
     def grid(self) -> dict[tuple[int, int], str]:
         """Every cell of the full grid (dummy ring included) to its group or 'dummy'."""
-        core = assign(self.rows, self.columns, self.groups)
+        core = self.core()
         out = {}
         for r in range(self.rows + 2):
             for c in range(self.columns + 2):
@@ -284,7 +309,8 @@ class MimArray:
                 name, top, bottom = f"XC{group}{seen[group]}", f"{group}_T", f"{group}_B"
             lines.append(f"{name} {top} {bottom} {KIT_DEVICE} W={w} L={l} MF=1 m=1")
         counts = ", ".join(f"{g} {n}" for g, n in self.groups.items())
-        about = (f"common-centroid MiM array, units {w} x {l} um, groups {counts}, "
+        kind = "patterned" if self.pattern else "common-centroid"
+        about = (f"{kind} MiM array, units {w} x {l} um, groups {counts}, "
                  f"{self.columns} columns, a ring of dummy units on {self.dummy_net}")
         return subckt(self.cell, self.ports, lines, about, "daelith.primitives.mim_array")
 

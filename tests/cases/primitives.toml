@@ -143,6 +143,17 @@ unit_l_um = 6.92
 groups = { CSA = 10, CSB = 10, CF = 20, CDAC = 10 }
 columns = 10
 
+# the CMFB's capacitors: 3 + 1 + 1 units a side can't share a centroid, so the row is a mirror
+# image, each P unit facing its N twin across the middle
+[[cell]]
+name = "mim_array_cmfb_mirror"
+kind = "MimArray"
+unit_w_um = 4.85
+unit_l_um = 4.85
+groups = { CHP = 3, C1P = 1, C2P = 1, CHN = 3, C1N = 1, C2N = 1 }
+columns = 10
+pattern = ["CHP C1P CHP C2P CHP CHN C2N CHN C1N CHN"]
+
 [[cell]]
 name = "mim_array_1to4"
 kind = "MimArray"

@@ -93,3 +93,31 @@ def test_spice_counts_and_sizes(tmp_path: Path):
 def test_unit_of_100_ff():
     """2 fF/um2 over (6.92 + 0.15)^2 um2 in the kit's nominal model: 99.97 fF."""
     assert unit_capacitance_ff(6.92, 6.92) == pytest.approx(99.97, abs=0.01)
+
+
+MIRROR = dict(unit_w_um=4.85, unit_l_um=4.85, columns=10,
+              groups={"CHP": 3, "C1P": 1, "C2P": 1, "CHN": 3, "C1N": 1, "C2N": 1},
+              pattern=["CHP C1P CHP C2P CHP CHN C2N CHN C1N CHN"])
+
+
+def test_pattern_places_the_groups_as_written():
+    array = MimArray("mirror", **MIRROR)
+    row = [array.grid()[(1, c)] for c in range(1, 11)]
+    assert row == MIRROR["pattern"][0].split()
+
+
+BAD_PATTERNS = [
+    ("a unit short", ["CHP C1P CHP C2P C2P CHN C2N CHN C1N CHN"], ["CHP", "2", "3"]),
+    ("an unknown group", ["CHP C1P CHP C2P CHP CHN C2N CHN C1N CX"], ["CHN"]),
+    ("a row too long", ["CHP C1P CHP C2P CHP CHN C2N CHN C1N CHN CHN"], ["columns = 10"]),
+    ("two rows for one", ["CHP C1P CHP C2P CHP", "CHN C2N CHN C1N CHN"], ["1 rows"]),
+    ("not strings", [[1, 2]], ["pattern"]),
+]
+
+
+@pytest.mark.parametrize("what,pattern,words", BAD_PATTERNS, ids=[b[0] for b in BAD_PATTERNS])
+def test_bad_pattern_is_refused(what, pattern, words):
+    with pytest.raises(ParameterError) as info:
+        MimArray("bad", **{**MIRROR, "pattern": pattern})
+    for word in words:
+        assert word in str(info.value), f"{what}: {info.value}"
