@@ -203,6 +203,118 @@ def draw_island(tcl: Tcl, drawn: DrawnCell, net: str) -> GuardRing:
     return ring
 
 
+class Shifted:
+    """A cell's Tcl as a primitive drawn inside it sees it: rectangles land (dx, dy) away,
+    instances take a prefix, and ports become pins for the cell to wire, unlabelled."""
+
+    def __init__(self, tcl: Tcl | None, dx: int, dy: int, prefix: str) -> None:
+        self.tcl, self.dx, self.dy, self.prefix = tcl, dx, dy, prefix
+        self.pins: dict[str, tuple[str, Rect]] = {}
+        self.extent: Rect | None = None
+
+    def _grow(self, rect: Rect) -> Rect:
+        moved = rect.moved(self.dx, self.dy)
+        self.extent = moved if self.extent is None else self.extent.union(moved)
+        return moved
+
+    def comment(self, text: str) -> None:
+        if self.tcl is not None:
+            self.tcl.comment(text)
+
+    def paint(self, layer: str, rect: Rect) -> None:
+        moved = self._grow(rect)
+        if self.tcl is not None:
+            self.tcl.paint(layer, moved)
+
+    def gencell(self, instance: str, kit_device: str, params: dict, bbox: Rect) -> None:
+        moved = self._grow(bbox)
+        if self.tcl is not None:
+            self.tcl.gencell(f"{self.prefix}{instance}", kit_device, params, moved)
+
+    def port(self, name: str, layer: str, rect: Rect) -> None:
+        self.pins[name] = (layer, self._grow(rect))
+
+
+def mirror_order(leaves: list[Leaf]) -> list[Leaf]:
+    """Switches of the P side, then their N twins in the reverse order, so that the row is a
+    mirror image about its middle (XS1P1 ... XS2P4, XS2N4 ... XS1N1)."""
+    tops = list(dict.fromkeys(leaf.path.split("_")[0] for leaf in leaves))
+    p_side = sorted(t for t in tops if t.replace("P", "N", 1) != t
+                    and t.replace("P", "N", 1) in tops)
+    twins = [t.replace("P", "N", 1) for t in p_side]
+    if sorted(p_side + twins) != sorted(tops):
+        raise ParameterError(f"switches {sorted(set(tops) - set(p_side) - set(twins))} have no "
+                             f"twin on the other side")
+    order = p_side + twins[::-1]
+    return [leaf for top in order for leaf in leaves if leaf.path.split("_")[0] == top]
+
+
+def mirror_pattern(caps: dict[str, tuple[str, str, float, float, int]]) -> tuple[dict, list]:
+    """Groups and a one-row pattern for the CMFB's capacitors: each P capacitor's units with the
+    single units between the largest group's, then their N twins mirrored."""
+    groups = {name[1:]: units for name, (_, _, _, _, units) in caps.items()}
+    p_side = [g for g in groups if g.endswith("P") and g[:-1] + "N" in groups]
+    if sorted(p_side + [g[:-1] + "N" for g in p_side]) != sorted(groups):
+        raise ParameterError(f"capacitors {sorted(groups)} do not pair into P and N twins")
+    held = max(p_side, key=lambda g: (groups[g], g))
+    rest = [g for g in p_side if g != held for _ in range(groups[g])]
+    half: list[str] = []
+    for k in range(groups[held]):
+        half.append(held)
+        if k < len(rest):
+            half.append(rest[k])
+    half += rest[groups[held]:]
+    row = half + [g[:-1] + "N" for g in reversed(half)]
+    return groups, [" ".join(row)]
+
+
+CMFB_UNIT_GAP_NM = 2000   # from the capacitor array's ring to the switches' rings
+
+
+def draw_cmfb(tcl: Tcl, netlist: Path, shapes: Kit) -> DrawnCell:
+    """The CMFB: its switches in one matched block, its capacitors in a mirror-image MimArray
+    below it, every net joined on the switches' spine; the array's dummies and ring on AVSS."""
+    cell = "cmfb"
+    leaves = mirror_order(flatten(netlist, cell))
+    block = rows_of(leaves, "AVSS", "AVDD", matched=True)
+    probe([d.unit for row in block for d in row.devices], shapes.cache_dir)
+    caps = capacitors(netlist, cell)
+    groups, pattern = mirror_pattern(caps)
+    sizes = {(w, l) for _, _, w, l, _ in caps.values()}
+    if len(sizes) != 1:
+        raise ParameterError(f"the CMFB's capacitors have units of several sizes: {sizes}")
+    (w_um, l_um), = sizes
+    array = MimArray("cmfb_caps", unit_w_um=w_um, unit_l_um=l_um, groups=groups,
+                     columns=len(pattern[0].split()), dummy_net="DUM", pattern=pattern)
+
+    # draw the array once unseen to learn its extent, then below the switches
+    trial = Shifted(None, 0, 0, "")
+    array.layout(trial, shapes)
+    extent = trial.extent
+    placed = Shifted(tcl, -extent.x0, -extent.y1 - CMFB_UNIT_GAP_NM, "cap_")
+    array.layout(placed, shapes)
+
+    # the array's straps by the CMFB's nets; the top plates' metal 3 straps run 0.5 um past the
+    # array's core, clear of its bottom nets' jumpers, to climb to metal 4
+    pins: dict[str, list[tuple[str, Rect]]] = {}
+    for name, (top, bottom, _, _, _) in caps.items():
+        layer, rect = placed.pins[f"{name[1:]}_T"]
+        pins.setdefault(top, []).append(
+            (layer, Rect(rect.x1 - 100, rect.y0, rect.x1 + 500, rect.y1)))
+        pins.setdefault(bottom, []).append(placed.pins[f"{name[1:]}_B"])
+    pins.setdefault("AVSS", []).append(placed.pins["DUM"])
+    _, ring_side = placed.pins["SUB"]
+    tie = Rect(ring_side.x1 - 600, ring_side.y0, ring_side.x1, ring_side.y1)
+    tcl.paint("metal2", tie)
+    _via1(tcl, ring_side.x1 - 300, tie)
+    pins["AVSS"].append(("metal2", tie))
+
+    ports = read_subckt(netlist, cell).ports
+    inner = sorted({net for leaf in leaves for net in (leaf.drain, leaf.gate, leaf.source)}
+                   - set(ports))
+    return draw_cell(tcl, [block], shapes, ports, tuple(inner), pins, placed.extent.x1)
+
+
 def draw_transistor_cell(tcl: Tcl, cell: str, netlist: Path, shapes: Kit) -> DrawnCell:
     """Draw one of PLANS' cells from its netlist."""
     plan = PLANS[cell]
@@ -246,13 +358,15 @@ def build(cell: str, out: Path, netlists: Path = NETLISTS) -> dict[str, Path]:
             path.unlink()
     shapes = Kit(out / "probe")
     tcl = Tcl(cell)
+    spice = None
     if cell == "caparray":
         array = cap_array(cell, netlists / "integrator.spice")
         array.layout(tcl, shapes)
         spice = array.spice()
+    elif cell == "cmfb":
+        draw_cmfb(tcl, netlists / "cmfb.spice", shapes)
     else:
         draw_transistor_cell(tcl, cell, netlists / f"{cell}.spice", shapes)
-        spice = None
     out.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix=f".{cell}-", dir=out) as tmp:
         work = Path(tmp)
@@ -267,7 +381,7 @@ def build(cell: str, out: Path, netlists: Path = NETLISTS) -> dict[str, Path]:
     return final
 
 
-CELLS = (*PLANS, "caparray")
+CELLS = (*PLANS, "cmfb", "caparray")
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -6,7 +6,9 @@ every source and drain column drops in metal 1 to its net's metal 2 strap under 
 unit's gate rises to its net's strap above the row, and the body's straps land on the ring.
 Blocks stack upward. Every net with straps in more than one channel, and every port, gets a
 vertical metal 3 track in a spine to the right of the rings; its straps run out to it in metal 2.
-Tracks whose nets lie at different heights share a column.
+Tracks whose nets lie at different heights share a column. Pins of other drawings in the cell
+(a capacitor array's straps) join the spine the same way: metal 2 pins run out to their track in
+metal 2, metal 3 pins climb to metal 4 at their right end and cross over to it.
 """
 from __future__ import annotations
 
@@ -25,6 +27,8 @@ ROW_GAP_NM = 1000       # from a p-tap ring to the next n-tap ring, outside to o
 TRACK_PITCH_NM = 800    # metal 3 tracks: 0.38 wide at a via2, 0.42 apart (m3.2 asks 0.3)
 TRACK_CLEAR_NM = 1200   # two nets share a track column only this far apart in y
 SPINE_GAP_NM = 800      # from the rightmost ring to the first track
+VIA3_TILE_NM = 320      # Magic's via3 tile (via3.1 cut 0.2 with its enclosure)
+HOP_PAD_NM = 460        # metal 3 and metal 4 around a via3 (m3 and m4 enclosure 0.07 um)
 
 
 @dataclass(frozen=True)
@@ -188,10 +192,28 @@ def _pack_tracks(spans: dict[str, tuple[int, int]]) -> dict[str, int]:
     return out
 
 
+def _via3(tcl: Tcl, xc: int, yc: int) -> None:
+    """A via3 with metal 3 and metal 4 pads around it."""
+    half = HOP_PAD_NM // 2
+    pad = Rect(xc - half, yc - half, xc + half, yc + half)
+    tcl.paint("metal3", pad)
+    tcl.paint("metal4", pad)
+    cut = VIA3_TILE_NM // 2
+    tcl.paint("via3", Rect(xc - cut, yc - cut, xc + cut, yc + cut))
+
+
 def draw_cell(tcl: Tcl, blocks: list[tuple[RowSpec, RowSpec]], shapes: dict,
-              ports: list[str], labels: tuple[str, ...] = ()) -> DrawnCell:
+              ports: list[str], labels: tuple[str, ...] = (),
+              pins: dict[str, list[tuple[str, Rect]]] | None = None,
+              right_nm: int = 0) -> DrawnCell:
     """Draw blocks of an n-channel row under a p-channel row, stacked upward, and join every
-    net's straps on the spine; label `ports` in order on their tracks, and `labels` too."""
+    net's straps and `pins` (layer and rectangle, by net) on the spine, which stands right of
+    `right_nm` too; label `ports` in order on their tracks, and `labels` too."""
+    pins = pins or {}
+    for net, found in pins.items():
+        for layer, _ in found:
+            if layer not in ("metal2", "metal3"):
+                raise ParameterError(f"pin {net} on {layer}: only metal 2 and 3 pins can join")
     cell = DrawnCell()
     y = 0
     width = 0
@@ -207,7 +229,7 @@ def draw_cell(tcl: Tcl, blocks: list[tuple[RowSpec, RowSpec]], shapes: dict,
                          n_row.ring.inside.width)
         cell.rows += [n_row, p_row]
         y = p_row.ring.well.y1 + ROW_GAP_NM
-        width = max(width, n_row.ring.outside.x1, p_row.ring.outside.x1)
+        width = max(width, n_row.ring.outside.x1, p_row.ring.outside.x1, right_nm)
 
     # which nets need a track: straps in several channels, or a port (the body's straps in one
     # ring are joined by that ring)
@@ -215,6 +237,7 @@ def draw_cell(tcl: Tcl, blocks: list[tuple[RowSpec, RowSpec]], shapes: dict,
     for r, row in enumerate(cell.rows):
         for (_, net), rect in row.straps.items():
             by_net.setdefault(net, []).append((r, rect))
+    pin_y = {net: [rect for _, rect in found] for net, found in pins.items()}
     missing = [p for p in ports if p not in by_net]
     if missing:
         raise ParameterError(f"port {missing[0]} reaches no device of the cell")
@@ -222,8 +245,11 @@ def draw_cell(tcl: Tcl, blocks: list[tuple[RowSpec, RowSpec]], shapes: dict,
     for net, found in by_net.items():
         rings = {r for r, _ in found}
         body_only = len(rings) == 1 and cell.rows[next(iter(rings))].ring.net == net
-        if net in ports or (len(found) > 1 and not body_only):
-            spans[net] = (min(rect.y0 for _, rect in found), max(rect.y1 for _, rect in found))
+        ys = [rect for _, rect in found] + pin_y.get(net, [])
+        if net in ports or net in pins or (len(found) > 1 and not body_only):
+            spans[net] = (min(rect.y0 for rect in ys), max(rect.y1 for rect in ys))
+    for net in set(pins) - set(by_net):
+        raise ParameterError(f"pin {net} reaches no strap of the cell's rows")
     column = _pack_tracks(spans)
     x_spine = width + SPINE_GAP_NM
     for net, found in sorted(by_net.items()):
@@ -236,8 +262,29 @@ def draw_cell(tcl: Tcl, blocks: list[tuple[RowSpec, RowSpec]], shapes: dict,
                 rect = Rect(rect.x0, rect.y0, max(rect.x1, reach), rect.y1)
             tcl.paint("metal2", rect)
             cell.straps.setdefault(net, []).append(rect)
+        landed = [rect for _, rect in found]
+        for layer, rect in pins.get(net, []):
+            yc = (rect.y0 + rect.y1) // 2
+            yc -= yc % tech.GRID_NM
+            if layer == "metal2":
+                reach = xc + tech.VIA2_TILE_NM // 2 + tech.VIA2_M2_ADJ_EXTRA_NM
+                rect = Rect(rect.x0, rect.y0, max(rect.x1, reach), rect.y1)
+                tcl.paint("metal2", rect)
+                landed.append(rect)
+            else:
+                # climb to metal 4 at the pin's right end and cross the metal 3 beside it
+                tcl.paint("metal3", rect)
+                x_up = rect.x1 - HOP_PAD_NM // 2
+                x_up -= x_up % tech.GRID_NM
+                _via3(tcl, x_up, yc)
+                _via3(tcl, xc, yc)
+                tcl.paint("metal4", Rect(x_up, yc - HOP_PAD_NM // 2, xc, yc + HOP_PAD_NM // 2))
         if xc is not None:
-            _jumper(tcl, xc, [rect for _, rect in found])
+            _jumper(tcl, xc, landed)
+            top = max(r.y1 for r in landed + pin_y.get(net, []))
+            bottom = min(r.y0 for r in landed + pin_y.get(net, []))
+            half = tech.VIA2_TILE_NM // 2 + tech.VIA2_M3_EXTRA_NM
+            tcl.paint("metal3", Rect(xc - half, bottom, xc + half, top))
             if len(found) == 1:
                 # one strap: the track is a via's pad, grown to metal 3's least area (m3.6)
                 yc = (found[0][1].y0 + found[0][1].y1) // 2
@@ -245,8 +292,7 @@ def draw_cell(tcl: Tcl, blocks: list[tuple[RowSpec, RowSpec]], shapes: dict,
                 half = tech.VIA2_TILE_NM // 2 + tech.VIA2_M3_EXTRA_NM
                 tcl.paint("metal3", Rect(xc - half, yc - 350, xc + half, yc + 350))
             half = tech.VIA2_TILE_NM // 2 + tech.VIA2_M3_EXTRA_NM
-            cell.tracks[net] = Rect(xc - half, min(r.y0 for _, r in found),
-                                    xc + half, max(r.y1 for _, r in found))
+            cell.tracks[net] = Rect(xc - half, bottom, xc + half, top)
     for net in ports:
         tcl.port(net, "metal3", cell.tracks[net])
     for net in labels:
@@ -255,5 +301,6 @@ def draw_cell(tcl: Tcl, blocks: list[tuple[RowSpec, RowSpec]], shapes: dict,
         else:
             tcl.label(net, "metal2", cell.straps[net][0])
     right = x_spine + (max(column.values()) + 1) * TRACK_PITCH_NM if column else width
-    cell.outline = Rect(0, 0, right, y - ROW_GAP_NM)
+    low = min([0] + [r.y0 for found in pins.values() for _, r in found])
+    cell.outline = Rect(0, low, right, y - ROW_GAP_NM)
     return cell
