@@ -15,6 +15,11 @@ metal 4 tab from their top plate across the whole channel, with a via3 onto thei
 via2 onto their group's metal 2 strap. Every tab of a kind has the same length, so every unit of
 a group is wired alike. Straps of one net in several channels are joined by jumpers beside the
 array: metal 4 on the left for top nets, metal 3 on the right for bottom nets.
+
+With `shield_net`, every top net's strap lies between two shield straps on metal 3 (0.3 um wide,
+0.3 um away), the shield straps run left to a metal 3 jumper of their own, and a metal 4 shield
+stands between each two top nets' jumpers, tied by a via3 to every shield strap it crosses. The
+top plates' straps of different groups then never face each other.
 """
 from __future__ import annotations
 
@@ -47,6 +52,9 @@ CHANNEL_MARGIN_NM = CAPM_TO_M3_NM - PLATE_PAST_CAPM_NM + 200
 TAB_END_NM = CAPM_TO_M3_NM - PLATE_PAST_CAPM_NM + 60   # a metal 3 tab stops this short of the far row
 GAP_X_NM = CAPM_TO_M3_NM - PLATE_PAST_CAPM_NM + 100    # between units: a plate and the next capm
 JUMPER_PITCH_NM = 1500
+SHIELD_NM = 340        # a shield strap or wire: wide enough for a via3 tile and its metal 4
+SHIELD_GAP_NM = 300    # a shield to its neighbours: m3.2 least space
+SHIELDED_PITCH_NM = TAB_NM + SHIELD_NM + 2 * 400   # top jumpers with a metal 4 shield between
 RING_GAP_NM = 1000
 VIA3_TILE_NM = 320     # Magic's least via3 tile (via3.1 cut 0.2 with its enclosure)
 VIA2_TILE_NM = 280     # Magic's least via2 tile
@@ -121,6 +129,7 @@ class MimArray:
     columns: int = 5
     dummy_net: str = "DUM"
     pattern: tuple = ()
+    shield_net: str = ""
     kit: str = tech.KIT
 
     def __post_init__(self) -> None:
@@ -137,6 +146,11 @@ class MimArray:
                 raise ParameterError(f"groups: the name {g!r} is not an upper-case identifier")
             if not isinstance(n, int) or isinstance(n, bool) or n < 1:
                 raise ParameterError(f"groups: {g} = {n!r} must be a count of at least 1")
+        if self.shield_net and (not isinstance(self.shield_net, str)
+                                or not self.shield_net.isidentifier()
+                                or self.shield_net in {f"{g}_{p}" for g in self.groups
+                                                       for p in "TB"} | {self.dummy_net, "SUB"}):
+            raise ParameterError(f"shield_net = {self.shield_net!r} must be a net name of its own")
         if not isinstance(self.columns, int) or self.columns < 1:
             raise ParameterError(f"columns = {self.columns!r} must be at least 1")
         total = sum(self.groups.values())
@@ -176,7 +190,9 @@ class MimArray:
 
     @property
     def ports(self) -> list[str]:
-        return [f"{g}_{p}" for g in self.groups for p in ("T", "B")] + [self.dummy_net, "SUB"]
+        shield = [self.shield_net] if self.shield_net else []
+        return ([f"{g}_{p}" for g in self.groups for p in ("T", "B")] + [self.dummy_net]
+                + shield + ["SUB"])
 
     def units(self) -> list:
         return []
@@ -200,7 +216,13 @@ class MimArray:
         # one height for both kinds of channel: rows then sit at one pitch, and cells that mirror
         # each other through the centre do so in nm as well as in rows and columns
         slots = max(len(top_nets), len(bottom_nets))
-        top_h = bot_h = 2 * CHANNEL_MARGIN_NM + slots * STRAP_PITCH_NM - (STRAP_PITCH_NM - STRAP_NM)
+        core_h = slots * STRAP_PITCH_NM - (STRAP_PITCH_NM - STRAP_NM)
+        shield_y = [k * (STRAP_NM + SHIELD_NM + 2 * SHIELD_GAP_NM)
+                    for k in range(len(top_nets) + 1)]
+        if self.shield_net:
+            core_h = max(core_h, shield_y[-1] + SHIELD_NM)
+        top_h = bot_h = 2 * CHANNEL_MARGIN_NM + core_h
+        jumper_pitch = SHIELDED_PITCH_NM if self.shield_net else JUMPER_PITCH_NM
         pitch_x = u.bbox.width + GAP_X_NM
         # channel c lies under row c; odd channels carry top nets, even ones bottom nets
         channel_y0 = []
@@ -221,6 +243,10 @@ class MimArray:
             nets = top_nets if channel % 2 else bottom_nets
             k = nets.index(net)
             y0 = channel_y0[channel] + CHANNEL_MARGIN_NM + k * STRAP_PITCH_NM
+            if self.shield_net and channel % 2:
+                # between shield straps k and k + 1
+                y0 = (channel_y0[channel] + CHANNEL_MARGIN_NM + shield_y[k] + SHIELD_NM
+                      + SHIELD_GAP_NM)
             return Rect(0, y0, width, y0 + STRAP_NM)
 
         used: set[tuple[int, str]] = set()
@@ -263,7 +289,7 @@ class MimArray:
                     _via(tcl, "via2", xc, s, TAB_NM - 200, VIA2_TILE_NM)
         # straps, jumpers beside the array, ring
         for k, net in enumerate(top_nets):
-            x = -RING_GAP_NM - k * JUMPER_PITCH_NM - TAB_NM // 2
+            x = -RING_GAP_NM - k * jumper_pitch - TAB_NM // 2
             rects = [Rect(x - TAB_NM // 2 - 100, s.y0, s.x1, s.y1)
                      for s in (strap(ch, net) for ch, n in sorted(used) if n == net)]
             self._jumper(tcl, "metal4", "via3", "metal3", x, rects, VIA3_TILE_NM, straps, net)
@@ -272,7 +298,11 @@ class MimArray:
             rects = [Rect(s.x0, s.y0, x + TAB_NM // 2 + 100, s.y1)
                      for s in (strap(ch, net) for ch, n in sorted(used) if n == net)]
             self._jumper(tcl, "metal3", "via2", "metal2", x, rects, VIA2_TILE_NM, straps, net)
-        x_left = -RING_GAP_NM - len(top_nets) * JUMPER_PITCH_NM - RING_GAP_NM
+        if self.shield_net:
+            self._shield(tcl, straps, list(range(1, n_rows + 1, 2)), channel_y0, shield_y,
+                         width, len(top_nets), jumper_pitch)
+        extra = 1 if self.shield_net else 0
+        x_left = -RING_GAP_NM - (len(top_nets) + extra) * jumper_pitch - RING_GAP_NM
         x_right = width + RING_GAP_NM + len(bottom_nets) * JUMPER_PITCH_NM + RING_GAP_NM
         ring = GuardRing("ptap", Rect(x_left, -RING_GAP_NM, x_right, height + RING_GAP_NM),
                          500, "SUB")
@@ -281,9 +311,40 @@ class MimArray:
             if net == "SUB":
                 tcl.port("SUB", "metal1", ring.metal_sides()[0])
             else:
-                layer = "metal3" if net in top_nets else "metal2"
+                layer = "metal3" if net in top_nets or net == self.shield_net else "metal2"
                 tcl.port(net, layer, straps[net][0])
         return placed
+
+    def _shield(self, tcl: Tcl, straps: dict, channels: list[int], channel_y0: list[int],
+                shield_y: list[int], width: int, n_top: int, pitch: int) -> None:
+        """Shield straps around every top strap in each top channel, their metal 3 jumper left of
+        the top nets' jumpers, and metal 4 shields between those jumpers."""
+        x_jumper = -RING_GAP_NM - n_top * pitch - TAB_NM // 2
+        rects = []
+        for channel in channels:
+            for y in shield_y:
+                y0 = channel_y0[channel] + CHANNEL_MARGIN_NM + y
+                rects.append(Rect(x_jumper - TAB_NM // 2, y0, width + 200, y0 + SHIELD_NM))
+        for r in rects:
+            tcl.paint("metal3", r)
+        jumper = Rect(x_jumper - TAB_NM // 2, min(r.y0 for r in rects),
+                      x_jumper + TAB_NM // 2, max(r.y1 for r in rects))
+        tcl.paint("metal3", jumper)
+        straps.setdefault(self.shield_net, []).append(jumper)
+        half = VIA3_TILE_NM // 2
+        for k in range(n_top - 1):
+            xc = -RING_GAP_NM - k * pitch - TAB_NM // 2 - pitch // 2
+            xc -= xc % tech.GRID_NM
+            tcl.paint("metal4", Rect(xc - SHIELD_NM // 2, jumper.y0,
+                                     xc + SHIELD_NM // 2, jumper.y1))
+            for r in rects:
+                yc = (r.y0 + r.y1) // 2
+                yc -= yc % tech.GRID_NM
+                # the via3 tile is wider than the metal 4 shield: pads as tall as the strap
+                pad = Rect(xc - half - 40, r.y0, xc + half + 40, r.y1)
+                tcl.paint("metal3", pad)
+                tcl.paint("metal4", pad)
+                tcl.paint("via3", Rect(xc - half, yc - half, xc + half, yc + half))
 
     @staticmethod
     def _jumper(tcl: Tcl, jumper_layer: str, via: str, strap_layer: str, x: int,

@@ -143,6 +143,17 @@ unit_l_um = 6.92
 groups = { CSA = 10, CSB = 10, CF = 20, CDAC = 10 }
 columns = 10
 
+# top-plate straps of each group between shield straps on SH, the top nets' jumpers between metal
+# 4 shields
+[[cell]]
+name = "mim_array_shielded"
+kind = "MimArray"
+unit_w_um = 4.0
+unit_l_um = 4.0
+groups = { CA = 4, CB = 4, CC = 4 }
+columns = 4
+shield_net = "SH"
+
 # the CMFB's capacitors: 3 + 1 + 1 units a side can't share a centroid, so the row is a mirror
 # image, each P unit facing its N twin across the middle
 [[cell]]

@@ -121,3 +121,17 @@ def test_bad_pattern_is_refused(what, pattern, words):
         MimArray("bad", **{**MIRROR, "pattern": pattern})
     for word in words:
         assert word in str(info.value), f"{what}: {info.value}"
+
+
+def test_shield_net_is_a_port_before_sub():
+    array = MimArray("shielded", unit_w_um=4, unit_l_um=4, groups={"CA": 4, "CB": 4, "CC": 4},
+                     columns=4, shield_net="SH")
+    assert array.ports[-3:] == ["DUM", "SH", "SUB"]
+    assert "SH" not in MimArray("plain").ports
+
+
+@pytest.mark.parametrize("name", ["CA_T", "CB_B", "DUM", "SUB", "2SH", 7])
+def test_shield_net_of_another_net_is_refused(name):
+    with pytest.raises(ParameterError) as info:
+        MimArray("bad", groups={"CA": 2, "CB": 8}, shield_net=name)
+    assert "shield_net" in str(info.value)
