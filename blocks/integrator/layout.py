@@ -336,14 +336,16 @@ def draw_transistor_cell(tcl: Tcl, cell: str, netlist: Path, shapes: Kit) -> Dra
 
 def cap_array(cell: str, netlist: Path, columns: int = 10) -> MimArray:
     """The integrator's Cs_a, Cs_b, Cf and Cdac of both sides in one common-centroid MimArray
-    (groups named by the capacitors' instances, units and their size from the netlist)."""
+    (groups named by the capacitors' instances, units and their size from the netlist), every
+    top-plate strap between shield straps on SH, which the top ties to AVSS."""
     caps = capacitors(netlist, "integrator")
     sizes = {(w, l) for _, _, w, l, _ in caps.values()}
     if len(sizes) != 1:
         raise ParameterError(f"the integrator's capacitors have units of several sizes: {sizes}")
     (w_um, l_um), = sizes
     groups = {name[1:]: units for name, (_, _, _, _, units) in caps.items()}
-    return MimArray(cell, unit_w_um=w_um, unit_l_um=l_um, groups=groups, columns=columns)
+    return MimArray(cell, unit_w_um=w_um, unit_l_um=l_um, groups=groups, columns=columns,
+                    shield_net="SH")
 
 
 def build(cell: str, out: Path, netlists: Path = NETLISTS) -> dict[str, Path]:
