@@ -26,7 +26,7 @@ DAELITH := $(shell find daelith -name '*.py' -not -path 'daelith/check/*' \
 
 .PHONY: all layouts netlists signoff schematic test unit sim extracted checks check-layout \
 	crosscheck mc300 pending lock clean gmid sizing model integrator-schematics smoke switch-ron \
-	tone-fft
+	tone-fft integrator-layouts
 
 all: signoff pending
 
@@ -41,7 +41,7 @@ $(BUILD)/primitives.stamp: $(VENV)/stamp $(CASES) $(DAELITH) $(wildcard tests/ca
 	$(PY) -m daelith.build $(CASES) --out $(BUILD)
 	touch $@
 
-layouts: $(BUILD)/primitives.stamp
+layouts: $(BUILD)/primitives.stamp $(BUILD)/integrator-cells.stamp
 
 # xschem with the kit's rc and the project's root on the symbol path (benches name
 # blocks/B/C.sym); HOME may be empty once $HOME/.xschem exists; undo in memory, so that runs side
@@ -92,6 +92,16 @@ $(TONE_DVDD_DECK): $(BUILD)/benches/integrator/tone.spice
 
 netlists: $(CELL_NETLISTS) $(BENCH_DECKS) $(TONE_DVDD_DECK)
 
+# the integrator's cells below the top and its capacitor array, each drawn from its netlist by
+# blocks/integrator/layout.py into build/gds and build/mag (xschem's netlists stay the schematics)
+INTEGRATOR_LAYOUTS := tgate tgate_cm inv nand2 nor2 clkbuf clkgen cmfb caparray
+$(BUILD)/integrator-cells.stamp: $(VENV)/stamp blocks/integrator/layout.py $(DAELITH) \
+		$(CELL_NETLISTS)
+	$(PY) blocks/integrator/layout.py --out $(BUILD)
+	touch $@
+
+integrator-layouts: $(BUILD)/integrator-cells.stamp
+
 # the primitives' sign-off, then the integrator's (its cells have layout = "" until layout.py lands)
 signoff: layouts netlists
 	signoff run signoff/primitives.toml -j $(JOBS)
@@ -136,6 +146,10 @@ checks: layouts
 # the project's layout check on every [library] cell, each against its intent file
 check-layout: layouts
 	$(PY) -m daelith.check.layout signoff/primitives.toml --intent tests/cases/intent
+	status=0; for cell in $(INTEGRATOR_LAYOUTS); do \
+	  $(PY) -m daelith.check.layout --gds $(BUILD)/gds/$$cell.gds \
+	    --intent blocks/integrator/intent/$$cell.toml || status=1; \
+	done; exit $$status
 
 test: unit sim extracted checks check-layout signoff schematic crosscheck tone-fft pending
 
