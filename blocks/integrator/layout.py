@@ -70,8 +70,8 @@ def flatten(path: Path, cell: str, m: int = 1, prefix: str = "",
         where = f"{path}: {cell} {inst.name}"
         count = m * _multiplier(inst.params, where)
         if inst.model in MODELS:
-            if len(inst.nodes) != 4:
-                raise NetlistError(f"{where}: a transistor needs four nodes")
+            if len(inst.nodes) != 4 or not {"w", "l"} <= set(inst.params):
+                raise NetlistError(f"{where}: a transistor needs four nodes, W and L")
             nf = int(_number(inst.params.get("nf", "1"), where))
             leaves.append(Leaf(f"{prefix}{inst.name}", MODELS[inst.model],
                                *(net(n) for n in inst.nodes),
