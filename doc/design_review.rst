@@ -3,7 +3,7 @@ Design review
 
 This table answers every finding of the design review of the plan (R1 to R13), of the first
 review of the built work (R14 to R21), of the second reading of the plan (S1, S2) and of the
-building since (R22). Each row
+building since (R22, R23). Each row
 gives the concrete case that breaks the plan, how much it matters, the fix, and the test or run
 that shows the fix holds.
 
@@ -282,6 +282,21 @@ when that file, test or target is missing.
        tests/sim/test_noise_source_density.py::test_unit_source_is_2_nt_volts_squared_a_hertz,
        tests/unit/test_integrator_benches.py::test_noise_deck_keeps_its_run_and_its_clocks_off_the_sources_grid
      - answered
+   * - R23
+     - The capacitor array with its top-plate straps shielded (caparray) gives each top plate
+       257 to 282 fF to other nets, 195 to 213 fF of it to the shield, against 179 to 222 fF on
+       each bottom plate; unshielded, the top plate is the smaller (76 to 104 fF against 96 to
+       136 fF in mim_array_integrator_side). The schematic faces the top plates to the virtual
+       grounds, so with the shields it faces them with the larger parasitic.
+     - medium
+     - Open until the top is assembled: either the bottom plates face the virtual grounds
+       (the node order in blocks/integrator/draw.py, then the benches again), or the top plates'
+       metal 4 tabs are drawn to cross no shield strap. The tabs are the likely cause, not a
+       shown one: a trial build with 0.9 um in place of 0.3 um between strap and shield, not
+       kept, still left 184 to 212 fF from each top plate to ground.
+     - blocks/integrator/plates.py on `signoff extract` of caparray and of
+       mim_array_integrator_side (docs/integrator_layout.md, section Capacitor array).
+     - open
    * - S1
      - A .nodeset is released, so the .op can land in the zero-current state and the ramp agrees
        with it. A dead core, or a wrong resistor ratio, then gives started = 1.
