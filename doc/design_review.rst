@@ -284,7 +284,7 @@ when that file, test or target is missing.
      - answered
    * - R23
      - The capacitor array with its top-plate straps shielded (caparray) gives each top plate
-       257 to 282 fF to other nets, 195 to 213 fF of it to the shield, against 179 to 222 fF on
+       257 to 282 fF to other nets, 195 to 225 fF of it to the shield, against 179 to 222 fF on
        each bottom plate; unshielded, the top plate is the smaller (76 to 104 fF against 96 to
        136 fF in mim_array_integrator_side). The schematic faces the top plates to the virtual
        grounds, so with the shields it faces them with the larger parasitic.

@@ -276,6 +276,14 @@ order those straps, since the plan shields the virtual grounds. The array is lar
 side, and the eight channels between and around its seven rows take 57 of its 108 um of height
 (channel height: 1.34 um clear of each capm on both sides, and five strap slots).
 
+Two parameters were added for the integrator's cells. `pattern` gives the core's rows as group
+names where counts can't share a centroid (the CMFB's 3 + 1 + 1 units a side), and `shield_net`
+draws a shield strap on each side of every top-plate strap and a metal 4 shield between the top
+nets' jumpers. Their test layouts, mim_array_cmfb_mirror and mim_array_shielded, pass drc, lvs
+and pex (`signoff run signoff/primitives.toml --only drc,lvs,pex -j 2`, 2026-12-20, commit
+dee959a, all 24 test layouts) and the layout check (158 items on 24 test layouts, the shield
+items at 100%). Their figures are in docs/integrator_layout.md.
+
 ## Shielded routes
 
 ShieldedRoute draws a signal wire along Manhattan points on metal 1 to 4 and a shield wire on
