@@ -294,8 +294,8 @@ def draw_cmfb(tcl: Tcl, netlist: Path, shapes: Kit) -> DrawnCell:
     placed = Shifted(tcl, -extent.x0, -extent.y1 - CMFB_UNIT_GAP_NM, "cap_")
     array.layout(placed, shapes)
 
-    # the array's straps by the CMFB's nets; the top plates' metal 3 straps run 0.5 um past the
-    # array's core, clear of its bottom nets' jumpers, to climb to metal 4
+    # map the array's straps to the CMFB's nets; the top plates' metal 3 straps run 0.5 um past
+    # the array's core, clear of its bottom nets' jumpers, to climb to metal 4
     pins: dict[str, list[tuple[str, Rect]]] = {}
     for name, (top, bottom, _, _, _) in caps.items():
         layer, rect = placed.pins[f"{name[1:]}_T"]
@@ -326,7 +326,7 @@ def draw_transistor_cell(tcl: Tcl, cell: str, netlist: Path, shapes: Kit) -> Dra
     inner = sorted({net for leaf in leaves for net in (leaf.drain, leaf.gate, leaf.source)}
                    - set(ports))
     drawn = draw_cell(tcl, blocks, shapes, ports, tuple(inner))
-    # the logic's DVSS taps must share no substrate with AVSS's (design review R2)
+    # mark the substrate: the logic's DVSS taps must share none with AVSS's (design review R2)
     if plan.substrate == "island":
         draw_island(tcl, drawn, plan.n_body)
     elif plan.substrate == "marker":

@@ -114,7 +114,7 @@ def draw_row(tcl: Tcl, spec: RowSpec, shapes: dict, x0: int, y0: int, tag: str,
         reach = (tech.MATCHED_TO_NWELL_EDGE_NM + tech.GRID_NM - tech.NWELL_ENC_NTAP_NM
                  - RING_WIDTH_NM)
 
-    # units left to right, bottoms aligned
+    # place units left to right, bottoms aligned
     inner_x0 = x0 + RING_WIDTH_NM
     inner_y0 = y0 + RING_WIDTH_NM
     y_strap0 = inner_y0 + max(RING_GAP_NM, reach - len(below) * STRAP_PITCH_NM - CHANNEL_GAP_NM)
@@ -142,7 +142,7 @@ def draw_row(tcl: Tcl, spec: RowSpec, shapes: dict, x0: int, y0: int, tag: str,
     for _, box in row.units[1:]:
         content = content.union(box)
 
-    # straps: under the row downward from the row, above it upward
+    # draw straps under the row downward, above it upward
     y_above = content.y1 + CHANNEL_GAP_NM
     for k, net in enumerate(below):
         top = y_strap0 + (len(below) - k) * STRAP_PITCH_NM - (STRAP_PITCH_NM - STRAP_NM)
@@ -159,7 +159,7 @@ def draw_row(tcl: Tcl, spec: RowSpec, shapes: dict, x0: int, y0: int, tag: str,
         strap = row.straps[("above", net)]
         _rise(tcl, xa, xb, yb, [strap], strap)
 
-    # ring around units and straps
+    # close the ring around units and straps
     inner_y1 = y_above + len(above) * STRAP_PITCH_NM + max(RING_GAP_NM, reach)
     inner_x1 = max(content.x1 + max(RING_GAP_NM, reach), inner_x0 + min_inner_width_nm)
     inner = Rect(inner_x0, inner_y0, inner_x1, inner_y1)
@@ -231,8 +231,8 @@ def draw_cell(tcl: Tcl, blocks: list[tuple[RowSpec, RowSpec]], shapes: dict,
         y = p_row.ring.well.y1 + ROW_GAP_NM
         width = max(width, n_row.ring.outside.x1, p_row.ring.outside.x1, right_nm)
 
-    # which nets need a track: straps in several channels, or a port (the body's straps in one
-    # ring are joined by that ring)
+    # give a track to every port and to every net with straps in several channels (the body's
+    # straps in one ring are joined by that ring)
     by_net: dict[str, list[tuple[int, Rect]]] = {}
     for r, row in enumerate(cell.rows):
         for (_, net), rect in row.straps.items():
