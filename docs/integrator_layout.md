@@ -142,8 +142,8 @@ Every figure and result below is from 2026-12-20 at commit dee959a, with signoff
 |---|---|
 | `signoff run signoff/integrator.toml --only drc,lvs,pex -j 2` | drc, lvs and pex pass on all nine cells (each a [[cell]] of that file); ota and integrator are noted as not laid out |
 | `signoff run signoff/primitives.toml --only drc,lvs,pex -j 2` | drc, lvs and pex pass on all 24 test layouts |
-| `make check-layout` | 158 items on the 24 test layouts and 76 on the nine integrator cells, all pass |
-| `make unit` | 863 passed, 5 expected failures (the listed misses) |
+| `make check-layout` | 158 items on the 24 test layouts and 84 on the nine integrator cells, all pass |
+| `make unit` | 863 passed, 5 expected failures (the listed misses); the same at commit a078692, which changes only comments |
 | `make checks` | 84 passed |
 | `make extracted` | 13 passed |
 
