@@ -26,7 +26,7 @@ DAELITH := $(shell find daelith -name '*.py' -not -path 'daelith/check/*' \
 
 .PHONY: all layouts netlists signoff schematic test unit sim extracted checks check-layout \
 	crosscheck mc300 pending lock clean gmid sizing model integrator-schematics smoke switch-ron \
-	tone-fft ota-layout
+	tone-fft ota-layout integrator-layouts check-layout-primitives check-layout-integrator
 
 all: signoff pending
 
@@ -99,8 +99,19 @@ $(TONE_DVDD_DECK): $(BUILD)/benches/integrator/tone.spice
 
 netlists: $(CELL_NETLISTS) $(BENCH_DECKS) $(TONE_DVDD_DECK)
 
-# the primitives' sign-off, then the integrator's (the OTA has its layout; the integrator keeps layout = "")
-signoff: layouts netlists ota-layout
+# the integrator's cells below the top and its capacitor array, each drawn from its netlist by
+# blocks/integrator/layout.py into build/gds and build/mag (xschem's netlists stay the schematics)
+INTEGRATOR_LAYOUTS := tgate tgate_cm inv nand2 nor2 clkbuf clkgen cmfb caparray
+$(BUILD)/integrator-cells.stamp: $(VENV)/stamp blocks/integrator/layout.py $(DAELITH) \
+		$(CELL_NETLISTS)
+	$(PY) blocks/integrator/layout.py --out $(BUILD)
+	touch $@
+
+integrator-layouts: $(BUILD)/integrator-cells.stamp
+
+# the primitives' sign-off, then the integrator's (the OTA and the cells below the top have their
+# layouts; the integrator keeps layout = "")
+signoff: layouts netlists ota-layout integrator-layouts
 	signoff run signoff/primitives.toml -j $(JOBS)
 	signoff run signoff/integrator.toml -j $(JOBS)
 
@@ -140,10 +151,21 @@ extracted: layouts ota-layout
 checks: layouts
 	$(PY) -m pytest -q tests/checks
 
-# the project's layout check on every [library] cell, each against its intent file
-check-layout: layouts ota-layout
+# the project's layout check, each cell against its intent file: the primitives' test layouts,
+# then the OTA and the integrator's cells below the top
+check-layout: check-layout-primitives check-layout-integrator
+
+check-layout-primitives: layouts
 	$(PY) -m daelith.check.layout signoff/primitives.toml --intent tests/cases/intent
-	$(PY) -m daelith.check.layout --gds $(OTA_GDS) --intent blocks/integrator/ota.intent.toml
+
+check-layout-integrator: ota-layout integrator-layouts
+	status=0; \
+	$(PY) -m daelith.check.layout --gds $(OTA_GDS) --intent blocks/integrator/ota.intent.toml \
+	  || status=1; \
+	for cell in $(INTEGRATOR_LAYOUTS); do \
+	  $(PY) -m daelith.check.layout --gds $(BUILD)/gds/$$cell.gds \
+	    --intent blocks/integrator/intent/$$cell.toml || status=1; \
+	done; exit $$status
 
 test: unit sim extracted checks check-layout signoff schematic crosscheck tone-fft pending
 
