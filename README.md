@@ -28,12 +28,12 @@ extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signe
 | CascodeMirror (4 test layouts) | from parameters | Python to Magic | pass | pass | 1:4 ratio, 3 corners: met |
 | CascodePair (2 test layouts) | from parameters | Python to Magic | pass | pass | (no bench; the OTA's folded branches) |
 | GuardRing (4 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
-| MimArray (2 test layouts) | from parameters | Python to Magic | pass | pass | group ratios from the extracted netlist (no bench) |
+| MimArray (4 test layouts) | from parameters | Python to Magic | pass | pass | group ratios from the extracted netlist (no bench) |
 | PnpArray (2 test layouts) | from parameters | Python to Magic, the kit's fixed cell | pass | pass | E8/E1 from the extracted netlist (no bench) |
 | ResArray (3 test layouts) | from parameters | Python to Magic | pass | pass | R_B/R_A from the extracted netlist (no bench) |
 | ShieldedRoute (3 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
 | ota (integrator's OTA) | xschem, sizes from daelith.sizing.ota | blocks/integrator/ota_layout.py, sizes read from the netlist; 13185 um2 | pass | pass | loop bench on the extracted netlist (docs/ota.md): 63.79 dB at ss 125 C (row >= 55 dB), 74.8 to 75.3 deg; FOLDN/FOLDP and OUTP/OUTN wiring within 0.42%; one layout fault caught by hand |
-| integrator | xschem, drawn by blocks/integrator/draw.py | not built | | | every binding row met on the schematic at three corners (docs/integrator.md): settling 0.0621% at ss 125 C (row <= 0.1%), 1.155 mA, supply rejection 61.3 dB (58.1 dB worst of 30 samples), residue 0.068% worst of 30 samples, common mode 15.7 mV worst of 30 samples, clock guard 0.390 ns; two faults caught; in-band noise 92 to 130 uV (stretch row <= 100 uV) |
+| integrator | xschem, drawn by blocks/integrator/draw.py | cells below the top and the capacitor array drawn by blocks/integrator/layout.py (docs/integrator_layout.md); the top not built | cells pass | cells pass | every binding row met on the schematic at three corners (docs/integrator.md): settling 0.0621% at ss 125 C (row <= 0.1%), 1.155 mA, supply rejection 61.3 dB (58.1 dB worst of 30 samples), residue 0.068% worst of 30 samples, common mode 15.7 mV worst of 30 samples, clock guard 0.390 ns; two faults caught; in-band noise 92 to 130 uV (stretch row <= 100 uV) |
 | bandgap | not built | | | | |
 | modulator model (numpy) | daelith/model | | | | docs/model.md: the reset DAC folds no noise; the 2-level hand figures met with the quantizer's gain K; 5 listed misses (the gain-1 figures) |
 
@@ -46,7 +46,8 @@ drc,lvs,pex -j 2` passes it, and its row ota_dc_gain is met after extraction (do
 project's layout check (`make check-layout`, daelith/check/layout.py) passes all 167 items on
 the 24 test layouts and 43 on the OTA.
 What is not built or not met is in signoff/pending, which CI prints. Details: docs/primitives.md,
-docs/ota.md, docs/ota_sizing.md, docs/integrator.md and docs/measures.md;
+docs/ota.md, docs/ota_sizing.md, docs/integrator.md, docs/integrator_layout.md and
+docs/measures.md;
 the design review, each finding with its failing case, severity, fix and the test that covers
 it: doc/design_review.rst.
 
@@ -80,7 +81,9 @@ commit b949cf9), against the 25 s that design review R9 allows the extracted int
 
     blocks/integrator/     ota.sch and ota.sym (xschem); ota_layout.py (the OTA's layout,
                            make ota-layout) and ota.intent.toml; integrator.sch and its subcells,
-                           written by draw.py
+                           written by draw.py; layout.py (the cells below the top and the
+                           capacitor array, make integrator-layouts), intent/ (their intent),
+                           plates.py (MiM plate parasitics from an extracted netlist)
     benches/integrator/    loop.sch, settle.sch, residue.sch, cmfb.sch, tone.sch, noise.sch (xschem),
                            netlisted to the decks signoff runs; smoke.py, switch_ron.py,
                            vb_replica.py and tone_fft.py, the integrator's own checks
@@ -88,7 +91,9 @@ commit b949cf9), against the 25 s that design review R9 allows the extracted int
     daelith/measure/       post scripts of the settle, residue, cmfb, tone and noise benches
                            (docs/measures.md)
 
-Other commands: `make ota-layout` (the OTA's layout, build/gds/ota.gds), `make gmid` (the gm/ID
+Other commands: `make ota-layout` (the OTA's layout, build/gds/ota.gds), `make
+integrator-layouts` (the integrator's cells below the top), `make check-layout-primitives` and
+`make check-layout-integrator` (the two halves of the layout check), `make gmid` (the gm/ID
 tables, committed), `make sizing` (docs/ota_sizing.md),
 `make sim` (the ngspice tests, part of `make test`), `make netlists` (xschem netlists),
 `make model` (the modulator study: docs/model.md and its plots), `make integrator-schematics`
