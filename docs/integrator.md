@@ -734,27 +734,42 @@ out of `make schematic` (Makefile), and `make signoff` runs it once at each corn
 
 `make mc300` runs each mismatch row's bench on 300 fixed-seed samples at tt, each into its own
 folder under build/signoff/integrator-mc300, and writes docs/integrator_mc.md with each row's
-mean, sigma, worst sample and yield, and a histogram. Only the residue bench has been run so far
-(`make mc300 MC300_BENCHES="residue=reset_residue_mc" JOBS=3` of 2026-12-20 at commit 9851294,
-which took 78 minutes on 3 cores). signoff sim exited 1 on the missed sample, before the report
-step of that commit's Makefile, so the report was written from the finished run by the same
-command that make mc300 runs. The tone bench would take about 11 CPU hours for 300 samples and
-the cmfb bench about 4, so neither has been run.
+mean, sigma, worst sample and yield, and a histogram. The figures below come from `make mc300
+JOBS=6` of 2026-12-20 at commit 77710b6 (signoff 1.6c), on the schematic. The residue bench took
+40 minutes on 6 cores, the cmfb bench 33 minutes and the tone bench 100 minutes. The noise bench
+has changed since that commit, and none of these three benches has.
 
-reset_residue_mc meets 0.1% on 299 of the 300 samples (mean 0.055%, sigma 0.012%). Sample 115
-reads 0.103%. Its first 30 samples, which the sign-off holds, reach 0.068%. Sample 115 has not
-been examined on its own. The likely cause of the tail is mismatch between the two plates' reset
-switches, whose channel charge then no longer cancels across the capacitor, and a larger reset
-switch or half-size dummies on each plate would narrow it, at the cost of more charge to cancel
-and more gate load on RS.
+| row | limit | mean | sigma | worst (sample) | yield |
+|---|---|---|---|---|---|
+| reset_residue_mc | <= 0.1% | 0.0546% | 0.0121% | 0.1031% (115) | 299/300 |
+| cm_error_mc | <= 30 mV | 4.97 mV | 3.59 mV | 15.72 mV (140) | 300/300 |
+| supply_rejection_mc | >= 50 dB | 64.47 dB | 5.09 dB | 50.50 dB (73) | 300/300 |
+
+The first 30 samples, which the sign-off holds, are the same runs as the first 30 here, and
+reach 0.068%, 15.67 mV and 58.13 dB.
+
+reset_residue_mc misses on one sample in 300. Sample 115 reads 0.103%, and the run at commit
+9851294, before the Cdac's reference plate started at its first-phase reference, read the same
+sample at 0.103% too. Sample 115 has not been examined on its own. The likely cause of the tail
+is mismatch between the two plates' reset switches, whose channel charge then no longer cancels
+across the capacitor. A larger reset switch or half-size dummies on each plate would narrow it,
+at the cost of more charge to cancel and more gate load on RS.
+
+supply_rejection_mc meets 50 dB on every sample, but its worst sample (73) has only 0.5 dB of
+margin. The limit lies 2.8 sigma under the mean, so a block built in volume would see about
+two parts per thousand under 50 dB if the tail is gaussian. The rejection
+comes from how well the two halves cancel the AVDD tone, so the layout's mirror symmetry and
+the OTA's matched rows bear on this row more than on any other.
+
+cm_error_mc has a margin of almost 2 against 30 mV on every sample.
 
 ## Open, not met
 
 - The cell has no layout, so every row it meets on the schematic stays on signoff/pending for
   the extracted netlist.
 - settling_error_low_supply (a stretch row) is missed at 1.62 V at every corner (above).
-- reset_residue_mc on 300 samples misses on one (0.103%), and the tone and cmfb benches have
-  not been run on 300 samples.
+- reset_residue_mc on 300 samples misses on one (sample 115, 0.103%). supply_rejection_mc
+  meets on all 300, the worst by 0.5 dB.
 - inband_noise (a stretch row) reads 108.1 and 129.8 uV at tt and ss 125 C against 100 uV, and
   the hand estimate from .noise puts every corner at 99 to 115 uV. One 2 us run leaves only four
   bins in band, so the figure of one draw scatters by about 30% about its expectation.
