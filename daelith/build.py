@@ -11,14 +11,12 @@ from __future__ import annotations
 
 import argparse
 import dataclasses
-import shutil
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
 
 from daelith import tech
-from daelith.magic import MagicError, Tcl, render
+from daelith.magic import MagicError, Tcl, cell_outputs, render_into
 from daelith.netlist import NetlistError, read_subckt
 from daelith.primitives import KINDS
 from daelith.primitives.kitcell import Kit
@@ -90,28 +88,14 @@ def schematic_of(prim, work: Path) -> Path:
 def build_cell(prim, out: Path) -> dict[str, Path]:
     """Write the Tcl, run Magic, and move the cell's files into place only when all succeeded."""
     name = prim.cell
-    final = {"tcl": out / "tcl" / f"{name}.tcl", "gds": out / "gds" / f"{name}.gds",
-             "spice": out / "netlist" / f"{name}.spice", "mag": out / "mag" / name}
-    for path in final.values():
-        if path.is_dir():
-            shutil.rmtree(path)
-        elif path.exists():
-            path.unlink()
+    final = cell_outputs(out, name, spice=True)
     probe(prim.units(), out / "probe")   # every MOS unit in one Magic run, then from the cache
     shapes = Kit(out / "probe")
     tcl = Tcl(name)
     prim.layout(tcl, shapes)
     if tcl.ports != prim.ports:
         raise MagicError(f"{name}: the layout labels {tcl.ports}, the schematic has {prim.ports}")
-    out.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory(prefix=f".{name}-", dir=out) as tmp:
-        work = Path(tmp)
-        script, gds = render(tcl, work)
-        spice = schematic_of(prim, work)
-        for key, src in (("tcl", script), ("gds", gds), ("spice", spice),
-                         ("mag", work / "mag")):
-            final[key].parent.mkdir(parents=True, exist_ok=True)
-            shutil.move(str(src), final[key])
+    render_into(tcl, out, final, lambda work: schematic_of(prim, work))
     return final
 
 

@@ -11,6 +11,8 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
+from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -276,6 +278,37 @@ def render(tcl: Tcl, work: Path) -> tuple[Path, Path]:
         raise MagicError(f"{tcl.cell}: Magic wrote no GDS")
     zero_gds_dates(gds)
     return script, gds
+
+
+def cell_outputs(out: Path, cell: str, spice: bool = False) -> dict[str, Path]:
+    """The places of a cell's Tcl, GDS and Magic cells (and its schematic) under out, emptied
+    of what an earlier build left there."""
+    final = {"tcl": out / "tcl" / f"{cell}.tcl", "gds": out / "gds" / f"{cell}.gds",
+             "mag": out / "mag" / cell}
+    if spice:
+        final["spice"] = out / "netlist" / f"{cell}.spice"
+    for path in final.values():
+        if path.is_dir():
+            shutil.rmtree(path)
+        elif path.exists():
+            path.unlink()
+    return final
+
+
+def render_into(tcl: Tcl, out: Path, final: dict[str, Path],
+                schematic: Callable[[Path], Path] | None = None) -> None:
+    """Render tcl in a scratch folder under out, and move its files to final only when every
+    step succeeded; schematic, if given, writes the cell's schematic into the same folder."""
+    out.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix=f".{tcl.cell}-", dir=out) as tmp:
+        work = Path(tmp)
+        script, gds = render(tcl, work)
+        made = {"tcl": script, "gds": gds, "mag": work / "mag"}
+        if schematic is not None:
+            made["spice"] = schematic(work)
+        for key, src in made.items():
+            final[key].parent.mkdir(parents=True, exist_ok=True)
+            shutil.move(str(src), final[key])
 
 
 def magicrc() -> Path:

@@ -2,14 +2,12 @@
 from __future__ import annotations
 
 import argparse
-import shutil
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from daelith import tech
-from daelith.magic import MagicError, Rect, Tcl, render
+from daelith.magic import MagicError, Rect, Tcl, cell_outputs, render_into
 from daelith.netlist import NetlistError, read_subckt
 from daelith.primitives.cmos import Device, DrawnCell, RowSpec, draw_cell
 from daelith.primitives.guard_ring import GuardRing
@@ -351,13 +349,7 @@ def cap_array(cell: str, netlist: Path, columns: int = 10) -> MimArray:
 def build(cell: str, out: Path, netlists: Path = NETLISTS) -> dict[str, Path]:
     """Draw a cell into out/gds, out/mag/CELL and out/tcl; its schematic stays xschem's
     (out/netlist/CELL.spice). The capacitor array takes the name caparray."""
-    final = {"tcl": out / "tcl" / f"{cell}.tcl", "gds": out / "gds" / f"{cell}.gds",
-             "mag": out / "mag" / cell}
-    for path in final.values():
-        if path.is_dir():
-            shutil.rmtree(path)
-        elif path.exists():
-            path.unlink()
+    final = cell_outputs(out, cell)
     shapes = Kit(out / "probe")
     tcl = Tcl(cell)
     spice = None
@@ -369,13 +361,7 @@ def build(cell: str, out: Path, netlists: Path = NETLISTS) -> dict[str, Path]:
         draw_cmfb(tcl, netlists / "cmfb.spice", shapes)
     else:
         draw_transistor_cell(tcl, cell, netlists / f"{cell}.spice", shapes)
-    out.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory(prefix=f".{cell}-", dir=out) as tmp:
-        work = Path(tmp)
-        script, gds = render(tcl, work)
-        for key, src in (("tcl", script), ("gds", gds), ("mag", work / "mag")):
-            final[key].parent.mkdir(parents=True, exist_ok=True)
-            shutil.move(str(src), final[key])
+    render_into(tcl, out, final)
     if spice is not None:
         final["spice"] = out / "netlist" / f"{cell}.spice"
         final["spice"].parent.mkdir(parents=True, exist_ok=True)

@@ -2,9 +2,7 @@
 from __future__ import annotations
 
 import argparse
-import shutil
 import sys
-import tempfile
 from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +12,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from daelith import tech  # noqa: E402
-from daelith.magic import MagicError, Moved, Rect, Tcl, render  # noqa: E402
+from daelith.magic import MagicError, Moved, Rect, Tcl, cell_outputs, render_into  # noqa: E402
 from daelith.netlist import NetlistError, read_subckt  # noqa: E402
 from daelith.primitives import DiffPair  # noqa: E402
 from daelith.primitives.cascode_pair import framed, pair_rows  # noqa: E402
@@ -497,20 +495,8 @@ def build(netlist: Path, out: Path) -> dict[str, Path]:
     print(f"ota_layout: {len(parts)} groups placed and routed; Magic draws the cell")
     if tcl.ports != ports:
         raise LayoutError(f"the layout's ports {tcl.ports} are not the schematic's {ports}")
-    final = {"tcl": out / "tcl" / f"{CELL}.tcl", "gds": out / "gds" / f"{CELL}.gds",
-             "mag": out / "mag" / CELL}
-    for path in final.values():
-        if path.is_dir():
-            shutil.rmtree(path)
-        elif path.exists():
-            path.unlink()
-    out.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory(prefix=f".{CELL}-", dir=out) as tmp:
-        work = Path(tmp)
-        script, gds = render(tcl, work)
-        for key, src in (("tcl", script), ("gds", gds), ("mag", work / "mag")):
-            final[key].parent.mkdir(parents=True, exist_ok=True)
-            shutil.move(str(src), final[key])
+    final = cell_outputs(out, CELL)
+    render_into(tcl, out, final)
     return final
 
 
