@@ -3,7 +3,7 @@ Design review
 
 This table answers every finding of the design review of the plan (R1 to R13), of the first
 review of the built work (R14 to R21), of the second reading of the plan (S1, S2) and of the
-building since (R22, R23). Each row
+building since (R22 to R24). Each row
 gives the concrete case that breaks the plan, how much it matters, the fix, and the test or run
 that shows the fix holds.
 
@@ -297,6 +297,20 @@ when that file, test or target is missing.
      - blocks/integrator/plates.py on `signoff extract` of caparray and of
        mim_array_integrator_side (docs/integrator_layout.md, section Capacitor array).
      - open
+   * - R24
+     - With the OTA and the switch cells laid out, ``signoff run`` writes two .subckt definitions
+       of ota and of tgate into the noise bench's cells.spice: the extracted cells that the deck's
+       .noise network instantiates, and the schematic copies inside the integrator's netlist.
+       ngspice stops with "unknown subckt" in the clock generator, and inband_noise is not
+       measured at any corner (a note only, since the row is a stretch row).
+     - medium
+     - The signoff command can't serve this deck: the pending row integrator:spec:inband_noise
+       says so (tool). ``make signoff`` runs the noise bench on the schematic with ``signoff sim
+       --schematic`` beside the integrator's sign-off, where every cell is its schematic, and
+       make crosscheck fails unless each corner prints the figure.
+     - tests/crosscheck/test_noise_schematic_runs.py::test_every_corner_prints_inband_noise,
+       tests/crosscheck/test_noise_schematic_runs.py::test_tt_rms_over_the_nyquist_band_against_the_noise_figures
+     - partly
    * - S1
      - A .nodeset is released, so the .op can land in the zero-current state and the ramp agrees
        with it. A dead core, or a wrong resistor ratio, then gives started = 1.

@@ -727,8 +727,13 @@ carries 86% of the in-band power at tt, so a lower figure must come from the OTA
 
 The transient runs at 213 to 260 s of ngspice a simulated microsecond (on a machine busy with
 other runs), because the sources' breakpoints hold every step to 100 ps or less. The earlier
-trnoise sources at 50 ps took 386 to 491 s. A corner takes 7 to 9 minutes, so the bench is left
-out of `make schematic` (Makefile), and `make signoff` runs it once at each corner, in parallel.
+trnoise sources at 50 ps took 386 to 491 s. A corner takes 7 to 9 minutes. `make signoff` runs
+the bench with `signoff sim --schematic` at the three corners while the integrator's sign-off
+runs, into build/signoff/integrator-schematic/noise, and make crosscheck fails unless each corner
+prints the figure (tests/crosscheck/test_noise_schematic_runs.py, which also holds the tt run's
+rms over 0 to 20 MHz within 20% of the hand estimate). `signoff run` itself can't measure the row
+now that the OTA and the switches are laid out, because it gives the deck two copies of ota and
+tgate (design review R24).
 
 ## Monte Carlo of 300 samples
 
