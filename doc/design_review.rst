@@ -302,12 +302,16 @@ when that file, test or target is missing.
        of ota and of tgate into the noise bench's cells.spice: the extracted cells that the deck's
        .noise network instantiates, and the schematic copies inside the integrator's netlist.
        ngspice stops with "unknown subckt" in the clock generator, and inband_noise is not
-       measured at any corner (a note only, since the row is a stretch row).
+       measured at any corner (a note only, since the row is a stretch row). With tgate listed
+       as a cell, even ``signoff sim --schematic`` gives the deck tgate twice, and ngspice stops
+       on the .noise network's tgate instances with m.
      - medium
      - The signoff command can't serve this deck: the pending row integrator:spec:inband_noise
        says so (tool). ``make signoff`` runs the noise bench on the schematic with ``signoff sim
        --schematic`` beside the integrator's sign-off, where every cell is its schematic, and
-       make crosscheck fails unless each corner prints the figure.
+       make crosscheck fails unless each corner prints the figure. tgate is not listed as a cell
+       in signoff/integrator.toml (pending row daelith:layout:tgate_in_signoff); its layout is
+       held by the project's layout check.
      - tests/crosscheck/test_noise_schematic_runs.py::test_every_corner_prints_inband_noise,
        tests/crosscheck/test_noise_schematic_runs.py::test_tt_rms_over_the_nyquist_band_against_the_noise_figures
      - partly
