@@ -32,35 +32,34 @@ extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signe
 | PnpArray (2 test layouts) | from parameters | Python to Magic, the kit's fixed cell | pass | pass | E8/E1 from the extracted netlist (no bench) |
 | ResArray (3 test layouts) | from parameters | Python to Magic | pass | pass | R_B/R_A from the extracted netlist (no bench) |
 | ShieldedRoute (3 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
-| ota (integrator's OTA) | xschem, sizes from daelith.sizing.ota | blocks/integrator/ota_layout.py, sizes read from the netlist; 13185 um2 | pass | pass | loop bench on the extracted netlist (docs/ota.md): 63.79 dB at ss 125 C (row >= 55 dB), 74.8 to 75.3 deg; FOLDN/FOLDP and OUTP/OUTN wiring within 0.42%; one layout fault caught by hand |
+| ota (integrator's OTA) | xschem, sizes from daelith.sizing.ota | blocks/integrator/ota_layout.py, sizes read from the netlist; 13185 um2 | pass | pass | loop bench on the extracted netlist (docs/ota.md): 63.79 dB at ss 125 C (row >= 55 dB), 74.8 to 75.3 deg; FOLDN/FOLDP and OUTP/OUTN wiring within 0.42%; one layout fault caught in the sign-off |
 | integrator | xschem, drawn by blocks/integrator/draw.py | cells below the top and the capacitor array drawn by blocks/integrator/layout.py (docs/integrator_layout.md); the top not built | cells pass | cells pass | every binding row met on the schematic at three corners (docs/integrator.md): settling 0.0621% at ss 125 C (row <= 0.1%), 1.155 mA, supply rejection 61.3 dB (58.1 dB worst of 30 samples), residue 0.068% worst of 30 samples, common mode 15.7 mV worst of 30 samples, clock guard 0.390 ns; two faults caught; in-band noise 92 to 130 uV (stretch row <= 100 uV) |
 | bandgap | not built | | | | |
 | modulator model (numpy) | daelith/model | | | | docs/model.md: the reset DAC folds no noise; the 2-level hand figures met with the quantizer's gain K; 5 listed misses (the gain-1 figures) |
 
-From `signoff run signoff/primitives.toml -j 2` of 2026-12-20 at commit af40844 (signoff 1.6c):
-SIGNOFF PASS, 24 cells, and its five layout faults caught. `signoff run signoff/integrator.toml`: SIGNOFF OPEN, the
-schematics meeting ota_dc_gain, settling_error, supply_current, reset_residue (and its 30
-samples) and clock_guard at all three corners, both of its faults caught, every open item on
-signoff/pending. Since then the OTA has its layout: `signoff run signoff/integrator.toml --only
-drc,lvs,pex -j 2` passes it, and its row ota_dc_gain is met after extraction (docs/ota.md). The
-project's layout check (`make check-layout`, daelith/check/layout.py) passes all 167 items on
-the 24 test layouts and 43 on the OTA.
+From the clean-clone run of `bash .ci/run` of 2026-12-20 at commit 8414668 (signoff 1.6c):
+`signoff run signoff/primitives.toml` SIGNOFF PASS, 26 cells, its five layout faults caught;
+`signoff run signoff/integrator.toml` SIGNOFF OPEN. In that run drc, lvs and pex pass on the OTA
+and the nine cells below the integrator's top, ota_dc_gain is met on the extracted OTA at all
+three corners, the integrator's schematic meets every binding row while the rows wait for its
+layout, and the three faults (ota_tail_half, reset_switch_quarter, ota_pair_unit_moved) are
+caught. tgate has since left the sign-off's cell list (design review R24). The project's layout
+check (`make check-layout`, daelith/check/layout.py) passes 185 items on the 26 test layouts, 43
+on the OTA and 84 on the nine cells.
 What is not built or not met is in signoff/pending, which CI prints. Details: docs/primitives.md,
 docs/ota.md, docs/ota_sizing.md, docs/integrator.md, docs/integrator_layout.md and
 docs/measures.md;
 the design review, each finding with its failing case, severity, fix and the test that covers
 it: doc/design_review.rst.
 
-Cost: `bash .ci/run` on a clean clone took 1778 s (29.6 minutes) on this 8-core machine (run of
-2026-12-20 at commit 0417e82, signoff 1.6c): venv set-up, 817 unit tests in 46 s, 25 ngspice
-tests in 25 s, 22 layouts built, 13 extracted-netlist tests, 84 layout-check case tests, the
-layout check, the primitives' sign-off with its five faults, then `signoff run
-signoff/integrator.toml -j 8`, whose spec check took 1426 s (every bench at three corners, the 30
-samples of reset_residue_mc, supply_rejection_mc and cm_error_mc, the noise bench's three runs of
-about 16 minutes) and its two faults 57 s, and last the schematic runs of the loop, settle and
-residue benches, make crosscheck and make tone-fft. The settle run at tt simulates 627 ns in
-29.2 s of wall time, 47 s a simulated microsecond (make crosscheck in `make test JOBS=5` at
-commit b949cf9), against the 25 s that design review R9 allows the extracted integrator.
+Cost: `bash .ci/run` on a clean clone took 1519 s (25.3 minutes) on this 8-core machine (run of
+2026-12-20 at commit 8414668, signoff 1.6c), of which the integrator's spec check took 995 s and
+its three faults 96 s. In that run the noise bench gave no figure (design review R24). Since
+then the noise bench runs twice, in `signoff run` on the extracted OTA and beside it on the
+schematic, and the run at commit ca6c55e took more than 40 minutes, over the 30-minute budget
+(pending row daelith:bench:noise_in_signoff). The settle run at tt simulates 627 ns in 29.2 s of
+wall time, 47 s a simulated microsecond (make crosscheck in `make test JOBS=5` at commit
+b949cf9), against the 25 s that design review R9 allows the extracted integrator.
 
 ## Where things are
 
