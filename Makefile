@@ -110,9 +110,10 @@ $(BUILD)/integrator-cells.stamp: $(VENV)/stamp blocks/integrator/layout.py $(DAE
 integrator-layouts: $(BUILD)/integrator-cells.stamp
 
 # the primitives' sign-off, then the integrator's (the OTA and the cells below the top have their
-# layouts; the integrator keeps layout = ""). The noise bench runs on the schematic beside it:
-# signoff run gives its deck two copies of ota and tgate (design review R24). Its exit status is
-# left aside, since the stretch row misses; make crosscheck fails when a corner's figure is absent.
+# layouts; the integrator keeps layout = ""). The noise bench also runs on the schematic beside
+# it, because signoff run gives its deck two copies of ota and the clocked integrator there takes
+# the extracted one (design review R24). Its exit status is left aside, since the stretch row
+# misses; make crosscheck fails when a corner's figure is absent.
 NOISE_RUN := $(BUILD)/signoff/integrator-schematic/noise
 signoff: layouts netlists ota-layout integrator-layouts
 	signoff run signoff/primitives.toml -j $(JOBS)

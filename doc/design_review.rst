@@ -311,7 +311,11 @@ when that file, test or target is missing.
        --schematic`` beside the integrator's sign-off, where every cell is its schematic, and
        make crosscheck fails unless each corner prints the figure. tgate is not listed as a cell
        in signoff/integrator.toml (pending row daelith:layout:tgate_in_signoff); its layout is
-       held by the project's layout check.
+       held by the project's layout check. Without tgate, ``signoff run`` measures the bench
+       again, but ngspice keeps the first of the two ota definitions, so that run's clocked
+       integrator takes the extracted OTA, and the bench runs twice: a clean-clone run at
+       ca6c55e passed 40 minutes. The fix at the right depth, a .noise network that names no
+       laid-out cell, is not built.
      - tests/crosscheck/test_noise_schematic_runs.py::test_every_corner_prints_inband_noise,
        tests/crosscheck/test_noise_schematic_runs.py::test_tt_rms_over_the_nyquist_band_against_the_noise_figures
      - partly
