@@ -59,8 +59,7 @@ INTEGRATOR_CELLS := ota integrator clkgen clkbuf cmfb tgate tgate_cm inv nand2 n
 # every bench of the integrator; tone_dvdd has no drawing of its own (below). make schematic runs
 # the loop, settle and residue benches again into their own folders; signoff run already holds
 # every bench's schematic to its rows while the cells have no layout, so the longer tone, cmfb and
-# noise runs are not repeated there (the noise bench's 2 us with trnoise takes about 16 minutes of
-# ngspice a corner)
+# noise runs are not repeated there
 INTEGRATOR_BENCHES := loop settle residue cmfb tone tone_dvdd noise
 SCHEMATIC_BENCHES := loop settle residue
 DRAWN_BENCHES := $(filter-out tone_dvdd,$(INTEGRATOR_BENCHES))
@@ -110,17 +109,10 @@ $(BUILD)/integrator-cells.stamp: $(VENV)/stamp blocks/integrator/layout.py $(DAE
 integrator-layouts: $(BUILD)/integrator-cells.stamp
 
 # the primitives' sign-off, then the integrator's (the OTA and the cells below the top have their
-# layouts; the integrator keeps layout = ""). The noise bench also runs on the schematic beside
-# it, because signoff run gives its deck two copies of ota and the clocked integrator there takes
-# the extracted one (design review R24). Its exit status is left aside, since the stretch row
-# misses; make crosscheck fails when a corner's figure is absent.
-NOISE_RUN := $(BUILD)/signoff/integrator-schematic/noise
+# layouts; the integrator keeps layout = "")
 signoff: layouts netlists ota-layout integrator-layouts
 	signoff run signoff/primitives.toml -j $(JOBS)
-	signoff sim signoff/integrator.toml noise --schematic --samples 0 --out $(NOISE_RUN) -j 3 \
-	  > $(BUILD)/noise-schematic.log 2>&1 & noise=$$!; \
-	status=0; signoff run signoff/integrator.toml -j $(JOBS) || status=$$?; \
-	wait $$noise || true; cat $(BUILD)/noise-schematic.log; exit $$status
+	signoff run signoff/integrator.toml -j $(JOBS)
 
 # each bench whose rows are met, on the schematic at every corner; exits 1 on a miss. Each --out
 # is its own folder, since signoff empties it first (design review R4)

@@ -298,27 +298,24 @@ when that file, test or target is missing.
        mim_array_integrator_side (docs/integrator_layout.md, section Capacitor array).
      - open
    * - R24
-     - With the OTA and the switch cells laid out, ``signoff run`` writes two .subckt definitions
+     - With the OTA and the switch cells laid out, ``signoff run`` wrote two .subckt definitions
        of ota and of tgate into the noise bench's cells.spice: the extracted cells that the deck's
-       .noise network instantiates, and the schematic copies inside the integrator's netlist.
-       ngspice stops with "unknown subckt" in the clock generator, and inband_noise is not
-       measured at any corner (a note only, since the row is a stretch row). With tgate listed
-       as a cell, even ``signoff sim --schematic`` gives the deck tgate twice, and ngspice stops
-       on the .noise network's tgate instances with m.
+       separate .noise network instantiated, and the schematic copies inside the integrator's
+       netlist. ngspice stopped on the second tgate, or kept the first ota, so that the clocked
+       integrator ran on the extracted OTA while every other bench ran the schematic; a side run
+       with ``--schematic`` then doubled the bench, and a clean-clone run at ca6c55e passed 40
+       minutes against CI's 30.
      - medium
-     - The signoff command can't serve this deck: the pending row integrator:spec:inband_noise
-       says so (tool). ``make signoff`` runs the noise bench on the schematic with ``signoff sim
-       --schematic`` beside the integrator's sign-off, where every cell is its schematic, and
-       make crosscheck fails unless each corner prints the figure. tgate is not listed as a cell
-       in signoff/integrator.toml (pending row daelith:layout:tgate_in_signoff); its layout is
-       held by the project's layout check. Without tgate, ``signoff run`` measures the bench
-       again, but ngspice keeps the first of the two ota definitions, so that run's clocked
-       integrator takes the extracted OTA, and the bench runs twice: a clean-clone run at
-       ca6c55e passed 40 minutes. The fix at the right depth, a .noise network that names no
-       laid-out cell, is not built.
-     - tests/crosscheck/test_noise_schematic_runs.py::test_every_corner_prints_inband_noise,
-       tests/crosscheck/test_noise_schematic_runs.py::test_tt_rms_over_the_nyquist_band_against_the_noise_figures
-     - partly
+     - The deck names no cell but the integrator. Its .noise runs on the integrator itself with
+       the clock pins held at DC: the pulses' values at time 0 hold phase 1, and two 0 V sources
+       in series with the P1 and RST pulses move the DC state to the reset between the phases.
+       1 G across each Cf and a 1 G path from the CMFB's gate line to an ideal servo give the DC
+       operating point (poles near 100 Hz, below the sweeps' 1 MHz); the control block raises
+       them to 1e15 ohm before the transient. tgate is a cell again, the side run is gone, and
+       the crosscheck test reads the sign-off's own runs.
+     - tests/crosscheck/test_noise_runs.py::test_every_corner_prints_inband_noise,
+       tests/crosscheck/test_noise_runs.py::test_tt_rms_over_the_nyquist_band_against_the_noise_figures
+     - answered
    * - S1
      - A .nodeset is released, so the .op can land in the zero-current state and the ramp agrees
        with it. A dead core, or a wrong resistor ratio, then gives started = 1.

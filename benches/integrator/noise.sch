@@ -65,7 +65,7 @@ N -1400 -180 -1400 -210 {}
 N -1400 -120 -1400 -90 {}
 C {devices/vsource.sym} -1400 -150 0 0 {name=VP1U value="pulse(1 0 21.15n 0.2n 0.2n 28.6n 50n)"}
 C {devices/lab_pin.sym} -1400 -210 3 1 {name=l8 sig_type=std_logic lab=p1_unit}
-C {devices/gnd.sym} -1400 -90 0 0 {name=g6 lab=GND}
+C {devices/lab_pin.sym} -1400 -90 3 0 {name=l95 sig_type=std_logic lab=nz_p1}
 N -1280 -180 -1280 -210 {}
 N -1280 -120 -1280 -90 {}
 C {devices/vsource.sym} -1280 -150 0 0 {name=VP2U value="pulse(0 1 24.95n 0.2n 0.2n 21n 50n)"}
@@ -75,7 +75,7 @@ N -1160 -180 -1160 -210 {}
 N -1160 -120 -1160 -90 {}
 C {devices/vsource.sym} -1160 -150 0 0 {name=VRSTU value="pulse(0 1 21.55n 0.2n 0.2n 2.8n 25n)"}
 C {devices/lab_pin.sym} -1160 -210 3 1 {name=l10 sig_type=std_logic lab=rst_unit}
-C {devices/gnd.sym} -1160 -90 0 0 {name=g8 lab=GND}
+C {devices/lab_pin.sym} -1160 -90 3 0 {name=l96 sig_type=std_logic lab=nz_rst}
 N -1040 -180 -1040 -210 {}
 N -1040 -120 -1040 -90 {}
 C {devices/vsource.sym} -1040 -150 0 0 {name=VDU value="pulse(1 0 23.05n 0.2n 0.2n 24.8n 50n)"}
@@ -178,42 +178,24 @@ VUOP uop GND dc 0 trrandom(2 \{nt\} 0 1 0)
 VUON uon GND dc 0 trrandom(2 \{nt\} 0 1 0)
 GNOP outp GND uop GND 0
 GNON outn GND uon GND 0"}
-C {devices/code_shown.sym} 1200 -1500 0 0 {name=NOISE_NETWORK only_toplevel=true
-value="* --- noise network: the cell's phase 1 frozen, switches on, for .noise and ac only
-VNZON nz_on GND \{vdd\}
-IBNZ avdd nz_ibias \{ibias\}
-* sampling: input switch, Cs, VCM switch (branch B in phase 1)
-VNZIN nz_in vcm dc 0 ac 1
-XNZS1 nz_in nz_on GND nz_sl avdd GND tgate m=3
-XNZCS nz_sr nz_sl sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=10 m=10
-XNZS2 nz_sr nz_on GND vcm avdd GND tgate m=4
-* reset: Cdac with both plates to VCM
-XNZR1 nz_rl nz_on GND vcm avdd GND tgate m=7
-XNZCR nz_rr nz_rl sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=10 m=10
-XNZR2 nz_rr nz_on GND vcm avdd GND tgate m=7
-* integrating: the OTA, Cs of branch A and Cdac (D high) into each virtual ground, Cf, the load
-XNZOTA nz_vgn nz_vgp nz_outp nz_outn nz_vcmfb nz_ibias avdd GND ota
-BNZCM nz_vcmfb GND V = 'vdd/2*(1 + tanh(1000*((v(nz_outp) + v(nz_outn))/2 - vcm)))'
-XNZA3P nz_apl nz_on GND vcm avdd GND tgate m=4
-XNZCAP nz_apr nz_apl sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=10 m=10
-XNZA4P nz_vgp nz_on GND nz_apr avdd GND tgate m=4
-XNZD1P vrefp nz_on GND nz_dpl avdd GND tgate m=4
-XNZCDP nz_dpr nz_dpl sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=10 m=10
-XNZD3P nz_vgp nz_on GND nz_dpr avdd GND tgate m=4
-XNZCFP nz_vgp nz_outp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=20 m=20
-CNZLP nz_outp GND \{cload\}
-RNZBP nz_vgp vcm 1T
-XNZA3N nz_anl nz_on GND vcm avdd GND tgate m=4
-XNZCAN nz_anr nz_anl sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=10 m=10
-XNZA4N nz_vgn nz_on GND nz_anr avdd GND tgate m=4
-XNZD1N vrefn nz_on GND nz_dnl avdd GND tgate m=4
-XNZCDN nz_dnr nz_dnl sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=10 m=10
-XNZD3N nz_vgn nz_on GND nz_dnr avdd GND tgate m=4
-XNZCFN nz_vgn nz_outn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=20 m=20
-CNZLN nz_outn GND \{cload\}
-RNZBN nz_vgn vcm 1T
+C {devices/code_shown.sym} 1200 -1500 0 0 {name=FROZEN_PHASES only_toplevel=true
+value="* --- frozen phases: .noise runs on the integrator itself, its clock pins held at DC
+* the pulses' values at time 0 hold phase 1 (P1 and D high); VNZP1 and VNZRST, in series with two
+* of the pulses, move the DC state to the reset between the phases (P1 low, RST high) and back
+VNZP1 nz_p1 GND 0
+VNZRST nz_rst GND 0
+* DC paths for the nets that only capacitors hold at DC (each virtual ground through 1 G across
+* its Cf, the CMFB's gate line to an ideal servo on the output common mode). The poles they make
+* lie near 100 Hz, far below the 1 MHz where the .noise sweeps start; the control block raises
+* them to 1e15 ohm, below the simulator's gmin, before the transient.
+RNZFP xdut.vgp outp 1G
+RNZFN xdut.vgn outn 1G
+RNZCM xdut.vcmfb nz_cmfb 1G
+BNZCM nz_cmfb GND V = 'vdd/2*(1 + tanh(1000*((v(outp) + v(outn))/2 - vcm)))'
 * ac only: a unit current into one output, for the output sources' transfer
-INZO GND nz_outp dc 0 ac 1"}
+INZO GND outp dc 0 ac 1
+* .noise needs an input source with an ac value; this one drives nothing
+VNZIN nz_in GND dc 0 ac 1"}
 C {devices/code_shown.sym} 200 -1040 0 0 {name=CONTROL only_toplevel=true
 value="* --- measures: .noise sizes the random sources, then the transient writes the outputs
 .control
@@ -221,10 +203,11 @@ value="* --- measures: .noise sizes the random sources, then the transient write
 let nt = 100p
 let index = 20
 
-* sample: the switches' noise across Cs, 1 MHz to 100 GHz, alone and through the sources' shape;
+* sample: the switches' noise across Cs of branch B, which samples in phase 1, 1 MHz to 100 GHz,
+* alone and through the sources' shape;
 * each figure is kept in a variable, because the plots' names shift from run to run
 op
-noise v(nz_sl,nz_sr) vnzin dec 20 1meg 100G
+noise v(xdut.cspb_l,xdut.cspb_r) vnzin dec 20 1meg 100G
 setplot previous
 let x = pi*frequency*nt
 let shape = (sin(x)/x)^2
@@ -239,15 +222,19 @@ set samp_var = $&samp_var
 set samp_share = $&samp_share
 set samp_white = $&samp_white
 
-* reset: Cdac through both switches
-noise v(nz_rl,nz_rr) vnzin dec 20 1meg 100G
+* reset: Cdac through both switches, in the gap between the phases
+alter vnzp1 dc = -1
+alter vnzrst dc = 1
+noise v(xdut.dacp_l,xdut.dacp_r) vnzin dec 20 1meg 100G
+alter vnzp1 dc = 0
+alter vnzrst dc = 0
 setplot previous
 let total = integ(onoise_spectrum^2)
 let reset_var = total[length(total) - 1]
 set reset_var = $&reset_var
 
-* integrate: the OTA and the phase's switches at the differential output
-noise v(nz_outp,nz_outn) vnzin dec 20 1meg 100G
+* integrate: the OTA and the phase's switches at the differential output, back in phase 1
+noise v(outp,outn) vnzin dec 20 1meg 100G
 setplot previous
 let density = onoise_spectrum^2
 let total = integ(density)
@@ -263,7 +250,7 @@ ac dec 20 1meg 100G
 let frequencies = real(frequency)
 let x = pi*frequencies*nt
 let shape = (sin(x)/x)^2
-let product = real(mag(v(nz_outp) - v(nz_outn))^2)*shape
+let product = real(mag(v(outp) - v(outn))^2)*shape
 let last = length(frequencies) - 1
 let steps = frequencies[1,last] - frequencies[0,last-1]
 let out_path = mean(steps*(product[1,last] + product[0,last-1])/2)*last
@@ -293,9 +280,10 @@ alter einn gain = $&kin
 alter gnop gain = $&kout
 alter gnon gain = $&kout
 
-* switch the noise network off: with its OTA biased it slows the transient about thirtyfold
-alter ibnz dc = 0
-alter vnzon dc = 0
+* the DC paths off for the transient
+alter rnzfp = 1e15
+alter rnzfn = 1e15
+alter rnzcm = 1e15
 rusage time
 
 * run the clocked integrator with the sized sources

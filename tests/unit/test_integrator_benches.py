@@ -118,7 +118,7 @@ def test_noise_deck_keeps_its_run_and_its_clocks_off_the_sources_grid(tmp_path):
 
     # every pulse edge starts half-way between the sources' steps
     pulses = re.findall(
-        r"^(V\w+U) \w+ GND pulse\(\S+ \S+ (\S+)n (\S+)n (\S+)n (\S+)n (\S+)n\)", deck, re.M)
+        r"^(V\w+U) \w+ \w+ pulse\(\S+ \S+ (\S+)n (\S+)n (\S+)n (\S+)n (\S+)n\)", deck, re.M)
     assert len(pulses) == 4
     for name, delay, rise, fall, width, repeat in pulses:
         edges = [float(delay), float(delay) + float(rise) + float(width)]
@@ -127,3 +127,28 @@ def test_noise_deck_keeps_its_run_and_its_clocks_off_the_sources_grid(tmp_path):
             print(f"{name}: edge at {edge} ns, {picoseconds} ps past the grid")
             assert picoseconds == period // 2, name
         assert round(float(repeat) * 1000) % period == 0, name
+
+
+def test_noise_deck_instantiates_the_integrator_alone(tmp_path):
+    sch = ROOT / "benches" / "integrator" / "noise.sch"
+    deck = netlist(sch, tmp_path, cell=False).read_text()
+    top = re.sub(r"(?ims)^\.subckt .*?^\.ends\b.*?$", "", deck)
+    instances = re.findall(r"^X\w+ .* (\w+)$", top, re.M)
+    print(f"noise deck: subcircuit instances at the top {instances}")
+    assert instances == ["integrator"]
+
+    # the frozen phases' sources sit in series with the P1 and RST pulses
+    assert re.search(r"^VP1U p1_unit nz_p1 pulse", top, re.M)
+    assert re.search(r"^VRSTU rst_unit nz_rst pulse", top, re.M)
+    assert re.search(r"^VNZP1 nz_p1 GND 0$", top, re.M)
+    assert re.search(r"^VNZRST nz_rst GND 0$", top, re.M)
+
+    # back at 0 V, and the DC paths raised, before the transient
+    control = top[top.index(".control"):]
+    before = control[:control.index("\ntran ")]
+    for name in ("vnzp1", "vnzrst"):
+        settings = re.findall(rf"^alter {name} dc = (\S+)$", before, re.M)
+        print(f"noise deck: {name} set to {settings}")
+        assert settings[-1] == "0" and len(settings) == 2
+    for name in ("rnzfp", "rnzfn", "rnzcm"):
+        assert re.search(rf"^alter {name} = 1e15$", before, re.M)

@@ -1,8 +1,7 @@
-"""The noise bench's schematic runs: a figure at every corner, and the tt run's rms over the
-whole Nyquist band against a hand estimate from the same run's .noise figures.
+"""The noise bench's runs in the integrator's sign-off: a figure at every corner, and the tt run's
+rms over the whole Nyquist band against a hand estimate from the same run's .noise figures.
 
-Reads the runs that `make signoff` starts beside the integrator's sign-off, in
-build/signoff/integrator-schematic/noise; a missing run or corner fails.
+Reads the runs of `make signoff` in build/signoff/integrator; a missing run or corner fails.
 """
 from __future__ import annotations
 
@@ -12,7 +11,7 @@ import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-RUN = ROOT / "build" / "signoff" / "integrator-schematic" / "noise" / "spec"
+RUN = ROOT / "build" / "signoff" / "integrator" / "spec"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 # mean of |2 - exp(-jw)|^2 over 0 to pi: the OTA's output noise in the steps
 OTA_SHAPE = 5.0
