@@ -151,11 +151,7 @@ The cells sit in signoff/integrator.toml as [[cell]] entries, since signoff take
 layouts there and the specification's rows name only the ota and the integrator. The integrator
 keeps the library's layout = "" until its top lands. The clean-clone runs of `bash .ci/run` at
 commits 8414668 and 60c9a95 passed drc, lvs and pex on all nine cells in the whole `signoff run
-signoff/integrator.toml`. tgate has since left that file, because with tgate listed as a cell
-signoff gives the noise bench's deck a second tgate definition, on which ngspice stops (design
-review R24). Its layout is still built and held by `make check-layout-integrator`, and the
-pending row daelith:layout:tgate_in_signoff keeps its drc and lvs open. No cell has been
-simulated from its extracted netlist yet.
+signoff/integrator.toml`. No cell has been simulated from its extracted netlist yet.
 
 ## Not built yet
 
