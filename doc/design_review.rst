@@ -3,7 +3,7 @@ Design review
 
 This table answers every finding of the design review of the plan (R1 to R13), of the first
 review of the built work (R14 to R21), of the second reading of the plan (S1, S2) and of the
-building since (R22 to R24). Each row
+building since (R22 to R25). Each row
 gives the concrete case that breaks the plan, how much it matters, the fix, and the test or run
 that shows the fix holds.
 
@@ -316,6 +316,19 @@ when that file, test or target is missing.
      - tests/crosscheck/test_noise_runs.py::test_every_corner_prints_inband_noise,
        tests/crosscheck/test_noise_runs.py::test_tt_rms_over_the_nyquist_band_against_the_noise_figures
      - answered
+   * - R25
+     - The noise bench's 2 us leave 67 steps, so the in-band figure rests on four periodogram
+       bins. Ten tt draws of the sources (seeds 1 to 6 of the present deck, 1 to 4 of the earlier
+       one) read 31 to 108 uV, against a hand estimate of 102 uV from the same .noise figures.
+       One seed reads low or high at every corner alike, since the corners share the draw.
+     - medium
+     - Not fixed. A longer run breaks the 2 us that row R9 allows. A steadier figure from the same
+       run would fit the two known shapes (the inputs' white noise and the OTA's ``|2 - exp(-jw)|^2``)
+       to all 33 bins from 0 to 20 MHz and integrate the fit over the band; it is not built. The
+       row is a stretch row, so it gates nothing, and docs/integrator.md gives the spread.
+     - The seed study in docs/integrator.md (section Noise, Figures): ngspice on the tt deck of
+       commit 997ac09 with seeds 2 to 6.
+     - open
    * - S1
      - A .nodeset is released, so the .op can land in the zero-current state and the ramp agrees
        with it. A dead core, or a wrong resistor ratio, then gives started = 1.

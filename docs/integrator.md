@@ -599,20 +599,25 @@ capacitance but Cs, Cdac and Cf.
 The noise bench (benches/integrator/noise.sch) gives the integrator's input-referred rms noise in
 0 to 2.5 MHz, the modulator's band at OSR 8 and 40 MS/s, for the stretch row inband_noise
 (100 uV at most). An ngspice transient carries no device noise, so the deck first runs .noise on
-a copy of the integrating phase, sizes white random sources from it, and then runs the clocked
-cell for 2 us with those sources.
+the integrator itself with its clock pins held at DC, sizes white random sources from it, and then
+runs the clocked cell for 2 us with those sources.
 
 ### Sizing the sources with .noise
 
-Beside the cell, the deck holds a copy of phase 1 with every switch frozen on (D high). It is
-built from the cell's own devices at the corner: the OTA, branch A's Cs and the Cdac into each
-virtual ground through their m = 4 tgates, Cf, the 0.5 pF loads and an ideal CMFB. Two more
-pieces stand alone: the sampling branch (the m = 3 input switch at VCM, Cs and the m = 4 switch to
-VCM) and a Cdac between its two m = 7 reset switches. The switches are 1.8 V devices at zero VDS,
-so the trap of the kit's 5 V nfet does not arise. Across the sampling Cs, .noise reads a flat
-3.21 nV/rtHz at tt, which is 4kT times 620 ohm, the switches' resistance in series. Before
-the transient the deck turns the copy off (its bias current and switch gates at zero), because
-with its OTA biased it slows the transient about thirtyfold.
+The .noise runs see the same integrator as the transient, so the deck instantiates no cell but
+the integrator. Its clock pins are held at DC in two states:
+
+| state | how | .noise reads |
+|---|---|---|
+| phase 1 | the pulses' values at time 0 (P1 and D high, P2 and RST low) | across branch B's Cs (CSPB_L to CSPB_R), which samples; at the differential output, branch A and the Cdac integrating |
+| reset gap | 0 V sources in series with the P1 and RST pulses set to -1 and +1 (P1 and P2 low, RST high) | across the P side's Cdac (DACP_L to DACP_R) between its m = 7 reset switches |
+
+The virtual grounds and the CMFB's gate line are held only by capacitors at DC. The deck gives
+each virtual ground 1 G across its Cf, and the gate line 1 G to an ideal servo on the output
+common mode, which set the operating point. Their poles lie near 100 Hz, far below the sweeps'
+1 MHz, and the control block raises all three to 1e15 ohm (below ngspice's gmin) before the
+transient, so the clocked run is the same circuit as in the other benches. The switches are
+1.8 V devices at zero VDS, so the trap of the kit's 5 V nfet does not arise.
 
 Three .noise runs from 1 MHz to 100 GHz (20 points a decade) give the variances below, and
 the deck prints them. The sampled values are a little under kT/C (64.3 uV for 1 pF at 27 C),
@@ -620,12 +625,19 @@ because the switches' junctions load both plates.
 
 | figure | what it is | tt 27 C | ss 125 C | ff -40 C |
 |---|---|---|---|---|
-| noise_samp_uv | rms across the sampling Cs | 57.64 uV | 62.87 uV | 54.02 uV |
-| noise_reset_uv | rms across Cdac after reset | 57.09 uV | 62.32 uV | 53.50 uV |
-| noise_out_uv | rms at the integrating copy's differential output (the OTA and the phase's switches) | 269.5 uV | 285.4 uV | 246.9 uV |
-| source_in_nv | density of each input source | 4.613 nV/rtHz | 4.916 nV/rtHz | 3.842 nV/rtHz |
-| source_out_pa | density of each output source | 17.62 pA/rtHz | 19.04 pA/rtHz | 16.37 pA/rtHz |
-| sizing_check_ratio | output sources against .noise at 10 MHz | 0.787 | 0.875 | 0.695 |
+| noise_samp_uv | rms across the sampling Cs | 57.28 uV | 62.53 uV | 53.69 uV |
+| noise_reset_uv | rms across Cdac after reset | 56.13 uV | 61.39 uV | 52.58 uV |
+| noise_out_uv | rms at the differential output in phase 1 (the OTA, the phase's switches and the CMFB's) | 252.9 uV | 284.7 uV | 233.6 uV |
+| source_in_nv | density of each input source | 4.592 nV/rtHz | 4.895 nV/rtHz | 3.817 nV/rtHz |
+| source_out_pa | density of each output source | 17.64 pA/rtHz | 18.90 pA/rtHz | 16.40 pA/rtHz |
+| sizing_check_ratio | output sources against .noise at 10 MHz | 0.788 | 0.885 | 0.698 |
+
+These come from `signoff sim signoff/integrator.toml noise --samples 0 --out
+build/signoff/noise-try -j 3` of 2026-12-20 on the deck of commit 997ac09 (signoff 1.6c), with
+the integrator on its schematic. An earlier deck ran .noise on a separate copy of phase 1 built
+from the ota and tgate cells with an ideal CMFB. It read the output 6% higher (269.5 uV at tt)
+and the sampled and reset variances about 1% higher, and it gave signoff's runs two definitions
+of each laid-out cell (design review R24).
 
 The transient carries two pairs of independent sources:
 
@@ -661,13 +673,13 @@ differential output at 10 MHz with .noise's own there (sizing_check_ratio). The 
 because .noise at 10 MHz still holds the OTA's flicker noise, which the white sources leave out
 while keeping the total variance.
 
-Not carried: the OTA's flicker noise in band, the CMFB's switches (common mode), the clock
-generator, and the references and VCM, which are ideal sources. At the differential output of
-the integrating copy, .noise reads 34.8 nV/rtHz at 1 MHz and 19.9 nV/rtHz at 10 MHz at tt: a
+Not carried: the OTA's flicker noise in band, the clock generator, and the references and VCM,
+which are ideal sources. At the differential output of the earlier deck's integrating copy, .noise
+read 34.8 nV/rtHz at 1 MHz and 19.9 nV/rtHz at 10 MHz at tt: a
 white floor of 17.5 nV/rtHz and flicker of 9.1e-10 V^2/f, fitted to the two points. Over the
 periodogram's bins in band (0.6 to 2.5 MHz) that flicker would add about 1.3e-9 V^2, raising the
-tt figure from 108 to about 114 uV. These densities come from ngspice on the tt run's deck (below)
-with its control block cut to op and the third .noise run.
+tt figure by about 6 uV. These densities come from ngspice on that deck's tt run with its
+control block cut to op and the third .noise run.
 
 ### The transient and the figure
 
@@ -693,47 +705,47 @@ move it within that scatter. signoff's mismatch samples are not asked of this ro
 
 ### Figures
 
-From `signoff sim signoff/integrator.toml noise --schematic --samples 0 --out
-build/signoff/integrator-schematic/noise -j 2` of 2026-12-20 at commit cb97071 (signoff 1.6c), on
-the schematic:
+From `signoff sim signoff/integrator.toml noise --samples 0 --out build/signoff/noise-try -j 3` of
+2026-12-20 on the deck of commit 997ac09 (signoff 1.6c), on the schematic, seed 1:
 
 | figure | limit | tt 27 C | ss 125 C | ff -40 C |
 |---|---|---|---|---|
-| inband_noise_uv (stretch row inband_noise) | <= 100 uV | 108.1 uV | 129.8 uV | 91.9 uV |
-| rms over 0 to 20 MHz, input-referred | | 616.1 uV | 681.7 uV | 571.4 uV |
-| mean step, removed | | 119 uV | 133 uV | 127 uV |
-| ngspice time for the 2 us transient, one thread | | 520 s | 512 s | 426 s |
+| inband_noise_uv (stretch row inband_noise) | <= 100 uV | 30.8 uV | 25.5 uV | 40.9 uV |
+| rms over 0 to 20 MHz, input-referred | | 535.3 uV | 569.9 uV | 499.2 uV |
+| mean step, removed | | 140 uV | 159 uV | 145 uV |
 
 A hand estimate from the .noise figures checks each run. At tt the inputs' sources give
-2 (57.64^2 + 57.09^2) uV^2 a sample, white, of which an eighth lies in band: 40.6 uV. The OTA's
-part is 269.5 uV at the output, shaped by |2 - exp(-jw)|^2, whose mean over the band is about
-1.1 (and over 0 to 20 MHz 5), so an eighth of 1.1 times 269.5^2 uV^2: 100 uV. Together they make
-108 uV in band and 613 uV over 0 to 20 MHz.
+2 (57.28^2 + 56.13^2) uV^2 a sample, white, of which an eighth lies in band: 40.1 uV. The OTA's
+part is 252.9 uV at the output, shaped by |2 - exp(-jw)|^2, whose mean over the band is about
+1.1 (and over 0 to 20 MHz 5), so an eighth of 1.1 times 252.9^2 uV^2: 93.8 uV. Together they make
+102 uV in band and 577 uV over 0 to 20 MHz.
 
 | corner | hand estimate in band | run in band | hand estimate, 0 to 20 MHz | run, 0 to 20 MHz |
 |---|---|---|---|---|
-| tt 27 C | 108 uV | 108.1 uV | 613 uV | 616.1 uV |
-| ss 125 C | 115 uV | 129.8 uV | 650 uV | 681.7 uV |
-| ff -40 C | 99 uV | 91.9 uV | 562 uV | 571.4 uV |
+| tt 27 C | 102 uV | 30.8 uV | 577 uV | 535.3 uV |
+| ss 125 C | 114 uV | 25.5 uV | 648 uV | 569.9 uV |
+| ff -40 C | 94 uV | 40.9 uV | 533 uV | 499.2 uV |
 
-Over 0 to 20 MHz, where 67 differences make a steadier estimate, the three runs lie within 5% of
-the hand estimate. In band they lie within 13%, well inside the 30% that the four-bin periodogram
-scatters by.
+Over 0 to 20 MHz, where 67 differences make a steadier estimate, the three runs lie 6 to 12%
+under the hand estimate. In band, seed 1 reads a third of it at every corner. The three corners
+share the seed, so their sources draw the same sequence and their figures are one draw, not
+three. The draw is a low one. The same tt deck run by ngspice with signoff's start-up file and
+seeds 2 to 6 reads 52.2, 106.4, 93.4, 68.8 and 66.2 uV in band (521 to 675 uV over 0 to 20 MHz).
+The earlier deck, whose sources drew other sequences under the same seeds, read 108.0, 64.7,
+106.0 and 56.5 uV at seeds 1 to 4. Over those ten tt draws the in-band rms is 79 uV and the
+figures spread from 31 to 108 uV, more than the 30% sigma found for the estimator on white noise.
 
-The runs miss the row at tt and ss 125 C and meet it at ff -40 C. The hand estimate, 99 to
-115 uV over the corners, puts the schematic just over the 100 uV at every corner, so the miss is
-the design's and not the draw's. The row is a stretch row and gates nothing. The OTA's noise
-carries 86% of the in-band power at tt, so a lower figure must come from the OTA.
+So the row's figure says little about the design. The hand estimate, 94 to 114 uV over the
+corners, puts the schematic at about the 100 uV of the row, and a lower figure must come from the
+OTA, which carries about 85% of the in-band power at tt. The row is a stretch row and gates
+nothing. A steadier figure needs more steps than a 2 us run gives (design review R25).
 
-The transient runs at 213 to 260 s of ngspice a simulated microsecond (on a machine busy with
-other runs), because the sources' breakpoints hold every step to 100 ps or less. The earlier
-trnoise sources at 50 ps took 386 to 491 s. A corner takes 7 to 9 minutes. `make signoff` runs
-the bench with `signoff sim --schematic` at the three corners while the integrator's sign-off
-runs, into build/signoff/integrator-schematic/noise, and make crosscheck fails unless each corner
-prints the figure (tests/crosscheck/test_noise_schematic_runs.py, which also holds the tt run's
-rms over 0 to 20 MHz within 20% of the hand estimate). `signoff run` itself can't measure the row
-now that the OTA and the switches are laid out, because it gives the deck two copies of ota and
-tgate (design review R24).
+The sources' breakpoints hold every step to 100 ps or less, so a corner's 2 us take about five
+minutes of ngspice on one thread (19:45 to 19:50 at tt in that run, three corners at once). The
+earlier deck, which carried its unbiased copy of phase 1 through the transient, took 520 s at tt. `signoff run` runs
+the bench at the three corners, and make crosscheck fails unless each corner prints the figure
+(tests/crosscheck/test_noise_runs.py, which also holds the tt run's rms over 0 to 20 MHz within
+20% of the hand estimate).
 
 ## Monte Carlo of 300 samples
 
@@ -775,9 +787,9 @@ cm_error_mc has a margin of almost 2 against 30 mV on every sample.
 - settling_error_low_supply (a stretch row) is missed at 1.62 V at every corner (above).
 - reset_residue_mc on 300 samples misses on one (sample 115, 0.103%). supply_rejection_mc
   meets on all 300, the worst by 0.5 dB.
-- inband_noise (a stretch row) reads 108.1 and 129.8 uV at tt and ss 125 C against 100 uV, and
-  the hand estimate from .noise puts every corner at 99 to 115 uV. One 2 us run leaves only four
-  bins in band, so the figure of one draw scatters by about 30% about its expectation.
+- inband_noise (a stretch row) reads 30.8, 25.5 and 40.9 uV at tt, ss 125 C and ff -40 C with
+  seed 1, but ten tt draws spread from 31 to 108 uV and the hand estimate from .noise puts every
+  corner at 94 to 114 uV. One 2 us run leaves only four bins in band (design review R25).
 - The integrating switches read 325 ohm at VCM at tt, above the 300 ohm held at ss 125 C. The
   smoke run still settles to 0.1% in 15.9 ns at tt.
 - At ss 125 C the settle bench leaves 0.062% at 20 ns (the smoke run's held phase 0.059%), a
