@@ -327,7 +327,7 @@ when that file, test or target is missing.
        to all 33 bins from 0 to 20 MHz and integrate the fit over the band; it is not built. The
        row is a stretch row, so it gates nothing, and docs/integrator.md gives the spread.
      - The seed study in docs/integrator.md (section Noise, Figures): ngspice on the tt deck of
-       commit 997ac09 with seeds 2 to 6.
+       commit 997ac09 (100 ps sources) with seeds 2 to 6.
      - open
    * - S1
      - A .nodeset is released, so the .op can land in the zero-current state and the ramp agrees

@@ -7,7 +7,7 @@ V {}
 S {}
 E {}
 T {noise: clocked at 20 MHz, inputs at VCM, D alternating; white random sources sized by .noise of the integrating phase} -1400 -1180 0 0 0.45 0.45 {}
-T {clock pins P1, P2, RST, D: unit pulses scaled by vdd (50% points: P1 0-21.25 ns, RST 21.65-24.65, P2 25.05-46.25, RST 46.65-49.65 ns)} -1400 -1140 0 0 0.35 0.35 {}
+T {clock pins P1, P2, RST, D: unit pulses scaled by vdd (50% points: P1 0-21.2 ns, RST 21.6-24.6, P2 25.0-46.2, RST 46.6-49.6 ns)} -1400 -1140 0 0 0.35 0.35 {}
 T {prints inband_noise_uv (python3 -m daelith.measure.noise on noise.txt) and the .noise sizing} -1400 -1100 0 0 0.35 0.35 {}
 C {devices/code_shown.sym} -1400 -1040 0 0 {name=INCLUDE only_toplevel=true place=header format="tcleval(
 @value
@@ -21,9 +21,9 @@ C {devices/code_shown.sym} -1400 -890 0 0 {name=PARAMETERS only_toplevel=true pl
 value="* --- parameters
 * inputs at VCM, D high in P1 and low in P2: the output steps 0.4 V differential down, then up
 * nt: how long each random value is held, also the transient's largest step. Every clock edge
-* sits 50 ps after a multiple of 100 ps, half-way between the sources' steps: an edge on a
+* sits 100 ps after a multiple of 200 ps, half-way between the sources' steps: an edge on a
 * source's breakpoint stops ngspice with a time step too small.
-.param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5 ibias=20u cload=0.5p nt=100p"}
+.param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5 ibias=20u cload=0.5p nt=200p"}
 C {devices/code_shown.sym} -1400 -800 0 0 {name=INITIAL only_toplevel=true place=header
 value="* --- initial conditions: nets with no DC path start at VCM, VCMFB near the sinks' gate voltage
 .ic v(outp)=0.9 v(outn)=0.9 v(xdut.vgp)=0.9 v(xdut.vgn)=0.9 v(xdut.vcmfb)=0.72
@@ -63,22 +63,22 @@ C {devices/lab_pin.sym} -800 -460 3 1 {name=l6 sig_type=std_logic lab=vbsup}
 C {devices/lab_pin.sym} -800 -340 3 0 {name=l7 sig_type=std_logic lab=ib_src}
 N -1400 -180 -1400 -210 {}
 N -1400 -120 -1400 -90 {}
-C {devices/vsource.sym} -1400 -150 0 0 {name=VP1U value="pulse(1 0 21.15n 0.2n 0.2n 28.6n 50n)"}
+C {devices/vsource.sym} -1400 -150 0 0 {name=VP1U value="pulse(1 0 21.1n 0.2n 0.2n 28.6n 50n)"}
 C {devices/lab_pin.sym} -1400 -210 3 1 {name=l8 sig_type=std_logic lab=p1_unit}
 C {devices/lab_pin.sym} -1400 -90 3 0 {name=l95 sig_type=std_logic lab=nz_p1}
 N -1280 -180 -1280 -210 {}
 N -1280 -120 -1280 -90 {}
-C {devices/vsource.sym} -1280 -150 0 0 {name=VP2U value="pulse(0 1 24.95n 0.2n 0.2n 21n 50n)"}
+C {devices/vsource.sym} -1280 -150 0 0 {name=VP2U value="pulse(0 1 24.9n 0.2n 0.2n 21n 50n)"}
 C {devices/lab_pin.sym} -1280 -210 3 1 {name=l9 sig_type=std_logic lab=p2_unit}
 C {devices/gnd.sym} -1280 -90 0 0 {name=g7 lab=GND}
 N -1160 -180 -1160 -210 {}
 N -1160 -120 -1160 -90 {}
-C {devices/vsource.sym} -1160 -150 0 0 {name=VRSTU value="pulse(0 1 21.55n 0.2n 0.2n 2.8n 25n)"}
+C {devices/vsource.sym} -1160 -150 0 0 {name=VRSTU value="pulse(0 1 21.5n 0.2n 0.2n 2.8n 25n)"}
 C {devices/lab_pin.sym} -1160 -210 3 1 {name=l10 sig_type=std_logic lab=rst_unit}
 C {devices/lab_pin.sym} -1160 -90 3 0 {name=l96 sig_type=std_logic lab=nz_rst}
 N -1040 -180 -1040 -210 {}
 N -1040 -120 -1040 -90 {}
-C {devices/vsource.sym} -1040 -150 0 0 {name=VDU value="pulse(1 0 23.05n 0.2n 0.2n 24.8n 50n)"}
+C {devices/vsource.sym} -1040 -150 0 0 {name=VDU value="pulse(1 0 23.1n 0.2n 0.2n 24.8n 50n)"}
 C {devices/lab_pin.sym} -1040 -210 3 1 {name=l11 sig_type=std_logic lab=d_unit}
 C {devices/gnd.sym} -1040 -90 0 0 {name=g9 lab=GND}
 N -920 -180 -920 -210 {}
@@ -200,7 +200,7 @@ C {devices/code_shown.sym} 200 -1040 0 0 {name=CONTROL only_toplevel=true
 value="* --- measures: .noise sizes the random sources, then the transient writes the outputs
 .control
 * nt as in the parameters; the check is made at index 20 of each sweep, 10 MHz
-let nt = 100p
+let nt = 200p
 let index = 20
 
 * sample: the switches' noise across Cs of branch B, which samples in phase 1, 1 MHz to 100 GHz,
@@ -287,7 +287,7 @@ alter rnzcm = 1e15
 rusage time
 
 * run the clocked integrator with the sized sources
-tran 0.1n 2u 0 0.1n
+tran 0.1n 2u 0 0.2n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -628,13 +628,13 @@ because the switches' junctions load both plates.
 | noise_samp_uv | rms across the sampling Cs | 57.28 uV | 62.53 uV | 53.69 uV |
 | noise_reset_uv | rms across Cdac after reset | 56.13 uV | 61.39 uV | 52.58 uV |
 | noise_out_uv | rms at the differential output in phase 1 (the OTA, the phase's switches and the CMFB's) | 252.9 uV | 284.7 uV | 233.6 uV |
-| source_in_nv | density of each input source | 4.592 nV/rtHz | 4.895 nV/rtHz | 3.817 nV/rtHz |
-| source_out_pa | density of each output source | 17.64 pA/rtHz | 18.90 pA/rtHz | 16.40 pA/rtHz |
-| sizing_check_ratio | output sources against .noise at 10 MHz | 0.788 | 0.885 | 0.698 |
+| source_in_nv | density of each input source | 4.688 nV/rtHz | 5.002 nV/rtHz | 3.919 nV/rtHz |
+| source_out_pa | density of each output source | 18.10 pA/rtHz | 19.26 pA/rtHz | 16.88 pA/rtHz |
+| sizing_check_ratio | output sources against .noise at 10 MHz | 0.830 | 0.918 | 0.739 |
 
 These come from `signoff sim signoff/integrator.toml noise --samples 0 --out
-build/signoff/noise-try -j 3` of 2026-12-20 on the deck of commit 997ac09 (signoff 1.6c), with
-the integrator on its schematic. An earlier deck ran .noise on a separate copy of phase 1 built
+build/signoff/noise-nt200 -j 3` of 2026-12-20 on the deck committed with this section (signoff
+1.6c), with the integrator on its schematic. An earlier deck ran .noise on a separate copy of phase 1 built
 from the ota and tgate cells with an ideal CMFB. It read the output 6% higher (269.5 uV at tt)
 and the sampled and reset variances about 1% higher, and it gave signoff's runs two definitions
 of each laid-out cell (design review R24).
@@ -654,12 +654,12 @@ a voltage at its input, filtered by the same loop, so the output sources are siz
 .noise variance at the differential output. They are white, and the control block integrates
 the ac transfer from one output current to the differential output for it.
 
-Each source is a trrandom source that draws a gaussian value every 100 ps (nt, also the
+Each source is a trrandom source that draws a gaussian value every 200 ps (nt, also the
 transient's largest step) and holds it, so that its one-sided density is 2 sigma^2 nt
 sinc^2(f nt). The sampled noise is the circuit's noise over its whole bandwidth (about 250 MHz
 for the sampling RC, more than 100 MHz for the closed loop), folded into 0 to 20 MHz by the
-40 MS/s sampling. The sources must therefore stay flat far beyond 20 MHz, and at 100 ps they are
-within 0.2% at 250 MHz and 3.3% at 1 GHz. The rest of the sinc^2 loss over the circuit's band is
+40 MS/s sampling. The sources must therefore stay flat far beyond 20 MHz, and at 200 ps they are
+within 0.8% at 250 MHz and 12% at 1 GHz. The rest of the sinc^2 loss over the circuit's band is
 put back in the sizing, since the control block weights .noise's spectrum by sinc^2. The density
 is checked on an RC by tests/sim/test_noise_source_density.py.
 
@@ -683,8 +683,8 @@ control block cut to op and the third .noise run.
 
 ### The transient and the figure
 
-The clock pins follow the settle bench with 0.2 ns edges, every edge 50 ps late, so that each
-edge starts half-way between two steps of the sources: an edge on a source's breakpoint stops
+The clock pins follow the tone bench with 0.2 ns edges (D's 100 ps later), so that each edge
+starts half-way between two steps of the sources: an edge on a source's breakpoint stops
 ngspice with a time step too small. The inputs sit at VCM and D is high in P1 and low in P2, so the output steps 0.4 V
 differential down and back up in turn. The run lasts 2 us, 80 phases.
 
@@ -705,14 +705,13 @@ move it within that scatter. signoff's mismatch samples are not asked of this ro
 
 ### Figures
 
-From `signoff sim signoff/integrator.toml noise --samples 0 --out build/signoff/noise-try -j 3` of
-2026-12-20 on the deck of commit 997ac09 (signoff 1.6c), on the schematic, seed 1:
+From `signoff sim signoff/integrator.toml noise --samples 0 --out build/signoff/noise-nt200 -j 3`
+of 2026-12-20 on the deck committed with this section (signoff 1.6c), on the schematic, seed 1:
 
 | figure | limit | tt 27 C | ss 125 C | ff -40 C |
 |---|---|---|---|---|
-| inband_noise_uv (stretch row inband_noise) | <= 100 uV | 30.8 uV | 25.5 uV | 40.9 uV |
-| rms over 0 to 20 MHz, input-referred | | 535.3 uV | 569.9 uV | 499.2 uV |
-| mean step, removed | | 140 uV | 159 uV | 145 uV |
+| inband_noise_uv (stretch row inband_noise) | <= 100 uV | 88.6 uV | 103.0 uV | 83.6 uV |
+| rms over 0 to 20 MHz, input-referred | | 596.5 uV | 644.4 uV | 556.8 uV |
 
 A hand estimate from the .noise figures checks each run. At tt the inputs' sources give
 2 (57.28^2 + 56.13^2) uV^2 a sample, white, of which an eighth lies in band: 40.1 uV. The OTA's
@@ -722,27 +721,28 @@ part is 252.9 uV at the output, shaped by |2 - exp(-jw)|^2, whose mean over the 
 
 | corner | hand estimate in band | run in band | hand estimate, 0 to 20 MHz | run, 0 to 20 MHz |
 |---|---|---|---|---|
-| tt 27 C | 102 uV | 30.8 uV | 577 uV | 535.3 uV |
-| ss 125 C | 114 uV | 25.5 uV | 648 uV | 569.9 uV |
-| ff -40 C | 94 uV | 40.9 uV | 533 uV | 499.2 uV |
+| tt 27 C | 102 uV | 88.6 uV | 577 uV | 596.5 uV |
+| ss 125 C | 114 uV | 103.0 uV | 648 uV | 644.4 uV |
+| ff -40 C | 94 uV | 83.6 uV | 533 uV | 556.8 uV |
 
-Over 0 to 20 MHz, where 67 differences make a steadier estimate, the three runs lie 6 to 12%
-under the hand estimate. In band, seed 1 reads a third of it at every corner. The three corners
-share the seed, so their sources draw the same sequence and their figures are one draw, not
-three. The draw is a low one. The same tt deck run by ngspice with signoff's start-up file and
-seeds 2 to 6 reads 52.2, 106.4, 93.4, 68.8 and 66.2 uV in band (521 to 675 uV over 0 to 20 MHz).
-The earlier deck, whose sources drew other sequences under the same seeds, read 108.0, 64.7,
-106.0 and 56.5 uV at seeds 1 to 4. Over those ten tt draws the in-band rms is 79 uV and the
-figures spread from 31 to 108 uV, more than the 30% sigma found for the estimator on white noise.
+Over 0 to 20 MHz, where 67 differences make a steadier estimate, the runs lie within 5% of
+the hand estimate. In band the three corners share the seed, so their sources draw the same
+sequence and their figures are one draw, not three. Other draws spread widely. The deck with
+100 ps sources (commit 997ac09), run by ngspice on signoff's tt deck with signoff's start-up file,
+read 30.8, 52.2, 106.4, 93.4, 68.8 and 66.2 uV in band at seeds 1 to 6 (521 to 675 uV over 0 to
+20 MHz). The earlier deck with a separate .noise copy read 108.0, 64.7, 106.0 and 56.5 uV at
+seeds 1 to 4. Over those ten tt draws the in-band rms is 79 uV and the figures spread from 31 to
+108 uV, more than the 30% sigma found for the estimator on white noise.
 
 So the row's figure says little about the design. The hand estimate, 94 to 114 uV over the
 corners, puts the schematic at about the 100 uV of the row, and a lower figure must come from the
 OTA, which carries about 85% of the in-band power at tt. The row is a stretch row and gates
 nothing. A steadier figure needs more steps than a 2 us run gives (design review R25).
 
-The sources' breakpoints hold every step to 100 ps or less, so a corner's 2 us take about five
-minutes of ngspice on one thread (19:45 to 19:50 at tt in that run, three corners at once). The
-earlier deck, which carried its unbiased copy of phase 1 through the transient, took 520 s at tt. `signoff run` runs
+The sources' breakpoints hold every step to 200 ps or less. On signoff's tt deck with one thread,
+ngspice took 228 s for the 2 us with 200 ps sources and 379 s with 100 ps sources, run side by
+side on 2026-12-20. The earlier deck, which carried its unbiased copy of phase 1 through the
+transient, took 520 s at tt. `signoff run` runs
 the bench at the three corners, and make crosscheck fails unless each corner prints the figure
 (tests/crosscheck/test_noise_runs.py, which also holds the tt run's rms over 0 to 20 MHz within
 20% of the hand estimate).
@@ -787,9 +787,10 @@ cm_error_mc has a margin of almost 2 against 30 mV on every sample.
 - settling_error_low_supply (a stretch row) is missed at 1.62 V at every corner (above).
 - reset_residue_mc on 300 samples misses on one (sample 115, 0.103%). supply_rejection_mc
   meets on all 300, the worst by 0.5 dB.
-- inband_noise (a stretch row) reads 30.8, 25.5 and 40.9 uV at tt, ss 125 C and ff -40 C with
-  seed 1, but ten tt draws spread from 31 to 108 uV and the hand estimate from .noise puts every
-  corner at 94 to 114 uV. One 2 us run leaves only four bins in band (design review R25).
+- inband_noise (a stretch row) reads 88.6, 103.0 and 83.6 uV at tt, ss 125 C and ff -40 C with
+  seed 1, missing at ss 125 C, but ten tt draws spread from 31 to 108 uV and the hand estimate
+  from .noise puts every corner at 94 to 114 uV. One 2 us run leaves only four bins in band
+  (design review R25).
 - The integrating switches read 325 ohm at VCM at tt, above the 300 ohm held at ss 125 C. The
   smoke run still settles to 0.1% in 15.9 ns at tt.
 - At ss 125 C the settle bench leaves 0.062% at 20 ns (the smoke run's held phase 0.059%), a
