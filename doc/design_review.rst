@@ -3,7 +3,7 @@ Design review
 
 This table answers every finding of the design review of the plan (R1 to R13), of the first
 review of the built work (R14 to R21), of the second reading of the plan (S1, S2) and of the
-building since (R22 to R25). Each row
+building since (R22 to R26). Each row
 gives the concrete case that breaks the plan, how much it matters, the fix, and the test or run
 that shows the fix holds.
 
@@ -328,6 +328,21 @@ when that file, test or target is missing.
        row is a stretch row, so it gates nothing, and docs/integrator.md gives the spread.
      - The seed study in docs/integrator.md (section Noise, Figures): ngspice on the tt deck of
        commit 997ac09 (100 ps sources) with seeds 2 to 6.
+     - open
+   * - R26
+     - The schematic settles to 0.062% at ss 125 C, a margin of 1.6 against 0.1%. 150 fF more on
+       each output takes it to 0.098%, 300 fF to 0.149%; 450 fF more on each virtual ground
+       alone takes it to 0.105%. The top's first draft carried about 550 fF of wiring on each
+       virtual ground and read 0.808% at tt after extraction.
+     - high
+     - Open. The layout budget is about 150 fF a side on the outputs and 400 fF on the virtual
+       grounds (less when both carry wiring); a compact top is being drawn against it. If it
+       cannot keep under it, the OTA gets more settling margin (the sizing's parasitic
+       allowances, now 100 fF at the virtual ground and 30 fF of output wiring, raised to the
+       extracted figures, and the OTA redrawn from the sizing).
+     - The study in docs/integrator.md (section Layout parasitic budget):
+       `signoff sim signoff/integrator.toml settle --corner ss_hot --schematic --samples 0 --at
+       cload=0.5p,0.65p,0.8p,1.1p`.
      - open
    * - S1
      - A .nodeset is released, so the .op can land in the zero-current state and the ramp agrees

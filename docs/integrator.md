@@ -334,6 +334,32 @@ The smoke run above reads 0.37 mV across the capacitor 0.15 ns before RS falls a
 3% of plate mismatch that the layout is allowed (about 3 fF of 100 fF) and the nfet's channel
 charge at VCM (about 7 fC a plate for 42/0.15 um), the same estimate gives 0.1 mV, 0.013% of FS.
 
+### Layout parasitic budget
+
+The schematic's settling margin at ss 125 C is small, so the layout's parasitics on the outputs
+and the virtual grounds decide settling_error after extraction. The bench's load stands in for
+extra output capacitance: `signoff sim signoff/integrator.toml settle --corner ss_hot --schematic
+--samples 0 --at cload=0.5p,0.65p,0.8p,1.1p --out build/signoff/budget-cload -j 3` (2026-12-20,
+commit feaeba0, signoff 1.6c). For the virtual grounds, ngspice ran the same ss_hot deck with a
+capacitor added from each virtual ground to ground (VGP and VGN alike) and signoff's start-up file.
+
+| added a side | settle_err_pct at ss 125 C, 1.8 V | at 1.62 V | at 1.98 V |
+|---|---|---|---|
+| none | 0.062% | 0.212% | 0.025% |
+| 150 fF on each output | 0.098% | 0.290% | 0.044% |
+| 300 fF on each output | 0.149% | 0.389% | 0.074% |
+| 600 fF on each output | 0.309% | 0.662% | 0.180% |
+| 150 fF on each virtual ground | 0.074% | | |
+| 300 fF on each virtual ground | 0.089% | | |
+| 450 fF on each virtual ground | 0.105% | | |
+| 300 fF on each virtual ground and 300 fF on each output | 0.205% | | |
+
+So the layout may add about 150 fF to each output, or about 400 fF to each virtual ground, before
+settling_error (0.1%) fails at ss 125 C, and less of each when both carry wiring. The Cs and Cdac
+plates that join a virtual ground in its phase count toward it. The first draft of the top
+carried about 550 fF of wiring on each virtual ground, so the schematic needs more settling
+margin, or the top less wiring, before the row can hold after extraction (design review R26).
+
 ## Supply tone
 
 The rows supply_rejection (tt, ss_hot, ff_cold) and supply_rejection_mc (30 fixed-seed samples at
