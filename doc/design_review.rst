@@ -339,7 +339,8 @@ when that file, test or target is missing.
        grounds (less when both carry wiring); a compact top is being drawn against it. If it
        cannot keep under it, the OTA gets more settling margin (the sizing's parasitic
        allowances, now 100 fF at the virtual ground and 30 fF of output wiring, raised to the
-       extracted figures, and the OTA redrawn from the sizing).
+       extracted figures, and the OTA redrawn from the sizing). 20% more bias current reads
+       0.042% at ss 125 C with 300 fF more on each output, for 1.33 mA of supply current.
      - The study in docs/integrator.md (section Layout parasitic budget):
        `signoff sim signoff/integrator.toml settle --corner ss_hot --schematic --samples 0 --at
        cload=0.5p,0.65p,0.8p,1.1p`.

@@ -360,6 +360,22 @@ plates that join a virtual ground in its phase count toward it. The first draft 
 carried about 550 fF of wiring on each virtual ground, so the schematic needs more settling
 margin, or the top less wiring, before the row can hold after extraction (design review R26).
 
+The OTA's current is the cheap lever. Raising the bench's IBIAS scales every current of the OTA
+and of the CMFB's bias replica alike, and stands in for a larger mirror ratio inside the OTA:
+`signoff sim signoff/integrator.toml settle --corner ss_hot --schematic --samples 0 --at
+cload=0.8p --at ibias=20u,24u,28u --out build/signoff/budget-ibias -j 3` (2026-12-20, the deck
+of commit feaeba0, signoff 1.6c).
+
+| IBIAS, with 300 fF more on each output | settle_err_pct at ss 125 C, 1.8 V | supply_ma | at 1.62 V | at 1.98 V, supply_ma |
+|---|---|---|---|---|
+| 20 uA (as designed) | 0.149% | 1.155 | 0.389% | 1.196 |
+| 24 uA | 0.042% | 1.331 | 0.158% | 1.375 |
+| 28 uA | 0.014% | 1.508 | 0.075% | 1.553 |
+
+20% more current takes the error down by a factor of 3.5 with 300 fF more on each output, for
+0.18 mA more supply current, inside supply_current's 1.5 mA. The step is still mostly slewing at
+ss 125 C, so the error falls fast with current. 40% more would break supply_current.
+
 ## Supply tone
 
 The rows supply_rejection (tt, ss_hot, ff_cold) and supply_rejection_mc (30 fixed-seed samples at
