@@ -1,7 +1,7 @@
 # Daelith: every build and run.
 #   make        build every layout and netlist from source, then sign off
-#   make test   the tests, the layout check, then the same sign-off, the schematic checks, then the
-#               pending list
+#   make test   the tests, the layout check and the schematic runs beside the same sign-off, then
+#               the schematic checks and the pending list
 #   make gmid   gm/ID tables (data/gmid, committed); make sizing  the OTA (docs/ota_sizing.md)
 #   make sim    the ngspice tests (tests/sim), also part of make test
 #   make model  the modulator study: docs/model.md and its plots
@@ -57,9 +57,9 @@ XSCHEM := xschem -n -s -q --no_x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/x
 XSCHEM_TCL := append XSCHEM_LIBRARY_PATH :$(CURDIR); set undo_type memory
 INTEGRATOR_CELLS := ota integrator clkgen clkbuf cmfb tgate tgate_cm inv nand2 nor2
 # every bench of the integrator; tone_dvdd has no drawing of its own (below). make schematic runs
-# the loop, settle and residue benches again into their own folders; signoff run already holds
-# every bench's schematic to its rows while the cells have no layout, so the longer tone, cmfb and
-# noise runs are not repeated there
+# the loop, settle and residue benches again at tt into their own folders, for the crosscheck's
+# hand estimates; signoff run already holds every bench's schematic to its rows at every corner
+# while the integrator has no layout, so the longer tone, cmfb and noise runs are not repeated
 INTEGRATOR_BENCHES := loop settle residue cmfb tone tone_dvdd noise
 SCHEMATIC_BENCHES := loop settle residue
 DRAWN_BENCHES := $(filter-out tone_dvdd,$(INTEGRATOR_BENCHES))
@@ -114,25 +114,35 @@ signoff: layouts netlists ota-layout integrator-layouts
 	signoff run signoff/primitives.toml -j $(JOBS)
 	signoff run signoff/integrator.toml -j $(JOBS)
 
-# each bench whose rows are met, on the schematic at every corner; exits 1 on a miss. Each --out
-# is its own folder, since signoff empties it first (design review R4)
+# each bench whose rows are met, on the schematic at tt and its supply variants, the benches side
+# by side; exits 1 on a miss. Each --out is its own folder, since signoff empties it first (design
+# review R4), and each bench's lines are printed together when all are done
+SCHEMATIC_RUNS := $(BUILD)/signoff/integrator-schematic
 schematic: netlists
+	@mkdir -p $(SCHEMATIC_RUNS)
+	status=0; pids=(); \
 	for bench in $(SCHEMATIC_BENCHES); do \
-	  signoff sim signoff/integrator.toml $$bench --schematic --samples 0 \
-	    --out $(BUILD)/signoff/integrator-schematic/$$bench -j $(JOBS); \
-	done
+	  signoff sim signoff/integrator.toml $$bench --schematic --samples 0 --corner tt \
+	    --out $(SCHEMATIC_RUNS)/$$bench -j $(JOBS) > $(SCHEMATIC_RUNS)/$$bench.out 2>&1 & \
+	  pids+=($$!); \
+	done; \
+	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for bench in $(SCHEMATIC_BENCHES); do cat $(SCHEMATIC_RUNS)/$$bench.out; done; \
+	exit $$status
 
 # the schematic runs' tt figures read a second way from their waveforms, against hand estimates
+CROSSCHECK := $(PY) -m pytest -q tests/crosscheck -p no:cacheprovider
 crosscheck: schematic
-	$(PY) -m pytest -q tests/crosscheck -p no:cacheprovider
+	$(CROSSCHECK)
 
 # the second computation of supply_rejection at tt: an FFT of the difference's change a reading
 # in the sign-off's tt runs of both tones against the post script's fit, within 2 dB; it reads
 # those runs and runs none
 TONE_RUNS := $(BUILD)/signoff/integrator/spec
-tone-fft: signoff
-	$(PY) benches/integrator/tone_fft.py $(TONE_RUNS)/tone/tt
+TONE_FFT := $(PY) benches/integrator/tone_fft.py $(TONE_RUNS)/tone/tt && \
 	$(PY) benches/integrator/tone_fft.py --supply dvdd $(TONE_RUNS)/tone_dvdd/tt
+tone-fft: signoff
+	$(TONE_FFT)
 
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q
@@ -166,7 +176,19 @@ check-layout-integrator: ota-layout integrator-layouts
 	    --intent blocks/integrator/intent/$$cell.toml || status=1; \
 	done; exit $$status
 
-test: unit sim extracted checks check-layout signoff schematic crosscheck tone-fft pending
+# The sign-off runs in the background beside the quicker tests and the schematic runs, which use
+# about one core besides; its output is printed when both are done. The crosscheck and the FFT
+# read the runs of both, and the pending list is printed last, also after a failure.
+test: $(VENV)/stamp layouts netlists ota-layout integrator-layouts
+	@mkdir -p $(BUILD)
+	status=0; \
+	$(MAKE) --no-print-directory signoff > $(BUILD)/signoff.out 2>&1 & signoff_pid=$$!; \
+	$(MAKE) --no-print-directory unit sim extracted checks check-layout schematic || status=1; \
+	wait $$signoff_pid || status=1; \
+	cat $(BUILD)/signoff.out; \
+	if [ $$status = 0 ]; then $(CROSSCHECK) && $(TONE_FFT) || status=1; fi; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 # gm/ID tables from ngspice sweeps (one thread a run, two runs at a time); committed, so not in
 # `make test`
