@@ -15,8 +15,8 @@ C {devices/code_shown.sym} -1400 -1040 0 0 {name=INCLUDE only_toplevel=true plac
 value="* --- include: models for a run by hand; signoff supplies its own
 .lib $::SKYWATER_MODELS/sky130.lib.spice tt"}
 C {devices/code_shown.sym} -1400 -960 0 0 {name=OPTIONS only_toplevel=true place=header
-value="* --- options
-.option reltol=1e-4 method=gear"}
+value="* --- options: reltol=1e-3, read against 1e-4 with the same 0.2 ns longest step (docs/integrator.md, Simulation cost)
+.option reltol=1e-3 method=gear"}
 C {devices/code_shown.sym} -1400 -890 0 0 {name=PARAMETERS only_toplevel=true place=header
 value="* --- parameters
 * inputs at VCM, D high in P1 and low in P2: the output steps 0.4 V differential down, then up

@@ -15,8 +15,8 @@ C {devices/code_shown.sym} -1400 -1040 0 0 {name=INCLUDE only_toplevel=true plac
 value="* --- include: models for a run by hand; signoff supplies its own
 .lib $::SKYWATER_MODELS/sky130.lib.spice tt"}
 C {devices/code_shown.sym} -1400 -960 0 0 {name=OPTIONS only_toplevel=true place=header
-value="* --- options
-.option reltol=1e-4 method=gear"}
+value="* --- options: reltol=1e-3 and a 0.03 ns longest step, read against 1e-4 and 0.02 ns (docs/integrator.md, Simulation cost)
+.option reltol=1e-3 method=gear"}
 C {devices/code_shown.sym} -1400 -890 0 0 {name=PARAMETERS only_toplevel=true place=header
 value="* --- parameters
 * inputs at +-0.2 V a side about VCM; (input sign, D) cycle through (-, 0) (-, 1) (+, 0) (+, 1),
@@ -167,7 +167,7 @@ C {devices/gnd.sym} 620 -140 0 0 {name=g19 lab=GND}
 C {devices/code_shown.sym} 200 -1040 0 0 {name=CONTROL only_toplevel=true
 value="* --- measures: waveforms for the post script, one row a time point
 .control
-tran 0.05n 202.0n 0 0.02n
+tran 0.05n 202.0n 0 0.03n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -1,6 +1,7 @@
 """The integrator's settle, residue, cmfb, tone and noise decks: sections in order, the
-sources the post scripts count, and every vector the post scripts read written by the deck;
-the tone deck's two runs and the switch that make turns for the DVDD tone."""
+sources the post scripts count, every vector the post scripts read written by the deck, and
+solver settings no looser than those chosen; the tone deck's two runs and the switch that make
+turns for the DVDD tone."""
 from __future__ import annotations
 
 import re
@@ -64,6 +65,28 @@ def test_clock_levels_follow_vdd(bench):
     _, deck = bench
     for pin in ("p1", "p2", "rst", "d"):
         assert re.search(rf"^B{pin.upper()} {pin} GND V = 'vdd\*v\({pin}_unit\)'", deck, re.M), pin
+
+
+# The longest step and reltol of each bench from docs/integrator.md (section Simulation cost). A
+# looser setting read figures low: the residue bench at 0.04 ns reads mc300's sample 115 under
+# its limit.
+LONGEST_STEP_NS = {"settle": 0.2, "residue": 0.03, "cmfb": 0.5, "tone": 0.2, "noise": 0.2}
+LOOSEST_RELTOL = 1e-3
+
+
+def test_solver_settings_are_no_looser_than_the_cost_study(bench):
+    name, deck = bench
+    options = re.findall(r"^\.option (.*)$", deck, re.M)
+    assert len(options) == 1, f"{name}: {options}"
+    settings = dict(word.split("=", 1) for word in options[0].split())
+    print(f"{name}: {settings}")
+    assert settings["method"] == "gear"
+    assert float(settings["reltol"]) <= LOOSEST_RELTOL
+
+    # every tran of the deck, its fourth argument
+    steps = re.findall(r"^tran \S+ \S+ \S+ (\S+)n$", deck, re.M)
+    print(f"{name}: longest steps {steps} ns")
+    assert steps and all(float(step) <= LONGEST_STEP_NS[name] for step in steps)
 
 
 @pytest.fixture(scope="module")

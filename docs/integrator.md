@@ -426,10 +426,10 @@ and an added offset and line change nothing, and each failure above.
 
 ### Tolerances and cost
 
-The deck runs with `reltol=1e-3 method=gear` and a longest step of 0.2 ns, against 1e-4 in the
-settle and residue benches. At tt, against reltol 1e-4 and 0.05 ns (runs of 2026-12-20, the same
-deck by hand; "marker" is a pulse source with corners at every reading, dropped since it changed
-nothing beyond the spread):
+The deck runs with `reltol=1e-3 method=gear` and a longest step of 0.2 ns. Section Simulation
+cost compares it with looser settings. At tt, against reltol 1e-4 and 0.05 ns (runs of 2026-12-20,
+the same deck by hand; "marker" is a pulse source with corners at every reading, dropped since it
+changed nothing beyond the spread):
 
 | reltol | longest step | marker | time points of both runs | amplitude (uV) | rejection (dB) |
 |---|---|---|---|---|---|
@@ -822,6 +822,165 @@ the OTA's matched rows bear on this row more than on any other.
 
 cm_error_mc has a margin of almost 2 against 30 mV on every sample.
 
+## Simulation cost
+
+Every clocked bench runs ngspice with one thread a run, and its cost is set by two solver
+settings: reltol in the deck's `.option` line and the longest step, the fourth argument of `tran`.
+The table gives each bench's settings, chosen by the study below.
+
+| bench | reltol | longest step | simulated | CPU against the earlier settings |
+|---|---|---|---|---|
+| settle | 1e-3 (was 1e-4) | 0.2 ns (was 0.05 ns) | 627 ns | 0.34 to 0.39 |
+| residue | 1e-3 (was 1e-4) | 0.03 ns (was 0.02 ns) | 202 ns | 0.51 to 0.60 |
+| cmfb | 1e-3 (was 1e-4) | 0.5 ns (was 0.05 ns) | 447 ns | 0.30 to 0.40 |
+| tone, tone_dvdd | 1e-3 | 0.2 ns | 2 x 1.5 us | unchanged |
+| noise | 1e-3 (was 1e-4) | 0.2 ns, held by the sources | 2 us | about 0.7 to 0.8 |
+
+Every bench keeps `method=gear`. The benches read their figures from the waveforms by linear
+interpolation between time points, so the longest step bears on the reading as well as on the
+integration.
+
+### How the settings were compared
+
+Each bench's run folders come from signoff, on the decks of commit bb52563: `signoff sim
+signoff/integrator.toml BENCH --corner CORNER --schematic --samples 0 --out
+build/signoff/try-speed-BENCH -j 1` at tt, ss_hot and ff_cold, and `--corner tt --samples 3` for
+the mismatch samples 1 to 3. The settle bench has no mismatch row, so its samples were written by
+hand from its tt deck as signoff writes a sample (`.param MC_MM_SWITCH=1` and `.option seed=N`).
+Each candidate is a copy of a folder's run.sp and cells.spice with its `.option` and `tran` lines
+edited, run by `ngspice -b run.sp` with SPICE_USERINIT_DIR set to a folder holding signoff's
+.spiceinit (one thread), and then the bench's post script from the project's root with
+SIGNOFF_DIR and SIGNOFF_VDD set, as its post.log.cmd gives it. CPU is the user and system time of
+ngspice. The machine was shared, so CPU is given as a ratio to the reference. Where a ratio is a
+range, the candidate and its reference ran side by side, three runs at a time, over two rounds.
+The other ratios come from the comparison runs, which ran three at a time in batches with their
+references, and are approximate.
+
+A candidate had to keep every figure that the bench prints, at every condition, within its
+tolerance of the reference run at the same condition. The tolerance is the smaller of a tenth of
+the figure's distance from its row's limit and a third of the figure itself. A tenth of the
+distance keeps each verdict and leaves the design nine tenths of its margin. A third of the
+figure is the most that still shows a halving or a doubling. Rejections in dB are compared as the
+amplitude that they stand for (50 dB is 158 uV). The noise bench's figures without a row (the
+.noise variances, the sources' densities and the rms over 0 to 20 MHz) are held to 1%, and
+cm_settle_ns, which has no row and moves in whole phases, to the same phase end.
+
+| bench | conditions |
+|---|---|
+| settle | tt, ss_hot and ff_cold, each at 1.62, 1.8 and 1.98 V as signoff runs them, and samples 1 to 3 at tt |
+| residue | tt, ss_hot, ff_cold, samples 1 to 3, and sample 115, the one sample of `make mc300` over the limit (0.1031%) |
+| cmfb | tt, ss_hot, ff_cold, samples 1 to 3 |
+| tone | tt, ss_hot, ff_cold, samples 1 to 3 |
+| noise | tt, ss_hot, ff_cold (the row has no mismatch samples, and the sources are drawn by the seed) |
+
+### What was found
+
+In the table, "worst" is the largest move of any figure as a share of its tolerance, over the
+bench's conditions. CPU ratios marked (a) come from the comparison runs.
+
+| bench | reltol | longest step | CPU | worst | where |
+|---|---|---|---|---|---|
+| settle | 1e-4 | 0.2 ns | 0.55 (a) | 0.24 | settle_err_pct at ss_hot, 0.0621 to 0.0612% |
+| settle | **1e-3** | **0.2 ns** | **0.34 to 0.39** | **0.78** | guard_ns at tt and 1.62 V, 0.3765 to 0.3825 ns (no row there) |
+| settle | 1e-3 | 0.3 ns | 0.25 to 0.34 | 0.67 | guard_ns at ff_cold and 1.62 V |
+| settle | 1e-3 | 0.5 ns | 0.26 (a) | 1.64 | settle_err_pct at ss_hot, 0.0621 to 0.0559% |
+| settle | 1e-4 | 1 ns | 0.46 (a) | | settle_err_pct at tt, 0.0109 to 0.0016% |
+| residue | 1e-4 | 0.05 ns | 0.51 to 0.66 | 1.05 | sample 115, 0.10305 to 0.10273% |
+| residue | **1e-3** | **0.03 ns** | **0.51 to 0.60** | **0.84** | sample 115, 0.10305 to 0.10279% |
+| residue | 1e-3 | 0.04 ns | 0.55 (a) | 14.6 | sample 115, 0.10305 to 0.0986%, under the limit |
+| residue | 1e-3 | 0.05 ns | 0.43 (a) | 7.7 | sample 115, 0.10305 to 0.10539% (sample 1: 0.0515 to 0.0477%) |
+| residue | 1e-4 | 0.1 ns | 0.55 (a) | 1.11 | sample 3, 0.0565 to 0.0517% |
+| residue | 1e-4 | 0.2 ns | 0.49 (a) | 2.66 | sample 3, 0.0565 to 0.0449% |
+| cmfb | 1e-4 | 0.5 ns | 0.61 to 0.68 | 0.01 | cm_error_mv at ss_hot |
+| cmfb | 1e-4 | 0.1 or 0.2 ns | 0.68 to 0.78 (a) | | cm_settle_ns at ff_cold, 121.2 to 96.2 ns |
+| cmfb | **1e-3** | **0.5 ns** | **0.30 to 0.40** | **0.47** | cm_error_mv on sample 3, 1.037 to 0.874 mV |
+| cmfb | 1e-3 | 2 ns | 0.33 | 0.50 | cm_error_mv on sample 3 |
+| tone | 1e-3 | 0.25 ns | 0.96 | 0.86 | tt, 32.6 to 23.3 uV (63.71 to 66.65 dB) |
+| tone | 1e-3 | 0.3 ns | 0.92 (a) | 2.63 | sample 2, 15.7 to 29.4 uV |
+| tone | 2e-3 | 0.2 ns | 0.89 (a) | 1.10 | sample 1, 32.9 to 45.0 uV |
+| tone | 1e-3, trap | 0.3 ns | 0.67 | 2.59 | sample 2, 15.7 to 29.2 uV |
+| noise | **1e-3** | **0.2 ns** | **0.69 to 0.74 (a)** | **0.70** | inband_noise_uv at tt, 88.58 to 89.38 uV |
+| noise | 1e-4, trap | 0.2 ns | 0.89 (a) | 1.25 | inband_noise_uv at ss_hot, 103.03 to 102.65 uV |
+
+Settle. With reltol 1e-3, a longest step of 0.2 ns takes the bench to about a third of its
+earlier CPU. A step of 0.3 ns also met every tolerance, for 12 to 26% less, but the coarser steps
+read the settling error low: 1% at ss_hot with 0.2 ns, 3% with 0.3 ns, 10% with 0.5 ns and a
+factor of 6.6 at tt with 1 ns. The error reads in the direction that passes the row, and
+settling_error is expected to have the least margin after extraction (design review R26), so the
+bench keeps 0.2 ns. Its largest move, 0.78 of the tolerance, is that of guard_ns at 1.62 V, where
+no row judges the guard. A tighter run (reltol 1e-5, 0.02 ns) read the earlier settings' error at
+tt within 0.00001%.
+
+Residue. Coarser steps mostly read the residue low (0.0349 to 0.0257% at tt with 1e-4 and
+0.2 ns), because the reading sits 0.2 ns after the reset switches open and the charge that they
+leave is integrated across the gate's edge. Sample 115 of `make mc300` reads 0.10305% with the
+earlier settings (and 0.10273% with 1e-4 and 0.05 ns). With 1e-3 and 0.04 ns it reads 0.0986%,
+so that known miss would pass. 1e-3 with 0.03 ns keeps sample 115 within 0.0003% and every other
+condition within 1.5%. A tighter run (reltol 1e-5, 0.005 ns) read the earlier settings within
+0.00023% at tt, ss_hot and sample 1.
+
+Cmfb. reltol 1e-3 moves the output common mode by 0.1 to 0.3 mV at every longest step from 0.1
+to 2 ns, and the CPU stops falling at about 0.5 ns. The bench takes 0.5 ns, the shortest step of
+that plateau. cm_settle_ns at ff_cold sits on its 1 mV band in the earlier run (the P2 reading at
+296.2 ns is 1.003 mV from the last one), so runs that move that reading by 3 uV, as 1e-4 with
+0.1 or 0.2 ns did (1.000 mV), read it a phase earlier.
+
+Tone. No setting was both cheaper and within the tolerances. The two runs' difference carries a
+numerical spread of about 10 uV at any step that saves time (section Supply tone, Tolerances and
+cost), and the one candidate within the tolerances saved 4%. The deck is unchanged. Note that the
+worst sample of `make mc300`, sample 73 at 50.50 dB (149 uV), lies 9 uV from the limit, about the
+deck's own spread.
+
+Noise. The sources' breakpoints hold the step to 200 ps, so reltol is the only setting. 1e-3
+took 0.69 to 0.74 of the CPU in the comparison and moved inband_noise_uv by at most 0.8 uV. The
+.noise figures moved by at most 0.05%, because the operating point is found with the deck's
+reltol too.
+
+Other settings gave nothing. Saving only the vectors that wrdata writes read the same figures in
+the same time. KLU in place of Sparse 1.3 (the default here) gave no gain and its operating point
+needed ngspice's transient fallback. Trap in place of gear was no faster on the settle bench. A
+run of 1 ns costs 1.2 s, so the start-up and the model load do not matter.
+
+Both faults that these benches must catch are still caught with the new settings, by hand at tt:
+ota_tail_half reads 1.908% on the settle bench (1.907% before) and reset_switch_quarter reads
+7.04% on the residue bench (6.99% before).
+
+### Figures before and after
+
+`signoff sim signoff/integrator.toml BENCH --schematic --samples 0 --out
+build/signoff/speed-before/BENCH -j 3` on the decks of commit bb52563, then the same into
+build/signoff/speed-after on the decks committed with this section, 2026-12-21 (signoff 1.6c).
+The noise bench's earlier runs are the three runs of `-j 1` above, made side by side. CPU is
+that of `signoff sim` and its ngspice runs and post scripts. Each cell gives the figure before
+and after.
+
+| bench | figure | tt 27 C | ss 125 C | ff -40 C |
+|---|---|---|---|---|
+| settle | settle_err_pct | 0.010892 / 0.010657 | 0.06212 / 0.061506 | 0.0023404 / 0.0023049 |
+| settle | supply_ma | 1.1329 / 1.1309 | 1.1546 / 1.1524 | 1.1188 / 1.1170 |
+| settle | guard_ns | 0.3969 / 0.39783 | 0.42531 / 0.42904 | 0.38963 / 0.39027 |
+| settle | settle_err_pct at 1.62 V | 0.57524 / 0.57466 | 0.21174 / 0.21132 | 4.4244 / 4.4238 |
+| settle | settle_err_pct at 1.98 V | 0.0026846 / 0.0026321 | 0.02504 / 0.024632 | 0.0014258 / 0.0014358 |
+| settle | supply_ma at 1.98 V | 1.1756 / 1.1749 | 1.1960 / 1.1953 | 1.1641 / 1.1628 |
+| residue | residue_pct | 0.034856 / 0.035217 | 0.025613 / 0.025927 | 0.0065925 / 0.006686 |
+| cmfb | cm_error_mv | 3.6594 / 3.4464 | 2.0722 / 2.2026 | 8.6306 / 8.4631 |
+| cmfb | cm_settle_ns | 96.2 / 96.2 | 171.2 / 171.2 | 121.2 / 121.2 |
+| noise | inband_noise_uv | 88.583 / 89.379 | 103.03 / 103.11 | 83.621 / 84.325 |
+| noise | rms over 0 to 20 MHz (uV) | 596.49 / 596.33 | 644.40 / 643.81 | 556.77 / 557.05 |
+
+| bench | runs | CPU before (s) | CPU after (s) | after / before |
+|---|---|---|---|---|
+| settle | 9 | 472.9 | 155.2 | 0.33 |
+| residue | 3 | 133.0 | 70.3 | 0.53 |
+| cmfb | 3 | 170.0 | 59.7 | 0.35 |
+| noise | 3 | 785.7 | 605.1 | 0.77 |
+
+The crosscheck of the schematic runs (`make schematic JOBS=1`, then
+tests/crosscheck/test_integrator_schematic_runs.py) passes on the new settle and residue runs.
+There the settle run at tt took 11.8 s of wall time for 627 ns (19 s a simulated microsecond),
+three signoff runs side by side. In the side-by-side comparisons the settle bench took 15.8 to 18.0 s of CPU at tt and 16.8
+to 17.3 s at ss_hot, 25 to 29 s a simulated microsecond, on a machine loaded by other runs.
+
 ## Open, not met
 
 - The cell has no layout, so every row it meets on the schematic stays on signoff/pending for
@@ -839,5 +998,7 @@ cm_error_mc has a margin of almost 2 against 30 mV on every sample.
   margin of 1.6 against settling_error before any layout parasitic is added.
 - The schematic has no layout parasitics: no MiM plate parasitics, no wiring at the virtual
   grounds and no clock wiring.
-- The simulation speed on the schematic (about 230 s a simulated microsecond) is nine times the
-  25 s that design review R9 allows the extracted integrator.
+- The settle bench takes 25 to 29 s of CPU a simulated microsecond on the schematic at tt and
+  ss_hot with its new settings (section Simulation cost), so at about 1.2 times that on the
+  extracted netlist it will still be over the 25 s that design review R9 allows the extracted
+  integrator. The smoke run, at reltol 1e-4 and 10 ps, takes about 230 s.
