@@ -3,7 +3,7 @@ Design review
 
 This table answers every finding of the design review of the plan (R1 to R13), of the first
 review of the built work (R14 to R21), of the second reading of the plan (S1, S2) and of the
-building since (R22 to R26). Each row
+building since (R22 to R27). Each row
 gives the concrete case that breaks the plan, how much it matters, the fix, and the test or run
 that shows the fix holds.
 
@@ -122,13 +122,18 @@ when that file, test or target is missing.
        runs and faults.
      - low
      - The tone runs one period after 0.5 us, cmfb is judged from 0.4 us, noise runs at most
-       2 us, schematic runs use --samples 0, mc300 runs before a release only, and the extracted
-       integrator is held to 25 s a simulated microsecond.
-     - The README's cost line, measured on a clean clone: 1778 s with every integrator bench on
-       the schematic, its Monte Carlo of 30 samples and the noise bench (2026-12-20). The
-       schematic's settle run reads 47 s a simulated microsecond at tt
-       (tests/crosscheck/test_integrator_schematic_runs.py::test_simulation_speed_of_the_settle_run_at_tt);
-       the extracted integrator and its budget of 25 s come with the layout.
+       2 us, schematic runs use --samples 0 at tt alone beside the sign-off, mc300 runs before a
+       release only, and each clocked bench runs with reltol=1e-3 and the longest step its
+       figures allow (settle 0.2 ns, residue 0.03 ns, cmfb 0.5 ns, tone and noise 0.2 ns),
+       chosen against tighter settings within a tenth of each figure's margin. The extracted
+       integrator is held to 25 s of ngspice a simulated microsecond on the settle bench.
+     - The README's cost line, measured on a clean clone. docs/integrator.md, section
+       Simulation cost: settle, residue, cmfb and noise at 0.33, 0.53, 0.35 and 0.77 of their
+       earlier CPU at three corners, and
+       tests/unit/test_integrator_benches.py::test_solver_settings_are_no_looser_than_the_cost_study.
+       The schematic's settle run reads 25 to 29 s of CPU a simulated microsecond
+       (tests/crosscheck/test_integrator_schematic_runs.py::test_simulation_speed_of_the_settle_run_at_tt
+       prints it); the extracted integrator and its budget of 25 s come with the layout.
      - partly
    * - R10
      - nfet_01v8 at L = 1 um and ss 125 C has gm/gds 185 at VDS 0.9 V but 49 at 0.3 V. Tables
@@ -344,6 +349,18 @@ when that file, test or target is missing.
      - The study in docs/integrator.md (section Layout parasitic budget):
        `signoff sim signoff/integrator.toml settle --corner ss_hot --schematic --samples 0 --at
        cload=0.5p,0.65p,0.8p,1.1p`.
+     - open
+   * - R27
+     - supply_rejection_mc's worst sample of the 300 (sample 73) reads 50.50 dB, 149 uV of
+       differential amplitude against the 158 uV that 50 dB allows. The tone deck's own
+       numerical scatter at the settings that save time is about 10 uV, so the deck cannot settle
+       that sample's verdict, and a sample of the 30 in sign-off could land either side.
+     - medium
+     - Not fixed. The tone deck keeps reltol=1e-3 and a 0.2 ns longest step (no cheaper setting
+       kept its figures). A tighter deck for the Monte Carlo row alone would double its cost. The
+       30 samples of sign-off read 58.1 dB or more on the schematic.
+     - docs/integrator_mc.md (sample 73) and docs/integrator.md, section Simulation cost (the
+       tone candidates' scatter)
      - open
    * - S1
      - A .nodeset is released, so the .op can land in the zero-current state and the ramp agrees
