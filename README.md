@@ -33,33 +33,33 @@ extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signe
 | ResArray (3 test layouts) | from parameters | Python to Magic | pass | pass | R_B/R_A from the extracted netlist (no bench) |
 | ShieldedRoute (3 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
 | ota (integrator's OTA) | xschem, sizes from daelith.sizing.ota | blocks/integrator/ota_layout.py, sizes read from the netlist; 13185 um2 | pass | pass | loop bench on the extracted netlist (docs/ota.md): 63.79 dB at ss 125 C (row >= 55 dB), 74.8 to 75.3 deg; FOLDN/FOLDP and OUTP/OUTN wiring within 0.42%; one layout fault caught in the sign-off |
-| integrator | xschem, drawn by blocks/integrator/draw.py | cells below the top and the capacitor array drawn by blocks/integrator/layout.py (docs/integrator_layout.md); the top not built | cells pass | cells pass | every binding row met on the schematic at three corners (docs/integrator.md): settling 0.0621% at ss 125 C (row <= 0.1%), 1.155 mA, supply rejection 61.3 dB (58.1 dB worst of 30 samples), residue 0.068% worst of 30 samples, common mode 15.7 mV worst of 30 samples, clock guard 0.390 ns; two faults caught; in-band noise 84 to 103 uV with seed 1 (stretch row <= 100 uV), 31 to 108 uV over ten tt draws, about 100 uV by hand estimate |
+| integrator | xschem, drawn by blocks/integrator/draw.py | cells below the top and the capacitor array drawn by blocks/integrator/layout.py (docs/integrator_layout.md); the top not built | cells pass | cells pass | every binding row met on the schematic at three corners (docs/integrator.md, run at 27b4635): settling 0.0615% at ss 125 C (row <= 0.1%), 1.152 mA, supply rejection 61.3 dB (58.1 dB worst of 30 samples), residue 0.071% worst of 30 samples, common mode 15.5 mV worst of 30 samples, clock guard 0.390 ns; two faults caught; in-band noise 84 to 103 uV with seed 1 (stretch row <= 100 uV), 31 to 108 uV over ten tt draws, about 100 uV by hand estimate |
 | bandgap | not built | | | | |
 | modulator model (numpy) | daelith/model | | | | docs/model.md: the reset DAC folds no noise; the 2-level hand figures met with the quantizer's gain K; 5 listed misses (the gain-1 figures) |
 
-From the clean-clone run of `bash .ci/run` of 2026-12-20 at commit 8414668 (signoff 1.6c):
+From the clean-clone run of `bash .ci/run` of 2026-12-21 at commit 27b4635 (signoff 1.6c):
 `signoff run signoff/primitives.toml` SIGNOFF PASS, 26 cells, its five layout faults caught;
 `signoff run signoff/integrator.toml` SIGNOFF OPEN. In that run drc, lvs and pex pass on the OTA
 and the nine cells below the integrator's top, ota_dc_gain is met on the extracted OTA at all
-three corners, the integrator's schematic meets every binding row while the rows wait for its
-layout, and the three faults (ota_tail_half, reset_switch_quarter, ota_pair_unit_moved) are
-caught. tgate has since left the sign-off's cell list (design review R24). The project's layout
-check (`make check-layout`, daelith/check/layout.py) passes 185 items on the 26 test layouts, 43
-on the OTA and 84 on the nine cells.
+three corners (63.79 dB worst, at ss_hot), the integrator's schematic meets every binding row
+while the rows wait for its layout, and the three faults (ota_tail_half, reset_switch_quarter,
+ota_pair_unit_moved) are caught. The project's layout check (`make check-layout`,
+daelith/check/layout.py) passes 185 items on the 26 test layouts, 43 on the OTA and 84 on the
+nine cells.
 What is not built or not met is in signoff/pending, which CI prints. Details: docs/primitives.md,
 docs/ota.md, docs/ota_sizing.md, docs/integrator.md, docs/integrator_layout.md and
 docs/measures.md;
 the design review, each finding with its failing case, severity, fix and the test that covers
 it: doc/design_review.rst.
 
-Cost: `bash .ci/run` on a clean clone took 1519 s (25.3 minutes) on this 8-core machine (run of
-2026-12-20 at commit 8414668, signoff 1.6c), of which the integrator's spec check took 995 s and
-its three faults 96 s. In that run the noise bench gave no figure (design review R24). Since
-then the noise bench runs twice, in `signoff run` on the extracted OTA and beside it on the
-schematic, and the run at commit ca6c55e took more than 40 minutes, over the 30-minute budget
-(pending row daelith:bench:noise_in_signoff). The settle run at tt simulates 627 ns in 29.2 s of
-wall time, 47 s a simulated microsecond (make crosscheck in `make test JOBS=5` at commit
-b949cf9), against the 25 s that design review R9 allows the extracted integrator.
+Cost: `bash .ci/run` on a clean clone took 1763 s (29.4 minutes) on this 8-core machine (run of
+2026-12-21 at commit 27b4635, signoff 1.6c), while two other jobs' simulations shared the
+machine (a load of 10 to 13). Of it the integrator's spec check took 1507 s and its three faults
+46 s; the tests, the layout check and the schematic runs at tt run beside the sign-off. The
+settle, residue, cmfb and noise benches run with the solver settings of docs/integrator.md,
+section Simulation cost, at 0.33, 0.53, 0.35 and 0.77 of their earlier CPU. The schematic's
+settle run takes 25 to 29 s of CPU a simulated microsecond, against the 25 s that design review
+R9 allows the extracted integrator.
 
 ## Where things are
 
