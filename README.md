@@ -52,14 +52,15 @@ docs/measures.md;
 the design review, each finding with its failing case, severity, fix and the test that covers
 it: doc/design_review.rst.
 
-Cost: `bash .ci/run` on a clean clone took 1763 s (29.4 minutes) on this 8-core machine (run of
-2026-12-21 at commit 27b4635, signoff 1.6c), while two other jobs' simulations shared the
-machine (a load of 10 to 13). Of it the integrator's spec check took 1507 s and its three faults
-46 s; the tests, the layout check and the schematic runs at tt run beside the sign-off. The
-settle, residue, cmfb and noise benches run with the solver settings of docs/integrator.md,
-section Simulation cost, at 0.33, 0.53, 0.35 and 0.77 of their earlier CPU. The schematic's
-settle run takes 25 to 29 s of CPU a simulated microsecond, against the 25 s that design review
-R9 allows the extracted integrator.
+Cost: `bash .ci/run` on a clean clone took 1284 s (21.4 minutes) on this 8-core machine (run of
+2026-12-21 at commit 499594f, signoff 1.6c), of which the integrator's spec check took 1073 s and
+its three faults 43 s; other jobs' simulations shared the machine for part of it. The run before
+it, at commit 27b4635, took 1763 s with two such jobs running throughout (a load of 10 to 13).
+The tests, the layout check and the schematic runs at tt run beside the sign-off. The settle,
+residue, cmfb and noise benches run with the solver settings of docs/integrator.md, section
+Simulation cost, at 0.33, 0.53, 0.35 and 0.77 of their earlier CPU. The schematic's settle run
+takes 25 to 29 s of CPU a simulated microsecond, against the 25 s that design review R9 allows
+the extracted integrator.
 
 ## Where things are
 
