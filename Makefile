@@ -176,9 +176,9 @@ check-layout-integrator: ota-layout integrator-layouts
 	    --intent blocks/integrator/intent/$$cell.toml || status=1; \
 	done; exit $$status
 
-# The sign-off runs in the background beside the quicker tests and the schematic runs, which use
-# about one core besides; its output is printed when both are done. The crosscheck and the FFT
-# read the runs of both, and the pending list is printed last, also after a failure.
+# The sign-off runs in the background beside the quicker tests (about one core) and the schematic
+# runs at tt; its output is printed when both are done. The crosscheck and the FFT read the runs
+# of both, and the pending list is printed last, also after a failure.
 test: $(VENV)/stamp layouts netlists ota-layout integrator-layouts
 	@mkdir -p $(BUILD)
 	status=0; \
