@@ -60,7 +60,7 @@ INTEGRATOR_CELLS := ota integrator clkgen clkbuf cmfb tgate tgate_cm inv nand2 n
 # the loop, settle and residue benches again at tt into their own folders, for the crosscheck's
 # hand estimates; signoff run already holds every bench's schematic to its rows at every corner
 # while the integrator has no layout, so the longer tone, cmfb and noise runs are not repeated
-INTEGRATOR_BENCHES := loop settle residue cmfb tone tone_dvdd noise
+INTEGRATOR_BENCHES := loop settle residue dacstep cmfb tone tone_dvdd noise
 SCHEMATIC_BENCHES := loop settle residue
 DRAWN_BENCHES := $(filter-out tone_dvdd,$(INTEGRATOR_BENCHES))
 CELL_NETLISTS := $(INTEGRATOR_CELLS:%=$(BUILD)/netlist/%.spice)

@@ -3,7 +3,7 @@ Design review
 
 This table answers every finding of the design review of the plan (R1 to R13), of the first
 review of the built work (R14 to R21), of the second reading of the plan (S1, S2) and of the
-building since (R22 to R27). Each row
+building since (R22 to R28). Each row
 gives the concrete case that breaks the plan, how much it matters, the fix, and the test or run
 that shows the fix holds.
 
@@ -361,6 +361,13 @@ when that file, test or target is missing.
        30 samples of sign-off read 58.1 dB or more on the schematic.
      - docs/integrator_mc.md (sample 73) and docs/integrator.md, section Simulation cost (the
        tone candidates' scatter)
+     - open
+   * - R28
+     - Slow transistors at -40 C: the reset switches at VCM lack gate drive, leave 14% of FS
+       on Cdac, and each DAC step depends on the code before it.
+     - high
+     - Not fixed yet.
+     - Rows reset_residue_temp and dac_memory, `make signoff`
      - open
    * - S1
      - A .nodeset is released, so the .op can land in the zero-current state and the ramp agrees

@@ -1,4 +1,4 @@
-"""The integrator's settle, residue, cmfb, tone and noise decks: sections in order, the
+"""The integrator's settle, residue, dacstep, cmfb, tone and noise decks: sections in order, the
 sources the post scripts count, every vector the post scripts read written by the deck, and
 solver settings no looser than those chosen; the tone deck's two runs and the switch that make
 turns for the DVDD tone."""
@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from daelith.measure import cmfb, gates, noise, residue, settle, tone
+from daelith.measure import cmfb, dacstep, gates, noise, residue, settle, tone
 from daelith.xschem import netlist
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -18,15 +18,17 @@ SECTIONS = ["include", "options", "parameters", "initial conditions", "sources",
 WANTED = {
     "settle": [*settle.PINS, *settle.OUTPUTS, *settle.SUPPLIES, *gates.gate_vectors()],
     "residue": [*gates.gate_vectors(), *(v for pair in residue.PLATES.values() for v in pair)],
+    "dacstep": [*dacstep.PINS, *dacstep.OUTPUTS, *dacstep.CODES],
     "cmfb": [*cmfb.PINS, *cmfb.INPUTS, *cmfb.OUTPUTS, cmfb.VCM],
     "tone": [*tone.PINS, *tone.OUTPUTS, *tone.SUPPLIES.values()],
     "noise": [*noise.PHASES, *noise.OUTPUTS],
 }
-FILES = {"settle": ["settle.txt"], "residue": ["residue.txt"], "cmfb": ["cmfb.txt"],
+FILES = {"settle": ["settle.txt"], "residue": ["residue.txt"], "dacstep": ["dacstep.txt"],
+         "cmfb": ["cmfb.txt"],
          "tone": list(tone.FILES), "noise": ["noise.txt"]}
 
 
-@pytest.fixture(scope="module", params=["settle", "residue", "cmfb", "tone", "noise"])
+@pytest.fixture(scope="module", params=["settle", "residue", "dacstep", "cmfb", "tone", "noise"])
 def bench(request, tmp_path_factory):
     name = request.param
     sch = ROOT / "benches" / "integrator" / f"{name}.sch"
@@ -70,7 +72,8 @@ def test_clock_levels_follow_vdd(bench):
 # The longest step and reltol of each bench from docs/integrator.md (section Simulation cost). A
 # looser setting read figures low: the residue bench at 0.04 ns reads mc300's sample 115 under
 # its limit.
-LONGEST_STEP_NS = {"settle": 0.2, "residue": 0.03, "cmfb": 0.5, "tone": 0.2, "noise": 0.2}
+LONGEST_STEP_NS = {"settle": 0.2, "residue": 0.03, "dacstep": 0.2, "cmfb": 0.5, "tone": 0.2,
+                   "noise": 0.2}
 LOOSEST_RELTOL = 1e-3
 
 
@@ -175,3 +178,12 @@ def test_noise_deck_instantiates_the_integrator_alone(tmp_path):
         assert settings[-1] == "0" and len(settings) == 2
     for name in ("rnzfp", "rnzfn", "rnzcm"):
         assert re.search(rf"^alter {name} = 1e15$", before, re.M)
+
+
+def test_the_dacstep_benchs_inputs_sit_at_vcm_and_its_plates_start_reset(tmp_path):
+    sch = ROOT / "benches" / "integrator" / "dacstep.sch"
+    deck = netlist(sch, tmp_path, cell=False).read_text()
+    assert re.search(r"^VINP inp GND \{vcm\}$", deck, re.M)
+    assert re.search(r"^VINN inn GND \{vcm\}$", deck, re.M)
+    for plate in ("dacp_l", "dacp_r", "dacn_l", "dacn_r"):
+        assert re.search(rf"v\(xdut\.{plate}\)=0\.9\b", deck), plate

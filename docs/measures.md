@@ -1,4 +1,4 @@
-# Measures of the settle and residue benches
+# Measures of the integrator's benches
 
 The integrator's settle and residue benches are ngspice decks that write their waveforms to a
 file. The figures are then computed by two post scripts in daelith/measure, which use the
@@ -28,7 +28,7 @@ starts the post script in the project's root with `$SIGNOFF_DIR` naming that fol
 
 | option | script | default | meaning |
 |---|---|---|---|
-| `--file NAME` | all | settle.txt, residue.txt, cmfb.txt | waveform file in the run folder |
+| `--file NAME` | all | settle.txt, residue.txt, dacstep.txt, cmfb.txt | waveform file in the run folder |
 | `--vdd VOLTS` | all | `$SIGNOFF_VDD`, else 1.8 | DVDD, for the logic thresholds |
 | `--supply VECTOR` | settle | i(vavdd) i(vdvdd) i(vibias) | a supply current, repeated for each supply |
 
@@ -53,6 +53,7 @@ where it crosses 50% of DVDD, with linear interpolation between the written time
 | v(xdut.rs) | both | reset gate |
 | v(xdut.rsb) | settle | its complement |
 | v(xdut.dacp_l), v(xdut.dacp_r), v(xdut.dacn_l), v(xdut.dacn_r) | residue | both plates of each Cdac |
+| v(p1), v(p2), v(outp), v(outn), v(xdut.dh), v(xdut.dl) | dacstep | phase clocks, outputs and the code's two gates |
 
 Names are compared without regard to case.
 
@@ -64,6 +65,8 @@ Names are compared without regard to case.
 | supply_ma | settle | mA | supply_current, max 1.5 |
 | guard_ns | settle | ns | clock_guard, min 0.3 |
 | residue_pct | residue | % | reset_residue, max 0.1 |
+| dac_memory_pct | dacstep | % | dac_memory, max 0.2 |
+| dac_step_v, dac_step_same_v, dac_step_other_v | dacstep | V | (none) |
 | cm_error_mv | cmfb | mV | cm_error and cm_error_mc, max 30 |
 | cm_settle_ns | cmfb | ns | (none) |
 
@@ -113,6 +116,26 @@ capacitor is |V(_l) - V(_r)| as a percentage of the 0.8 V full scale, and the fi
 largest over every reset and both capacitors. At each reading time every phase gate (P1E, P1D,
 P2E, P2D, DH, DL) must still be at or below 10% of DVDD, and the run must contain 8 or more
 resets.
+
+### dac_memory_pct
+
+The dacstep bench holds the inputs at VCM, so each phase steps the output by the DAC alone: down
+for D = 1, up for D = 0, 0.4 V differential by design. The differential output is read 0.5 ns
+before every falling 50% point of P1 or P2 at its pin, and each phase's step is the change from
+the reading before. The phase's code is the one of DH and DL that is above 50% of DVDD at its
+reading. The first 4 steps carry the deck's initial conditions and are left out, and 8 or more
+must remain. Each must move the output the code's way by 0.2 V or more.
+
+The script counts the output's level in whole DAC steps from the run's start (+1 for D = 0, -1
+for D = 1), so that two steps with the same code from the same level are the same transition.
+dac_memory_pct is the largest difference in size between such a transition after the same code
+and after the other code, as a percentage of the 0.8 V full scale. A charge r left on Cdac by its
+reset moves the next step by r one way after the same code and the other way after the other
+code, so a residue of 0.1% of FS reads as 0.2% here. A DAC whose two codes step by different
+sizes reads no memory. The run must hold such a pair for each code.
+
+dac_step_v is the mean size of every step read, and dac_step_same_v and dac_step_other_v the
+mean sizes of the paired steps after the same code and after the other code.
 
 ### cm_error_mv
 
