@@ -55,7 +55,7 @@ ota-layout: $(OTA_GDS)
 # by side keep apart. xschem exits 0 with a symbol missing, so the netlist is searched for it.
 XSCHEM := xschem -n -s -q --no_x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL := append XSCHEM_LIBRARY_PATH :$(CURDIR); set undo_type memory
-INTEGRATOR_CELLS := ota integrator clkgen clkbuf cmfb tgate tgate_cm inv nand2 nor2
+INTEGRATOR_CELLS := ota integrator clkgen clkbuf cmfb tgate tgate_mid tgate_cm inv nand2 nor2
 # every bench of the integrator; tone_dvdd has no drawing of its own (below). make schematic runs
 # the loop, settle and residue benches again at tt into their own folders, for the crosscheck's
 # hand estimates; signoff run already holds every bench's schematic to its rows at every corner
@@ -100,7 +100,7 @@ netlists: $(CELL_NETLISTS) $(BENCH_DECKS) $(TONE_DVDD_DECK)
 
 # the integrator's cells below the top and its capacitor array, each drawn from its netlist by
 # blocks/integrator/layout.py into build/gds and build/mag (xschem's netlists stay the schematics)
-INTEGRATOR_LAYOUTS := tgate tgate_cm inv nand2 nor2 clkbuf clkgen cmfb caparray
+INTEGRATOR_LAYOUTS := tgate tgate_mid tgate_cm inv nand2 nor2 clkbuf clkgen cmfb caparray
 $(BUILD)/integrator-cells.stamp: $(VENV)/stamp blocks/integrator/layout.py $(DAELITH) \
 		$(CELL_NETLISTS)
 	$(PY) blocks/integrator/layout.py --out $(BUILD)

@@ -21,6 +21,9 @@ if not os.environ.get("PDK_ROOT"):
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
 CORNERS = {"tt": ("tt", 27, "typical", "typical"), "ss_hot": ("ss", 125, "high", "high"),
            "ff_cold": ("ff", -40, "low", "low")}
+# where the process and temperature ranges cross outside the sign-off corners
+CROSSINGS = {"ss_cold": ("ss", -40, "typical", "typical"),
+             "tt_cold": ("tt", -40, "typical", "typical")}
 VDD, VCM, FS = 1.8, 0.9, 0.8
 # sim time = pin time + OFFSET: the run opens on a phase 2 that begins at 0.1 ns
 OFFSET = 25.1
@@ -33,7 +36,7 @@ PROBES = (["OUTP", "OUTN", "VGP", "VGN", "VCMFB", "VB", "DACP_L", "DACP_R", "DAC
 
 def header(corner: str) -> str:
     """The kit's models at a corner, as signoff includes them (res and cap corners too)."""
-    process, temp, res, cap = CORNERS[corner]
+    process, temp, res, cap = {**CORNERS, **CROSSINGS}[corner]
     params = {"typical": "nom", "high": "high", "low": "low"}
     lines = [f"* corner {corner}: {process}, {temp} C, res {res}, cap {cap}",
              ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1",

@@ -10,15 +10,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT), str(Path(__file__).resolve().parent)]
 
-from smoke import CORNERS, VDD, header  # noqa: E402
+from smoke import VCM, VDD, header  # noqa: E402
 from daelith.xschem import netlist  # noqa: E402
 
-# switch kinds: subcircuit, units (m), the voltages it works at
-KINDS = [("reset, Cdac plates to VCM", "tgate", 7, [0.9, 1.3, 0.5]),
-         ("integrating path (virtual ground, VCM, references)", "tgate", 4,
+# switch kinds: subcircuit, units (m), the voltages it works at; tgate_mid's n-well on VCM
+KINDS = [("reset, Cdac plate to plate", "tgate_mid", 12, [0.9, 1.3, 0.5]),
+         ("reset, Cdac plate to VCM", "tgate_mid", 2, [0.9, 1.3, 0.5]),
+         ("integrating path at VCM (Cs to VCM and to the virtual ground)", "tgate_mid", 4, [0.9]),
+         ("integrating path (Cs to VCM, Cdac to the virtual ground, references)", "tgate", 4,
           [0.9, 1.3, 0.5]),
          ("input sampling", "tgate", 3, [0.5, 0.7, 0.9, 1.1, 1.3]),
          ("CMFB", "tgate_cm", 1, [0.7, 0.9, 0.5, 1.3])]
+ORDER = ["ss_hot", "tt", "ff_cold", "ss_cold", "tt_cold"]
+TITLES = ["ss 125 C", "tt 27 C", "ff -40 C", "ss -40 C", "tt -40 C"]
 SWEEP = [round(0.5 + 0.05 * k, 2) for k in range(17)]
 STEP = 1e-3
 
@@ -35,10 +39,11 @@ def subckts(path: Path, names: list[str]) -> str:
 def run(corner: str, cells: str, work: Path) -> dict[tuple[str, int, float], float]:
     """Resistance of each kind at each voltage of the sweep: 1 mV across, gate fully on."""
     lines = [f"* switch on-resistance at {corner}", header(corner), cells,
-             f"VDD vdd 0 {VDD}"]
+             f"VDD vdd 0 {VDD}", f"VVCM vcm 0 {VCM}"]
     for k, (_, cell, units, _) in enumerate(KINDS):
+        well = "vcm" if cell == "tgate_mid" else "vdd"
         lines += [f"VA{k} a{k} 0 0.9", f"VB{k} b{k} a{k} {STEP}",
-                  f"X{k} a{k} vdd 0 b{k} vdd 0 {cell} m={units}"]
+                  f"X{k} a{k} vdd 0 b{k} {well} 0 {cell} m={units}"]
     lines += [".control", "set num_threads=1", f"foreach v {' '.join(map(str, SWEEP))}"]
     lines += [f" alter VA{k} dc=$v" for k in range(len(KINDS))]
     lines += [" op", " echo RON $v " + " ".join(f"$&i(VB{k})" for k in range(len(KINDS))),
@@ -67,18 +72,18 @@ def main() -> None:
     # take the switch cells from the integrator's netlist
     print("switch_ron: netlisting the integrator", flush=True)
     path = netlist(ROOT / "blocks/integrator/integrator.sch", work, cell=True)
-    cells = subckts(path, ["tgate", "tgate_cm"])
+    cells = subckts(path, ["tgate", "tgate_mid", "tgate_cm"])
 
-    # run each corner
+    # run each corner and each crossing
     results = {}
-    for corner in CORNERS:
+    for corner in ORDER:
         print(f"switch_ron: {corner}", flush=True)
         results[corner] = run(corner, cells, work)
 
-    # print a table: ohms at ss 125 C / tt / ff -40 C
-    order = ["ss_hot", "tt", "ff_cold"]
-    print("| switch | units | V | ss 125 C | tt 27 C | ff -40 C |")
-    print("|---|---|---|---|---|---|")
+    # print a table of ohms
+    order = ORDER
+    print("| switch | units | V | " + " | ".join(TITLES) + " |")
+    print("|---|---|---|" + "---|" * len(TITLES))
     for about, cell, units, volts in KINDS:
         for v in volts:
             ohms = [results[c][(cell, units, v)] for c in order]

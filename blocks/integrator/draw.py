@@ -14,12 +14,15 @@ HEADER = ("v {{xschem version=3.4.7 file_version=1.2\n"
 
 NFET, PFET, MIM = "nfet_01v8", "pfet_01v8", "cap_mim_m3_1"
 
-# switch sizes in um at L = 0.15 um, each tgate instance m units of TGATE
+# switch sizes in um at L = 0.15 um, each tgate or tgate_mid instance m units of TGATE
 TGATE = {"wn": 6, "nfn": 2, "wp": 12, "nfp": 2}
 TGATE_CM = {"wn": 1, "nfn": 1, "wp": 2, "nfp": 1}
 M_INTEGRATE = 4
 M_INPUT = 3
-M_RESET = 7
+# The reset is a plate-to-plate switch, drawn as two halves the opposite way round so that both
+# plates see the same junctions, and a small switch from each plate to VCM for the common mode.
+M_RESET = 2
+M_RESET_ACROSS = 6
 
 # MiM units of 100 fF (6.92 um square) for Cs, Cf and Cdac, of 50 fF (4.85 um) for the CMFB
 UNIT_MAIN = 6.92
@@ -215,6 +218,9 @@ SYM_CLKBUF = Symbol("clkbuf", "tapered clock buffer with true and complement out
                     "(cell clkbuf)", ["IN"], ["OUT", "OUTB"], ["DVDD"], ["DVSS"], width=160)
 SYM_TGATE = Symbol("tgate", "transmission-gate switch unit (cell tgate)", ["A", "EN", "ENB"],
                    ["B"], ["AVDD"], ["AVSS"], params="m=1", width=120)
+SYM_TGATE_MID = Symbol("tgate_mid", "transmission-gate switch unit for nets near VCM, its n-well "
+                       "on a pin (cell tgate_mid)", ["A", "EN", "ENB"], ["B"], ["NW"], ["AVSS"],
+                       params="m=1", width=120)
 SYM_TGATE_CM = Symbol("tgate_cm", "small transmission gate of the CMFB (cell tgate_cm)",
                       ["A", "EN", "ENB"], ["B"], ["AVDD"], ["AVSS"], width=120)
 SYM_CMFB = Symbol("cmfb", "switched-capacitor CMFB of the integrator (cell cmfb)",
@@ -271,8 +277,12 @@ def draw_nor2() -> Sheet:
 def draw_tgate(symbol: Symbol, sizes: dict) -> Sheet:
     sheet = Sheet(symbol.cell, symbol.about)
     sheet.note("A is each device's drain (the smaller junction)", -400, -260)
+    well = symbol.top[0]
+    if well != "AVDD":
+        sheet.note("The n-well sits at VCM in the top, so that the pfet keeps its drive near VCM",
+                   -400, -300)
     sheet.mos("MN", NFET, "A", "EN", "B", "AVSS", 0, -120, sizes["wn"], nf=sizes["nfn"])
-    sheet.mos("MP", PFET, "A", "ENB", "B", "AVDD", 0, 120, sizes["wp"], nf=sizes["nfp"])
+    sheet.mos("MP", PFET, "A", "ENB", "B", well, 0, 120, sizes["wp"], nf=sizes["nfp"])
     sheet.ports(cell_pins(symbol), -400, -120)
     return sheet
 
@@ -365,33 +375,40 @@ def draw_cmfb() -> Sheet:
     return sheet
 
 
-def switches() -> list[tuple[str, str, str, str, int]]:
-    """Every switch of the top: instance, the net on A, the net on B, gate net, units."""
+def switches() -> list[tuple[str, str, str, str, int, Symbol]]:
+    """Every switch of the top: instance, the net on A, the net on B, gate net, units, cell.
+    Switches whose nets both stay near VCM are tgate_mid, their n-well on VCM."""
     rows = []
     for side, inp, vg, ref_h, ref_l in (("P", "INP", "VGP", "VREFP", "VREFN"),
                                         ("N", "INN", "VGN", "VREFN", "VREFP")):
         for branch, sample, integrate in (("A", "2", "1"), ("B", "1", "2")):
             left, right = f"CS{side}{branch}_L", f"CS{side}{branch}_R"
-            rows += [(f"XS{side}{branch}1", left, inp, f"P{sample}D", M_INPUT),
-                     (f"XS{side}{branch}2", right, "VCM", f"P{sample}E", M_INTEGRATE),
-                     (f"XS{side}{branch}3", left, "VCM", f"P{integrate}D", M_INTEGRATE),
-                     (f"XS{side}{branch}4", vg, right, f"P{integrate}E", M_INTEGRATE)]
+            rows += [(f"XS{side}{branch}1", left, inp, f"P{sample}D", M_INPUT, SYM_TGATE),
+                     (f"XS{side}{branch}2", right, "VCM", f"P{sample}E", M_INTEGRATE,
+                      SYM_TGATE_MID),
+                     (f"XS{side}{branch}3", left, "VCM", f"P{integrate}D", M_INTEGRATE,
+                      SYM_TGATE),
+                     (f"XS{side}{branch}4", vg, right, f"P{integrate}E", M_INTEGRATE,
+                      SYM_TGATE_MID)]
         left, right = f"DAC{side}_L", f"DAC{side}_R"
-        # each Cdac plate sees the same junctions: A, the smaller, on the reset switches and on
-        # VG, so the reference switches put B on the left plate as VG's put B on the right one
-        rows += [(f"XS{side}D1", ref_h, left, "DH", M_INTEGRATE),
-                 (f"XS{side}D2", ref_l, left, "DL", M_INTEGRATE),
-                 (f"XS{side}D3", vg, right, "P1E", M_INTEGRATE),
-                 (f"XS{side}D4", vg, right, "P2E", M_INTEGRATE),
-                 (f"XS{side}R1", left, "VCM", "RS", M_RESET),
-                 (f"XS{side}R2", right, "VCM", "RS", M_RESET)]
+        # each Cdac plate sees the same junctions: A, the smaller, on VG and on the references'
+        # switches' other side, B on the plate; the reset puts A of one switch to VCM and A of
+        # one plate-to-plate half on each plate
+        rows += [(f"XS{side}D1", ref_h, left, "DH", M_INTEGRATE, SYM_TGATE),
+                 (f"XS{side}D2", ref_l, left, "DL", M_INTEGRATE, SYM_TGATE),
+                 (f"XS{side}D3", vg, right, "P1E", M_INTEGRATE, SYM_TGATE),
+                 (f"XS{side}D4", vg, right, "P2E", M_INTEGRATE, SYM_TGATE),
+                 (f"XS{side}R1", left, "VCM", "RS", M_RESET, SYM_TGATE_MID),
+                 (f"XS{side}R2", right, "VCM", "RS", M_RESET, SYM_TGATE_MID),
+                 (f"XS{side}R3", left, right, "RS", M_RESET_ACROSS, SYM_TGATE_MID),
+                 (f"XS{side}R4", right, left, "RS", M_RESET_ACROSS, SYM_TGATE_MID)]
     return rows
 
 
 def gate_loads() -> dict[str, float]:
     """nfet gate width (um) on each true gate net, the CMFB's switches included."""
     loads = {net: 0.0 for net in GATE_NETS}
-    for _, _, _, gate, units in switches():
+    for _, _, _, gate, units, _ in switches():
         loads[gate] += units * TGATE["wn"]
     for net in ("P1D", "P2D"):
         loads[net] += 8 * TGATE_CM["wn"]
@@ -404,8 +421,8 @@ def draw_integrator() -> Sheet:
                "integrates into VGP (the OTA's INN), side N into VGN", -1800, -2000, 0.5)
     sheet.note("Branch A samples in phase 2 and integrates in phase 1, branch B the other way "
                "round; early phases (E) switch the virtual-ground side.", -1800, -1950, 0.4)
-    sheet.note("RS ties both plates of each Cdac to VCM in the gaps. Switch sizes: docs/"
-               "integrator.md", -1800, -1910, 0.4)
+    sheet.note("RS ties both plates of each Cdac to each other and to VCM in the gaps. Switch "
+               "sizes: docs/integrator.md", -1800, -1910, 0.4)
     analog = {"AVDD": "AVDD", "AVSS": "AVSS"}
 
     # place the OTA, the feedback capacitors and the CMFB
@@ -446,7 +463,8 @@ def draw_integrator() -> Sheet:
               REPLICA_DIODE["l"], REPLICA_DIODE["nf"])
 
     # place each capacitor in a row with its switches
-    sheet.note("Cs, Cdac and their switches (tgate: A on the first net)", -1800, -1250)
+    sheet.note("Cs, Cdac and their switches (tgate, tgate_mid: A on the first net)", -1800,
+               -1250)
     rows = switches()
     caps = [(f"CS{side}{branch}", f"CS{side}{branch}_R", f"CS{side}{branch}_L", CS_UNITS)
             for side in "PN" for branch in "AB"]
@@ -456,9 +474,10 @@ def draw_integrator() -> Sheet:
     for name, top, bottom, units in caps:
         sheet.cap(name, top, bottom, -1600, y, UNIT_MAIN, units)
         mine = [row for row in rows if top in row[1:3] or bottom in row[1:3]]
-        for k, (inst, a, b, gate, mult) in enumerate(mine):
-            sheet.inst(SYM_TGATE, inst, {"A": a, "B": b, "EN": gate, "ENB": f"{gate}B",
-                                         **analog}, -1250 + 380 * k, y, mult=mult)
+        for k, (inst, a, b, gate, mult, symbol) in enumerate(mine):
+            well = {"NW": "VCM"} if symbol is SYM_TGATE_MID else {"AVDD": "AVDD"}
+            sheet.inst(symbol, inst, {"A": a, "B": b, "EN": gate, "ENB": f"{gate}B",
+                                      "AVSS": "AVSS", **well}, -1250 + 380 * k, y, mult=mult)
         y += 300
 
     # add the clock generator and the gate nets' dummy loads
@@ -487,10 +506,10 @@ def main() -> None:
     out = parser.parse_args().out
     out.mkdir(parents=True, exist_ok=True)
     sheets = [draw_inv(), draw_nand2(), draw_nor2(), draw_tgate(SYM_TGATE, TGATE),
-              draw_tgate(SYM_TGATE_CM, TGATE_CM), draw_clkbuf(), draw_clkgen(), draw_cmfb(),
-              draw_integrator()]
-    symbols = [SYM_INV, SYM_NAND2, SYM_NOR2, SYM_TGATE, SYM_TGATE_CM, SYM_CLKBUF, SYM_CLKGEN,
-               SYM_CMFB]
+              draw_tgate(SYM_TGATE_MID, TGATE), draw_tgate(SYM_TGATE_CM, TGATE_CM),
+              draw_clkbuf(), draw_clkgen(), draw_cmfb(), draw_integrator()]
+    symbols = [SYM_INV, SYM_NAND2, SYM_NOR2, SYM_TGATE, SYM_TGATE_MID, SYM_TGATE_CM, SYM_CLKBUF,
+               SYM_CLKGEN, SYM_CMFB]
     for sheet in sheets:
         (out / f"{sheet.cell}.sch").write_text(sheet.text())
         print(f"wrote {out / sheet.cell}.sch")

@@ -159,6 +159,7 @@ CLKGEN_GROUPS = (
 
 PLANS = {
     "tgate": CellPlan("AVSS", "AVDD", matched=True),
+    "tgate_mid": CellPlan("AVSS", "NW", matched=True),
     "tgate_cm": CellPlan("AVSS", "AVDD", matched=True),
     "inv": CellPlan("DVSS", "DVDD", substrate="marker"),
     "nand2": CellPlan("DVSS", "DVDD", substrate="marker"),

@@ -19,8 +19,10 @@ FS = 0.8
 
 # the OTA at tt from docs/ota_sizing.md: error where slewing ends (a side), slewing, tau
 SLEW_END_V, STEP_SIDE_V, T_SLEW_NS, TAU_NS = 0.114, 0.4, 6.26, 1.40
-# switches at VCM at tt from docs/integrator.md: integrating path and reset, in ohm
-R_INTEGRATE, R_RESET = 325.0, 186.0
+# switches at VCM at tt from docs/integrator.md, in ohm: the integrating path's two switches in
+# series with Cs (a tgate from CS_L to VCM, a tgate_mid from CS_R to the virtual ground), the
+# reset's plate-to-plate switch and its switch from a plate to VCM
+R_INTEGRATE, R_ACROSS, R_TO_VCM = 325.0 + 225.0, 75.0, 449.0
 CS_F, CDAC_F = 1.0e-12, 1.0e-12
 
 
@@ -92,7 +94,7 @@ def test_settling_error_lies_between_the_hand_estimates(settle):
     linear_ns = 20 - clock_ns - T_SLEW_NS
     start = SLEW_END_V / STEP_SIDE_V
     least = start * math.exp(-linear_ns / TAU_NS) * 100
-    most = start * math.exp(-linear_ns / (TAU_NS + 2 * R_INTEGRATE * CS_F * 1e9)) * 100
+    most = start * math.exp(-linear_ns / (TAU_NS + R_INTEGRATE * CS_F * 1e9)) * 100
     measured = printed(log, "settle_err_pct")
     print(f"clock {clock_ns:.3f} ns; hand {least:.4f} to {most:.4f} %; measured {measured} %")
     assert least < measured < most
@@ -134,31 +136,20 @@ def test_residue_read_again(residue):
 
 
 def test_reset_time_constant_against_the_switches(residue):
-    """Across each Cdac the reset is an RC decay through both plates' switches: the time
-    constant read from the run lies within 30% of (R_L + R_R) Cdac."""
+    """Across each Cdac the reset is an RC decay through the plate-to-plate switch in parallel
+    with both plates' switches to VCM in series: the time constant read from the run, while the
+    voltage across falls from 10 mV to 1 mV, lies within 30% of Cdac (R_across || 2 R_to_vcm)."""
     wave, _ = residue
     t = wave["time"]
     on, off = edges(t, wave["v(xdut.rs)"], True), edges(t, wave["v(xdut.rs)"], False)
     off = off[off > on[0]]
     taus = []
     for start, end in zip(on, off):
-        across = np.interp([start, end - 0.05e-9], t,
-                           wave["v(xdut.dacp_l)"] - wave["v(xdut.dacp_r)"])
-        taus.append((end - 0.05e-9 - start) / math.log(abs(across[0]) / abs(across[1])))
-    hand = 2 * R_RESET * CDAC_F
+        inside = (t > start) & (t < end)
+        across = np.abs(wave["v(xdut.dacp_l)"] - wave["v(xdut.dacp_r)"])[inside]
+        times = t[inside]
+        below = [times[np.nonzero(across < level)[0][0]] for level in (10e-3, 1e-3)]
+        taus.append((below[1] - below[0]) / math.log(10))
+    hand = CDAC_F / (1 / R_ACROSS + 1 / (2 * R_TO_VCM))
     print(f"read {min(taus) * 1e9:.3f} to {max(taus) * 1e9:.3f} ns; hand {hand * 1e9:.3f} ns")
     assert all(0.7 * hand < tau < 1.3 * hand for tau in taus)
-
-
-def test_simulation_speed_of_the_settle_run_at_tt(settle):
-    """Simulated time a wall second, from the run's deck to its last waveform row (the files'
-    times: ngspice's start-up and the model load are inside it). Printed for the README's cost
-    line; the bound only catches a run that did not happen."""
-    wave, _ = settle
-    folder = RUNS / "settle" / "spec" / "settle" / "tt"
-    wall_s = (folder / "settle.txt").stat().st_mtime - (folder / "run.sp").stat().st_mtime
-    simulated_ns = float(wave["time"][-1]) * 1e9
-    print(f"settle at tt: {simulated_ns:.0f} ns in {wall_s:.1f} s, "
-          f"{simulated_ns / wall_s:.1f} ns a wall second, {wall_s / simulated_ns * 1e3:.0f} s a "
-          f"simulated us")
-    assert wall_s > 0

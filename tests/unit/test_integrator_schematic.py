@@ -94,26 +94,50 @@ def test_ota_and_feedback_capacitors_in_the_sign_convention(cells):
 
 
 def test_each_switch_joins_its_nets_on_its_phase(cells):
-    """Branch A samples in phase 2 and integrates in phase 1; RS resets both Cdac plates."""
+    """Branch A samples in phase 2 and integrates in phase 1; RS ties both Cdac plates to each
+    other and to VCM. Switches whose nets both stay near VCM are tgate_mid."""
     by_name = {inst.name: inst for inst in cells["integrator"].instances}
-    expect = {"XSPA1": ({"CSPA_L", "INP"}, "P2D"), "XSPA2": ({"CSPA_R", "VCM"}, "P2E"),
-              "XSPA3": ({"CSPA_L", "VCM"}, "P1D"), "XSPA4": ({"CSPA_R", "VGP"}, "P1E"),
-              "XSPB4": ({"CSPB_R", "VGP"}, "P2E"), "XSNA4": ({"CSNA_R", "VGN"}, "P1E"),
-              "XSPD1": ({"DACP_L", "VREFP"}, "DH"), "XSPD2": ({"DACP_L", "VREFN"}, "DL"),
-              "XSND1": ({"DACN_L", "VREFN"}, "DH"), "XSND2": ({"DACN_L", "VREFP"}, "DL"),
-              "XSPD3": ({"DACP_R", "VGP"}, "P1E"), "XSPD4": ({"DACP_R", "VGP"}, "P2E"),
-              "XSPR1": ({"DACP_L", "VCM"}, "RS"), "XSPR2": ({"DACP_R", "VCM"}, "RS")}
-    for name, (joins, gate) in expect.items():
+    expect = {"XSPA1": ({"CSPA_L", "INP"}, "P2D", "tgate"),
+              "XSPA2": ({"CSPA_R", "VCM"}, "P2E", "tgate_mid"),
+              "XSPA3": ({"CSPA_L", "VCM"}, "P1D", "tgate"),
+              "XSPA4": ({"CSPA_R", "VGP"}, "P1E", "tgate_mid"),
+              "XSPB4": ({"CSPB_R", "VGP"}, "P2E", "tgate_mid"),
+              "XSNA4": ({"CSNA_R", "VGN"}, "P1E", "tgate_mid"),
+              "XSPD1": ({"DACP_L", "VREFP"}, "DH", "tgate"),
+              "XSPD2": ({"DACP_L", "VREFN"}, "DL", "tgate"),
+              "XSND1": ({"DACN_L", "VREFN"}, "DH", "tgate"),
+              "XSND2": ({"DACN_L", "VREFP"}, "DL", "tgate"),
+              "XSPD3": ({"DACP_R", "VGP"}, "P1E", "tgate"),
+              "XSPD4": ({"DACP_R", "VGP"}, "P2E", "tgate"),
+              "XSPR1": ({"DACP_L", "VCM"}, "RS", "tgate_mid"),
+              "XSPR2": ({"DACP_R", "VCM"}, "RS", "tgate_mid"),
+              "XSPR3": ({"DACP_L", "DACP_R"}, "RS", "tgate_mid"),
+              "XSPR4": ({"DACP_L", "DACP_R"}, "RS", "tgate_mid"),
+              "XSNR3": ({"DACN_L", "DACN_R"}, "RS", "tgate_mid")}
+    for name, (joins, gate, cell) in expect.items():
         a, en, enb, b = by_name[name].nodes[:4]
-        assert by_name[name].model == "tgate", name
+        assert by_name[name].model == cell, name
         assert ({a, b}, en, enb) == (joins, gate, gate + "B"), name
 
 
+def test_every_tgate_mid_has_its_n_well_on_vcm(cells):
+    assert cells["tgate_mid"].ports == ["A", "EN", "ENB", "B", "NW", "AVSS"]
+    mids = [inst for inst in cells["integrator"].instances if inst.model == "tgate_mid"]
+    assert len(mids) == 16
+    for inst in mids:
+        assert inst.nodes[4:] == ["VCM", "AVSS"], inst.name
+
+
 def test_both_plates_reset_switches_are_alike(cells):
+    """The switches to VCM alike, and the plate-to-plate halves alike with A on either plate, so
+    that each plate carries the same junctions."""
     by_name = {inst.name: inst for inst in cells["integrator"].instances}
     for side in "PN":
-        left, right = by_name[f"XS{side}R1"], by_name[f"XS{side}R2"]
-        assert left.model == right.model and left.params == right.params
+        for one, two in (("R1", "R2"), ("R3", "R4")):
+            first, second = by_name[f"XS{side}{one}"], by_name[f"XS{side}{two}"]
+            assert first.model == second.model and first.params == second.params
+        across, back = by_name[f"XS{side}R3"], by_name[f"XS{side}R4"]
+        assert (across.nodes[0], across.nodes[3]) == (back.nodes[3], back.nodes[0])
 
 
 def test_gate_nets_carry_equal_load(cells):
@@ -121,12 +145,12 @@ def test_gate_nets_carry_equal_load(cells):
     the delayed phases' timing (design review R13)."""
     units = {cell: sum(float(i.params["w"]) * int(i.params.get("m", 1))
                        for i in cells[cell].instances if i.model == NFET and i.nodes[1] == "EN")
-             for cell in ("tgate", "tgate_cm")}
+             for cell in ("tgate", "tgate_mid", "tgate_cm")}
     loads = dict.fromkeys(GATE_NETS, 0.0)
     for inst in cells["integrator"].instances:
         mult = int(inst.params.get("m", 1))
-        if inst.model == "tgate" and inst.nodes[1] in loads:
-            loads[inst.nodes[1]] += units["tgate"] * mult
+        if inst.model in ("tgate", "tgate_mid") and inst.nodes[1] in loads:
+            loads[inst.nodes[1]] += units[inst.model] * mult
         elif inst.model == NFET and inst.nodes[1] in loads:
             loads[inst.nodes[1]] += float(inst.params["w"]) * mult
     cmfb = cells["cmfb"].instances
