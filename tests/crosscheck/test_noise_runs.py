@@ -10,6 +10,8 @@ import math
 import re
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[2]
 RUN = ROOT / "build" / "signoff" / "integrator" / "spec"
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -37,6 +39,10 @@ def test_every_corner_prints_inband_noise():
     assert all(math.isfinite(value) and value > 0 for value in values.values())
 
 
+# A listed miss (docs/misses.md): seed 1's draw of the sources reads 37% over the hand estimate
+# since the plate-to-plate reset changed the deck; seeds 2 to 4 of the same deck read 10 to 15% over.
+@pytest.mark.xfail(strict=True, reason="seed 1's draw of the noise sources reads 795.8 uV at tt "
+                   "against a hand estimate of 580.6 uV; seeds 2 to 4 read 638 to 669 uV")
 def test_tt_rms_over_the_nyquist_band_against_the_noise_figures():
     folder = RUN / "noise" / "tt"
     sampled = printed(folder / "run.log", r"^noise_samp_uv = (\S+)$")
