@@ -152,7 +152,7 @@ when that file, test or target is missing.
      - The sizing budgets slewing, linear settling from that starting error and 1.5 ns of
        buffer delay and switch RC within 20 ns at ss 125 C with cap high (17.7 ns, 0.86 mA).
      - tests/unit/test_ota.py::test_settling_is_met_at_every_corner_and_the_ota_is_near_0p8_ma;
-       the settle bench in `make signoff` holds settling_error on the schematic (0.0745% at ss_hot);
+       the settle bench in `make signoff` holds settling_error on the schematic (0.0693% at ss_hot);
        tests/crosscheck/test_integrator_schematic_runs.py::test_settling_error_lies_between_the_hand_estimates
      - answered
    * - R12
@@ -162,8 +162,10 @@ when that file, test or target is missing.
      - medium
      - Transmission-gate reset switches driven by RST and its complement from matched buffers,
        and the two plates' extracted parasitics equal within 3%.
-     - The residue bench in `make signoff` holds reset_residue on the schematic (0.035% at tt, 0.068% worst
-       of 30 samples), and the fault tests/faults/reset_switch_quarter.patch fails it;
+     - The residue bench in `make signoff` holds reset_residue on the schematic (under
+       0.0001% at the three corners, 0.0135% worst of 30 samples), and the fault
+       tests/faults/reset_switch_quarter.patch fails reset_residue_temp at -40 C (not
+       reset_residue, a listed miss);
        tests/crosscheck/test_integrator_schematic_runs.py::test_reset_time_constant_against_the_switches.
        The plates' extracted parasitics within 3% come with the layout.
      - partly
@@ -174,7 +176,7 @@ when that file, test or target is missing.
      - RST at 21.6 to 24.6 ns (and 46.6 to 49.6 ns), the RST chain matched in stages and load
        to the delayed chains, and guard_ns printed by the settle bench at every corner.
      - The clock generator's matched chains in blocks/integrator/draw.py; the settle bench's
-       guard_ns in `make signoff` (clock_guard on the schematic, 0.390 ns at ff_cold);
+       guard_ns in `make signoff` (clock_guard on the schematic, 0.384 ns at ff_cold);
        tests/crosscheck/test_integrator_schematic_runs.py::test_guard_at_one_gate_from_the_pins_and_the_gate_delays
      - answered
    * - R14
@@ -211,7 +213,7 @@ when that file, test or target is missing.
      - Every transient bench (settle, residue, cmfb, tone, noise) uses the cell's own SC CMFB
        (tests/unit/test_integrator_schematic.py::test_no_ideal_element_in_any_cell); the ideal
        source stays in the ac loop bench and the noise bench's frozen copy of phase 1. The cmfb
-       bench holds cm_error in `make signoff` (8.63 mV at ff_cold, 15.67 mV worst of 30 samples).
+       bench holds cm_error in `make signoff` (8.18 mV at ff_cold, 14.69 mV worst of 30 samples).
      - answered
    * - R17
      - A cut through every layer of the outermost tap ring of pnp_array_1to8_dummies passes the
@@ -235,7 +237,7 @@ when that file, test or target is missing.
      - Early phases fall 0.2 ns before the delayed ones. With RST at 21.6 to 24.6 ns both
        guards sit near 0.4 ns.
      - blocks/integrator/draw.py (early phases 0.15 to 0.21 ns ahead); clock_guard on the
-       schematic in `make signoff` (0.397, 0.425, 0.390 ns at tt, ss_hot, ff_cold)
+       schematic in `make signoff` (0.396, 0.426, 0.384 ns at tt, ss_hot, ff_cold)
      - answered
    * - R19
      - The plate that held VREFP enters the reset at 1.3 V, where an nfet has about 0.5 V of
@@ -243,13 +245,14 @@ when that file, test or target is missing.
        CMOS pair ends both plates at 0.76 V, because the pfet's threshold at VCM is 0.83 to
        1.02 V.
      - medium
-     - Reset switches sized for ln(500) time constants from a 1.3 V plate at ss 125 C (a
-       transmission gate of nfet 42 um and pfet 84 um leaves 0.008 to 0.017%), the residue read
-       after the switches open and before the next phase.
-     - The reset transmission gates of 42/84 um (8.5 time constants in 3 ns at ss 125 C,
-       docs/integrator.md); the residue bench in `make signoff`, read 0.2 ns after RS falls and
-       failing when the next phase has begun
-       (tests/unit/test_measure_residue.py); the quarter-width fault is caught (6.0 to 7.3%).
+     - The reset is sized where its drive is least, at ss and -40 C (row R28), and from a 1.3 V
+       plate every reset switch conducts well. The residue is read after the switches open and
+       before the next phase.
+     - The plate-to-plate reset with switches to VCM, all tgate_mid (8.6 time constants in 3 ns
+       at ss and -40 C, docs/integrator.md); the residue bench in `make signoff`, read 0.2 ns
+       after RS falls and failing when the next phase has begun
+       (tests/unit/test_measure_residue.py); the quarter-width fault is caught at -40 C
+       (5.14%).
      - answered
    * - R20
      - Printing the lesser of an AVDD and a DVDD tone as tone.rejection_db changes the locked
@@ -358,17 +361,16 @@ when that file, test or target is missing.
      - medium
      - Not fixed. The tone deck keeps reltol=1e-3 and a 0.2 ns longest step (no cheaper setting
        kept its figures). A tighter deck for the Monte Carlo row alone would double its cost. The
-       30 samples of sign-off read 58.1 dB or more on the schematic.
+       30 samples of sign-off read 59.4 dB or more on the schematic.
      - docs/integrator_mc.md (sample 73) and docs/integrator.md, section Simulation cost (the
        tone candidates' scatter)
      - open
    * - R28
-     - Slow transistors at -40 C: the reset switches at VCM lack gate drive, leave 14% of FS
-       on Cdac, and each DAC step depends on the code before it.
+     - At ss and -40 C the reset switches at VCM lack gate drive and leave 14% of FS on Cdac.
      - high
-     - Not fixed yet.
-     - Rows reset_residue_temp and dac_memory, `make signoff`
-     - open
+     - A plate-to-plate reset switch; tgate_mid, n-well on VCM.
+     - Rows reset_residue_temp (met) and dac_memory (missed, settling), `make signoff`
+     - partly
    * - S1
      - A .nodeset is released, so the .op can land in the zero-current state and the ramp agrees
        with it. A dead core, or a wrong resistor ratio, then gives started = 1.

@@ -34,7 +34,7 @@ the differential output steps up by 0.8 V in one phase.
 | INN | in | analog, AVDD | negative input, sampled by side N |
 | OUTP | out | analog, AVDD | positive output, common mode VCM, 0.5 to 1.3 V |
 | OUTN | out | analog, AVDD | negative output |
-| VCM | in | analog, AVDD | 0.9 V, the sampling reference, the Cdac reset level and the CMFB's target |
+| VCM | in | analog, AVDD | 0.9 V, the sampling reference, the Cdac reset level, the CMFB's target and the n-well of the switches near VCM |
 | VREFP | in | analog, AVDD | 1.3 V DAC reference |
 | VREFN | in | analog, AVDD | 0.5 V DAC reference (FS = VREFP - VREFN = 0.8 V) |
 | IBIAS | in | analog, AVDD | 20 uA into the pin, shared by the OTA's bias and the VB replica |
@@ -42,7 +42,7 @@ the differential output steps up by 0.8 V in one phase.
 | P2 | in | logic, DVDD | phase 2, high from 25.0 to 46.2 ns |
 | RST | in | logic, DVDD | Cdac reset, high from 21.6 to 24.6 ns and from 46.6 to 49.6 ns |
 | D | in | logic, DVDD | DAC code of the next phase, changed in the middle of a gap |
-| AVDD | supply | AVDD | 1.8 V, the OTA, the switches' n-wells and the replica |
+| AVDD | supply | AVDD | 1.8 V, the OTA, the other switches' n-wells and the replica |
 | AVSS | ground | AVSS | 0 V, the analog p-substrate taps |
 | DVDD | supply | DVDD | 1.8 V, the clock generator and the dummy gate loads |
 | DVSS | ground | DVSS | 0 V, joined to AVSS only outside the cell |
@@ -68,48 +68,74 @@ ones and rise together with them.
 
 Cdac's reference plate (DACP_L) joins VREFP while DH is high and VREFN while DL is high. Side N
 takes VREFN on DH and VREFP on DL. DH = (P1D or P2D) and D, DL = (P1D or P2D) and not D. Its other
-plate (DACP_R) joins VGP through one switch on P1E and one on P2E. In each gap, RS ties both plates
-to VCM for 3 ns. The two plates' reset switches are drawn alike, and each plate carries the same
-switch junctions: the drain of its reset switch and the sources of two more (the references'
-switches on DACP_L, the virtual ground's on DACP_R). The reset switches' charge then moves both
-plates alike when they open and leaves no difference across the capacitor.
+plate (DACP_R) joins VGP through one switch on P1E and one on P2E. In each gap, RS ties the two
+plates to each other and each plate to VCM for 3 ns. The plate-to-plate switch clears the charge
+across the capacitor, and the switches to VCM set the level that both plates settle to, which
+only the plates' parasitics weigh on. The plate-to-plate switch is drawn as two halves the
+opposite way round (XSPR3 from DACP_L, XSPR4 from DACP_R), so that each plate carries the same
+switch junctions: the drain of one half and the source of the other, the drain of its switch to
+VCM and the sources of two more (the references' switches on DACP_L, the virtual ground's on
+DACP_R). The reset switches' charge then moves both plates alike when they open and leaves no
+difference across the capacitor.
 
 ## Switches and capacitors
 
 Every switch is a transmission gate at L = 0.15 um. The cell tgate is one unit, an nfet of 6 um
-in 2 fingers and a pfet of 12 um in 2 fingers, and each switch is m units of it. The CMFB uses the
-smaller cell tgate_cm (nfet 1 um, pfet 2 um). On-resistance is the resistance across the switch
-with its gates fully on and both terminals at the voltage given, from `make switch-ron`
-(benches/integrator/switch_ron.py) of 2026-12-20 at commit b35c0df. At VCM an n-channel switch
-has little drive and the p-channel one has a threshold of 0.83 to 1.02 V (body on AVDD), so the
-0.9 V column is the one to watch.
+in 2 fingers and a pfet of 12 um in 2 fingers, and each switch is m units of it. tgate_mid has
+the same devices with the pfet's n-well on a pin of its own (NW), which the top ties to VCM. It
+serves the switches whose nets both stay near VCM and the reset. The CMFB uses the smaller cell
+tgate_cm (nfet 1 um, pfet 2 um).
+
+A switch at VCM is weakest with slow transistors and cold. At ss and -40 C the nfet's threshold
+with its body at AVSS is about 0.94 V against 0.9 V of gate drive, and the pfet's with its
+n-well on AVDD about 1.1 V, so a tgate of 4 units reads 1.19 kohm there against 270 ohm at
+ss 125 C. With its n-well on VCM the pfet loses its body effect and conducts from a plate above
+VCM, which is where the reset and the integrating path need it. On-resistance is the resistance
+across the switch with its gates fully on and both terminals at the voltage given, from
+benches/integrator/switch_ron.py (part of `make switch-ron`) of 2026-12-21 at commit 0a8dedc.
+The last two columns are the transistors' corners at -40 C, off the sign-off corners.
 
 Side P is listed. Side N has the same switches with INN, VGN, CSNA, CSNB, DACN and the two
 references swapped (XSND1 joins VREFN on DH, XSND2 VREFP on DL).
 
-| switch | joins | gate | units | nfet W/L (um) | pfet W/L (um) | at (V) | ss 125 C (ohm) | tt 27 C (ohm) | ff -40 C (ohm) |
+| switch | joins | gate | cell, units | at (V) | ss 125 C (ohm) | tt 27 C (ohm) | ff -40 C (ohm) | ss -40 C (ohm) | tt -40 C (ohm) |
 |---|---|---|---|---|---|---|---|---|---|
-| XSPA1, XSPB1 | CSPA_L, CSPB_L to INP | P2D, P1D | 3 | 18/0.15 | 36/0.15 | 0.5 to 1.3, worst | 401 | 630 | 1124 |
-| XSPA2, XSPB2 | CSPA_R, CSPB_R to VCM | P2E, P1E | 4 | 24/0.15 | 48/0.15 | 0.9 | 270 | 325 | 293 |
-| XSPA3, XSPB3 | CSPA_L, CSPB_L to VCM | P1D, P2D | 4 | 24/0.15 | 48/0.15 | 0.9 | 270 | 325 | 293 |
-| XSPA4, XSPB4 | VGP to CSPA_R, CSPB_R | P1E, P2E | 4 | 24/0.15 | 48/0.15 | 0.9 | 270 | 325 | 293 |
-| XSPD1 | VREFP to DACP_L | DH | 4 | 24/0.15 | 48/0.15 | 1.3 | 149 | 147 | 143 |
-| XSPD2 | VREFN to DACP_L | DL | 4 | 24/0.15 | 48/0.15 | 0.5 | 85 | 61 | 45 |
-| XSPD3, XSPD4 | VGP to DACP_R | P1E, P2E | 4 | 24/0.15 | 48/0.15 | 0.9 | 270 | 325 | 293 |
-| XSPR1, XSPR2 | DACP_L, DACP_R to VCM | RS | 7 | 42/0.15 | 84/0.15 | 0.9 | 154 | 186 | 167 |
-| XSPR1, XSPR2, from a plate at VREFP | | | 7 | | | 1.3 | 85 | 84 | 82 |
-| XCM.XS1P1 and 15 more | CMFB plates to OUTP, OUTN, VCMFB, VCM, VB | P1D, P2D | tgate_cm | 1/0.15 | 2/0.15 | 0.9 | 7559 | 10103 | 9453 |
-| the same | | | | | | 0.7 (VCMFB, VB) | 3834 | 2782 | 1900 |
-| the same | | | | | | 0.5 to 1.3, worst | 7943 | 12466 | 19461 |
+| XSPA1, XSPB1 | CSPA_L, CSPB_L to INP | P2D, P1D | tgate, 3 | 0.5 to 1.3, worst | 401 | 630 | 1124 | 7658 | 2942 |
+| XSPA2, XSPB2 | CSPA_R, CSPB_R to VCM | P2E, P1E | tgate_mid, 4 | 0.9 | 183 | 225 | 252 | 987 | 482 |
+| XSPA3, XSPB3 | CSPA_L, CSPB_L to VCM | P1D, P2D | tgate, 4 | 0.9 | 270 | 325 | 293 | 1192 | 568 |
+| XSPA4, XSPB4 | VGP to CSPA_R, CSPB_R | P1E, P2E | tgate_mid, 4 | 0.9 | 183 | 225 | 252 | 987 | 482 |
+| XSPD1 | VREFP to DACP_L | DH | tgate, 4 | 1.3 | 149 | 147 | 143 | 215 | 175 |
+| XSPD2 | VREFN to DACP_L | DL | tgate, 4 | 0.5 | 85 | 61 | 45 | 58 | 51 |
+| XSPD3, XSPD4 | VGP to DACP_R | P1E, P2E | tgate, 4 | 0.9 | 270 | 325 | 293 | 1192 | 568 |
+| XSPR3 and XSPR4 together | DACP_L to DACP_R | RS | tgate_mid, 6 + 6 | 0.9 | 61 | 75 | 84 | 329 | 161 |
+| XSPR1, XSPR2 | DACP_L, DACP_R to VCM | RS | tgate_mid, 2 | 0.9 | 365 | 449 | 504 | 1974 | 963 |
+| the same, from a plate at VREFP | | | | 1.3 | 189 | 219 | 206 | 259 | 231 |
+| XCM.XS1P1 and 15 more | CMFB plates to OUTP, OUTN, VCMFB, VCM, VB | P1D, P2D | tgate_cm, 1 | 0.9 | 7559 | 10103 | 9453 | 57603 | 22134 |
+| the same | | | | 0.7 (VCMFB, VB) | 3834 | 2782 | 1900 | 3457 | 2517 |
+| the same | | | | 0.5 to 1.3, worst | 7943 | 12466 | 19461 | 139192 | 49420 |
+
+The reset clears the charge across Cdac through the plate-to-plate switch, in parallel with the
+two switches to VCM in series, so its time constant is Cdac (R_across || 2 R_to_vcm). It is sized
+where the drive is least, at ss and -40 C: 1.145 pF (cap high) with 329 ohm in parallel with
+3.95 kohm gives 0.35 ns, 8.6 time constants in the 3 ns of RST. At ss 125 C the same is 64 ps.
+The switches to VCM only set the level that both plates settle to, which weighs on nothing but
+the plates' parasitics, so they are small. The plate that held VREFP enters the reset at 1.3 V,
+where every reset switch is strong. Note that on that plate the pfets' junctions sit 0.4 V
+forward of their VCM well for as long as the plate holds VREFP, which draws about 0.17 uA from
+the reference for 84 um of pfet at 125 C (ngspice, the kit's junction model) and nothing that the
+reset leaves behind.
 
 Switches in the integrating path (virtual ground, VCM and the references) are held at about
 300 ohm at ss 125 C: an OTA-only preview with ideal 200 ohm switches settled to 0.1% in 13.6 ns
-there, and with 500 ohm and 200 fF at each virtual ground it missed (design review R15). At VCM
-they read 270 ohm at ss 125 C and 325 ohm at tt. The reset switches are sized for ln(500) time
-constants within the 3 ns of RST at ss 125 C: two of 154 ohm in series with Cdac (1.145 pF with
-cap high) give 0.35 ns, 8.5 time constants in 3 ns (design review R19). The input switches work
-across the whole input range and sit outside the integrating path. Their worst 1.1 kohm at
-ff -40 C with Cs gives a sampling time constant under 1.5 ns in a 21 ns phase.
+there, and with 500 ohm and 200 fF at each virtual ground it missed (design review R15). Those
+whose nets both stay near VCM (XSPA2, XSPA4 and their twins) are tgate_mid, which keeps them at
+183 ohm at ss 125 C and 987 ohm at ss and -40 C. The switches that join CSPA_L to VCM stay tgate,
+since CSPA_L follows the input to 1.3 V while it samples and a VCM well would then load the
+input with a forward junction. The Cdac's virtual-ground switches (XSPD3, XSPD4) stay tgate too,
+so that both Cdac plates carry the same junctions as the references' switches (tgate) give the
+other plate. The input switches work across the whole input range and sit outside the
+integrating path. Their worst 1.1 kohm at ff -40 C with Cs gives a sampling time constant under
+1.5 ns in a 21 ns phase.
 
 Every capacitor is a sky130_fd_pr__cap_mim_m3_1, drawn as square units in parallel, so that the
 layout can take them from one MiM array. The top plate (c0) faces the virtual ground or VCMFB's
@@ -181,30 +207,31 @@ clkbuf makes OUT through three inverters (2, 4 and 14 units of 1/2 um) and OUTB 
 always-on pass gate and two inverters of twice the width (8 and 28 units), because the complement
 nets drive the pfets, twice as wide as the nfets. The pass gate takes the place of an inverter's
 delay, so that OUT and OUTB cross within about 30 ps (32 ps at most in the smoke run). Every
-true gate net carries 168 um of nfet gate (the reset switches' load): where a net's switches add up to less, a dummy nfet on DVSS (and a
-pfet of twice the width on DVDD for the complement) makes up the rest (MDNP1E to MDNDL,
+true gate net carries 192 um of nfet gate, the reset switches' load on RS (2 + 2 + 6 + 6 units a
+side): where a net's switches add up to less, a dummy nfet on DVSS (and a pfet of twice the width
+on DVDD for the complement) makes up the rest (MDNP1E to MDNDL,
 MDPP1E to MDPDL in the top, and tests/unit/test_integrator_schematic.py checks the sum).
 
 ### Timing at the gates
 
 From `make smoke` (benches/integrator/smoke.py, 300 ns at each corner, the pins' timing as in the
-table of pins with 0.2 ns edges) of 2026-12-20 at commit 6a3a834. Times are 50% points of the
+table of pins with 0.2 ns edges) of 2026-12-21 at commit 8f2ace1. Times are 50% points of the
 second period (pin time 50 to 100 ns). RST's guards are the least over every gate net, the same
 in every gap of the run.
 
 | figure | tt 27 C | ss 125 C, res and cap high | ff -40 C, res and cap low |
 |---|---|---|---|
-| P1 rising at the pin to P1D rising, P1E and DL within 5 ps (ns) | 0.500 | 0.599 | 0.431 |
-| P1 falling at the pin to P1D falling (ns) | 0.475 | 0.549 | 0.416 |
-| RST rising at the pin to RS rising (ns) | 0.501 | 0.599 | 0.432 |
-| RST falling at the pin to RS falling (ns) | 0.468 | 0.541 | 0.410 |
-| guard, RS rising after the last phase gate falls (ns) | 0.426 | 0.450 | 0.416 |
-| guard, first phase gate rising after RS falls (ns) | 0.429 | 0.454 | 0.417 |
-| the same on the complements, RSB against P1DB to DLB (ns) | 0.403, 0.409 | 0.440, 0.448 | 0.390, 0.392 |
-| early phases fall ahead of the delayed ones (ns) | 0.174 | 0.206 | 0.149 |
-| rise time of the gate nets, 10 to 90% (ns) | 0.073 to 0.118 | 0.082 to 0.131 | 0.069 to 0.110 |
+| P1 rising at the pin to P1D rising, P1E and DL within 5 ps (ns) | 0.506 | 0.605 | 0.437 |
+| P1 falling at the pin to P1D falling (ns) | 0.481 | 0.556 | 0.421 |
+| RST rising at the pin to RS rising (ns) | 0.505 | 0.603 | 0.436 |
+| RST falling at the pin to RS falling (ns) | 0.472 | 0.546 | 0.413 |
+| guard, RS rising after the last phase gate falls (ns) | 0.424 | 0.446 | 0.415 |
+| guard, first phase gate rising after RS falls (ns) | 0.431 | 0.455 | 0.420 |
+| the same on the complements, RSB against P1DB to DLB, both edges (ns) | 0.407, 0.403 | 0.446, 0.442 | 0.391, 0.387 |
+| early phases fall ahead of the delayed ones (ns) | 0.173 | 0.206 | 0.148 |
+| rise time of the gate nets, 10 to 90% (ns) | 0.090 to 0.132 | 0.102 to 0.146 | 0.084 to 0.125 |
 
-Every guard is 0.39 ns or more against the 0.3 ns of the row clock_guard.
+Every guard is 0.38 ns or more against the 0.3 ns of the row clock_guard.
 
 ## Current budget
 
@@ -212,17 +239,17 @@ Every guard is 0.39 ns or more against the 0.3 ns of the row clock_guard.
 |---|---|
 | OTA, its 20 uA into IBIAS included | about 0.86 mA (docs/ota_sizing.md) |
 | VB replica | 30 uA from AVDD |
-| clock generator and switch gates | about 0.25 mA from DVDD at 20 MHz |
+| clock generator and switch gates | about 0.27 mA from DVDD at 20 MHz |
 
-Measured by `make smoke` of 2026-12-20 at commit 6a3a834 (the mean over the last two periods of
+Measured by `make smoke` of 2026-12-21 at commit 8f2ace1 (the mean over the last two periods of
 the current from AVDD and DVDD, plus the 20 uA into IBIAS); the clock generator's share is the
 difference of the two columns:
 
 | corner | AVDD and IBIAS (mA) | AVDD, DVDD and IBIAS (mA) |
 |---|---|---|
-| tt 27 C | 0.908 | 1.153 |
-| ss 125 C | 0.920 | 1.175 |
-| ff -40 C | 0.898 | 1.139 |
+| tt 27 C | 0.908 | 1.182 |
+| ss 125 C | 0.920 | 1.205 |
+| ff -40 C | 0.898 | 1.167 |
 
 The row supply_current allows 1.5 mA.
 
@@ -233,20 +260,20 @@ with res and cap low (one thread a run, two runs at a time), and prints the figu
 deck opens on a phase 2 with the input at +FS and D = 1. Input and code then change in the middle
 of every gap, the input between +FS and -FS and D with it, so that every phase steps the output by
 0.8 V, alternately up and down, between -0.4 and +0.4 V differential. Cs, Cf and Cdac are the
-kit's MiM at each corner. A 0.5 pF load sits on each output. Figures of 2026-12-20 at commit
-6a3a834:
+kit's MiM at each corner. A 0.5 pF load sits on each output. Figures of 2026-12-21 at commit
+8f2ace1:
 
 | figure | tt 27 C | ss 125 C | ff -40 C |
 |---|---|---|---|
-| differential step a phase (V) | +-0.7993 | +-0.7988 | +-0.7990 |
-| time from the phase's pin edge to within 0.1% of the step of the phase's end value (ns) | 15.9 | 18.3 | 13.5 |
-| error 20 ns after the pin edge, against the value at the phase's end (% of the step) | 0.005 | 0.027 | 0.0007 |
-| output common mode at the end of the last phase (V) | 0.9015 | 0.8943 | 0.9079 |
-| change of the common mode over the last phase (mV) | +0.3 | +1.0 | -0.2 |
-| VCMFB, VB at 300 ns (V) | 0.7121, 0.7111 | 0.6871, 0.6902 | 0.7311, 0.7269 |
-| Cdac plates 0.15 ns before RS falls, L - R, largest (mV) | 0.37 | 0.27 | 0.08 |
-| Cdac plates 0.2 ns after RS falls, L - R, largest (% of FS) | 0.034 | 0.025 | 0.007 |
-| simulated time a wall second, one thread (ns/s) | 4.27 | 4.43 | 3.69 |
+| differential step a phase (V) | +-0.7989 | +-0.7982 | +-0.7989 |
+| time from the phase's pin edge to within 0.1% of the step of the phase's end value (ns) | 16.0 | 18.5 | 13.7 |
+| error 20 ns after the pin edge, against the value at the phase's end (% of the step) | 0.005 | 0.030 | 0.0008 |
+| output common mode at the end of the last phase (V) | 0.9011 | 0.8938 | 0.9076 |
+| change of the common mode over the last phase (mV) | +0.3 | +1.0 | -0.3 |
+| VCMFB, VB at 300 ns (V) | 0.7120, 0.7111 | 0.6869, 0.6902 | 0.7311, 0.7269 |
+| Cdac plates 0.15 ns before RS falls, L - R, largest (mV) | under 0.001 | under 0.001 | under 0.001 |
+| Cdac plates 0.2 ns after RS falls, L - R, largest (% of FS) | under 0.001 | under 0.001 | under 0.001 |
+| simulated time a wall second, one thread (ns/s) | 1.47 | 1.55 | 1.44 |
 
 The output common mode was still moving toward its final value when the run ended. The CMFB
 refreshes VCMFB through 50 fF against 150 fF and the sinks' 0.5 pF of gate, so the error of the
@@ -257,18 +284,21 @@ The settling figures above compare the output with its value at the phase's end 
 the pin edge). To read the error against the final value, as the row settling_error does, run
 `.venv/bin/python benches/integrator/smoke.py --corner CORNER --hold up` (and `--hold down`): the
 deck steps the output by 0.8 V into a phase 1 held for 200 ns, from -0.4 V up or from +0.4 V down.
-Figures of 2026-12-20 at commit 44525b6, the same for both signs:
+Figures of 2026-12-21 at commit 8f2ace1, the same for both signs:
 
 | error against the value 200 ns in (% of the step) | tt 27 C | ss 125 C | ff -40 C |
 |---|---|---|---|
-| 15 ns after the pin edge | 0.176 | 0.639 | 0.039 |
-| 18 ns after the pin edge | 0.032 | 0.152 | 0.006 |
-| 20 ns after the pin edge | 0.011 | 0.059 | 0.0024 |
+| 15 ns after the pin edge | 0.187 | 0.693 | 0.045 |
+| 18 ns after the pin edge | 0.034 | 0.169 | 0.007 |
+| 20 ns after the pin edge | 0.012 | 0.067 | 0.0027 |
 
-At ss 125 C the error at 20 ns is 0.059%, against the 0.1% of settling_error.
+At ss 125 C the error at 20 ns is 0.067%, against the 0.1% of settling_error.
 
-At 4.3 ns a wall second the schematic takes about 230 s a simulated microsecond on one thread,
-against the 25 s that design review R9 allows the extracted integrator.
+At about 1.5 ns a wall second the schematic takes about 680 s a simulated microsecond on one
+thread with the smoke deck's reltol of 1e-4 and 10 ps step, against the 25 s that design review
+R9 allows the extracted integrator. The deck is about three times slower than it was with the
+earlier reset, probably because the reset's time constant is now about 70 ps at tt. The sign-off benches run at
+reltol 1e-3 and longer steps (section Simulation cost).
 
 ## Settling, supply current, residue and clock guard
 
@@ -281,58 +311,106 @@ are held for 200 ns, so that each one's value at 20 ns can be read against its o
 The residue bench runs eight resets, cycling through the four pairs of input sign (+-0.2 V a side)
 and code, so that each Cdac is reset from a plate at VREFP and from one at VREFN.
 
-From `make test JOBS=5` (its `signoff run signoff/integrator.toml -j 5`) of 2026-12-20 at commit
-b949cf9 (signoff 1.6c), on the schematic (the cell has no layout yet):
+From `signoff run signoff/integrator.toml -j 8` of 2026-12-21 at commit 8f2ace1 (signoff 1.6c),
+on the schematic (the cell has no layout yet):
 
 | row | limit | tt 27 C | ss 125 C | ff -40 C | state |
 |---|---|---|---|---|---|
-| settling_error | <= 0.1% | 0.0109% | 0.0621% | 0.0023% | met on the schematic |
-| supply_current | <= 1.5 mA | 1.133 mA | 1.155 mA | 1.119 mA | met on the schematic |
-| reset_residue | <= 0.1% of FS | 0.035% | 0.026% | 0.0066% | met on the schematic |
-| reset_residue_mc, 30 samples at tt | <= 0.1% of FS | 0.033 to 0.068% | | | met on the schematic |
-| clock_guard (project row) | >= 0.3 ns | 0.397 ns | 0.425 ns | 0.390 ns | met on the schematic |
-| settling_error_low_supply (stretch, 1.62 V) | <= 0.1% | 0.58% | 0.21% | 4.42% | missed |
-| supply_current_high_supply (stretch, 1.98 V) | <= 1.5 mA | 1.176 mA | 1.196 mA | 1.164 mA | met |
+| settling_error | <= 0.1% | 0.0116% | 0.0693% | 0.0026% | met on the schematic |
+| supply_current | <= 1.5 mA | 1.157 mA | 1.182 mA | 1.144 mA | met on the schematic |
+| reset_residue | <= 0.1% of FS | 0.000011% | 0.000013% | 0.000008% | met on the schematic |
+| reset_residue_mc, 30 samples at tt | <= 0.1% of FS | 0.0009 to 0.0135% | | | met on the schematic |
+| clock_guard (project row) | >= 0.3 ns | 0.396 ns | 0.426 ns | 0.384 ns | met on the schematic |
+| settling_error_low_supply (stretch, 1.62 V) | <= 0.1% | 0.30% | 0.21% | 2.77% | missed |
+| supply_current_high_supply (stretch, 1.98 V) | <= 1.5 mA | 1.208 mA | 1.227 mA | 1.195 mA | met |
 
-Both faults of the schematic are caught in the same run. With the OTA's tail at half its
-multiplier (ota_tail_half) settling_error reads 0.61 to 5.01%, and with every reset switch at a
-quarter of its width (reset_switch_quarter) reset_residue reads 6.0 to 7.3%.
+The schematic's two faults on these benches read as follows in the same run. With the OTA's tail
+at half its multiplier (ota_tail_half) settling_error reads 0.69 to 5.32%, and the fault is
+caught. With every reset switch at a quarter of its width (reset_switch_quarter) the residue
+bench reads 0.0014 to 0.0023% at the three corners, because the reset is sized at ss and -40 C
+and has that margin at the sign-off corners, so reset_residue does not catch it (a listed miss).
+The same patch is caught by reset_residue_temp, which reads 5.14% at ss and -40 C
+(reset_switch_quarter_cold).
 
 With both supplies 10% low the transmission gates at VCM lose most of their drive. The nfet has
-0.72 V of gate drive against a threshold near 0.7 V with its body at AVSS, and the pfet 0.9 V
-against 0.83 to 1.02 V. The stretch row settling_error_low_supply is therefore missed at every
-corner, worst at ff -40 C, where the thresholds are highest. It gates nothing, but the switches at
-VCM are the first thing to change if the block must run at 1.62 V (larger gates, or a boosted gate
-drive for the switches at the virtual ground).
+0.72 V of gate drive against a threshold near 0.7 V with its body at AVSS, and a pfet on AVDD's
+well 0.9 V against 0.83 to 1.02 V. The stretch row settling_error_low_supply is therefore missed
+at every corner, worst at ff -40 C, where the thresholds are highest. It gates nothing. The
+switches that are still tgate (CSPA_L to VCM, the Cdac's virtual-ground switches) and the OTA are
+what a block that must run at 1.62 V would change next.
+
+### The reset over temperature
+
+The sign-off corners pair slow transistors with 125 C and fast ones with -40 C, but a switch at
+VCM is weakest with slow transistors and cold, where the specification's process and temperature
+ranges cross off those corners. Two project rows hold the reset there, each at -40 and at 125 C
+with every corner's process, res and cap (ss therefore keeps res and cap high at -40 C):
+
+| row | bench | figure | limit |
+|---|---|---|---|
+| reset_residue_temp | residue | residue_pct | <= 0.1% of FS |
+| dac_memory | dacstep | dac_memory_pct | <= 0.2% of FS |
+
+The dacstep bench (benches/integrator/dacstep.sch) holds both inputs at VCM, so that each phase
+steps the output by the DAC alone, 0.4 V differential by design. D is 1 in the first phase and
+then runs 0 0 1 0 1 1 0 1 over the next 19, so that each step outward from zero comes once after
+the same code and once after the other. Both plates of each Cdac start at VCM. The post script
+(docs/measures.md, dac_memory_pct) takes the largest difference in size between the same
+transition after the two codes. A residue r left on Cdac moves the next step by r one way after
+the same code and the other way after the other code, so reset_residue's 0.1% of FS reads as
+0.2% here.
+
+From the same sign-off run (commit 8f2ace1):
+
+| condition | reset_residue_temp | dac_memory | step after the same code (V) | after the other code (V) |
+|---|---|---|---|---|
+| ss, res and cap high, -40 C | 0.036% | 0.242% | 0.39868 | 0.39707 |
+| ss, res and cap high, 125 C | 0.000013% | 0.010% | 0.39896 | 0.39888 |
+| tt, -40 C | 0.000010% | 0.005% | 0.39938 | 0.39934 |
+| tt, 125 C | 0.000038% | 0.003% | 0.39892 | 0.39890 |
+| ff, res and cap low, -40 C | 0.000008% | 0.002% | 0.39932 | 0.39931 |
+| ff, res and cap low, 125 C | 0.00011% | 0.009% | 0.39884 | 0.39879 |
+
+The reset meets its row at every condition. dac_memory misses at ss and -40 C only, and the
+residue accounts for about 0.07% of the 0.242% there. The rest comes from the integrating phase,
+which has not settled at the phase's end with slow transistors and cold. A step that falls short
+leaves its shortfall in the next step's starting point, so the next step reads larger after a
+step the same way and smaller after one the other way. `signoff sim signoff/integrator.toml
+settle --corner ss_hot --at temp=-40 --schematic --samples 0` of 2026-12-21 at commit 0a8dedc
+reads settle_err_pct 0.916% at ss and -40 C (res and cap high), against 0.069% at ss 125 C. The
+OTA sets that floor: a trial on the same deck with every integrating switch five times as wide
+still read 0.14%. The row stays pending.
 
 ### The figures read a second way
 
 `make crosscheck` (tests/crosscheck/test_integrator_schematic_runs.py) reads the tt runs of
 `make schematic` again with numpy, apart from daelith.measure, and sets them against hand
-estimates. Figures of 2026-12-20 at commit b949cf9:
+estimates. Figures of 2026-12-21 at commit 8f2ace1:
 
 | figure at tt | post script | read again | hand estimate |
 |---|---|---|---|
-| settle_err_pct | 0.01089% (the up step; the down step 0.01082%) | 0.01089% | 0.0022 to 0.045% |
-| guard_ns | 0.397 ns, the least over every gate pair | 0.426 ns at P1D against RS after the first held phase | 0.4 ns at the pins + 0.502 ns (RS delay) - 0.475 ns (P1D delay) = 0.426 ns |
-| residue_pct | 0.0349% | 0.0349% | reset time constant 0.400 ns read, 0.372 ns by hand |
+| settle_err_pct | 0.01157% (the up step; the down step 0.01155%) | 0.01157% | 0.0022 to 0.032% |
+| guard_ns | 0.396 ns, the least over every gate pair | 0.429 ns at P1D against RS after the first held phase | 0.4 ns at the pins + 0.512 ns (RS delay) - 0.483 ns (P1D delay) = 0.429 ns |
+| residue_pct | 0.000011% | 0.00001% | reset time constant 0.065 to 0.078 ns read, 0.069 ns by hand |
 
 The settling estimate takes the sizing's OTA at tt (docs/ota_sizing.md: 0.114 V a side left when
-slewing ends, 6.26 ns of slewing, tau = 1.40 ns) and the 0.498 ns from P1's pin edge to P1E at
-the gates. The OTA alone would leave 0.0022% at 20 ns. With the integrating switches' RC (2 x 325
-ohm with Cs) added to its time constant it would leave 0.045%. The run lies between, nearer the
-first, because the switches' RC adds a pole to the loop rather than lengthening the OTA's own
-time constant.
+slewing ends, 6.26 ns of slewing, tau = 1.40 ns) and the 0.506 ns from P1's pin edge to P1E at
+the gates. The OTA alone would leave 0.0022% at 20 ns. With the integrating switches' RC (325 ohm
+from CSPA_L to VCM and 225 ohm from CSPA_R to the virtual ground, with Cs) added to its time
+constant it would leave 0.032%. The run lies between, nearer the first, because the switches' RC
+adds a pole to the loop rather than lengthening the OTA's own time constant.
 
-The residue is what the reset's RC leaves. Across each Cdac the two reset switches (186 ohm each
-at VCM at tt) and Cdac give 0.372 ns, and the run reads 0.400 ns, so the 0.4 V across the
-capacitor when the reset starts falls to about 0.3 mV in its 3 ns. Design review R12 estimates
-the charge that the opening switches leave across the capacitor as q (C_L - C_R) / (C (C + 2
-Cdac)). On the schematic both plates carry the same switch junctions, so C_L - C_R is near zero.
-The smoke run above reads 0.37 mV across the capacitor 0.15 ns before RS falls and 0.27 mV
-(0.034% of FS) after, so the opening moves it by about 0.1 mV. With the
-3% of plate mismatch that the layout is allowed (about 3 fF of 100 fF) and the nfet's channel
-charge at VCM (about 7 fC a plate for 42/0.15 um), the same estimate gives 0.1 mV, 0.013% of FS.
+The reset's time constant across Cdac is Cdac (R_across || 2 R_to_vcm): at tt, 75 ohm in
+parallel with twice 449 ohm, with 1 pF, gives 0.069 ns. The run reads 0.065 to 0.078 ns while
+the voltage across the capacitor falls from 10 mV to 1 mV (the residue deck's 0.03 ns step makes
+the reading coarse), so the 0.4 V across the capacitor when the reset starts is gone long before
+its 3 ns end. What the run reads after the switches open is then their charge alone. Design
+review R12 estimates it as q (C_L - C_R) / (C (C + 2 Cdac)). On the schematic both plates carry
+the same switch junctions, so C_L - C_R is near zero, and the residue reads 0.000011% of FS. With
+the 3% of plate mismatch that the layout is allowed (about 3 fF of 100 fF) and the nfets' channel
+charge that reaches each plate at VCM (about 14 fC: half of its switch to VCM and half of the
+plate-to-plate switch, 42 um of nfet in all), the same estimate gives about 0.2 mV, 0.025% of FS.
+The 30 mismatch samples of the sign-off read up to 0.0135%.
 
 ### Layout parasitic budget
 
@@ -667,15 +745,14 @@ because the switches' junctions load both plates.
 
 | figure | what it is | tt 27 C | ss 125 C | ff -40 C |
 |---|---|---|---|---|
-| noise_samp_uv | rms across the sampling Cs | 57.28 uV | 62.53 uV | 53.69 uV |
-| noise_reset_uv | rms across Cdac after reset | 56.13 uV | 61.39 uV | 52.58 uV |
-| noise_out_uv | rms at the differential output in phase 1 (the OTA, the phase's switches and the CMFB's) | 252.9 uV | 284.7 uV | 233.6 uV |
-| source_in_nv | density of each input source | 4.688 nV/rtHz | 5.002 nV/rtHz | 3.919 nV/rtHz |
-| source_out_pa | density of each output source | 18.10 pA/rtHz | 19.26 pA/rtHz | 16.88 pA/rtHz |
-| sizing_check_ratio | output sources against .noise at 10 MHz | 0.830 | 0.918 | 0.739 |
+| noise_samp_uv | rms across the sampling Cs | 57.26 uV | 62.49 uV | 53.53 uV |
+| noise_reset_uv | rms across Cdac after reset | 54.63 uV | 59.83 uV | 50.69 uV |
+| noise_out_uv | rms at the differential output in phase 1 (the OTA, the phase's switches and the CMFB's) | 254.8 uV | 285.5 uV | 235.9 uV |
+| source_in_nv | density of each input source | 4.343 nV/rtHz | 4.624 nV/rtHz | 3.748 nV/rtHz |
+| source_out_pa | density of each output source | 18.11 pA/rtHz | 19.27 pA/rtHz | 16.87 pA/rtHz |
+| sizing_check_ratio | output sources against .noise at 10 MHz | 0.835 | 0.920 | 0.742 |
 
-These come from `signoff sim signoff/integrator.toml noise --samples 0 --out
-build/signoff/noise-nt200 -j 3` of 2026-12-20 on the deck committed with this section (signoff
+These come from `signoff run signoff/integrator.toml -j 8` of 2026-12-21 at commit 8f2ace1 (signoff
 1.6c), with the integrator on its schematic. An earlier deck ran .noise on a separate copy of phase 1 built
 from the ota and tgate cells with an ideal CMFB. It read the output 6% higher (269.5 uV at tt)
 and the sampled and reset variances about 1% higher, and it gave signoff's runs two definitions
@@ -747,36 +824,39 @@ move it within that scatter. signoff's mismatch samples are not asked of this ro
 
 ### Figures
 
-From `signoff sim signoff/integrator.toml noise --samples 0 --out build/signoff/noise-nt200 -j 3`
-of 2026-12-20 on the deck committed with this section (signoff 1.6c), on the schematic, seed 1:
+From `signoff run signoff/integrator.toml -j 8` of 2026-12-21 at commit 8f2ace1 (signoff 1.6c),
+on the schematic, seed 1:
 
 | figure | limit | tt 27 C | ss 125 C | ff -40 C |
 |---|---|---|---|---|
-| inband_noise_uv (stretch row inband_noise) | <= 100 uV | 88.6 uV | 103.0 uV | 83.6 uV |
-| rms over 0 to 20 MHz, input-referred | | 596.5 uV | 644.4 uV | 556.8 uV |
+| inband_noise_uv (stretch row inband_noise) | <= 100 uV | 115.3 uV | 126.0 uV | 106.1 uV |
+| rms over 0 to 20 MHz, input-referred | | 795.8 uV | 831.4 uV | 754.4 uV |
 
 A hand estimate from the .noise figures checks each run. At tt the inputs' sources give
-2 (57.28^2 + 56.13^2) uV^2 a sample, white, of which an eighth lies in band: 40.1 uV. The OTA's
-part is 252.9 uV at the output, shaped by |2 - exp(-jw)|^2, whose mean over the band is about
-1.1 (and over 0 to 20 MHz 5), so an eighth of 1.1 times 252.9^2 uV^2: 93.8 uV. Together they make
-102 uV in band and 577 uV over 0 to 20 MHz.
+2 (57.26^2 + 54.63^2) uV^2 a sample, white, of which an eighth lies in band: 39.6 uV. The OTA's
+part is 254.8 uV at the output, shaped by |2 - exp(-jw)|^2, whose mean over the band is about
+1.1 (and over 0 to 20 MHz 5), so an eighth of 1.1 times 254.8^2 uV^2: 94.5 uV. Together they make
+102 uV in band and 581 uV over 0 to 20 MHz.
 
 | corner | hand estimate in band | run in band | hand estimate, 0 to 20 MHz | run, 0 to 20 MHz |
 |---|---|---|---|---|
-| tt 27 C | 102 uV | 88.6 uV | 577 uV | 596.5 uV |
-| ss 125 C | 114 uV | 103.0 uV | 648 uV | 644.4 uV |
-| ff -40 C | 94 uV | 83.6 uV | 533 uV | 556.8 uV |
+| tt 27 C | 102 uV | 115.3 uV | 581 uV | 795.8 uV |
+| ss 125 C | 114 uV | 126.0 uV | 650 uV | 831.4 uV |
+| ff -40 C | 95 uV | 106.1 uV | 538 uV | 754.4 uV |
 
-Over 0 to 20 MHz, where 67 differences make a steadier estimate, the runs lie within 5% of
-the hand estimate. In band the three corners share the seed, so their sources draw the same
-sequence and their figures are one draw, not three. Other draws spread widely. The deck with
-100 ps sources (commit 997ac09), run by ngspice on signoff's tt deck with signoff's start-up file,
-read 30.8, 52.2, 106.4, 93.4, 68.8 and 66.2 uV in band at seeds 1 to 6 (521 to 675 uV over 0 to
-20 MHz). The earlier deck with a separate .noise copy read 108.0, 64.7, 106.0 and 56.5 uV at
-seeds 1 to 4. Over those ten tt draws the in-band rms is 79 uV and the figures spread from 31 to
-108 uV, more than the 30% sigma found for the estimator on white noise.
+The three corners share the seed, so their sources draw the same sequence and their figures are
+one draw, not three. This draw reads 28 to 40% over the hand estimate over 0 to 20 MHz, where the
+earlier reset's deck read within 5% of it with the same seed, although the .noise figures moved
+by under 3%. The deck's sources draw a new sequence since the reset gained its plate-to-plate
+switch. Run by ngspice on signoff's tt deck with the seed line edited, seeds 2, 3 and 4 read 669,
+651 and 638 uV over 0 to 20 MHz, and the earlier reset's deck read 596, 653, 579 and 640 uV at
+seeds 1 to 4. An output source's pulse a little before the end of a phase moves the next two
+steps alike on both decks (within 4%), so the transfer has not changed. The tt figure is a
+listed miss of make crosscheck (docs/misses.md). In band the draws spread more: the deck with
+100 ps sources (commit 997ac09) read 30.8, 52.2, 106.4, 93.4, 68.8 and 66.2 uV at seeds 1 to 6,
+and a still earlier deck 108.0, 64.7, 106.0 and 56.5 uV at seeds 1 to 4.
 
-So the row's figure says little about the design. The hand estimate, 94 to 114 uV over the
+So the row's figure says little about the design. The hand estimate, 95 to 114 uV over the
 corners, puts the schematic at about the 100 uV of the row, and a lower figure must come from the
 OTA, which carries about 85% of the in-band power at tt. The row is a stretch row and gates
 nothing. A steadier figure needs more steps than a 2 us run gives (design review R25).
@@ -794,7 +874,9 @@ the bench at the three corners, and make crosscheck fails unless each corner pri
 `make mc300` runs each mismatch row's bench on 300 fixed-seed samples at tt, each into its own
 folder under build/signoff/integrator-mc300, and writes docs/integrator_mc.md with each row's
 mean, sigma, worst sample and yield, and a histogram. The figures below come from `make mc300
-JOBS=6` of 2026-12-20 at commit 77710b6 (signoff 1.6c), on the schematic. The residue bench took
+JOBS=6` of 2026-12-20 at commit 77710b6 (signoff 1.6c), on the schematic. That commit's reset was two
+switches of 7 units from each plate to VCM, on AVDD's n-well, so these figures are not those of
+the present reset, and the 300 samples have not been run on it. The residue bench took
 40 minutes on 6 cores, the cmfb bench 33 minutes and the tone bench 100 minutes. The noise bench
 has changed since that commit, and none of these three benches has.
 
@@ -826,12 +908,14 @@ cm_error_mc has a margin of almost 2 against 30 mV on every sample.
 
 Every clocked bench runs ngspice with one thread a run, and its cost is set by two solver
 settings: reltol in the deck's `.option` line and the longest step, the fourth argument of `tran`.
-The table gives each bench's settings, chosen by the study below.
+The table gives each bench's settings, chosen by the study below, which ran on the decks and
+the reset of commit bb52563.
 
 | bench | reltol | longest step | simulated | CPU against the earlier settings |
 |---|---|---|---|---|
 | settle | 1e-3 (was 1e-4) | 0.2 ns (was 0.05 ns) | 627 ns | 0.34 to 0.39 |
 | residue | 1e-3 (was 1e-4) | 0.03 ns (was 0.02 ns) | 202 ns | 0.51 to 0.60 |
+| dacstep | 1e-3 | 0.2 ns | 500 ns | (not in the study: it reads settled phase ends, as settle does) |
 | cmfb | 1e-3 (was 1e-4) | 0.5 ns (was 0.05 ns) | 447 ns | 0.30 to 0.40 |
 | tone, tone_dvdd | 1e-3 | 0.2 ns | 2 x 1.5 us | unchanged |
 | noise | 1e-3 (was 1e-4) | 0.2 ns, held by the sources | 2 us | about 0.7 to 0.8 |
@@ -985,20 +1069,32 @@ to 17.3 s at ss_hot, 25 to 29 s a simulated microsecond, on a machine loaded by 
 
 - The cell has no layout, so every row it meets on the schematic stays on signoff/pending for
   the extracted netlist.
+- dac_memory (a project row) misses at ss and -40 C, 0.242% against 0.2%, from the integrating
+  phase's settling with slow transistors and cold: settle_err_pct reads 0.916% there (section The
+  reset over temperature). No row holds settling at that crossing, and the OTA sets its floor.
+- With slow transistors at -40 C the input switches reach 7.7 kohm near 1.1 V, a sampling time
+  constant of 7.7 ns in a 21 ns phase. No bench reads the sampled input at that crossing.
+- The fault reset_switch_quarter is not caught by reset_residue at the three corners (0.0014 to
+  0.0023%), since the reset is sized at ss and -40 C. reset_residue_temp catches the same patch.
 - settling_error_low_supply (a stretch row) is missed at 1.62 V at every corner (above).
-- reset_residue_mc on 300 samples misses on one (sample 115, 0.103%). supply_rejection_mc
-  meets on all 300, the worst by 0.5 dB.
-- inband_noise (a stretch row) reads 88.6, 103.0 and 83.6 uV at tt, ss 125 C and ff -40 C with
-  seed 1, missing at ss 125 C, but ten tt draws spread from 31 to 108 uV and the hand estimate
-  from .noise puts every corner at 94 to 114 uV. One 2 us run leaves only four bins in band
+- `make mc300` was last run before the present reset (commit 77710b6). There reset_residue_mc
+  missed on one sample in 300 (sample 115, 0.103%) and supply_rejection_mc met on all 300, the
+  worst by 0.5 dB. The 30 samples of the sign-off now read 0.0135% and 59.4 dB at worst.
+- inband_noise (a stretch row) reads 115.3, 126.0 and 106.1 uV at tt, ss 125 C and ff -40 C with
+  seed 1 in the sign-off run of commit 8f2ace1, missing at every corner, while the .noise figures
+  put the hand estimate at 94 to 114 uV. The deck's sources draw a new sequence under seed 1
+  since the reset gained its plate-to-plate switch, and its rms over 0 to 20 MHz at tt reads 37%
+  over the hand estimate, a listed miss of make crosscheck (docs/misses.md). Seeds 2 to 4 read
+  638 to 669 uV over 0 to 20 MHz against 581 uV. One 2 us run leaves only four bins in band
   (design review R25).
-- The integrating switches read 325 ohm at VCM at tt, above the 300 ohm held at ss 125 C. The
-  smoke run still settles to 0.1% in 15.9 ns at tt.
-- At ss 125 C the settle bench leaves 0.062% at 20 ns (the smoke run's held phase 0.059%), a
-  margin of 1.6 against settling_error before any layout parasitic is added.
+- The integrating switches that stay tgate read 325 ohm at VCM at tt, above the 300 ohm held at
+  ss 125 C. The smoke run still settles to 0.1% in 16.0 ns at tt.
+- At ss 125 C the settle bench leaves 0.069% at 20 ns (the smoke run's held phase 0.067%), a
+  margin of 1.4 against settling_error before any layout parasitic is added.
 - The schematic has no layout parasitics: no MiM plate parasitics, no wiring at the virtual
   grounds and no clock wiring.
 - The settle bench takes 25 to 29 s of CPU a simulated microsecond on the schematic at tt and
-  ss_hot with its new settings (section Simulation cost), so at about 1.2 times that on the
-  extracted netlist it will still be over the 25 s that design review R9 allows the extracted
-  integrator. The smoke run, at reltol 1e-4 and 10 ps, takes about 230 s.
+  ss_hot with its settings (section Simulation cost, measured before the present reset), so at
+  about 1.2 times that on the extracted netlist it will still be over the 25 s that design
+  review R9 allows the extracted integrator. The smoke run, at reltol 1e-4 and 10 ps, takes
+  about 680 s.

@@ -35,6 +35,7 @@ the level above can reach each pin at the cell's right edge. Every inner net is 
 | cell | supplies | contents | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|---|---|
 | tgate | AVDD, AVSS | nfet 2 x 3/0.15, pfet 2 x 6/0.15, a dummy at each end of both rows | 15.25 x 24.61 | 375.3 | 46.1 |
+| tgate_mid | NW, AVSS | tgate's devices and dummies, the p-channel row's ring and dummies on NW | 15.25 x 24.61 | 375.3 | 46.1 |
 | tgate_cm | AVDD, AVSS | nfet 1/0.15, pfet 2/0.15, dummies as in tgate | 13.69 x 18.11 | 247.9 | 29.6 |
 | inv | DVDD, DVSS | nfet 1/0.15, pfet 2/0.15 | 7.49 x 15.06 | 112.8 | 11.1 |
 | nand2 | DVDD, DVSS | two nfets 3/0.15 in series, two pfets 4/0.15 | 9.78 x 20.71 | 202.5 | 23.8 |
@@ -49,16 +50,21 @@ Checks below. Sizes are the GDS's bounding boxes.
 
 ## Switches
 
-tgate and tgate_cm are matched devices. Each row has a gated-off dummy at both ends (all four
+tgate, tgate_mid and tgate_cm are matched devices. Each row has a gated-off dummy at both ends (all four
 terminals on the row's supply, which LVS drops as a shorted device), and every channel stands at
 least 3 um from every N-well edge: the p-channel row's n-tap ring is moved out, and the p-channel
 block is lifted until its well is 3 um clear of the n-channel devices. This is what makes the
 switch cells larger than the logic cells.
 
-The top places m copies of tgate for an instance of m units (3 at the inputs, 4 on the
-integrating and DAC paths, 7 for the reset). It can place them mirrored about the block's axis,
-since the cell is one drawing, and the reset switches of both plates of each Cdac are then the
-same cell drawn the same way.
+tgate_mid is tgate with the p-channel row's n-well, its ring and its dummies on a port of their
+own, NW, which the top ties to VCM. The well is a separate net from AVDD, so the top must keep
+tgate_mid's well apart from every AVDD well by the kit's well spacing.
+
+The top places m copies of tgate or tgate_mid for an instance of m units: tgate with 3 at the
+inputs and 4 on the other integrating and DAC paths, tgate_mid with 4 where Cs meets VCM and the
+virtual ground, and for the reset 2 from each plate to VCM and two halves of 6 between the
+plates. It can place them mirrored about the block's axis, since each cell is one drawing, and
+the reset switches of both plates of each Cdac are then the same cells drawn the same way.
 
 ## Clock island
 
@@ -146,6 +152,10 @@ Every figure and result below is from 2026-12-20 at commit dee959a, with signoff
 | `make unit` | 863 passed, 5 expected failures (the listed misses); the same at commit a078692, which changes only comments |
 | `make checks` | 84 passed |
 | `make extracted` | 13 passed |
+
+tgate_mid came at commit 0a8dedc. In `signoff run signoff/integrator.toml -j 8` of 2026-12-21 at
+commit 8f2ace1 drc, lvs and pex pass on it, on the other nine cells and on the OTA, and
+`make check-layout-integrator` passes its 8 items.
 
 The cells sit in signoff/integrator.toml as [[cell]] entries, since signoff takes per-cell
 layouts there and the specification's rows name only the ota and the integrator. The integrator
