@@ -8,14 +8,15 @@ change starts from the reading before 0.5 us), and reads the 1 MHz bin of its FF
 line is a constant, which falls in bin 0, the change of an offset is nothing, and the change of a
 1 MHz sine of amplitude A is a 1 MHz sine of amplitude 2 A sin(pi f T), T = 25 ns, which this
 divides out; a tone that the alternating DAC carries up to 19 to 21 MHz falls in bins of its own.
-An FFT of the difference itself takes the line into bin 1 (2.7 dB off at ff_cold, 7.6 dB with the
-DVDD tone at ss_hot), and one of the whole waveform also takes in the transitions between the
-readings, which the next stage never samples (docs/integrator.md, Supply tone).
+An FFT of the difference itself takes the line into bin 1 (on the runs of 2026-12-20, 2.7 dB off
+at ff_cold and 7.6 dB with the DVDD tone at ss_hot), and one of the whole waveform also takes in
+the transitions between the readings, which the next stage never samples (docs/integrator.md,
+Supply tone).
 
 It prints both rejections and exits 1 when they differ by more than 2 dB and their amplitudes by
 more than 10 uV. The second bound is the deck's numerical spread: at tt the same figure reads
-23.0 to 32.6 uV with longest steps up to 0.25 ns, and the fit leaves 10 to 19 uV rms in every
-run. Near the row's 158 uV, 2 dB is 41 uV and governs.
+23.0 to 32.6 uV with longest steps up to 0.25 ns, and the fit left 10 to 19 uV rms in every run
+of 2026-12-20. Near the row's 158 uV, 2 dB is 41 uV and governs.
 
     .venv/bin/python benches/integrator/tone_fft.py RUN_FOLDER [--supply avdd|dvdd]
 

@@ -121,9 +121,10 @@ where the drive is least, at ss and -40 C: 1.145 pF (cap high) with 329 ohm in p
 The switches to VCM only set the level that both plates settle to, which weighs on nothing but
 the plates' parasitics, so they are small. The plate that held VREFP enters the reset at 1.3 V,
 where every reset switch is strong. Note that on that plate the pfets' junctions sit 0.4 V
-forward of their VCM well for as long as the plate holds VREFP, which draws about 0.17 uA from
-the reference for 84 um of pfet at 125 C (ngspice, the kit's junction model) and nothing that the
-reset leaves behind.
+forward of their VCM well for as long as the plate holds VREFP. In ngspice with the kit's junction
+models this draws about 3.0 uA from the reference at 125 C (4 nA at 27 C), nearly all of it
+through the source junctions of XSPR4, and the reset leaves none of it behind. The models carry
+no parasitic pnp, which in silicon takes part of that current into the substrate.
 
 Switches in the integrating path (virtual ground, VCM and the references) are held at about
 300 ohm at ss 125 C: an OTA-only preview with ideal 200 ohm switches settled to 0.1% in 13.6 ns
@@ -478,7 +479,7 @@ because the line is not orthogonal to (-1)^n: on an ideal block it reads 24.5 mV
 the row's one tone period of 40 readings, and 1.14 mV (32.8 dB) over three periods (design review
 R1; tests/unit/test_measure_tone.py::test_one_run_alone_reads_the_alternating_dac). The
 difference of the two runs cancels it and everything else the tone does not cause, mismatch
-included. The post logs print the one-run figure too: 24.49 mV at every corner.
+included. The post logs print the one-run figure too: 24.44 to 24.48 mV at the three corners.
 
 The DVDD tone is the bench tone_dvdd: `make netlists` writes build/benches/integrator/
 tone_dvdd.spice from tone.spice by turning its one line `.param tone_on_dvdd=0` to 1, and fails
@@ -526,37 +527,36 @@ Steps of 0.5 ns and more move the figure by 2.4 to 7.6 dB; reltol matters less. 
 figure sits within 4 uV of the tight runs: 1.2 dB at 64 dB, 0.2 dB at the row's 158 uV.
 The chosen deck takes a third of the tight one's time points. It costs 44 to 46 s of ngspice a
 simulated microsecond, one thread a run: the tt deck alone took 130.6 s of CPU (132 s wall) for
-its two runs, and the Monte Carlo below 137 s a sample. That is 2.3 minutes a sample, or about
-96 core-minutes in `make test` when `make schematic` ran the tone benches too (36 runs in `make
-signoff`, 6 more there): 12 minutes of 8 free cores. `make schematic` no longer repeats them. Wall times below are on this 8-core machine while other sessions' simulations
-kept its load at 5 to 10, 65 to 163 s for one 1.5 us run. The smoke run's 230 s a microsecond was
-at reltol 1e-4 and 10 ps.
+its two runs, and the Monte Carlo of the same day 137 s a sample. That is 2.3 minutes a sample, or
+about 96 core-minutes in `make test` when `make schematic` ran the tone benches too (36 runs in
+`make signoff`, 6 more there): 12 minutes of 8 free cores. `make schematic` no longer repeats
+them. The smoke run's 680 s a microsecond is at reltol 1e-4 and 10 ps.
 
 ### Figures
 
-`signoff sim signoff/integrator.toml tone --schematic --samples 0 -j 3` (3 min 23 s for the three
-corners) and the same for tone_dvdd (2 min 22 s), 2026-12-20, the deck as committed with this
-section; --out build/signoff/integrator-schematic/BENCH as `make schematic` uses. Offset and line
-are those of the fitted difference; the residual is its rms after the fit.
+From `signoff run signoff/integrator.toml -j 8` of 2026-12-21 at commit 8f2ace1 (signoff 1.6c),
+on the schematic, with its run folders in build/signoff/integrator/spec/tone/CORNER and
+tone_dvdd/CORNER. Offset and line are those of the fitted difference; the residual is its rms
+after the fit.
 
 | corner | AVDD tone (dB) | amplitude (uV) | offset (uV) | line (uV/us) | residual (uV) | DVDD tone (dB) | amplitude (uV) | residual (uV) |
 |---|---|---|---|---|---|---|---|---|
-| tt 27 C | 63.71 | 32.6 | -9.1 | -50.6 | 12.8 | 73.83 | 10.2 | 724 |
-| ss 125 C, res and cap high | 61.31 | 43.0 | -35.8 | -108.3 | 16.2 | 71.71 | 13.0 | 157 |
-| ff -40 C, res and cap low | 64.63 | 29.3 | +48.8 | +48.9 | 10.0 | 65.29 | 27.2 | 811 |
+| tt 27 C | 63.99 | 31.6 | +30.0 | -8.3 | 6.7 | 86.65 | 2.3 | 11.9 |
+| ss 125 C, res and cap high | 61.08 | 44.2 | +23.8 | -17.7 | 8.1 | 91.33 | 1.4 | 28.0 |
+| ff -40 C, res and cap low | 63.00 | 35.4 | +2.4 | -35.3 | 6.0 | 81.96 | 4.0 | 3.9 |
 
-`signoff sim signoff/integrator.toml tone --schematic --samples 30 --corner tt -j 3`,
-2026-12-20, --out build/signoff/integrator-schematic/tone-mc: the 30 fixed-seed samples (and tt
-without mismatch) in 33 min 32 s, 70 min 43 s of ngspice in all, 137 s a sample. Every sample
-meets supply_rejection_mc: mean 64.89 dB, worst 58.13 dB (sample 9, 62.0 uV), best 73.74 dB
-(sample 19), standard deviation 4.37 dB. Both runs share the sample, so the difference's offset
-stays within 113 uV and its line within 119 uV/us, as without mismatch.
+The same run holds the 30 fixed-seed samples at tt (tone/tt_sample_1 to tt_sample_30, row
+supply_rejection_mc in values.csv). Every sample meets supply_rejection_mc: mean 64.54 dB, worst
+59.42 dB (sample 17, 53.5 uV), best 70.59 dB (sample 8), standard deviation 2.79 dB. Both runs
+share the sample, so the difference's offset stays within 53.3 uV and its line within
+108.4 uV/us, but for sample 26 at -241.2 uV/us. Without mismatch the AVDD tone's corners reach
+30.0 uV and 35.3 uV/us.
 
 | samples | rejection (dB) |
 |---|---|
-| 1 to 10 | 63.63, 70.07, 65.27, 61.38, 69.24, 62.90, 59.98, 69.59, 58.13, 66.89 |
-| 11 to 20 | 65.33, 64.22, 64.67, 60.71, 64.75, 72.21, 65.08, 68.86, 73.74, 72.14 |
-| 21 to 30 | 60.29, 59.31, 63.81, 58.70, 60.62, 67.28, 66.10, 60.48, 61.27, 69.94 |
+| 1 to 10 | 61.66, 63.96, 63.39, 67.06, 67.69, 64.31, 65.62, 70.59, 61.68, 64.27 |
+| 11 to 20 | 64.17, 64.73, 64.17, 68.21, 70.11, 62.29, 59.42, 65.86, 64.29, 65.34 |
+| 21 to 30 | 66.11, 62.15, 60.34, 64.03, 65.59, 62.35, 64.85, 63.91, 59.52, 68.66 |
 
 ### Second computation
 
@@ -567,38 +567,54 @@ becomes a constant there (bin 0), and a tone that the alternating DAC carries up
 stays in its own bins. `make tone-fft` runs it on the sign-off's tt runs of both tones (it fails
 beyond 2 dB, see below); `make test` runs it after `make signoff`.
 
+The figures below come from the run folders of `signoff run signoff/integrator.toml -j 8` of
+2026-12-21 at commit 8f2ace1 (signoff 1.6c), with `.venv/bin/python benches/integrator/tone_fft.py
+build/signoff/integrator/spec/tone/CORNER` and the same with `--supply dvdd` on tone_dvdd/CORNER.
+
 | corner | AVDD: fit (dB) | FFT of the change (dB) | apart | DVDD: fit (dB) | FFT of the change (dB) | apart |
 |---|---|---|---|---|---|---|
-| tt | 63.71 | 63.85 | +0.14 | 73.83 | 73.99 | +0.16 |
-| ss_hot | 61.31 | 61.74 | +0.43 | 71.71 | 72.81 | +1.10 |
-| ff_cold | 64.63 | 64.52 | -0.11 | 65.29 | 66.23 | +0.93 |
+| tt | 63.99 | 64.02 | +0.02 | 86.65 | 86.44 | -0.22 |
+| ss_hot | 61.08 | 61.13 | +0.05 | 91.33 | 91.41 | +0.08 |
+| ff_cold | 63.00 | 62.92 | -0.07 | 81.96 | 83.23 | +1.28 |
 
-On the 30 samples of the Monte Carlo the two agree within 1.2 dB wherever the fit reads 20 uV or
-more (sample 9, the worst: 58.13 and 58.14 dB). Samples 16 and 30 read 12.3 and 15.9 uV by the
-fit and 15.9 and 10.6 uV by the FFT, 2.2 and 3.5 dB apart but only 3.6 and 5.3 uV: both
-computations sit on the deck's numerical spread there. The script therefore fails only where the
-two differ by more than 2 dB and by more than 10 uV (the spread of the tolerance table); near the
-row's 158 uV, 2 dB is 41 uV and governs.
+On the 30 samples of the Monte Carlo the two agree within 0.71 dB but for sample 19, which reads
+30.5 uV by the fit and 25.5 uV by the FFT, 1.56 dB and 5.0 uV apart. The worst sample, 17, reads
+59.42 and 59.63 dB, and samples 8, 15 and 30, under 19 uV by the fit, agree within 0.3 dB. No
+sample parts by 2 dB. The script still fails only where the two differ by more than 2 dB and by
+more than 10 uV (the spread of the tolerance table), because the earlier reset's runs of
+2026-12-20 had samples that parted by more. Their samples 16 and 30 read 12.3 and 15.9 uV by the
+fit and 15.9 and 10.6 uV by the FFT, 2.2 and 3.5 dB apart but only 3.6 and 5.3 uV, where both
+computations sit on the deck's numerical spread. Near the row's 158 uV, 2 dB is 41 uV and governs.
 
-Two other FFTs were tried and are not the check. The FFT of the 40 readings' difference itself
-takes the difference's line into bin 1: 64.36, 62.75 and 61.96 dB for the AVDD tone, 72.05,
-64.07 and 59.04 dB for the DVDD tone (2.7 and 7.6 dB off at worst). The FFT of the whole
-difference waveform (0.1 ns grid, every time point) reads 64.01 dB at tt, 0.3 dB from the fit,
-but 61.04 dB at ff_cold and 58.24 to 71.55 dB for the DVDD tone, up to 9 dB off: between the
-readings the waveform carries the tone's effect on the transitions and their timing, which the
-next stage never samples. An ac analysis with the switches frozen in an integrating phase was not
-made: the tone's effect is charge that each phase moves into Cf and the next keeps, which a frozen
-network does not integrate, and at tt the frozen circuit is symmetric but for the references on
-the two Cdacs, where the switched one reads 32.6 uV.
+Two other FFTs were tried and are not the check. Their figures here were computed again with a
+short numpy script from the same run's tone.txt and tone_off.txt. The FFT of the 40 readings'
+difference itself takes the difference's line into bin 1. It reads 64.33, 61.53 and 63.56 dB for
+the AVDD tone (tt, ss_hot, ff_cold), within 0.6 dB of the fit, but 85.87, 90.72 and 71.16 dB for
+the DVDD tone, 10.8 dB off at ff_cold, where the line (-35.6 uV/us) outweighs the 4.0 uV of the
+tone. The FFT of the whole difference waveform (0.1 ns grid from 0.5 to 1.5 us, interpolated
+between the time points) reads 63.54, 61.02 and 63.22 dB for the AVDD tone, within 0.5 dB of the
+fit, but 81.05, 78.70 and 68.34 dB for the DVDD tone, 5.6 to 13.6 dB off. It takes in the line
+too, and between the readings the waveform carries the tone's effect on the transitions and their
+timing, which the next stage never samples. An ac analysis with the switches frozen in an
+integrating phase was not made: the tone's effect is charge that each phase moves into Cf and the
+next keeps, which a frozen network does not integrate, and at tt the frozen circuit is symmetric
+but for the references on the two Cdacs, where the switched one reads 31.6 uV.
 
-The DVDD tone's difference carries 0.76 mV (tt, ff_cold) and 0.18 mV (ss_hot) at 19 to 21 MHz,
-mostly (-1)^n times the tone: from one phase to the next the difference alternates by up to
-+-1.7 mV while DVDD is below 1.8 V and by about +-0.1 mV while it is above, so it is not linear in
-the tone. It is out of band, but the
-row's fit takes up to 12% of such a component into its 1 MHz figure, depending on its phase
+The DVDD tone's difference carries 14.8 uV (tt), 38.5 uV (ss_hot) and 3.6 uV (ff_cold) at 19 to
+21 MHz (bin 19 of the 40 readings, which holds 19 and 21 MHz alike), computed with the same
+script. At tt and ss_hot it is mostly (-1)^n times the tone: from one phase to the next the
+difference alternates by up to +-25 and +-49 uV (tt, ss_hot) while DVDD is below 1.8 V and by up
+to +-7 and +-28 uV while it is above, so it is not linear in the tone. The AVDD tone's difference
+carries 8 to 11 uV in the same bin. The earlier reset's runs of 2026-12-20 read 0.76 mV (tt,
+ff_cold) and 0.18 mV (ss_hot) at 19 to 21 MHz, with phase-to-phase steps of up to +-1.7 mV. Such
+a component is out of band, but the row's fit takes up to 12% of it into its 1 MHz figure,
+depending on its phase
 (tests/unit/test_measure_tone.py::test_the_fft_script_fails_when_the_two_computations_part), that
-is up to about 90 uV here. The FFT of the change does not, and the two agree within 1.1 dB at
-every corner, so the DVDD figures stand, but a DVDD figure near 50 dB should be read with both.
+is up to about 5 uV here, as much as the DVDD amplitudes themselves. The FFT of the change does
+not, and the two agree within 1.3 dB at every corner, so the DVDD figures stand, but a DVDD figure
+near 50 dB should be read with both. Note that all three DVDD amplitudes lie below the deck's
+10 uV of numerical spread, so they show only that the DVDD tone is rejected by more than about
+74 dB.
 
 ## Common-mode step
 
@@ -633,45 +649,46 @@ The post script prints two figures:
 
 ### Figures at the corners
 
-From `signoff sim signoff/integrator.toml cmfb --schematic --samples 0 --out
-build/signoff/integrator-schematic/cmfb -j 3` of 2026-12-20 at commit c30aafa (signoff 1.6c),
-three runs side by side on a shared machine:
+From `signoff run signoff/integrator.toml -j 8` of 2026-12-21 at commit 8f2ace1 (signoff 1.6c),
+on the schematic, with its run folders in build/signoff/integrator/spec/cmfb/CORNER. The post
+logs print the phase ends from the step on, so the row at 196.2 ns was read from each run's
+cmfb.txt in the same way (0.5 ns before the pin's 50% point).
 
 | figure | tt 27 C | ss 125 C, res and cap high | ff -40 C, res and cap low |
 |---|---|---|---|
-| cm_error_mv | 3.66 | 2.07 | 8.63 |
-| common mode at the P1 end, 421.2 ns (mV from VCM) | +3.633 | -2.072 | +8.631 |
-| common mode at the P2 end, 446.2 ns (mV from VCM) | +3.659 | -1.922 | +8.531 |
-| differential output at 421.2 and 446.2 ns (V) | -0.3993, +0.3999 | -0.3991, +0.3995 | -0.3993, +0.3996 |
-| common mode at the last phase end before the step, 196.2 ns (mV from VCM) | -0.36 | -11.98 | +10.18 |
-| cm_settle_ns | 96.2 | 171.2 | 121.2 |
-| wall time of the run, ngspice and post script (s) | 54.5 | 55.9 | 57.9 |
+| cm_error_mv | 2.93 | 2.86 | 8.18 |
+| common mode at the P1 end, 421.2 ns (mV from VCM) | +2.901 | -2.858 | +8.176 |
+| common mode at the P2 end, 446.2 ns (mV from VCM) | +2.925 | -2.703 | +8.084 |
+| differential output at 421.2 and 446.2 ns (V) | -0.3994, +0.3995 | -0.3987, +0.3992 | -0.3993, +0.3996 |
+| common mode at the last phase end before the step, 196.2 ns (mV from VCM) | -0.99 | -12.63 | +9.77 |
+| cm_settle_ns | 96.2 | 171.2 | 96.2 |
 
-Every corner meets cm_error with a margin of 3.4 or more. What is left at 0.4 us is mostly the
+Every corner meets cm_error with a margin of 3.6 or more. What is left at 0.4 us is mostly the
 static offset of the loop: VCMFB - VB of the replica (+1.0, -3.0 and +4.3 mV, section CMFB and
 VB), the charge that the CMFB's switches leave on its capacitors, and about 1 mV from the step
 itself. At ss 125 C and ff -40 C the start from VCMFB = 0.72 V (against 0.687 and 0.731 V needed)
-has not died out when the input steps, so cm_settle_ns there mostly measures the tail of the
-start-up, which falls by 0.75 a phase like any other error of the loop.
+has not died out when the input steps. At ss 125 C cm_settle_ns therefore mostly measures the
+tail of the start-up, which falls by 0.75 a phase like any other error of the loop. At ff -40 C
+the falling tail and the rise that the step brings partly cancel, so cm_settle_ns reads the same
+96.2 ns as at tt.
 
 ### Monte Carlo
 
-From `signoff sim signoff/integrator.toml cmfb --schematic --samples 30 --corner tt --out
-build/signoff/integrator-schematic/cmfb-mc -j 3` of 2026-12-20 at commit c30aafa (signoff 1.6c),
-30 fixed-seed mismatch samples at tt, 11 min 56 s in all:
+From the same sign-off run, 30 fixed-seed mismatch samples at tt (cmfb/tt_sample_1 to
+tt_sample_30, row cm_error_mc in values.csv, cm_settle_ns from the post logs):
 
 | figure | mean | sigma | worst |
 |---|---|---|---|
-| cm_error_mv (row cm_error_mc: at most 30 mV) | 4.94 | 4.34 | 15.67 (sample 24) |
+| cm_error_mv (row cm_error_mc: at most 30 mV) | 4.84 | 4.00 | 14.69 (sample 24) |
 | cm_settle_ns | 91.2 | 13.8 | 121.2 (samples 28 and 30) |
-| wall time of a run, 31 with the nominal one, three at a time (s) | 65.8 | | 78.3 |
 
-Every sample meets cm_error_mc, the worst with a margin of 1.9. The spread is the mismatch
+Every sample meets cm_error_mc, the worst with a margin of 2.0. The spread is the mismatch
 between the VB replica and the OTA's sinks: over the 30 samples the error at 446.2 ns follows
-VCMFB - VB at the same time with a slope of 1.07 and an offset of +1.7 mV (correlation 0.999).
+VCMFB - VB at the same time (both read from the samples' cmfb.txt) with a slope of 1.08 and an
+offset of +1.1 mV (correlation 0.999).
 Note that in a mismatch sample the open-loop integrator also integrates its own offset, so the
-middle of the differential swing drifts: at 0.4 us it lies between -66 mV (sample 30, -0.463 and
-+0.331 V) and +51 mV (sample 11). The measure therefore checks the span of the swing, 0.7 V or
+middle of the differential swing drifts: at 0.4 us it lies between -62 mV (sample 30, -0.460 and
++0.335 V) and +55 mV (sample 11). The measure therefore checks the span of the swing, 0.7 V or
 more, and not its level. A first run of the Monte Carlo with a check of +-0.35 V at each sign
 failed samples 5 and 30 on it (commit a4f5842).
 
@@ -697,21 +714,24 @@ Between refreshes the charge on VCMFB is held. For VCMFB to rise by dV, the outp
 dV (2 x 150 + 2 x 50 + 500 fF) / (2 x 150 + 2 x 50 fF) = 2.25 dV, with the sinks' 0.5 pF of gate
 in the numerator. The refreshes then bring the output back toward VCM + dV at 0.75 a phase.
 
-Against the tt run above, read from the same run's cmfb.txt (v(xdut.vgp), v(xdut.vgn),
-v(xdut.vcmfb) 0.5 ns before each phase end):
+Against the tt run of `signoff run signoff/integrator.toml -j 8` of 2026-12-21 at commit 8f2ace1
+(signoff 1.6c), read with a short numpy script from its cmfb.txt (v(xdut.vgp), v(xdut.vgn),
+v(xdut.vcmfb) 0.5 ns before each phase end). The file holds every vector the table needs. The
+virtual grounds and VCMFB are taken from their values at 221.2 ns, the last phase end before the
+step reaches them, and the figure at ss 125 C from the ss_hot run's cmfb.txt.
 
 | figure | hand | ngspice, tt |
 |---|---|---|
-| ratio of successive changes of the error before the step (phase ends 96.2 to 221.2 ns) | 0.75 | 0.751 to 0.755 |
-| virtual grounds' common mode, first phase after the step (246.2 ns) | -25 mV | -21.8 mV |
-| the same at the run's end (446.2 ns) | -50 mV | -45.2 mV |
-| rise of VCMFB at the run's end | 0.94 mV (from the ss 125 C operating points) | 0.77 mV (0.81 mV at ss 125 C) |
-| common-mode error right after the step: its rise from 221.2 to 246.2 ns, less the start-up's own 0.725 x 0.752 = 0.545 mV | 2.25 x 0.357 mV = 0.80 mV, with the rise of VCMFB at 246.2 ns | 0.85 mV |
-| shift of the settled common mode | 0.77 mV, the rise of VCMFB | about 1.16 mV (2.56 mV before the step and 3.71 to 3.74 mV after it, each continued from its last changes) |
+| ratio of successive changes of the error before the step (phase ends 96.2 to 221.2 ns) | 0.75 | 0.743 to 0.762 |
+| virtual grounds' common mode, first phase after the step (246.2 ns) | -25 mV | -21.2 mV (-19.3 mV from VCM) |
+| the same at the run's end (446.2 ns) | -50 mV | -43.1 mV (-41.2 mV from VCM) |
+| rise of VCMFB at the run's end | 0.94 mV (from the ss 125 C operating points) | 0.72 mV (0.75 mV at ss 125 C) |
+| common-mode error right after the step: its rise from 221.2 to 246.2 ns, less the start-up's own 0.706 x 0.753 = 0.532 mV | 2.25 x 0.343 mV = 0.77 mV, with the rise of VCMFB at 246.2 ns | 0.81 mV |
+| shift of the settled common mode | 0.72 mV, the rise of VCMFB | about 1.1 mV (1.87 mV before the step and 2.97 to 2.98 mV after it, each continued from its last changes) |
 
 The error right after the step and the recovery a phase agree with the capacitor ratios within
-6%. The settled shift is about 0.4 mV larger than the model gives, and the model does not account
-for that part. The virtual grounds fall 10% less than the hand figure, which leaves out every
+5%. The settled shift is about 0.4 mV larger than the model gives, and the model does not account
+for that part. The virtual grounds fall 14% less than the hand figure, which leaves out every
 capacitance but Cs, Cdac and Cf.
 
 ## Noise
