@@ -37,30 +37,36 @@ extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signe
 | bandgap | not built | | | | |
 | modulator model (numpy) | daelith/model | | | | docs/model.md: the reset DAC folds no noise; the 2-level hand figures met with the quantizer's gain K; 5 listed misses (the gain-1 figures) |
 
-From the clean-clone run of `bash .ci/run` of 2026-12-21 at commit 27b4635 (signoff 1.6c):
+From the clean-clone run of `bash .ci/run` of 2026-12-21 at commit 0ceb447 (signoff 1.6c):
 `signoff run signoff/primitives.toml` SIGNOFF PASS, 26 cells, its five layout faults caught;
 `signoff run signoff/integrator.toml` SIGNOFF OPEN. In that run drc, lvs and pex pass on the OTA
-and the nine cells below the integrator's top, ota_dc_gain is met on the extracted OTA at all
+and the ten cells below the integrator's top, ota_dc_gain is met on the extracted OTA at all
 three corners (63.79 dB worst, at ss_hot), the integrator's schematic meets every binding row
-while the rows wait for its layout, and the three faults (ota_tail_half, reset_switch_quarter,
-ota_pair_unit_moved) are caught. The project's layout check (`make check-layout`,
-daelith/check/layout.py) passes 185 items on the 26 test layouts, 43 on the OTA and 84 on the
-nine cells.
+while the rows wait for its layout, and three faults (ota_tail_half, reset_switch_quarter_cold,
+ota_pair_unit_moved) are caught. reset_switch_quarter, the same patch against reset_residue at
+the three corners, is not caught and stays pending. The project's layout check (`make
+check-layout`, daelith/check/layout.py) passes 185 items on the 26 test layouts, 43 on the OTA and
+92 on the ten cells.
 What is not built or not met is in signoff/pending, which CI prints. Details: docs/primitives.md,
 docs/ota.md, docs/ota_sizing.md, docs/integrator.md, docs/integrator_layout.md and
 docs/measures.md;
 the design review, each finding with its failing case, severity, fix and the test that covers
 it: doc/design_review.rst.
 
-Cost: `bash .ci/run` on a clean clone took 1284 s (21.4 minutes) on this 8-core machine (run of
-2026-12-21 at commit 499594f, signoff 1.6c), of which the integrator's spec check took 1073 s and
-its three faults 43 s; other jobs' simulations shared the machine for part of it. The run before
-it, at commit 27b4635, took 1763 s with two such jobs running throughout (a load of 10 to 13).
-The tests, the layout check and the schematic runs at tt run beside the sign-off. The settle,
-residue, cmfb and noise benches run with the solver settings of docs/integrator.md, section
-Simulation cost, at 0.33, 0.53, 0.35 and 0.77 of their earlier CPU. The schematic's settle run
-takes 25 to 29 s of CPU a simulated microsecond, against the 25 s that design review R9 allows
-the extracted integrator.
+Cost: `bash .ci/run` on a clean clone took 2563 s (42.7 minutes) on this 8-core machine (run of
+2026-12-21 at commit 0ceb447, signoff 1.6c), over the 30 minutes that the plan budgets and under
+the specification's 60. The integrator's spec check took 2147 s of it and its four faults 182 s.
+The tone bench's 33 runs take about 60% of the spec check's run time. On the same machine and
+day, one thread each and side by side, the tone deck at tt took 259 s of CPU on the reset of
+commit 372eabb and 290 s on the present one, against the 130.6 s measured on 2026-12-20
+(docs/integrator.md, section Tolerances and cost), so the machine ran ngspice at about half that
+speed and the present reset costs about 12% more. The dacstep bench and the residue bench at -40
+and 125 C add about 4% of the spec check's run time. The clean-clone run at 499594f, on the
+earlier reset, took 1284 s. The tests, the layout check and the schematic runs at tt run beside
+the sign-off. The settle, residue, cmfb and noise benches run with the solver settings of
+docs/integrator.md, section Simulation cost. The schematic's settle run took 25 to 29 s of CPU a
+simulated microsecond there, against the 25 s that design review R9 allows the extracted
+integrator.
 
 ## Where things are
 
@@ -84,12 +90,13 @@ the extracted integrator.
                            written by draw.py; layout.py (the cells below the top and the
                            capacitor array, make integrator-layouts), intent/ (their intent),
                            plates.py (MiM plate parasitics from an extracted netlist)
-    benches/integrator/    loop.sch, settle.sch, residue.sch, cmfb.sch, tone.sch, noise.sch (xschem),
-                           netlisted to the decks signoff runs; smoke.py, switch_ron.py,
-                           vb_replica.py and tone_fft.py, the integrator's own checks
+    benches/integrator/    loop.sch, settle.sch, residue.sch, dacstep.sch, cmfb.sch, tone.sch,
+                           noise.sch (xschem), netlisted to the decks signoff runs; smoke.py,
+                           switch_ron.py, vb_replica.py and tone_fft.py, the integrator's own
+                           checks
     daelith/sizing/        gmid.py (gm/ID tables from ngspice, data/gmid), ota.py (the sizing)
-    daelith/measure/       post scripts of the settle, residue, cmfb, tone and noise benches
-                           (docs/measures.md)
+    daelith/measure/       post scripts of the settle, residue, dacstep, cmfb, tone and noise
+                           benches (docs/measures.md)
 
 Other commands: `make ota-layout` (the OTA's layout, build/gds/ota.gds), `make
 integrator-layouts` (the integrator's cells below the top), `make check-layout-primitives` and
