@@ -3,7 +3,7 @@ Design review
 
 This table answers every finding of the design review of the plan (R1 to R13), of the first
 review of the built work (R14 to R21), of the second reading of the plan (S1, S2) and of the
-building since (R22 to R28). Each row
+building since (R22 to R29). Each row
 gives the concrete case that breaks the plan, how much it matters, the fix, and the test or run
 that shows the fix holds.
 
@@ -371,6 +371,13 @@ when that file, test or target is missing.
      - A plate-to-plate reset switch; tgate_mid, n-well on VCM.
      - Rows reset_residue_temp (met) and dac_memory (missed, settling), `make signoff`
      - partly
+   * - R29
+     - With the extracted ota, tgate, tgate_mid, cmfb and clkgen under the schematic top,
+       settling_error, cm_error, cm_error_mc and clock_guard fail.
+     - high
+     - Not fixed: the slow clock generator, the CMFB's wiring and tgate_mid's wiring across Cdac.
+     - None: no bench runs them.
+     - open
    * - S1
      - A .nodeset is released, so the .op can land in the zero-current state and the ramp agrees
        with it. A dead core, or a wrong resistor ratio, then gives started = 1.

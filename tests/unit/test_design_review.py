@@ -10,7 +10,7 @@ from daelith import review
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "review"
-FINDINGS = [f"R{n}" for n in range(1, 29)] + ["S1", "S2"]
+FINDINGS = [f"R{n}" for n in range(1, 30)] + ["S1", "S2"]
 
 
 def test_the_review_table_answers_every_finding():

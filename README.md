@@ -33,7 +33,7 @@ extracted netlists. Its last line is the verdict: only **SIGNOFF PASS** is signe
 | ResArray (3 test layouts) | from parameters | Python to Magic | pass | pass | R_B/R_A from the extracted netlist (no bench) |
 | ShieldedRoute (3 test layouts) | from parameters | Python to Magic | pass | pass | (no bench) |
 | ota (integrator's OTA) | xschem, sizes from daelith.sizing.ota | blocks/integrator/ota_layout.py, sizes read from the netlist; 13185 um2 | pass | pass | loop bench on the extracted netlist (docs/ota.md): 63.79 dB at ss 125 C (row >= 55 dB), 74.8 to 75.3 deg; FOLDN/FOLDP and OUTP/OUTN wiring within 0.42%; one layout fault caught in the sign-off |
-| integrator | xschem, drawn by blocks/integrator/draw.py | cells below the top and the capacitor array drawn by blocks/integrator/layout.py (docs/integrator_layout.md); the top not built | cells pass | cells pass | every binding row met on the schematic at three corners (docs/integrator.md, run at 8f2ace1): settling 0.0693% at ss 125 C (row <= 0.1%), 1.182 mA, supply rejection 61.1 dB (59.4 dB worst of 30 samples), residue 0.0135% worst of 30 samples, common mode 14.7 mV worst of 30 samples, clock guard 0.384 ns; the reset at -40 and 125 C met (0.036% at ss and -40 C), the DAC's memory missed at ss and -40 C (0.242% against 0.2%); two faults caught on these benches and the quarter-width reset fault caught only at -40 C; in-band noise 106 to 126 uV with seed 1 (stretch row <= 100 uV), 31 to 108 uV over ten tt draws of an earlier deck, about 100 uV by hand estimate |
+| integrator | xschem, drawn by blocks/integrator/draw.py | cells below the top and the capacitor array drawn by blocks/integrator/layout.py (docs/integrator_layout.md); the top not built | cells pass | cells pass | every binding row met on the schematic at three corners; the drawn cells, extracted under the schematic top, fail settling_error and cm_error. On the schematic (docs/integrator.md, run at 8f2ace1): settling 0.0693% at ss 125 C (row <= 0.1%), 1.182 mA, supply rejection 61.1 dB (59.4 dB worst of 30 samples), residue 0.0135% worst of 30 samples, common mode 14.7 mV worst of 30 samples, clock guard 0.384 ns; the reset at -40 and 125 C met (0.036% at ss and -40 C), the DAC's memory missed at ss and -40 C (0.242% against 0.2%); two faults caught on these benches and the quarter-width reset fault caught only at -40 C; in-band noise 106 to 126 uV with seed 1 (stretch row <= 100 uV), 31 to 108 uV over ten tt draws of an earlier deck, about 100 uV by hand estimate |
 | bandgap | not built | | | | |
 | modulator model (numpy) | daelith/model | | | | docs/model.md: the reset DAC folds no noise; the 2-level hand figures met with the quantizer's gain K; 5 listed misses (the gain-1 figures) |
 

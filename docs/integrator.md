@@ -200,9 +200,9 @@ clkbuf. No kit standard cell is used.
 
 Each late signal comes from its own delay line: a nor2 with its other input on DVSS (for P1 or P2
 both inputs are used), a 7/0.5 um nfet as gate load, and an inverter. RS therefore passes through
-exactly the stages that the delayed phases pass through, and RST's guard to the phases at the
-gates equals its guard at the pins (design review R13, R18, S2). A second nand2 (XNX) loads RST's
-late net as two gates load each of the other late nets.
+exactly the stages that the delayed phases pass through, and on the schematic RST's guard to the
+phases at the gates equals its guard at the pins (design review R13, R18, S2). A second nand2
+(XNX) loads RST's late net as two gates load each of the other late nets.
 
 clkbuf makes OUT through three inverters (2, 4 and 14 units of 1/2 um) and OUTB through an
 always-on pass gate and two inverters of twice the width (8 and 28 units), because the complement

@@ -161,7 +161,11 @@ The cells sit in signoff/integrator.toml as [[cell]] entries, since signoff take
 layouts there and the specification's rows name only the ota and the integrator. The integrator
 keeps the library's layout = "" until its top lands. The clean-clone runs of `bash .ci/run` at
 commits 8414668 and 60c9a95 passed drc, lvs and pex on all nine cells in the whole `signoff run
-signoff/integrator.toml`. No cell has been simulated from its extracted netlist yet.
+signoff/integrator.toml`. With the extracted ota, tgate, tgate_mid, cmfb and clkgen under the
+schematic top, the integrator fails settling_error, cm_error, cm_error_mc and clock_guard. The
+extracted clock generator is much slower than its schematic, the CMFB's wiring shifts the output
+common mode, and tgate_mid's wiring from A to B lies across each Cdac in the plate-to-plate reset,
+which raises the DAC's step and slows the integrating phase.
 
 ## Not built yet
 
