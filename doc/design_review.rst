@@ -366,17 +366,21 @@ when that file, test or target is missing.
        tone candidates' scatter)
      - open
    * - R28
-     - At ss and -40 C the reset switches at VCM lack gate drive and leave 14% of FS on Cdac.
+     - At ss and -40 C the reset switches at VCM lack gate drive and leave 14% of FS on Cdac,
+       so each DAC step depends on the code before it.
      - high
-     - A plate-to-plate reset switch; tgate_mid, n-well on VCM.
-     - Rows reset_residue_temp (met) and dac_memory (missed, settling), `make signoff`
+     - A switch from plate to plate clears Cdac, and the switches near VCM are tgate_mid, with
+       their n-well on VCM. The residue is met there. The DAC's memory still misses at ss and
+       -40 C (0.242% against 0.2%), because the integrating phase settles slowly there.
+     - Rows reset_residue_temp (met) and dac_memory (missed), `make signoff`
      - partly
    * - R29
      - With the extracted ota, tgate, tgate_mid, cmfb and clkgen under the schematic top,
        settling_error, cm_error, cm_error_mc and clock_guard fail.
      - high
-     - Not fixed: the slow clock generator, the CMFB's wiring and tgate_mid's wiring across Cdac.
-     - None: no bench runs them.
+     - Not fixed. Causes: the slow clock generator, the CMFB's wiring, tgate_mid's wiring
+       across Cdac.
+     - None yet.
      - open
    * - S1
      - A .nodeset is released, so the .op can land in the zero-current state and the ramp agrees

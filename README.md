@@ -53,20 +53,16 @@ docs/measures.md;
 the design review, each finding with its failing case, severity, fix and the test that covers
 it: doc/design_review.rst.
 
-Cost: `bash .ci/run` on a clean clone took 2563 s (42.7 minutes) on this 8-core machine (run of
-2026-12-21 at commit 0ceb447, signoff 1.6c), over the 30 minutes that the plan budgets and under
-the specification's 60. The integrator's spec check took 2147 s of it and its four faults 182 s.
-The tone bench's 33 runs take about 60% of the spec check's run time. On the same machine and
-day, one thread each and side by side, the tone deck at tt took 259 s of CPU on the reset of
-commit 372eabb and 290 s on the present one, against the 130.6 s measured on 2026-12-20
-(docs/integrator.md, section Tolerances and cost), so the machine ran ngspice at about half that
-speed and the present reset costs about 12% more. The dacstep bench and the residue bench at -40
-and 125 C add about 4% of the spec check's run time. The clean-clone run at 499594f, on the
-earlier reset, took 1284 s. The tests, the layout check and the schematic runs at tt run beside
-the sign-off. The settle, residue, cmfb and noise benches run with the solver settings of
-docs/integrator.md, section Simulation cost. The schematic's settle run took 25 to 29 s of CPU a
-simulated microsecond there, against the 25 s that design review R9 allows the extracted
-integrator.
+Cost: `bash .ci/run` on a clean clone took 1257 s (21.0 minutes) on this 8-core machine with no
+other job running (run of 2026-12-21 at commit 55e5062, signoff 1.6c). The integrator's spec check
+took 1019 s of it and its four faults 97 s. The run at commit 0ceb447 took 2563 s. On that day the
+tone deck at tt took 259 s of CPU on the reset of commit 372eabb and 290 s on the present one,
+against the 130.6 s measured on 2026-12-20 (docs/integrator.md, section Tolerances and cost), so
+the machine ran ngspice at about half that speed, and the present reset costs the tone deck about
+12% more. The tests, the layout check and the schematic runs at tt run beside the sign-off. The
+settle, residue, cmfb and noise benches run with the solver settings of docs/integrator.md,
+section Simulation cost. The schematic's settle run took 25 to 29 s of CPU a simulated
+microsecond there, against the 25 s that design review R9 allows the extracted integrator.
 
 ## Where things are
 

@@ -209,9 +209,9 @@ always-on pass gate and two inverters of twice the width (8 and 28 units), becau
 nets drive the pfets, twice as wide as the nfets. The pass gate takes the place of an inverter's
 delay, so that OUT and OUTB cross within about 30 ps (32 ps at most in the smoke run). Every
 true gate net carries 192 um of nfet gate, the reset switches' load on RS (2 + 2 + 6 + 6 units a
-side): where a net's switches add up to less, a dummy nfet on DVSS (and a pfet of twice the width
-on DVDD for the complement) makes up the rest (MDNP1E to MDNDL,
-MDPP1E to MDPDL in the top, and tests/unit/test_integrator_schematic.py checks the sum).
+side). Where a net's switches add up to less, a dummy nfet on DVSS (and a pfet of twice the width
+on DVDD for the complement) makes up the rest (MDNP1E to MDNDL, MDPP1E to MDPDL in the top), and
+tests/unit/test_integrator_schematic.py checks the sum.
 
 ### Timing at the gates
 
@@ -298,8 +298,8 @@ At ss 125 C the error at 20 ns is 0.067%, against the 0.1% of settling_error.
 At about 1.5 ns a wall second the schematic takes about 680 s a simulated microsecond on one
 thread with the smoke deck's reltol of 1e-4 and 10 ps step, against the 25 s that design review
 R9 allows the extracted integrator. The deck is about three times slower than it was with the
-earlier reset, probably because the reset's time constant is now about 70 ps at tt. The sign-off benches run at
-reltol 1e-3 and longer steps (section Simulation cost).
+earlier reset, probably because the reset's time constant is now about 70 ps at tt. The sign-off
+benches run at reltol 1e-3 and longer steps (section Simulation cost).
 
 ## Settling, supply current, residue and clock guard
 
@@ -894,9 +894,9 @@ the bench at the three corners, and make crosscheck fails unless each corner pri
 `make mc300` runs each mismatch row's bench on 300 fixed-seed samples at tt, each into its own
 folder under build/signoff/integrator-mc300, and writes docs/integrator_mc.md with each row's
 mean, sigma, worst sample and yield, and a histogram. The figures below come from `make mc300
-JOBS=6` of 2026-12-20 at commit 77710b6 (signoff 1.6c), on the schematic. That commit's reset was two
-switches of 7 units from each plate to VCM, on AVDD's n-well, so these figures are not those of
-the present reset, and the 300 samples have not been run on it. The residue bench took
+JOBS=6` of 2026-12-20 at commit 77710b6 (signoff 1.6c), on the schematic. That commit's reset
+was two switches of 7 units from each plate to VCM, on AVDD's n-well, so these figures are not
+those of the present reset, and the 300 samples have not been run on it. The residue bench took
 40 minutes on 6 cores, the cmfb bench 33 minutes and the tone bench 100 minutes. The noise bench
 has changed since that commit, and none of these three benches has.
 
@@ -1094,8 +1094,9 @@ to 17.3 s at ss_hot, 25 to 29 s a simulated microsecond, on a machine loaded by 
   reset over temperature). No row holds settling at that crossing, and the OTA sets its floor.
 - With slow transistors at -40 C the input switches reach 7.7 kohm near 1.1 V, a sampling time
   constant of 7.7 ns in a 21 ns phase. No bench reads the sampled input at that crossing.
-- The fault reset_switch_quarter is not caught by reset_residue at the three corners (0.0014 to
-  0.0023%), since the reset is sized at ss and -40 C. reset_residue_temp catches the same patch.
+- The fault reset_switch_quarter is not caught by reset_residue at the three corners, since the
+  reset is sized at ss and -40 C (section Settling, supply current, residue and clock guard).
+  reset_residue_temp catches the same patch.
 - settling_error_low_supply (a stretch row) is missed at 1.62 V at every corner (above).
 - `make mc300` was last run before the present reset (commit 77710b6). There reset_residue_mc
   missed on one sample in 300 (sample 115, 0.103%) and supply_rejection_mc met on all 300, the

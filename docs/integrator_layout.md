@@ -50,8 +50,8 @@ Checks below. Sizes are the GDS's bounding boxes.
 
 ## Switches
 
-tgate, tgate_mid and tgate_cm are matched devices. Each row has a gated-off dummy at both ends (all four
-terminals on the row's supply, which LVS drops as a shorted device), and every channel stands at
+tgate, tgate_mid and tgate_cm are matched devices. Each row has a gated-off dummy at both ends
+(all four terminals on the row's supply, which LVS drops as a shorted device), and every channel stands at
 least 3 um from every N-well edge: the p-channel row's n-tap ring is moved out, and the p-channel
 block is lifted until its well is 3 um clear of the n-channel devices. This is what makes the
 switch cells larger than the logic cells.
